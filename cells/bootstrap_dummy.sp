@@ -1,0 +1,55 @@
+* bootstrap_dummy: copy of the sample, and the boosted gate drive of the dummy
+.subckt bootstrap_dummy vin g_main hld hld_b rel_main g_dummy vcopy pw_copy bot vdd vss
+
+* copy switch, a scaled main switch in its own switched p-well
+* 8 um on 3 pF keeps the copy's time constant within 0.4 ns of the main path's.
+xcopy vin g_main vcopy pw_copy sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcwt vin g_main pw_copy pw_copy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* copy cap, 15 units (3.1 pF), so the hold-phase loads on vcopy cost under 2 percent
+xcc1 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc2 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc3 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc4 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc5 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc6 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc7 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc8 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc9 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc10 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc11 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc12 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc13 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc14 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc15 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* boost cap, 10 units (2.1 pF), bottom plate on vcopy in hold
+* Smaller than the main one to keep its bottom-plate load off vcopy. It sets beta2.
+xcb1 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb2 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb3 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb4 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb5 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb6 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb7 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb8 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb9 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb10 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* top-plate precharge and gate drive, n-wells on top
+xmpc vdd g_dummy top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgd g_dummy gp top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gate-drive PMOS control, clocked by hld
+xmgpp gp hld vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgpn gp g_dummy bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgpk gp hld bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bottom plate, from vcopy in hold
+xmbi vcopy g_dummy bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbn bot hld_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* g_dummy pull-down, 5 V device
+xmpd g_dummy hld_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
+.ends bootstrap_dummy

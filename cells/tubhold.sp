@@ -1,0 +1,38 @@
+* tubhold: top level, with the wiring and well estimates that the schematic lacks
+.subckt tubhold vin vout clk en vdd vss
+
+xclk clk en trk trk_b smp smp_b hld hld_b rel_main rel_dummy vdd vss clock_phases
+xbm vin trk trk_b smp smp_b rel_main g_main bot_main vdd vss bootstrap_main
+xbd vin g_main hld hld_b rel_main g_dummy vcopy pw_copy bot_dummy vdd vss bootstrap_dummy
+xsw vin vout g_main g_dummy vcopy rel_main rel_dummy pw_main pw_dummy vdd vss switch_pair
+
+* wire loads (estimate until the core is drawn)
+cw_vin vin vss 10f
+cw_vout vout vss 5f
+cw_gmain g_main vss 10f
+cw_gdummy g_dummy vss 5f
+cw_vcopy vcopy vss 5f
+cw_trk trk vss 5f
+cw_trkb trk_b vss 5f
+cw_hld hld vss 5f
+cw_hldb hld_b vss 5f
+cw_smpb smp_b vss 5f
+cw_smp smp vss 5f
+cw_relmain rel_main vss 5f
+cw_reldummy rel_dummy vss 5f
+
+* MIM bottom plates to substrate, 1.5 percent of the plate (estimate, the kit's model has none)
+cbp_main bot_main vss 46f
+cbp_dummy bot_dummy vss 31f
+
+* isolated p-wells to their deep n-well on vdd (estimate of drawn well areas)
+* The kit's pw2dn diode stops ngspice's transient with "timestep too small", so its
+* junction parameters are carried here on a level-1 diode of our own.
+.model pw_dnw d level=1 cj={sw_pw_dnw_cj} mj=0.33982 pb=0.58758 cjsw=3.743e-10 mjsw=0.23357
++ php=0.5348 js=1.4693e-5 jsw=7.41e-12 n=1.0791
+dpw_main pw_main vdd pw_dnw area=48e-12 pj=38e-6
+dpw_dummy pw_dummy vdd pw_dnw area=27e-12 pj=24e-6
+dpw_copy pw_copy vdd pw_dnw area=30e-12 pj=26e-6
+dpw_bmain bot_main vdd pw_dnw area=24e-12 pj=22e-6
+dpw_bdummy bot_dummy vdd pw_dnw area=18e-12 pj=20e-6
+.ends tubhold

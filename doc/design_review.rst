@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 9 40 25
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1. A g_main fall slow enough for 20 ps of spread leaves only about 0.2 of the channel charge on C_H, and the half-width dummy over-corrects (15 to 25 mV constant pedestal at fast_hot)
+     - serious
+     - The constant pedestal gets a budget of its own (8 mV). The old slope rule is replaced by simulated pedestals at 0.1, 0.9 and 1.7 V, which must agree within 0.4 mV at each corner. C_B2, C_C and the dummy's junctions are the knobs, and the model takes the fitted split fraction f.
+     - function and pedestal. The block run that measures f is not built yet, on the pending list.
+   * - O2. The load on vcopy holds the dummy p-well about 77 mV under vout at 1.7 V (about 1 mV of slope)
+     - serious
+     - Every load on vcopy is counted in epsilon, which must stay at 2% or less (C_C of 3 pF or more). Because the kit's MIM model has no bottom-plate capacitance, the schematic carries an estimate of it. Same cause as B1.
+     - pedestal, which prints ``epsilon``. The drawn core, its extraction, the model and model_agreement are not built yet, on the pending list.
+   * - O3. An error on vcopy reaches the pedestal at about 31 fF per volt, and a 5 V copy switch has no overdrive at 1.7 V, slow_cold
+     - serious
+     - The copy error must be 5 mV or less at the full-scale slew. The copy switch is a thin, scaled replica of the main switch in its own switched p-well, and its time constant is within 0.4 ns of the main path's. Same device finding as L1.
+     - thd, which prints ``copy_error_mv``.
+   * - O4. When track starts on a full-scale upward step, g_main rides on the vin node while vout lags (about 2.34 V across the switch at 1.98 V)
+     - serious
+     - g_main rises at least three times more slowly than vout settles, and the 2.0 V device-pair budget includes the I Ron drop.
+     - stress at 1.98 V (full-scale steps) and settling.
+   * - O5. A held sample at 5 ns can come before g_dummy has settled (about 6 ns at slow_cold)
+     - moderate
+     - The held sample is taken 8 ns after the falling clk edge and droop is measured from 8 to 108 ns. A budget requires g_dummy to be within 6 mV of its final value by then.
+     - pedestal and droop at slow_cold.
+   * - L1. A grounded-body 5 V device stalls near 1.5 V at slow_cold (vcopy 200 mV short)
+     - serious
+     - 5 V devices are kept to pull-downs with the source on vss. Each device that passes the signal is thin, sits in a p-well that follows its source, and keeps 0.3 V of overdrive at vin = 1.7 V, ss, -40 C and 1.62 V.
+     - stress, and pedestal at slow_cold (its 1.7 V level).
+   * - L2. A PMOS with its n-well on a boosted top plate sees 3.68 V gate to source, and a logic-gated precharge PMOS dumps C_B1 while tracking
+     - serious
+     - Rule 1 (tubhold architecture, Device voltage rule) now sets the gate too. The gate-drive PMOS has its gate pulled to the bottom plate while tracking, and the precharge PMOS is gated by g_main.
+     - stress, which names the worst device and terminal pair.
+   * - L3. At vdd = 0.8 V with vin = 1.7 V present, the main p-well sits 0.9 V above its deep n-well (a PNPN path fed from 100 ohm)
+     - serious
+     - en stays low until vdd is in range, and the datasheet states this as an operating rule. While en is low, rel_main and rel_dummy from clock_phases stay high and hold the p-wells at vss through their pull-downs.
+     - startup and stress, which ramp vdd with vin present. stress prints ``pwell_forward_v``, which the project row ``pwell_forward`` holds to 0.3 V.
+   * - L4. en rising in hold, after a long power-down, boosts the dummy with no track first (g_dummy 3.4 V above a drifted vout)
+     - serious
+     - A flip-flop in clock_phases releases en only at a rising clk edge, which makes the first phase a track. An operating rule keeps clk low for at most 10 us while en is high.
+     - stress (en raised and dropped in mid-track and mid-hold, and a 10 us hold). The logic and its reset test are not built yet, on the pending list.
+   * - L5. Released by trk_b, the main p-well drops while g_main is still falling, so the switch opens 170 ps earlier at 1.7 V than at 0.1 V (about -52 dB)
+     - serious
+     - The main p-well and the main bottom plate are released by rel_main at least 0.5 ns after g_main is low. A bulk switch and its pull-down then never conduct together. The design adds one more ordering of this kind. The bottom-plate input device has its own gate (g_bi), which falls before g_main, and the g_main pull-down is clocked by the late-rising smp_b. This keeps the generator's turn-off current from being drawn out of vin through the 100 ohm source just before the sample.
+     - thd, and pedestal, which prints ``sample_spread_ps`` and ``sample_delay_ns``.
+   * - B1. About 57 fF on vcopy in hold gives epsilon = 5.4% with a 1 pF C_C, leaving about 1.4 mV of junction and body-effect slope
+     - serious
+     - epsilon is held to 2% (C_C near 3 pF), and a slope-balance budget of 0.4 mV covers all signal-dependent terms at each corner.
+     - pedestal, which prints ``epsilon``.
+   * - B2. The half-width dummy assumes equal halves, but a slow ramp sends about 0.3 of the charge to C_H (0.8 mV of slope, a model 3.8 mV off)
+     - serious
+     - The dummy keeps half width. beta1 of 0.95 or more and a narrower main switch keep the residue small. The split fraction f is measured in a switch_pair block run with the real ramp and the 100 ohm source and passed to the model (Wegmann, Vittoz and Rahali, "Charge injection in analog MOS switches").
+     - pedestal. The f block run, the model and model_agreement are not built yet, on the pending list.
+   * - B3. beta1 of 0.9 lets Ron move by 24% over the input range at slow_cold
+     - moderate
+     - beta1 must be 0.95 or more at slow_cold, with the g_main load taken from the drawn net once it exists.
+     - pedestal, which prints ``beta1``, and thd. The drawn g_main load is not built yet, on the pending list.
+   * - B4. The longest runs were estimated at about 260 CPU-minutes against the 240 that 8 cores give in 30 minutes (a probe found the estimate pessimistic, but the risk stands)
+     - serious
+     - Each bench has a CPU budget. stress simulates two sine periods around the steepest slope, a mismatch sample simulates one settled period, and reltol stays at 1e-4.
+     - .ci/run, which prints its own wall time.
+   * - B5. A dummy-width fault patched into the schematic alone leaves the extracted netlist unchanged, or fails LVS
+     - moderate
+     - The fault patches the schematic and the layout script together, so LVS still matches and the extracted pedestal_variation row fails.
+     - The fault itself, which needs the drawn core. Not built yet, on the pending list.
+   * - C1. The routed clock_phases macro is never compared with the netlist the benches simulate, and timing repair may resize or remove the delay cells in the NAND feedback, closing the non-overlap gap on silicon
+     - serious
+     - The latch and delay cells are marked dont_touch. The flow fails when the routed cells or connections differ from the clock_phases schematic, and the pedestal bench runs once on the routed netlist.
+     - Not built yet, on the pending list (with the logic and the flow).
+   * - C2. A droop bench that steps vin before the 8 ns reference hides vin-to-vout coupling (1 fF moves vout by 1.6 mV for a full-scale step)
+     - serious
+     - The droop bench holds vin at the sampled level and steps it to the other end of the range 10 ns after the falling clk edge, in both directions. The row then sees coupling and leakage together.
+     - droop.
+   * - C3. The p-well forward bias was checked only at 1.98 V, where it cannot appear (at 1.62 V with vin = 1.7 V it is +0.08 V), and startup raised en at 90% of vdd, against the operating rule at slow_cold
+     - moderate
+     - stress also runs at 1.62 V, and the project row ``pwell_forward`` fails a forward bias above 0.3 V at both supplies. startup ramps vdd in 1 us and raises en at 1.05 us, after vdd has reached its final value.
+     - stress at 1.98 V and at 1.62 V (``pwell_forward``), and startup, which prints its cycles.

@@ -1,0 +1,127 @@
+"""Command line of the bench measurements: python3 -m tubhold COMMAND FILE [options]."""
+
+import argparse
+import math
+import sys
+
+from tubhold import MeasurementError, figures
+from tubhold.generator import generator
+from tubhold.raw import read_raw
+from tubhold.stress import stress
+
+
+def _periods(text):
+    try:
+        values = [int(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of edge numbers") from None
+    if any(value < 0 for value in values):
+        raise argparse.ArgumentTypeError(f"{text!r} has a negative edge number")
+    if len(set(values)) != len(values):
+        raise argparse.ArgumentTypeError(f"{text!r} names an edge twice")
+    return values
+
+
+def _count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is negative")
+    return value
+
+
+def _positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number")
+    return value
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m tubhold", description="Figures of the tubhold benches, and a table of held samples.")
+    commands = parser.add_subparsers(dest="figure", required=True)
+
+    for name in ("pedestal", "mismatch", "function", "table"):
+        command = commands.add_parser(name)
+        command.add_argument("raw")
+        command.add_argument("--skip", type=_count, default=0, help="falling edges to skip")
+
+    command = commands.add_parser("generator")
+    command.add_argument("raw")
+    command.add_argument("--vdd", type=_positive, required=True, help="supply of the record, V")
+    command.add_argument("--skip", type=_count, default=0, help="falling edges to skip")
+
+    command = commands.add_parser("thd")
+    command.add_argument("raw")
+    command.add_argument("--skip", type=_count, default=0, help="falling edges to skip")
+    command.add_argument("--samples", type=_count, default=64)
+    command.add_argument("--bin", type=_count, default=31, help="bin of the fundamental")
+
+    for name in ("settling", "droop"):
+        command = commands.add_parser(name)
+        command.add_argument("raw")
+        command.add_argument("--periods", type=_periods, required=True, help="edge numbers, from 0")
+
+    command = commands.add_parser("startup")
+    command.add_argument("raw")
+    command.add_argument("--tolerance-mv", type=float, default=20.0)
+    command.add_argument("--min-after", type=_count, default=5)
+
+    command = commands.add_parser("stress")
+    command.add_argument("raw")
+    command.add_argument("--devices", required=True)
+    command.add_argument("--pwells", required=True)
+    return parser
+
+
+def measure(arguments):
+    record = read_raw(arguments.raw)
+    if arguments.figure == "pedestal":
+        return figures.pedestal(record, arguments.skip)
+    if arguments.figure == "mismatch":
+        return figures.mismatch(record, arguments.skip)
+    if arguments.figure == "table":
+        return figures.table(record, arguments.skip)
+    if arguments.figure == "generator":
+        return generator(record, arguments.vdd, arguments.skip)
+    if arguments.figure == "function":
+        return figures.function(record, arguments.skip)
+    if arguments.figure == "thd":
+        return figures.thd(record, arguments.skip, arguments.samples, arguments.bin)
+    if arguments.figure == "settling":
+        return figures.settling(record, arguments.periods)
+    if arguments.figure == "droop":
+        return figures.droop(record, arguments.periods)
+    if arguments.figure == "startup":
+        return figures.startup(record, arguments.tolerance_mv, arguments.min_after)
+    return stress(record, arguments.devices, arguments.pwells)
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    try:
+        result = measure(arguments)
+        for name, value in result.figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} came out as {value}")
+    except MeasurementError as error:
+        print(f"tubhold {arguments.figure}: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print only once every figure is known, so a failure never leaves part of a set behind.
+    lines = []
+    for name, value in result.figures:
+        lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    for note in result.notes:
+        lines.append(note.replace("=", ":"))
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

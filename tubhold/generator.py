@@ -1,0 +1,92 @@
+"""Boost ratio, copy error, copy loss and sampling instant of the two bootstrap generators."""
+
+import numpy as np
+
+from tubhold import MeasurementError
+from tubhold.figures import Result
+from tubhold.held import crossings, edges, held_times, value_at
+
+MAIN_GATE = "xdut.g_main"
+COPY = "xdut.vcopy"
+
+TRACK_LEAD = 2e-9
+COPY_START = 1.5e-9
+COPY_END = 8e-9
+CROSSING_ABOVE_VIN = 0.5
+CROSSING_WINDOW = 10e-9
+
+# A copy below 10 mV is refused, because epsilon is a ratio to it and would mean nothing.
+MIN_COPY = 0.01
+
+
+def _delays(record, starts, skip):
+    """Delay from each falling clock edge to the first fall of g_main through vin_src + 0.5 V."""
+    time = record.time
+    gate = record.vector(MAIN_GATE)
+    levels = value_at(record, "vin_src", starts) + CROSSING_ABOVE_VIN
+
+    delays = []
+    for index, (start, level) in enumerate(zip(starts, levels)):
+        first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+        last = int(np.searchsorted(time, start + CROSSING_WINDOW, side="right")) + 1
+        found = crossings(time[first:last], gate[first:last], level, rising=False)
+        found = found[(found >= start) & (found <= start + CROSSING_WINDOW)]
+        if not found.size:
+            cut = f", and the record ends at {record.end:.6g} s" if start + CROSSING_WINDOW > record.end else ""
+            raise MeasurementError(
+                f"{record.path}: {MAIN_GATE} does not fall through {level:.4f} V (vin_src + 0.5 V) within "
+                f"10 ns of falling clk_src edge {skip + index} at {start:.6g} s{cut}"
+            )
+        delays.append(found[0] - start)
+    return np.array(delays)
+
+
+def generator(record, vdd, skip):
+    if not vdd > 0:
+        raise MeasurementError(f"vdd must be positive, not {vdd} V")
+    falling = edges(record, "clk_src", rising=False)
+    count = len(held_times(record, falling, skip))
+    if not count:
+        raise MeasurementError(
+            f"{record.path}: no falling clk_src edge with 8 ns of record after it, after skipping {skip}"
+        )
+    starts = np.asarray(falling[skip:skip + count])
+
+    # boost ratio while tracking
+    lead = starts - TRACK_LEAD
+    betas = (value_at(record, MAIN_GATE, lead) - value_at(record, "vin_src", lead)) / vdd
+
+    # copy at the edge and its loss in hold
+    copies = (value_at(record, COPY, starts) - value_at(record, "vout", starts)) * 1e3
+    held = value_at(record, COPY, starts + COPY_START)
+    small = np.flatnonzero(np.abs(held) < MIN_COPY)
+    if small.size:
+        index = int(small[0])
+        raise MeasurementError(
+            f"{record.path}: {COPY} is {held[index]:.4g} V 1.5 ns after falling clk_src edge "
+            f"{skip + index}, too near 0 V for a copy loss"
+        )
+    losses = (held - value_at(record, COPY, starts + COPY_END)) / held
+
+    delays = _delays(record, starts, skip)
+
+    lowest = int(np.argmin(betas))
+    copy_worst = int(np.argmax(np.abs(copies)))
+    loss_worst = int(np.argmax(np.abs(losses)))
+    early = int(np.argmin(delays))
+    late = int(np.argmax(delays))
+
+    result = Result()
+    result.figures.append(("beta1", float(betas[lowest])))
+    result.figures.append(("copy_error_mv", float(abs(copies[copy_worst]))))
+    result.figures.append(("epsilon", float(abs(losses[loss_worst]))))
+    result.figures.append(("sample_spread_ps", float((delays[late] - delays[early]) * 1e12)))
+    result.figures.append(("sample_delay_ns", float(delays.mean() * 1e9)))
+    result.notes.append(f"falling edges used: {count}, skipped: {skip}")
+    result.notes.append(f"lowest beta1 at edge {skip + lowest}, t {starts[lowest]:.6g} s")
+    result.notes.append(f"largest copy error at edge {skip + copy_worst}, {copies[copy_worst]:+.3f} mV")
+    result.notes.append(f"largest copy loss at edge {skip + loss_worst}, vcopy {held[loss_worst]:.4f} V")
+    result.notes.append(
+        f"earliest g_main crossing at edge {skip + early}, latest at edge {skip + late}"
+    )
+    return result

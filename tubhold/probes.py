@@ -1,0 +1,285 @@
+"""Device table of the stress bench, from the flattened tubhold netlist."""
+
+import argparse
+import os
+import shlex
+import sys
+import tempfile
+from pathlib import Path
+
+from tubhold import MeasurementError
+
+DEVICES_18V = {
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__nfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__pfet_01v8_hvt",
+    "sky130_fd_pr__pfet_01v8_lvt",
+    # The kit's flip-flops and latches use these thin-oxide variants, so they are held to the same rule.
+    "sky130_fd_pr__special_nfet_01v8",
+    "sky130_fd_pr__special_pfet_01v8_hvt",
+}
+DEVICES_5V = {
+    "sky130_fd_pr__nfet_g5v0d10v5",
+    "sky130_fd_pr__pfet_g5v0d10v5",
+}
+PASSIVE_WORDS = ("cap_", "res_", "diode_")
+GROUND = {"0", "gnd"}
+
+
+class Subcircuit:
+    def __init__(self, name, ports, source):
+        self.name = name
+        self.ports = ports
+        self.source = source
+        self.elements = []
+
+
+def _logical_lines(path, text):
+    """(line number, text) of each statement, with '+' continuations joined and comments removed."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        for marker in (";", " $", "\t$"):
+            cut = line.find(marker)
+            if cut >= 0:
+                line = line[:cut].rstrip()
+        if line.startswith("+"):
+            if not lines:
+                raise MeasurementError(f"{path} line {number}: continuation line with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        elif line:
+            lines.append((number, line))
+    return lines
+
+
+def _tokens(line):
+    """Split a statement, keeping {...} expressions and name=value pairs in one token."""
+    tokens = []
+    current = ""
+    depth = 0
+    for character in line.replace("\t", " "):
+        if character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+        if character == " " and depth == 0:
+            if current:
+                tokens.append(current)
+            current = ""
+        else:
+            current += character
+    if current:
+        tokens.append(current)
+
+    joined = []
+    for token in tokens:
+        if joined and (token.startswith("=") or joined[-1].endswith("=")):
+            joined[-1] += token
+        else:
+            joined.append(token)
+    return joined
+
+
+def _positional(tokens):
+    kept = []
+    for token in tokens:
+        if token.lower() == "params:":
+            break
+        if "=" in token:
+            continue
+        kept.append(token.lower())
+    return kept
+
+
+def read_subcircuits(path, library, globals_):
+    """Add every .subckt of a SPICE file to library. Returns the names in file order."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot be read ({error.strerror})") from None
+
+    names = []
+    current = None
+    for number, line in _logical_lines(path, text):
+        tokens = _tokens(line)
+        keyword = tokens[0].lower()
+        where = f"{path} line {number}"
+        if keyword == ".subckt":
+            if current is not None:
+                raise MeasurementError(f"{where}: nested .subckt inside {current.name}")
+            fields = _positional(tokens[1:])
+            if not fields:
+                raise MeasurementError(f"{where}: .subckt without a name")
+            name = fields[0]
+            if name in library:
+                raise MeasurementError(f"{where}: subcircuit {name} is already defined in {library[name].source}")
+            current = Subcircuit(name, fields[1:], where)
+            library[name] = current
+            names.append(name)
+        elif keyword == ".ends":
+            if current is None:
+                raise MeasurementError(f"{where}: .ends without .subckt")
+            current = None
+        elif keyword == ".global":
+            globals_.update(token.lower() for token in tokens[1:])
+        elif current is not None and keyword[0] in "xm":
+            current.elements.append((where, tokens))
+    if current is not None:
+        raise MeasurementError(f"{path}: .subckt {current.name} has no .ends")
+    return names
+
+
+def _kit_kind(model):
+    if model in DEVICES_18V:
+        return "device"
+    if model in DEVICES_5V:
+        return "skip"
+    if "fet" in model:
+        return "unknown"
+    if model.startswith("sky130_fd_pr__") and any(word in model for word in PASSIVE_WORDS):
+        return "skip"
+    return "undefined"
+
+
+def flatten(library, top, instance, nets, globals_):
+    """Rows (name, model, d, g, s, b) of every 1.8 V MOSFET under one instance of top."""
+    subcircuit = library[top]
+    if len(nets) != len(subcircuit.ports):
+        raise MeasurementError(
+            f"instance {instance} gives {len(nets)} nets, {top} has {len(subcircuit.ports)} ports "
+            f"({' '.join(subcircuit.ports)})"
+        )
+    rows = []
+    _expand(library, subcircuit, instance.lower(), dict(zip(subcircuit.ports, nets)), globals_, rows, [top])
+    return rows
+
+
+def _expand(library, subcircuit, prefix, ports, globals_, rows, stack):
+    def net(name):
+        if name in ports:
+            return ports[name]
+        if name in GROUND or name in globals_:
+            return name
+        return f"{prefix}.{name}"
+
+    for where, tokens in subcircuit.elements:
+        fields = _positional(tokens)
+        name = fields[0]
+        path = f"{prefix}.{name}"
+
+        if name.startswith("m"):
+            if len(fields) < 6:
+                raise MeasurementError(f"{where}: MOSFET {name} needs four nodes and a model")
+            nodes, model = fields[1:5], fields[5]
+        else:
+            if len(fields) < 2:
+                raise MeasurementError(f"{where}: instance {name} has no subcircuit name")
+            nodes, model = fields[1:-1], fields[-1]
+
+        if model in library and not name.startswith("m"):
+            child = library[model]
+            if model in stack:
+                raise MeasurementError(f"{where}: {model} instantiates itself through {' -> '.join(stack)}")
+            if len(nodes) != len(child.ports):
+                raise MeasurementError(
+                    f"{where}: {name} connects {len(nodes)} nodes, {model} has {len(child.ports)} ports"
+                )
+            mapping = {port: net(node) for port, node in zip(child.ports, nodes)}
+            _expand(library, child, path, mapping, globals_, rows, stack + [model])
+            continue
+
+        kind = _kit_kind(model)
+        if kind == "unknown":
+            raise MeasurementError(f"{where}: {name} uses {model}, which is not a known 1.8 V or 5 V MOSFET")
+        if kind == "undefined":
+            raise MeasurementError(f"{where}: {name} uses {model}, which no file defines")
+        if kind == "skip":
+            continue
+        if len(nodes) != 4:
+            raise MeasurementError(f"{where}: MOSFET {name} has {len(nodes)} nodes, expected d g s b")
+        rows.append((path, model) + tuple(net(node) for node in nodes))
+
+
+def _command_line(argv):
+    """The generating command, with $PDK_ROOT put back so that the line reads the same on every machine."""
+    text = shlex.join(["python3", "-m", "tubhold.probes"] + list(argv))
+    root = os.environ.get("PDK_ROOT")
+    if root:
+        text = text.replace(root.rstrip("/") + "/", "$PDK_ROOT/")
+    return text
+
+
+def generate(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m tubhold.probes", description="Stress probe table.")
+    parser.add_argument("--top", required=True, help="netlist whose first .subckt is the top level")
+    parser.add_argument("--cells", required=True, help="folder whose *.sp files hold the subcircuits")
+    parser.add_argument("--kit-cells", required=True, help="standard-cell SPICE file of the kit")
+    parser.add_argument("--instance", required=True, help="instance name followed by the nets on its ports")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+
+    fields = arguments.instance.lower().split()
+    if len(fields) < 2:
+        raise MeasurementError(f"--instance {arguments.instance!r} needs a name and its nets")
+
+    cells = Path(arguments.cells)
+    if not cells.is_dir():
+        raise MeasurementError(f"{cells}: no such folder")
+    top_path = Path(arguments.top)
+    files = sorted(cells.glob("*.sp"))
+    if not top_path.is_file():
+        raise MeasurementError(f"{top_path}: no such file")
+    if top_path.resolve() not in {path.resolve() for path in files}:
+        files.insert(0, top_path)
+
+    library = {}
+    globals_ = set()
+    top_names = None
+    for path in files:
+        names = read_subcircuits(path, library, globals_)
+        if path.resolve() == top_path.resolve():
+            top_names = names
+    read_subcircuits(arguments.kit_cells, library, globals_)
+    if not top_names:
+        raise MeasurementError(f"{top_path}: no .subckt")
+
+    rows = flatten(library, top_names[0], fields[0], fields[1:], globals_)
+    if not rows:
+        raise MeasurementError(f"{top_names[0]} contains no 1.8 V MOSFET")
+
+    # Write beside the target and rename, so a failed run leaves the old table as it was.
+    out = Path(arguments.out)
+    lines = [f"# generated by {_command_line(argv)}", "name,model,d,g,s,b"]
+    lines += [",".join(row) for row in rows]
+    temporary = None
+    try:
+        handle, temporary = tempfile.mkstemp(dir=out.parent, prefix=out.name, suffix=".tmp")
+        with os.fdopen(handle, "w", encoding="utf-8") as stream:
+            stream.write("\n".join(lines) + "\n")
+        os.replace(temporary, out)
+    except OSError as error:
+        if temporary and os.path.exists(temporary):
+            os.unlink(temporary)
+        raise MeasurementError(f"{out}: cannot be written ({error.strerror})") from None
+    return out, len(rows)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        out, count = generate(argv)
+    except MeasurementError as error:
+        print(f"tubhold.probes: error: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {count} devices to {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

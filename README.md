@@ -1,0 +1,110 @@
+# tubhold
+
+tubhold is a rail-to-rail bootstrapped track-and-hold in SKY130 at 1.8 V. It is the sampling
+front end of a 10-bit SAR ADC at 5 MS/s in a wearable ECG and PPG chip, and it samples the
+input onto a 1 pF MIM capacitor through a thin-oxide NMOS whose gate is lifted to VDD + vin
+while tracking. A half-width dummy on the hold node is driven by a second bootstrap generator
+whose input is a copy of the sampled voltage, so the dummy takes back the main switch's
+channel charge and gate feedthrough at every input level. This is the clock-boost,
+input-tracking switch with its dummy of Tanno et al., "Low-Voltage, Low-Distortion and
+Rail-to-Rail CMOS Sample and Hold Circuit" (section 2), carried to a 2.1 V device rule with
+switched p-wells.
+
+```
+ clk --+    +--------------+ trk_b, smp, smp_b  +----------------+  g_main
+ en  --+--->| clock_phases |------------------->| bootstrap_main |----------+---------------+
+            |  (hd cells)  | rel_main           +----------------+          |               |
+            +--------------+                            ^ vin               | copy gate     v
+               |  |  hld, hld_b, rel_main    +-----------------+            |   +------------------------+       +-----------------+
+               |  +------------------------->| bootstrap_dummy |<-----------+   | switch_pair            | vout  | comparator_pair |
+               |                            |  copy cap C_C   |--------------->|  main switch vin->vout |------>|  (bench load)   |
+               |      rel_main, rel_dummy   |  boost cap C_B2 | g_dummy, vcopy |  dummy W/2 on vout     |       +-----------------+
+               +--------------------------->+-----------------+                |  hold cap C_H          |
+                                                    ^ vin                      +------------------------+
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with estimated wire loads, MIM
+bottom plates and p-well junctions), made by `signoff run signoff/tubhold.toml` on this
+tree. Nothing is drawn yet, so no figure comes from an extracted layout or from the model.
+A row marked pending is on `signoff/pending` with its reason.
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs the `signoff` command (installed on the design machines, read
+`signoff help`). Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every check that failed is on the pending list, `signoff/pending`, which CI prints.
+The locked limits are `signoff/tubhold.limits.toml`, an equal copy of the locked file. The
+project adds its own rows in `signoff/tubhold.toml` (p-well forward bias against the deep
+n-well, at most 0.3 V, in the stress bench at 1.62 V and 1.98 V and in the startup bench).
+
+The configuration is of kind models, which does not check by itself that a bench's corner is
+real, that a block is transistors or that a figure comes from a simulation. We check these as
+follows. Every deck carries no model, temperature or supply of its own, so the sign-off
+command supplies the kit's corner section, `.temp` and `vdd` and refuses a run at another
+temperature. `tests/test_cells.py` reads the IP's netlists and fails on anything other than a
+kit device, one of our own cells or a top-level estimate (plain C and D), on an `m=`, and on a
+MOSFET without junction areas. Each figure is printed by a `post` script that reads the raw
+file written by that run, and fails when the file or a vector is missing.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make test` | pytest on the measurement code, a check that the stress probe table is up to date, then `signoff run` on every configuration in `signoff/` |
+| `make run` | simulates the whole circuit at tt (the function bench) and prints its held samples against the input |
+
+`.ci/run` installs what it needs, runs `make test`, prints `signoff/pending` and its own wall
+time. A bench can be run alone while designing, for example
+`signoff sim signoff/tubhold.toml pedestal --corner slow_cold`.
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vin | input | 0.1 to 1.7 V | analog input, driven from 100 ohm |
+| vout | output | 0.1 to 1.7 V | hold node, loaded by the comparator input pair |
+| clk | input | CMOS | 5 MHz, high for 90 ns (track), low for 110 ns (hold) |
+| en | input | CMOS | high runs, released at a rising clk edge; low stops the phases and holds every p-well at vss |
+| vdd | supply | 1.62 to 1.98 V | |
+| vss | ground | 0 V | |
+
+## Operating rules
+
+| Rule | Reason |
+|---|---|
+| en stays low until vdd is within 1.62 to 1.98 V (the chip's power-on reset drives it) | a p-well that follows vin must never sit more than 0.3 V above its deep n-well, which is on vdd |
+| vin may be present while vdd ramps, but only with en low | the same |
+| clk stays low for at most 10 us while en is high | vout and vcopy leak apart in a long hold, and the dummy's gate-to-drain voltage grows with that difference |
+| vin stays within 0.1 to 1.7 V while en is high | the specified range |
+
+## How it works
+
+At the falling clk edge trk_b rises and pulls g_bi, the gate of the bottom-plate input device
+of the main generator, to ground. The bottom plate is then cut from vin before anything moves.
+One delay cell later smp_b turns on the 5 V g_main pull-down, and g_main falls as a ramp,
+dragging the floating boost capacitor down with it. The main switch and the copy switch open
+together (the sampling instant, about 1.2 ns after the clk edge at tt). After the non-overlap
+gap rel_main returns the main and copy p-wells to vss, and hld lifts the dummy's p-well to
+vcopy and its gate to VDD + vcopy. At the rising clk edge the order is reversed: the dummy is
+released first, then the main generator boosts g_main to VDD + vin and the main p-well follows
+vin.
+
+## Folder layout
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block; `tubhold.sp` is the top level with its estimates |
+| benches/ | ngspice testbenches, one a figure, sharing `harness.inc`; `stress_devices.csv` is generated by `make probes` |
+| tubhold/ | Python measurement code run as `python3 -m tubhold FIGURE FILE` after each bench |
+| tests/ | pytest tests of the measurement code and the netlists, with hand-written cases in `tests/cases/` |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review table and design notes |
+
+## Notes on the kit and tools
+
+- The kit's `pw2dn` parasitic diode stops ngspice's transient, so the p-well junction estimates use a level-1 diode with the kit's junction parameters (doc/design_notes.rst).
+- `sky130_fd_sc_hd__dlygate4sd3_1` fails ngspice's model check at ss, so the delay cells are `clkdlybuf4s50_1`.
