@@ -23,7 +23,7 @@ xmpc vdd g_main top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * gate drive, top plate to g_main, n-well on top
 * While g_main is pulled down it drags top, and the floating bottom plate, down with it.
-xmgd g_main gp top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgd g_main gp top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate-drive PMOS control
 * In hold gp sits at vdd. While tracking it follows the bottom plate, so the PMOS sees exactly vdd.

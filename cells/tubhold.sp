@@ -26,10 +26,16 @@ cbp_main bot_main vss 46f
 cbp_dummy bot_dummy vss 31f
 
 * isolated p-wells to their deep n-well on vdd (estimate of drawn well areas)
-* The kit's pw2dn diode stops ngspice's transient with "timestep too small", so its
-* junction parameters are carried here on a level-1 diode of our own.
-.model pw_dnw d level=1 cj={sw_pw_dnw_cj} mj=0.33982 pb=0.58758 cjsw=3.743e-10 mjsw=0.23357
-+ php=0.5348 js=1.4693e-5 jsw=7.41e-12 n=1.0791
+* Capacitance is the kit's pw-dnw junction at zero bias (cj and cjsw), as a plain capacitor.
+* Conduction uses the kit's saturation currents on a level-1 diode with no capacitance of its
+* own. The kit's pw2dn diode, and a level-1 diode carrying the junction capacitance, both stop
+* ngspice with "timestep too small" (the second at slow_cold during the supply ramp).
+cpw_main pw_main vdd 33f
+cpw_dummy pw_dummy vdd 19f
+cpw_copy pw_copy vdd 21f
+cpw_bmain bot_main vdd 17f
+cpw_bdummy bot_dummy vdd 14f
+.model pw_dnw d level=1 cj=0 cjsw=0 js=1.4693e-5 jsw=7.41e-12 n=1.0791
 dpw_main pw_main vdd pw_dnw area=48e-12 pj=38e-6
 dpw_dummy pw_dummy vdd pw_dnw area=27e-12 pj=24e-6
 dpw_copy pw_copy vdd pw_dnw area=30e-12 pj=26e-6

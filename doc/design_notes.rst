@@ -16,6 +16,17 @@ tubhold.sp now carries the kit's junction parameters (cj from ``sw_pw_dnw_cj``, 
 the corner, with the kit's mj, pb, cjsw, mjsw, php, js and n) on a level-1 diode of our own.
 At 1 V reverse bias it gives the same 24.2 fF as the kit card for 48 um2 and 38 um.
 
+Junction capacitance stops the ramp at slow_cold
+-------------------------------------------------
+
+The level-1 diode above, with the junction capacitance on it, stopped the startup and stress
+benches at slow_cold with "timestep too small" about 70 ns into the supply ramp, when the
+p-wells float above a nearly unpowered deep n-well with 1.7 V on vin. A copy of the run with
+the diodes replaced by plain capacitors, or with vin at 0 during the ramp, went through. The
+junction is now split in two: its zero-bias capacitance (the kit's cj and cjsw) as a plain
+capacitor, and its conduction on a level-1 diode with no capacitance. Both runs at slow_cold
+now finish.
+
 Generator turn-off pulls on vin
 -------------------------------
 
@@ -63,6 +74,50 @@ input device turned on, g_main drew its charge from the two floating plates in s
 pulled the bottom plate to -0.52 V (2.2 V across the input device at 1.98 V). g_bi's PMOS is now
 2 um wide, g_main's 2 um, and a small kick-start device clocked by trk ties the bottom plate to
 vin before g_main rises and lets go before it falls.
+
+Device stress at 1.98 V, still open
+-----------------------------------
+
+The stress bench at tt and 1.98 V is still above the 2.1 V limit. Each step below is one
+recorded attempt, with the worst pair it left (schematic, tt, 1.98 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst pair after it
+   * - first whole circuit
+     - 2.86 V, gp pull-up PMOS, gate drive fighting the pull-down at track start
+   * - gate drive on smp, dummy drive on the late hld
+     - 2.70 V, bottom-plate input device, bot dragged below vss at track start
+   * - g_bi drive 2 um, its pull-down 6 um, gate drive 2 um
+     - 2.53 V, same device
+   * - bottom-plate kick-start clocked by trk
+     - 2.71 V, precharge PMOS gate to source, top lifted before g_main rose
+   * - kick-start as a stack clocked by trk and smp
+     - 2.44 V, input device drain to gate, g_bi kicked to -0.45 V by its pull-down's gate
+   * - g_bi drive 1 um, its pull-down 3 um
+     - 2.43 V, precharge PMOS, g_main falling faster than the top plate at hold start
+   * - g_main pull-down 4 um, gate drive 4 um
+     - 2.41 V (flip-flop, below); 2.33 V in the generators; sampling spread 37 ps
+   * - kick-start 1 um, g_bi pull-down 2 um
+     - 2.41 V (flip-flop); 2.36 V in the generators, kick-start gate to body
+   * - g_main pull-down back to 10 um, gate drive 4 um, kick-start 2 um, g_bi pull-down 3 um
+     - 2.42 V, precharge PMOS gate to source at track start
+
+The circuit keeps the last set, which holds the sampling spread near 18 ps and the stress at
+1.62 V under 2.1 V. Two causes remain. The precharge PMOS has g_main on its gate and the top
+plate on its source, so any skew between g_main and the top plate at either edge appears
+across it. A gate that follows the top plate more closely (a separate small gate drive, or a
+cascode) is the next thing to try.
+
+The second cause is in the kit's flip-flop. In ``sky130_fd_sc_hd__dfrtp_1`` the internal node
+between two series PMOS (a_651_413) floats when both are off and is lifted above vdd by the
+clock edge, which puts 2.41 V across one of its PMOS at 1.98 V. With the cell as Magic
+extracts it from the kit's layout (``signoff extract``), which adds the junctions and wiring
+that the kit's SPICE lacks, the same node still reaches 2.29 V in a private copy of the run.
+The release flip-flop needs another cell or a latch of gates. The delay cells show the same
+effect, 2.36 V with the kit's SPICE and 2.32 V extracted (tt, 1.98 V).
 
 Delay cell rejected at ss
 -------------------------

@@ -27,10 +27,50 @@ switched p-wells.
 
 Every figure below is from the schematic (transistors with estimated wire loads, MIM
 bottom plates and p-well junctions), made by `signoff run signoff/tubhold.toml` on this
-tree. Nothing is drawn yet, so no figure comes from an extracted layout or from the model.
+tree on 2026-12-24. Nothing is drawn yet, so no figure comes from an extracted layout or from
+the model. The specification holds several rows on extracted transistors, and until the core
+is drawn the sign-off command judges them on the schematic.
 A row marked pending is on `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Function error (tt alone) | 20 mV max | 2.77 mV |  |  | met (schematic) |
+| Function error | 20 mV max | 2.77 mV | 1.58 mV | 3.66 mV | met (schematic) |
+| THD, 1.6 Vpp near Nyquist | -62 dB max | -79.9 dB | -78.9 dB | -77.6 dB | met (schematic) |
+| THD, stretch (tt) | -70 dB max | -79.9 dB |  |  | met (schematic, stretch, gates nothing) |
+| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.421 mV | 0.14 mV | 0.717 mV | met (schematic) |
+| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.072 mV |  |  | met (schematic) |
+| Settling error 80 ns after a full-scale step | 0.8 mV max | 6e-05 mV | 9e-06 mV | 0.008 mV | met (schematic) |
+| Droop over 100 ns of hold | 0.4 mV max | 0.0141 mV | 0.0101 mV | 0.0774 mV | met (schematic) |
+| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.42 V | 2.46 V | 2.4 V | pending |
+| Power (tt) | 60 uW max | 9.43 uW |  |  | met (schematic) |
+| Start-up | 2 cycles max | 1 | 1 | 1 | met (schematic) |
+| P-well forward bias, stress at 1.62 and 1.98 V (project row) | 0.3 V max | 0.228 V | 0.435 V | 0.101 V | pending |
+| P-well forward bias, start-up (project row) | 0.3 V max | 0.228 V | 0.435 V | 0.101 V | pending |
+| Model against extracted pedestal | 0.2 mV max | | | | pending, no model or layout yet |
+| Logic bench failures | 0 | | | | pending, no logic yet |
+| Reset test unknowns | 0 | | | | pending, no logic yet |
+| Flow routing violations | 0 | | | | pending, no flow yet |
+| Flow setup slack | 0 ns min | | | | pending, no flow yet |
+| Flow hold slack | 0 ns min | | | | pending, no flow yet |
+
+The stress row holds the largest of the six terminal-pair voltages of every 1.8 V MOSFET of the
+IP, clock_phases included, at 1.98 V. Both misses behind it are described in the design notes.
+The p-well rows miss only at the first instant of the supply ramp at slow_cold, when vdd is 0
+and nothing can hold the wells.
+
+Figures of the plan's budgets that are not locked rows are printed by the benches, unlocked.
+These are from `signoff sim signoff/tubhold.toml pedestal --corner tt` and `... thd --corner tt`
+on the same tree (schematic).
+
+| Figure | Bench | Budget | tt |
+|---|---|---|---|
+| boost ratio beta1 | pedestal, thd | 0.95 or more | 0.967 |
+| copy loss epsilon | pedestal | 2% or less | 3.2% at 1.7 V (a fixed 8 mV loss makes 11% at 0.1 V), missed |
+| copy error at the clock edge | thd | 5 mV or less | 2.9 mV |
+| sampling-instant spread | pedestal (DC), thd (sine) | 20 ps or less | 18 ps (DC), 23 ps (sine), missed |
+| clock edge to sampling instant | pedestal | | 1.22 ns |
+| constant pedestal | pedestal | 8 mV or less | -2.6 mV |
 
 ## Sign-off
 
@@ -106,5 +146,5 @@ vin.
 
 ## Notes on the kit and tools
 
-- The kit's `pw2dn` parasitic diode stops ngspice's transient, so the p-well junction estimates use a level-1 diode with the kit's junction parameters (doc/design_notes.rst).
+- The kit's `pw2dn` parasitic diode stops ngspice's transient, so the p-well junction estimates use a level-1 diode with the kit's junction parameters (see the design notes).
 - `sky130_fd_sc_hd__dlygate4sd3_1` fails ngspice's model check at ss, so the delay cells are `clkdlybuf4s50_1`.
