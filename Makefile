@@ -25,6 +25,7 @@ benches/stress_devices.csv: cells/*.sp tubhold/probes.py
 		--instance "xdut vin vout clk en vdd_ip 0" --out $@
 
 probes-check:
+	@mkdir -p build
 	$(PYTHON) -m tubhold.probes --top cells/tubhold.sp --cells cells --kit-cells '$(KIT_CELLS)' \
 		--instance "xdut vin vout clk en vdd_ip 0" --out build/stress_devices.csv
 	@tail -n +2 benches/stress_devices.csv > build/stress_devices.committed
