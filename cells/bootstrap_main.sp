@@ -44,8 +44,8 @@ xmgbd g_bi trk_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd
 
 * bottom-plate kick-start, ties bot to vin while g_main rises and lets go before it falls
 * The stack conducts only while both trk and smp are high. smp is late at the start of
-* track, so top cannot rise on bot ahead of g_main, and trk is early at its end. It passes
-* only up to vdd - Vth, so xmbi finishes the job at the top of the range.
+* track, so bot is not lifted before the gate drive starts, and trk is early at its end.
+* It passes only up to vdd - Vth, so xmbi finishes the job at the top of the range.
 xmbk1 vin trk kick bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbk2 kick smp bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

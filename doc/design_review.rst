@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
+The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The numbers in the cases are the reviewers' hand estimates from the kit's model cards, not simulations. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
