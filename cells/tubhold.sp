@@ -25,20 +25,24 @@ cw_reldummy rel_dummy vss 5f
 cbp_main bot_main vss 46f
 cbp_dummy bot_dummy vss 31f
 
-* isolated p-wells to their deep n-well on vdd (estimate of drawn well areas)
-* Capacitance is the kit's pw-dnw junction at zero bias (cj and cjsw), as a plain capacitor.
-* Conduction uses the kit's saturation currents on a level-1 diode with no capacitance of its
-* own. The kit's pw2dn diode, and a level-1 diode carrying the junction capacitance, both stop
-* ngspice with "timestep too small" (the second at slow_cold during the supply ramp).
-cpw_main pw_main vdd 33f
-cpw_dummy pw_dummy vdd 19f
-cpw_copy pw_copy vdd 21f
-cpw_bmain bot_main vdd 17f
-cpw_bdummy bot_dummy vdd 14f
+* isolated p-wells to their deep n-well on vdd (estimate of drawn well areas in m2 and m)
+* Capacitance is the kit's pw-dnw junction at zero bias, as a plain capacitor that follows
+* the corner through sw_pw_dnw_cj. Conduction uses the kit's saturation currents on a
+* level-1 diode with no capacitance of its own. The kit's pw2dn diode, and a level-1 diode
+* carrying the junction capacitance, both stop ngspice with "timestep too small" (the
+* second at slow_cold during the supply ramp).
+.param area_main=48e-12 perim_main=38e-6 area_dummy=27e-12 perim_dummy=24e-6
++ area_copy=30e-12 perim_copy=26e-6 area_bmain=24e-12 perim_bmain=22e-6
++ area_bdummy=18e-12 perim_bdummy=20e-6
+cpw_main pw_main vdd {sw_pw_dnw_cj*area_main+3.743e-10*perim_main}
+cpw_dummy pw_dummy vdd {sw_pw_dnw_cj*area_dummy+3.743e-10*perim_dummy}
+cpw_copy pw_copy vdd {sw_pw_dnw_cj*area_copy+3.743e-10*perim_copy}
+cpw_bmain bot_main vdd {sw_pw_dnw_cj*area_bmain+3.743e-10*perim_bmain}
+cpw_bdummy bot_dummy vdd {sw_pw_dnw_cj*area_bdummy+3.743e-10*perim_bdummy}
 .model pw_dnw d level=1 cj=0 cjsw=0 js=1.4693e-5 jsw=7.41e-12 n=1.0791
-dpw_main pw_main vdd pw_dnw area=48e-12 pj=38e-6
-dpw_dummy pw_dummy vdd pw_dnw area=27e-12 pj=24e-6
-dpw_copy pw_copy vdd pw_dnw area=30e-12 pj=26e-6
-dpw_bmain bot_main vdd pw_dnw area=24e-12 pj=22e-6
-dpw_bdummy bot_dummy vdd pw_dnw area=18e-12 pj=20e-6
+dpw_main pw_main vdd pw_dnw area={area_main} pj={perim_main}
+dpw_dummy pw_dummy vdd pw_dnw area={area_dummy} pj={perim_dummy}
+dpw_copy pw_copy vdd pw_dnw area={area_copy} pj={perim_copy}
+dpw_bmain bot_main vdd pw_dnw area={area_bmain} pj={perim_bmain}
+dpw_bdummy bot_dummy vdd pw_dnw area={area_bdummy} pj={perim_bdummy}
 .ends tubhold

@@ -12,9 +12,10 @@ The estimated p-well to deep n-well junctions were first drawn with the kit's
 ``sky130_fd_pr__model__parasitic__diode_pw2dn``. Every run at 0.9 V and 1.7 V stopped with
 "timestep too small" a few ns after the first track edge, and a lone diode driven through
 100 ohm by a 1.7 V pulse failed the same way. The kit card is the cause, not the circuit.
-tubhold.sp now carries the kit's junction parameters (cj from ``sw_pw_dnw_cj``, so it follows
-the corner, with the kit's mj, pb, cjsw, mjsw, php, js and n) on a level-1 diode of our own.
-At 1 V reverse bias it gives the same 24.2 fF as the kit card for 48 um2 and 38 um.
+The kit's junction parameters were first carried on a level-1 diode of our own (cj from
+``sw_pw_dnw_cj``, with the kit's mj, pb, cjsw, mjsw, php, js and n). At 1 V reverse bias it
+gave the same 24.2 fF as the kit card for 48 um2 and 38 um. The next note explains why that
+diode was split in two.
 
 Junction capacitance stops the ramp at slow_cold
 -------------------------------------------------
@@ -23,8 +24,10 @@ The level-1 diode above, with the junction capacitance on it, stopped the startu
 benches at slow_cold with "timestep too small" about 70 ns into the supply ramp, when the
 p-wells float above a nearly unpowered deep n-well with 1.7 V on vin. A copy of the run with
 the diodes replaced by plain capacitors, or with vin at 0 during the ramp, went through. The
-junction is now split in two: its zero-bias capacitance (the kit's cj and cjsw) as a plain
-capacitor, and its conduction on a level-1 diode with no capacitance. Both runs at slow_cold
+junction is now split in two: its zero-bias capacitance (the kit's cj, which follows the
+corner, and cjsw) as a plain capacitor, and its conduction on a level-1 diode with no
+capacitance. A plain capacitor at the zero-bias value overstates the junction in reverse
+bias, so it errs toward a larger load on the wells. Both runs at slow_cold
 now finish.
 
 Generator turn-off pulls on vin
@@ -35,7 +38,8 @@ g_main pull-down both clocked by trk_b, and the bottom-plate input device gated 
 ideal phases the vin port dipped by 27 to 76 mV just before the sample, and the pedestal moved
 by 15 mV over the range. While g_main ramps down, the input device is still on, so whatever
 pulls the bottom plate (the pull-down, or the top plate dragged down through the gate-drive
-PMOS) draws its current out of vin through the 100 ohm source. The fix has three parts. The
+PMOS) draws its current out of vin through the 100 ohm source. These figures come from a
+private exploration deck with ideal phase sources, which was not kept. The fix has three parts. The
 input device has its own gate g_bi, with almost no load, pulled down by trk_b. The g_main
 pull-down is clocked by smp_b, which rises one delay cell later. The bottom-plate pull-down is
 clocked by rel_main, after the non-overlap gap. The bottom plate is then floating when g_main
@@ -78,8 +82,9 @@ vin before g_main rises and lets go before it falls.
 Device stress at 1.98 V, still open
 -----------------------------------
 
-The stress bench at tt and 1.98 V is still above the 2.1 V limit. Each step below is one
-recorded attempt, with the worst pair it left (schematic, tt, 1.98 V).
+The stress bench at tt and 1.98 V is still above the 2.1 V limit. The first row is where we
+started, and each row after it is one recorded attempt, with the worst pair it left
+(schematic, tt, 1.98 V).
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +123,16 @@ extracts it from the kit's layout (``signoff extract``), which adds the junction
 that the kit's SPICE lacks, the same node still reaches 2.29 V in a private copy of the run.
 The release flip-flop needs another cell or a latch of gates. The delay cells show the same
 effect, 2.36 V with the kit's SPICE and 2.32 V extracted (tt, 1.98 V).
+
+Late hld widens the clock block's own skew
+------------------------------------------
+
+Taking hld after hld_b (the gate-drive note above) moved the clock_phases block bench off two
+of its own targets at tt with its 150 fF loads: hld now lags hld_b by 279 ps against 150 ps,
+and its edge is 408 ps against 300 ps (``signoff sim signoff/tubhold.toml clock_phases
+--corner tt``). In the IP hld drives only the dummy generator's gp switches, and no row
+depends on it. The targets stay as they are, and the driver is to be revisited with the
+logic.
 
 Delay cell rejected at ss
 -------------------------
