@@ -26,23 +26,23 @@ switched p-wells.
 ## Results
 
 Every figure below is from the schematic (transistors with estimated wire loads, MIM
-bottom plates and p-well junctions), made by `signoff run signoff/tubhold.toml` on this
-tree on 2026-12-24. Nothing is drawn yet, so no figure comes from an extracted layout or from
+bottom plates and p-well junctions), made by `signoff run signoff/tubhold.toml` inside `.ci/run` on a
+fresh clone of this tree on 2026-12-24. Nothing is drawn yet, so no figure comes from an extracted layout or from
 the model. The specification holds several rows on extracted transistors, and until the core
 is drawn the sign-off command judges them on the schematic.
 A row marked pending is on `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Function error (tt alone) | 20 mV max | 2.77 mV |  |  | met (schematic) |
-| Function error | 20 mV max | 2.77 mV | 1.58 mV | 3.66 mV | met (schematic) |
-| THD, 1.6 Vpp near Nyquist | -62 dB max | -79.9 dB | -78.9 dB | -77.6 dB | met (schematic) |
-| THD, stretch (tt) | -70 dB max | -79.9 dB |  |  | met (schematic, stretch, gates nothing) |
-| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.421 mV | 0.14 mV | 0.717 mV | met (schematic) |
-| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.072 mV |  |  | met (schematic) |
-| Settling error 80 ns after a full-scale step | 0.8 mV max | 6e-05 mV | 9e-06 mV | 0.008 mV | met (schematic) |
-| Droop over 100 ns of hold | 0.4 mV max | 0.0141 mV | 0.0101 mV | 0.0774 mV | met (schematic) |
-| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.42 V | 2.46 V | 2.4 V | pending |
+| Function error (tt alone) | 20 mV max | 2.78 mV |  |  | met (schematic) |
+| Function error | 20 mV max | 2.78 mV | 1.64 mV | 3.61 mV | met (schematic) |
+| THD, 1.6 Vpp near Nyquist | -62 dB max | -80 dB | -79 dB | -77.6 dB | met (schematic) |
+| THD, stretch (tt) | -70 dB max | -80 dB |  |  | met (schematic, stretch, gates nothing) |
+| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.429 mV | 0.206 mV | 0.708 mV | met (schematic) |
+| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.0719 mV |  |  | met (schematic) |
+| Settling error 80 ns after a full-scale step | 0.8 mV max | 0.0001 mV | 1e-05 mV | 0.008 mV | met (schematic) |
+| Droop over 100 ns of hold | 0.4 mV max | 0.014 mV | 0.01 mV | 0.0778 mV | met (schematic) |
+| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.42 V | 2.48 V | 2.41 V | pending |
 | Power (tt) | 60 uW max | 9.43 uW |  |  | met (schematic) |
 | Start-up | 2 cycles max | 1 | 1 | 1 | met (schematic) |
 | P-well forward bias, stress at 1.62 and 1.98 V (project row) | 0.3 V max | 0.228 V | 0.435 V | 0.101 V | pending |
@@ -59,18 +59,23 @@ IP, clock_phases included, at 1.98 V. Both misses behind it are described in the
 The p-well rows miss only at the first instant of the supply ramp at slow_cold, when vdd is 0
 and nothing can hold the wells.
 
-Figures of the plan's budgets that are not locked rows are printed by the benches, unlocked.
-These are from `signoff sim signoff/tubhold.toml pedestal --corner tt` and `... thd --corner tt`
-on the same tree (schematic).
+Figures of the plan's budgets that are not locked rows are printed by the benches, unlocked,
+in the same run (schematic). Where two benches print a figure, both are given (pedestal with DC
+levels / thd with the sine).
 
-| Figure | Bench | Budget | tt |
-|---|---|---|---|
-| boost ratio beta1 | pedestal, thd | 0.95 or more | 0.967 |
-| copy loss epsilon | pedestal | 2% or less | 3.2% at 1.7 V (a fixed 8 mV loss makes 11% at 0.1 V), missed |
-| copy error at the clock edge | thd | 5 mV or less | 2.9 mV |
-| sampling-instant spread | pedestal (DC), thd (sine) | 20 ps or less | 18 ps (DC), 23 ps (sine), missed |
-| clock edge to sampling instant | pedestal | | 1.22 ns |
-| constant pedestal | pedestal | 8 mV or less | -2.6 mV |
+| Figure | Budget | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| boost ratio beta1, lowest | 0.95 or more | 0.967 / 0.968 | 0.970 / 0.971 | 0.962 / 0.964 |
+| copy loss epsilon, largest share | 2% or less | 11% / 11% | 11% / 12% | 14% / 13% |
+| copy error at the clock edge (thd) | 5 mV or less | 2.9 mV | 3.3 mV | 2.8 mV |
+| sampling-instant spread | 20 ps or less | 17 / 21 ps | 38 / 34 ps | 18 / 18 ps |
+
+The largest share of epsilon falls at the 0.1 V level, where a loss of about 10 mV that does
+not scale with the input dominates. Read from the record of `signoff sim signoff/tubhold.toml pedestal --corner tt` (the
+same circuit at tt), the loss grows by about 27 mV per volt above that, a share of 2.7%. Both are over the 2% budget. The
+spread misses its budget at slow_cold and with the sine at tt. Both misses are on the
+pending list. The constant pedestal (budget 8 mV) is -2.6 mV at tt, -1.6 mV at
+slow_cold and -3.3 mV at fast_hot.
 
 ## Sign-off
 
