@@ -3,6 +3,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 FUNCTION_RUN := build/signoff/tubhold.sim.function/spec/function/tt
+PROBES := $(PYTHON) -m tubhold.probes --top cells/tubhold.sp --cells cells --kit-cells '$(KIT_CELLS)' \
+	--instance "xdut vin vout clk en vdd_ip 0"
 
 .PHONY: all test pytest signoff run probes probes-check
 
@@ -21,13 +23,11 @@ signoff:
 probes: benches/stress_devices.csv
 
 benches/stress_devices.csv: cells/*.sp tubhold/probes.py
-	$(PYTHON) -m tubhold.probes --top cells/tubhold.sp --cells cells --kit-cells '$(KIT_CELLS)' \
-		--instance "xdut vin vout clk en vdd_ip 0" --out $@
+	$(PROBES) --out $@
 
 probes-check:
 	@mkdir -p build
-	$(PYTHON) -m tubhold.probes --top cells/tubhold.sp --cells cells --kit-cells '$(KIT_CELLS)' \
-		--instance "xdut vin vout clk en vdd_ip 0" --out build/stress_devices.csv
+	$(PROBES) --out build/stress_devices.csv
 	@tail -n +2 benches/stress_devices.csv > build/stress_devices.committed
 	@tail -n +2 build/stress_devices.csv > build/stress_devices.fresh
 	@cmp -s build/stress_devices.committed build/stress_devices.fresh || \

@@ -4,6 +4,8 @@
 * copy switch, a scaled main switch in its own switched p-well
 * 8 um on 3 pF keeps the copy's time constant within 0.4 ns of the main path's.
 xcopy vin g_main vcopy pw_copy sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* well switches, 1 um (about 700 ohm at tt) on the well's deep n-well junction (near
+* 21 fF, tubhold.sp estimate) and the copy switch's junctions: tens of ps
 xmcwt vin g_main pw_copy pw_copy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -38,18 +40,25 @@ xcb9 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb10 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * top-plate precharge and gate drive, n-wells on top
+* 2 um each: g_dummy drives the 7 um dummy, half of g_main's gate load, so half the
+* main generator's 4 um gate drive; the precharge refills a smaller cap than the main one
 xmpc vdd g_dummy top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgd g_dummy gp top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate-drive PMOS control, clocked by hld
+* 1 um each: gp carries only the 2 um gate of xmgd
 xmgpp gp hld vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgpn gp g_dummy bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgpk gp hld bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bottom plate, from vcopy in hold
+* xmbi 2 um, about 350 ohm (tt), near 0.7 ns on the 2.1 pF plate; xmbn 1 um empties it
+* in a few ns of the track phase
 xmbi vcopy g_dummy bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbn bot hld_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * g_dummy pull-down, 5 V device
+* 2 um: a fifth of the main pull-down for half its load, as g_dummy's fall sets no
+* sampling instant; it only has to be low before trk rises
 xmpd g_dummy hld_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 .ends bootstrap_dummy

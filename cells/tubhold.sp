@@ -34,11 +34,13 @@ cbp_dummy bot_dummy vss 31f
 .param area_main=48e-12 perim_main=38e-6 area_dummy=27e-12 perim_dummy=24e-6
 + area_copy=30e-12 perim_copy=26e-6 area_bmain=24e-12 perim_bmain=22e-6
 + area_bdummy=18e-12 perim_bdummy=20e-6
-cpw_main pw_main vdd {sw_pw_dnw_cj*area_main+3.743e-10*perim_main}
-cpw_dummy pw_dummy vdd {sw_pw_dnw_cj*area_dummy+3.743e-10*perim_dummy}
-cpw_copy pw_copy vdd {sw_pw_dnw_cj*area_copy+3.743e-10*perim_copy}
-cpw_bmain bot_main vdd {sw_pw_dnw_cj*area_bmain+3.743e-10*perim_bmain}
-cpw_bdummy bot_dummy vdd {sw_pw_dnw_cj*area_bdummy+3.743e-10*perim_bdummy}
+* sidewall capacitance per metre, the kit card's cjsw (the same at every corner)
+.param cjsw_pw_dnw=3.743e-10
+cpw_main pw_main vdd {sw_pw_dnw_cj*area_main+cjsw_pw_dnw*perim_main}
+cpw_dummy pw_dummy vdd {sw_pw_dnw_cj*area_dummy+cjsw_pw_dnw*perim_dummy}
+cpw_copy pw_copy vdd {sw_pw_dnw_cj*area_copy+cjsw_pw_dnw*perim_copy}
+cpw_bmain bot_main vdd {sw_pw_dnw_cj*area_bmain+cjsw_pw_dnw*perim_bmain}
+cpw_bdummy bot_dummy vdd {sw_pw_dnw_cj*area_bdummy+cjsw_pw_dnw*perim_bdummy}
 .model pw_dnw d level=1 cj=0 cjsw=0 js=1.4693e-5 jsw=7.41e-12 n=1.0791
 dpw_main pw_main vdd pw_dnw area={area_main} pj={perim_main}
 dpw_dummy pw_dummy vdd pw_dnw area={area_dummy} pj={perim_dummy}

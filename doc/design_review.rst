@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The numbers in the cases are the reviewers' hand estimates from the kit's model cards, not simulations. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
+The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The numbers in the cases are the reviewers' hand estimates from the kit's model cards, not simulations. Cases C1 to C3 come from a second reading of the plan and the specification, also with no simulation; C2 and C3 were then run in the benches named in their rows, and C1 waits for the logic and the flow. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -82,4 +82,4 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - C3. The p-well forward bias was checked only at 1.98 V, where it cannot appear (at 1.62 V with vin = 1.7 V it is +0.08 V), and startup raised en at 90% of vdd, against the operating rule at slow_cold
      - moderate
      - stress also runs at 1.62 V, and the project row ``pwell_forward`` fails a forward bias above 0.3 V at both supplies. startup ramps vdd in 1 us and raises en at 1.05 us, after vdd has reached its final value.
-     - stress at 1.98 V and at 1.62 V (``pwell_forward``), and startup, which prints its cycles.
+     - stress at 1.98 V and at 1.62 V (``pwell_forward``), and startup (``startup_pwell_forward``). Both rows are still open and on the pending list: 0.43 V at slow_cold at the unpowered start of the supply ramp.

@@ -151,5 +151,5 @@ vin.
 
 ## Notes on the kit and tools
 
-- The kit's `pw2dn` parasitic diode stops ngspice's transient, so the p-well junction estimates use a level-1 diode with the kit's junction parameters (see the design notes).
+- The kit's `pw2dn` parasitic diode stops ngspice's transient, so the p-well junction estimates carry the kit's junction parameters in two parts: the zero-bias capacitance as a plain capacitor that follows the corner, and the conduction on a level-1 diode (see the design notes).
 - `sky130_fd_sc_hd__dlygate4sd3_1` fails ngspice's model check at ss, so the delay cells are `clkdlybuf4s50_1`.
