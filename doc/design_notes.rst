@@ -75,9 +75,11 @@ Bottom plate emptied at track start
 
 With the weak 5 V PMOS that lifts g_bi, g_main rose faster than g_bi at track start. Until the
 input device turned on, g_main drew its charge from the two floating plates in series, which
-pulled the bottom plate to -0.52 V (2.2 V across the input device at 1.98 V). g_bi's PMOS is now
-2 um wide, g_main's 2 um, and a small kick-start device clocked by trk ties the bottom plate to
-vin before g_main rises and lets go before it falls.
+pulled the bottom plate to -0.52 V (2.2 V across the input device at 1.98 V). g_bi's PMOS was
+widened to 2 um, and a small kick-start device clocked by trk was added to tie the bottom plate
+to vin before g_main rises and let go before it falls. The stress attempts below later made the
+kick-start a stack clocked by trk and smp and set g_bi's PMOS to 1 um and the gate drive to
+4 um.
 
 Device stress at 1.98 V, still open
 -----------------------------------
