@@ -8,9 +8,11 @@ vsup vdd_ip 0 pwl(0 0 1u {vdd})
 vclkrun clk_run 0 pulse(0 {vdd} 10n 200p 200p 89.8n 200n)
 bclk clk_src 0 v = v(clk_run)*(u(3705n-time)+u(time-13805n))
 
-* en up in mid-track, down in mid-hold, up in mid-hold, down in mid-track, up in mid-hold
-ven en_src 0 pwl(0 0 1050n 0 1050.2n {vdd} 1750n {vdd} 1750.2n 0 1950n 0 1950.2n {vdd}
-+ 2450n {vdd} 2450.2n 0 2550n 0 2550.2n {vdd})
+* en up in mid-track, down in mid-hold with vcopy at 1.7 V, up in mid-hold, down in
+* mid-track with vin at 1.7 V, up in mid-hold
+* The mid-hold drop comes 25 ns into the hold, so that its first 20 ns end before vin steps.
+ven en_src 0 pwl(0 0 1050n 0 1050.2n {vdd} 1525n {vdd} 1525.2n 0 1750n 0 1750.2n {vdd}
++ 2250n {vdd} 2250.2n 0 2350n 0 2350.2n {vdd})
 
 * full-scale steps, two clock periods of the thd sine around its steepest slope,
 * then 1.7 V held while vin sits at 0.1 V

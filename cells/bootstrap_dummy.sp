@@ -1,5 +1,5 @@
 * bootstrap_dummy: copy of the sample, and the boosted gate drive of the dummy
-.subckt bootstrap_dummy vin g_main hld hld_b rel_main g_dummy vcopy pw_copy bot vdd vss
+.subckt bootstrap_dummy vin g_main hld hld_b rel_main rel_dummy g_dummy vcopy pw_copy bot vdd vss
 
 * copy switch, a scaled main switch in its own switched p-well
 * 8 um on 3 pF keeps the copy's time constant within 0.4 ns of the main path's.
@@ -54,8 +54,10 @@ xmgpk gp hld bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * bottom plate, from vcopy in hold
 * xmbi 2 um, about 350 ohm (tt), near 0.7 ns on the 2.1 pF plate; xmbn 1 um empties it
 * in a few ns of the track phase
+* xmbn waits for rel_dummy, after g_dummy is low. On hld_b it pulled bot down while xmbi
+* was still on and drained vcopy, by 58 mV in a disable in mid-hold (stress, tt).
 xmbi vcopy g_dummy bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbn bot hld_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn bot rel_dummy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * g_dummy pull-down, 5 V device
 * 2 um: a fifth of the main pull-down for half its load, as g_dummy's fall sets no

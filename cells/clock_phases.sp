@@ -49,7 +49,13 @@ xsmp trk_b trk_d1 vss vss vdd vdd smp_b sky130_fd_sc_hd__and2_4 $ drives the 5 V
 xsmpinv smp_b vss vss vdd vdd smp sky130_fd_sc_hd__clkinv_2 $ light load, gp switches only
 
 * p-well and bottom-plate releases, also held high while disabled
-xrelmain hld_b run vss vss vdd vdd rel_main sky130_fd_sc_hd__nand2_1 $ hold, or disabled
-xreldummy trk_b run vss vss vdd vdd rel_dummy sky130_fd_sc_hd__nand2_1 $ track, or disabled
+* A disable must release a well only after its gate is low, as a clk edge does, so
+* run alone may not raise them: each keep signal stays high until the delayed
+* feedback of its own phase shows that phase off.
+xruninv run vss vss vdd vdd run_n sky130_fd_sc_hd__inv_1 $ light load, two gate inputs
+xkeepmain run_n trk_fb vss vss vdd vdd keep_main sky130_fd_sc_hd__nand2_1 $ running, or track long off
+xkeepdummy run_n hld_fb vss vss vdd vdd keep_dummy sky130_fd_sc_hd__nand2_1 $ running, or hold long off
+xrelmain hld_b keep_main vss vss vdd vdd rel_main sky130_fd_sc_hd__nand2_1 $ hold, or disabled
+xreldummy trk_b keep_dummy vss vss vdd vdd rel_dummy sky130_fd_sc_hd__nand2_1 $ track, or disabled
 
 .ends clock_phases

@@ -3,7 +3,7 @@
 
 xclk clk en trk trk_b smp smp_b hld hld_b rel_main rel_dummy vdd vss clock_phases
 xbm vin trk trk_b smp smp_b rel_main g_main bot_main vdd vss bootstrap_main
-xbd vin g_main hld hld_b rel_main g_dummy vcopy pw_copy bot_dummy vdd vss bootstrap_dummy
+xbd vin g_main hld hld_b rel_main rel_dummy g_dummy vcopy pw_copy bot_dummy vdd vss bootstrap_dummy
 xsw vin vout g_main g_dummy vcopy rel_main rel_dummy pw_main pw_dummy vdd vss switch_pair
 
 * wire loads (estimate until the core is drawn)

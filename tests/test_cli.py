@@ -106,13 +106,16 @@ def test_thd_command(tmp_path):
 def test_stress_command(tmp_path):
     time = np.linspace(0, 1e-6, 11)
     write_raw(tmp_path / "stress.raw", ["time", "v(a)", "v(b)"], [time, np.full(11, 2.0), np.full(11, -0.1)])
-    (tmp_path / "devices.csv").write_text("# generated\nname,model,d,g,s,b\nx1,sky130_fd_pr__nfet_01v8,a,b,0,0\n")
+    (tmp_path / "run.sp").write_text("* deck\nxdut a b tub\n.subckt tub p q\nx1 p q 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
     (tmp_path / "pwells.csv").write_text("name,pwell,dnw\np1,b,a\n")
-    result = run("stress", tmp_path / "stress.raw", "--devices", tmp_path / "devices.csv",
-                 "--pwells", tmp_path / "pwells.csv")
+    (tmp_path / "blocks.csv").write_text("block,prefix\nswitch,xdut\n")
+    result = run("stress", tmp_path / "stress.raw", "--netlist", tmp_path / "run.sp",
+                 "--pwells", tmp_path / "pwells.csv", "--blocks", tmp_path / "blocks.csv")
     assert result.returncode == 0, result.stderr
-    assert figures_of(result.stdout) == pytest.approx({"max_pair_v": 2.1, "pwell_forward_v": -2.1})
-    assert "worst device: x1 (sky130_fd_pr__nfet_01v8) pair d-g at 0 s" in result.stdout
+    assert figures_of(result.stdout) == pytest.approx(
+        {"max_pair_v": 2.1, "pwell_forward_v": -2.1, "max_pair_switch_v": 2.1}
+    )
+    assert "worst device: xdut.x1 (sky130_fd_pr__nfet_01v8) pair d-g at 0 s" in result.stdout
 
 
 def _broken(tmp_path, pedestal_raw):
@@ -172,7 +175,7 @@ def test_bad_inputs_to_other_commands(tmp_path, capsys, pedestal_raw, command):
         (["droop", "--periods", "-1"], "negative edge number"),
         (["pedestal", "--skip", "-2"], "is negative"),
         (["settling"], "--periods"),
-        (["stress"], "--devices"),
+        (["stress"], "--netlist"),
         (["mismatch", "--skip", "x"], "not a whole number"),
         (["generator"], "--vdd"),
         (["generator", "--vdd", "0"], "not a positive number"),

@@ -6,6 +6,7 @@ import sys
 
 from tubhold import MeasurementError, figures
 from tubhold.generator import generator
+from tubhold.probes import device_table
 from tubhold.raw import read_raw
 from tubhold.stress import stress
 
@@ -74,8 +75,11 @@ def _parser():
 
     command = commands.add_parser("stress")
     command.add_argument("raw")
-    command.add_argument("--devices", required=True)
+    command.add_argument("--netlist", required=True, help="the deck that the run simulated")
+    command.add_argument("--instance", default="xdut", help="instance of the IP in that deck")
     command.add_argument("--pwells", required=True)
+    command.add_argument("--blocks", required=True)
+    command.add_argument("--disables", type=_count, default=0, help="falls of en_src to watch")
     return parser
 
 
@@ -99,7 +103,8 @@ def measure(arguments):
         return figures.droop(record, arguments.periods)
     if arguments.figure == "startup":
         return figures.startup(record, arguments.tolerance_mv, arguments.min_after)
-    return stress(record, arguments.devices, arguments.pwells)
+    devices = device_table(arguments.netlist, arguments.instance)
+    return stress(record, devices, arguments.pwells, arguments.blocks, arguments.disables)
 
 
 def main(argv=None):

@@ -1,10 +1,5 @@
-"""Device table of the stress bench, from the flattened tubhold netlist."""
+"""Device table of the stress bench, from the netlist that the run simulated."""
 
-import argparse
-import os
-import shlex
-import sys
-import tempfile
 from pathlib import Path
 
 from tubhold import MeasurementError
@@ -94,9 +89,25 @@ def _positional(tokens):
     return kept
 
 
-def read_subcircuits(path, library, globals_):
-    """Add every .subckt of a SPICE file to library. Returns the names in file order."""
+def _include_path(tokens, base, where):
+    if len(tokens) < 2:
+        raise MeasurementError(f"{where}: .include without a file")
+    return (base / tokens[1].strip("'\"")).resolve()
+
+
+def read_netlist(path, library, globals_, top, seen=None):
+    """Add every .subckt of a SPICE file and of the files it includes to library, and the
+    elements outside any .subckt to top.
+
+    As in ngspice, the first definition of a subcircuit is the one kept. Files of the kit's
+    device models are not read, because their subcircuits carry the devices' own names and
+    the devices must stay leaves of the table.
+    """
     path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return
+    seen.add(path.resolve())
     try:
         text = path.read_text(encoding="utf-8", errors="replace")
     except FileNotFoundError:
@@ -104,7 +115,6 @@ def read_subcircuits(path, library, globals_):
     except OSError as error:
         raise MeasurementError(f"{path}: cannot be read ({error.strerror})") from None
 
-    names = []
     current = None
     for number, line in _logical_lines(path, text):
         tokens = _tokens(line)
@@ -116,23 +126,29 @@ def read_subcircuits(path, library, globals_):
             fields = _positional(tokens[1:])
             if not fields:
                 raise MeasurementError(f"{where}: .subckt without a name")
-            name = fields[0]
-            if name in library:
-                raise MeasurementError(f"{where}: subcircuit {name} is already defined in {library[name].source}")
-            current = Subcircuit(name, fields[1:], where)
-            library[name] = current
-            names.append(name)
+            current = Subcircuit(fields[0], fields[1:], where)
+            library.setdefault(current.name, current)
         elif keyword == ".ends":
             if current is None:
                 raise MeasurementError(f"{where}: .ends without .subckt")
             current = None
         elif keyword == ".global":
             globals_.update(token.lower() for token in tokens[1:])
-        elif current is not None and keyword[0] in "xm":
-            current.elements.append((where, tokens))
+        elif keyword in (".include", ".inc"):
+            if current is not None:
+                raise MeasurementError(f"{where}: .include inside {current.name}")
+            included = _include_path(tokens, path.parent, where)
+            if "libs.tech" not in included.parts:
+                read_netlist(included, library, globals_, top, seen)
+        elif keyword.startswith("."):
+            continue
+        elif current is not None:
+            if keyword[0] in "xm":
+                current.elements.append((where, tokens))
+        elif keyword[0] == "x":
+            top.elements.append((where, tokens))
     if current is not None:
         raise MeasurementError(f"{path}: .subckt {current.name} has no .ends")
-    return names
 
 
 def _kit_kind(model):
@@ -206,80 +222,23 @@ def _expand(library, subcircuit, prefix, ports, globals_, rows, stack):
         rows.append((path, model) + tuple(net(node) for node in nodes))
 
 
-def _command_line(argv):
-    """The generating command, with $PDK_ROOT put back so that the line reads the same on every machine."""
-    text = shlex.join(["python3", "-m", "tubhold.probes"] + list(argv))
-    root = os.environ.get("PDK_ROOT")
-    if root:
-        text = text.replace(root.rstrip("/") + "/", "$PDK_ROOT/")
-    return text
-
-
-def generate(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m tubhold.probes", description="Stress probe table.")
-    parser.add_argument("--top", required=True, help="netlist whose first .subckt is the top level")
-    parser.add_argument("--cells", required=True, help="folder whose *.sp files hold the subcircuits")
-    parser.add_argument("--kit-cells", required=True, help="standard-cell SPICE file of the kit")
-    parser.add_argument("--instance", required=True, help="instance name followed by the nets on its ports")
-    parser.add_argument("--out", required=True)
-    arguments = parser.parse_args(argv)
-
-    fields = arguments.instance.lower().split()
-    if len(fields) < 2:
-        raise MeasurementError(f"--instance {arguments.instance!r} needs a name and its nets")
-
-    cells = Path(arguments.cells)
-    if not cells.is_dir():
-        raise MeasurementError(f"{cells}: no such folder")
-    top_path = Path(arguments.top)
-    files = sorted(cells.glob("*.sp"))
-    if not top_path.is_file():
-        raise MeasurementError(f"{top_path}: no such file")
-    if top_path.resolve() not in {path.resolve() for path in files}:
-        files.insert(0, top_path)
-
+def device_table(deck, instance):
+    """Rows (name, model, d, g, s, b) of every 1.8 V MOSFET under one instance of the deck
+    that a run simulated, with its nets as the raw file names them."""
     library = {}
     globals_ = set()
-    top_names = None
-    for path in files:
-        names = read_subcircuits(path, library, globals_)
-        if path.resolve() == top_path.resolve():
-            top_names = names
-    read_subcircuits(arguments.kit_cells, library, globals_)
-    if not top_names:
-        raise MeasurementError(f"{top_path}: no .subckt")
+    top = Subcircuit("", [], str(deck))
+    read_netlist(deck, library, globals_, top)
 
-    rows = flatten(library, top_names[0], fields[0], fields[1:], globals_)
-    if not rows:
-        raise MeasurementError(f"{top_names[0]} contains no 1.8 V MOSFET")
-
-    # Write beside the target and rename, so a failed run leaves the old table as it was.
-    out = Path(arguments.out)
-    lines = [f"# generated by {_command_line(argv)}", "name,model,d,g,s,b"]
-    lines += [",".join(row) for row in rows]
-    temporary = None
-    try:
-        handle, temporary = tempfile.mkstemp(dir=out.parent, prefix=out.name, suffix=".tmp")
-        with os.fdopen(handle, "w", encoding="utf-8") as stream:
-            stream.write("\n".join(lines) + "\n")
-        os.replace(temporary, out)
-    except OSError as error:
-        if temporary and os.path.exists(temporary):
-            os.unlink(temporary)
-        raise MeasurementError(f"{out}: cannot be written ({error.strerror})") from None
-    return out, len(rows)
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        out, count = generate(argv)
-    except MeasurementError as error:
-        print(f"tubhold.probes: error: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {count} devices to {out}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    for where, tokens in top.elements:
+        fields = _positional(tokens)
+        if fields[0] != instance.lower():
+            continue
+        model = fields[-1]
+        if model not in library:
+            raise MeasurementError(f"{where}: {instance} is an instance of {model}, which no file defines")
+        rows = flatten(library, model, fields[0], fields[1:-1], globals_)
+        if not rows:
+            raise MeasurementError(f"{model} contains no 1.8 V MOSFET")
+        return rows
+    raise MeasurementError(f"{deck}: no instance {instance} at the top level")

@@ -7,11 +7,18 @@ import numpy as np
 
 from tubhold import MeasurementError
 from tubhold.figures import Result
+from tubhold.held import edges
 
 DEVICE_COLUMNS = ["name", "model", "d", "g", "s", "b"]
 PWELL_COLUMNS = ["name", "pwell", "dnw"]
+BLOCK_COLUMNS = ["block", "prefix"]
 PAIRS = [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]
 GROUND = {"0", "gnd"}
+
+# the harness's source resistor, and how long after en falls a disable is watched
+SOURCE_OHMS = 100.0
+DISABLE_WINDOW = 20e-9
+COPY = "xdut.vcopy"
 
 
 def read_table(path, columns):
@@ -58,7 +65,8 @@ class _Nodes:
             for column in columns:
                 node = row[column]
                 if node.lower() not in GROUND and not self.record.has(node):
-                    self.missing.append(f"{node} ({row['name']}, line {number})")
+                    where = f", line {number}" if number is not None else ""
+                    self.missing.append(f"{node} ({row['name']}{where})")
         if self.missing:
             shown = ", ".join(self.missing[:10])
             more = f" and {len(self.missing) - 10} more" if len(self.missing) > 10 else ""
@@ -76,22 +84,57 @@ class _Nodes:
         return self.cache[key]
 
 
-def stress(record, devices_path, pwells_path):
-    devices = read_table(devices_path, DEVICE_COLUMNS)
+def read_blocks(path):
+    """Block rules as (line number, block, prefix), in the order that they are tried."""
+    return [(number, row["block"], row["prefix"].lower()) for number, row in read_table(path, BLOCK_COLUMNS)]
+
+
+def _under(node, prefix):
+    return node == prefix or node.startswith(prefix + ".") or node.startswith(prefix + "_")
+
+
+def block_of(row, rules):
+    """The first block whose prefix starts the device's name or one of its nets."""
+    names = [row["name"].lower()] + [row[column].lower() for column in DEVICE_COLUMNS[2:]]
+    for _, block, prefix in rules:
+        if any(_under(name, prefix) for name in names):
+            return block
+    raise MeasurementError(f"device {row['name']} matches no block rule")
+
+
+def _disables(record, count):
+    """Times of the falls of en_src, which must be exactly count, each with DISABLE_WINDOW of record after it."""
+    falls = [time for time in edges(record, "en_src", rising=False) if time + DISABLE_WINDOW <= record.end]
+    if len(falls) != count:
+        raise MeasurementError(
+            f"{record.path}: {len(falls)} falls of en_src with {DISABLE_WINDOW * 1e9:g} ns of record after them, "
+            f"expected {count}"
+        )
+    return falls
+
+
+def stress(record, devices, pwells_path, blocks_path, disables=0):
     pwells = read_table(pwells_path, PWELL_COLUMNS)
-    nodes = _Nodes(record, devices_path)
+    rules = read_blocks(blocks_path)
+    devices = [(None, dict(zip(DEVICE_COLUMNS, row))) for row in devices]
+    if not devices:
+        raise MeasurementError("the device table is empty")
+    nodes = _Nodes(record, "the device table")
     nodes.check(devices, DEVICE_COLUMNS[2:])
     nodes.table = pwells_path
     nodes.check(pwells, PWELL_COLUMNS[1:])
 
-    # largest pair voltage
-    worst_pair = None
+    # largest pair voltage, overall and in each block
+    worst = {block: None for _, block, _ in rules}
     for _, row in devices:
+        block = block_of(row, rules)
         for first, second in PAIRS:
             difference = np.abs(nodes.voltage(row[first]) - nodes.voltage(row[second]))
             index = int(np.argmax(difference))
-            if worst_pair is None or difference[index] > worst_pair[0]:
-                worst_pair = (float(difference[index]), row, f"{first}-{second}", float(record.time[index]))
+            if worst[block] is None or difference[index] > worst[block][0]:
+                worst[block] = (float(difference[index]), row, f"{first}-{second}", float(record.time[index]))
+    found = [entry for entry in worst.values() if entry is not None]
+    worst_pair = max(found, key=lambda entry: entry[0])
 
     # largest p-well forward bias
     worst_well = None
@@ -101,14 +144,33 @@ def stress(record, devices_path, pwells_path):
         if worst_well is None or forward[index] > worst_well[0]:
             worst_well = (float(forward[index]), row, float(record.time[index]))
 
-    value, row, pair, time = worst_pair
     result = Result()
-    result.figures.append(("max_pair_v", value))
+    result.figures.append(("max_pair_v", worst_pair[0]))
     result.figures.append(("pwell_forward_v", worst_well[0]))
+    for block, entry in worst.items():
+        if entry is None:
+            raise MeasurementError(f"{blocks_path}: block {block} has no 1.8 V device in the table")
+        result.figures.append((f"max_pair_{block}_v", entry[0]))
+
+    # current from the source and loss of vcopy just after each disable
+    if disables:
+        source = (record.vector("vin_src") - record.vector("vin")) / SOURCE_OHMS
+        copy = record.vector(COPY)
+        currents, drops = [], []
+        for start in _disables(record, disables):
+            window = (record.time >= start) & (record.time <= start + DISABLE_WINDOW)
+            currents.append(float(np.abs(source[window]).max()))
+            drops.append(float(copy[window][0] - copy[window].min()))
+        result.figures.append(("disable_source_ua", max(currents) * 1e6))
+        result.figures.append(("disable_vcopy_drop_mv", max(drops) * 1e3))
+
+    value, row, pair, time = worst_pair
     result.notes.append(f"worst device: {row['name']} ({row['model']}) pair {pair} at {time:.6g} s")
     value, row, time = worst_well
     result.notes.append(
         f"worst p-well: {row['name']} ({row['pwell']} over {row['dnw']}) at {time:.6g} s"
     )
+    for block, (value, row, pair, time) in worst.items():
+        result.notes.append(f"worst in {block}: {row['name']} pair {pair} at {time:.6g} s")
     result.notes.append(f"checked {len(devices)} devices and {len(pwells)} p-wells over {len(record.time)} points")
     return result

@@ -1,4 +1,4 @@
-* probe generator case: a stand-in for the kit's standard-cell file, hand-written
+* probe table case: a stand-in for the kit's standard-cell file, hand-written
 .subckt kit_buf A VGND VNB VPB VPWR X
 X0 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 X1 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u

@@ -1,4 +1,4 @@
-* probe generator case: blocks, hand-written
+* probe table case: blocks, hand-written
 
 .subckt gen clk en gate vdd vss
 xbuf clk vss vss vdd vdd clk_b kit_buf

@@ -1,4 +1,4 @@
-* probe generator case: top level, hand-written
+* probe table case: top level, hand-written
 .subckt tubhold vin vout clk en vdd vss
 xgen clk en g_main vdd vss gen
 xsw vin vout g_main vss switch
