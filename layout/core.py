@@ -1,0 +1,437 @@
+# Drawn core of tubhold on SKY130, written with klayout.db (units in um)
+import math
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# gate length, thick oxide, implant
+DEVICES = {
+    "nfet_01v8": (0.15, False, "nsdm"),
+    "pfet_01v8": (0.15, False, "psdm"),
+    "nfet_g5v0d10v5": (0.5, True, "nsdm"),
+}
+
+# metal stack: cut between a level and the next, its size and spacing, and the
+# enclosure of the cut by either metal on the short and on the long side
+METALS = ["li", "met1", "met2", "met3", "met4"]
+CUTS = {
+    "li": ("mcon", 0.17, 0.19, (0.03, 0.06)),
+    "met1": ("via", 0.15, 0.17, (0.055, 0.085)),
+    "met2": ("via2", 0.2, 0.2, (0.065, 0.085)),
+    "met3": ("via3", 0.2, 0.2, (0.065, 0.09)),
+}
+MIN_AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
+
+CONTACT = 0.17
+STRIP = 0.30
+IMPLANT = 0.125
+TAP = 0.34
+MIM_UNIT = 10.0
+MIM_SPACE = 0.84
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.label_index = {key: self.layout.layer(*value) for key, value in LABELS.items()}
+
+    def shapes(self, layer):
+        return self.top.shapes(self.index[layer])
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+def box(drawing, layer, x1, y1, x2, y2):
+    shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    drawing.shapes(layer).insert(shape)
+    return shape
+
+
+def put(drawing, layer, shape):
+    drawing.shapes(layer).insert(shape)
+    return shape
+
+
+def region(drawing, shapes):
+    result = db.Region()
+    for shape in shapes:
+        result.insert(shape.to_itype(drawing.layout.dbu))
+    return result
+
+
+def put_region(drawing, layer, area):
+    drawing.shapes(layer).insert(area.merged())
+
+
+def grow(shape, dx, dy=None):
+    return shape.enlarged(dx, dx if dy is None else dy)
+
+
+def bound(shapes):
+    result = db.DBox()
+    for shape in shapes:
+        result += shape
+    return result
+
+
+def cuts(drawing, layer, area, size, space, margin_x, margin_y):
+    """Fill a box with a centred array of square cuts and return their boxes."""
+    inner_w = area.width() - 2 * margin_x
+    inner_h = area.height() - 2 * margin_y
+    columns = int(math.floor((inner_w + space) / (size + space) + 1e-6))
+    rows = int(math.floor((inner_h + space) / (size + space) + 1e-6))
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for {layer} in {area}")
+    pitch = size + space
+    x0 = snap(area.left + (area.width() - (columns * pitch - space)) / 2)
+    y0 = snap(area.bottom + (area.height() - (rows * pitch - space)) / 2)
+    placed = []
+    for row in range(rows):
+        for column in range(columns):
+            x = x0 + column * pitch
+            y = y0 + row * pitch
+            placed.append(box(drawing, layer, x, y, x + size, y + size))
+    return placed
+
+
+def snap(value, grid=0.005):
+    return round(math.floor(value / grid + 1e-6) * grid, 3)
+
+
+def margins(area, short, long):
+    """Enclosure on x and y: the long side of the box takes the larger value."""
+    return (long, short) if area.width() >= area.height() else (short, long)
+
+
+# contacts
+
+def tap_contacts(drawing, area):
+    """licon and mcon rows along a tap, with li and met1 over it."""
+    cuts(drawing, "licon", area, CONTACT, 0.17, *margins(area, 0.085, 0.12))
+    cuts(drawing, "mcon", area, CONTACT, 0.19, *margins(area, 0.085, 0.12))
+
+
+def tap(drawing, area, kind, thick=False):
+    """Substrate or well tap: kind "p" (psdm) or "n" (nsdm). Returns its met1."""
+    put(drawing, "tap", area)
+    put(drawing, "psdm" if kind == "p" else "nsdm", grow(area, IMPLANT))
+    if thick:
+        put(drawing, "hvi", grow(area, 0.3))
+    tap_contacts(drawing, area)
+    put(drawing, "li", area)
+    return put(drawing, "met1", area)
+
+
+def pad(shape, layer):
+    """Grow a metal pad to its minimum area."""
+    if shape.width() * shape.height() >= MIN_AREA[layer]:
+        return shape
+    side = snap(math.sqrt(MIN_AREA[layer]) + 0.01)
+    dx = max(0.0, (side - shape.width()) / 2)
+    dy = max(0.0, (side - shape.height()) / 2)
+    return grow(shape, snap(dx + 0.004), snap(dy + 0.004))
+
+
+def via_stack(drawing, area, bottom, top):
+    """Cuts and metal from level bottom to level top (li, met1 .. met4) in one box."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    for level in range(first, last):
+        cut, size, space, (short, long) = CUTS[METALS[level]]
+        cuts(drawing, cut, area, size, space, *margins(area, short, long))
+    for level in range(first, last + 1):
+        put(drawing, METALS[level], pad(area, METALS[level]))
+    return area
+
+
+def label(drawing, layer, text, area):
+    """Port label in the top cell, on the metal's label datatype."""
+    drawing.top.shapes(drawing.label_index[layer]).insert(db.DText(text, db.DTrans(area.center())))
+
+
+# MOSFET finger row
+
+def finger_row(drawing, x, y, device, width, nets, end_width=STRIP, gate_side="right"):
+    """Fingers of one device with shared strips; nets names every strip, left to right.
+
+    (x, y) is the lower-left corner of the diffusion. The gates run up to one poly bar
+    with a single contact beside the row. Returns the strips (net, diff, met1), the
+    gate contact's met1, the diffusion and the bounding box of everything drawn.
+    """
+    length, thick, implant = DEVICES[device]
+    fingers = len(nets) - 1
+    if fingers < 1:
+        raise ValueError("a row needs two strips or more")
+    if end_width < 0.28:
+        raise ValueError("end strips narrower than 0.28 leave no room for licon")
+    widths = [STRIP] * len(nets)
+    widths[0] = widths[-1] = end_width
+
+    strips, gates = [], []
+    left = x
+    for index, strip_width in enumerate(widths):
+        strips.append(db.DBox(left, y, left + strip_width, y + width))
+        left += strip_width
+        if index < fingers:
+            gates.append(left)
+            left += length
+    diff = box(drawing, "diff", x, y, left, y + width)
+    put(drawing, implant, grow(diff, IMPLANT))
+
+    # strip contacts
+    result = []
+    for net, strip in zip(nets, strips):
+        centre = strip.center().x
+        column = db.DBox(centre - CONTACT / 2, y, centre + CONTACT / 2, y + width)
+        licons = cuts(drawing, "licon", column, CONTACT, 0.17, 0, 0.06)
+        span = db.DBox(column.left, licons[0].bottom, column.right, licons[-1].top)
+        put(drawing, "li", grow(span, 0, 0.08))
+        cuts(drawing, "mcon", span, CONTACT, 0.19, 0, 0)
+        met1 = put(drawing, "met1", db.DBox(centre - 0.13, span.bottom, centre + 0.13, span.top))
+        result.append({"net": net, "diff": strip, "met1": met1})
+
+    # gates and the poly bar with its contact
+    gap = 0.35 if thick else 0.25
+    bar_bottom = y + width + gap
+    if gate_side == "right":
+        contact_left = diff.right + 0.25
+    else:
+        contact_left = diff.left - 0.25 - CONTACT
+    licon = db.DBox(contact_left, bar_bottom + 0.08, contact_left + CONTACT, bar_bottom + 0.08 + CONTACT)
+    for gate in gates:
+        box(drawing, "poly", gate, y - 0.13, gate + length, bar_bottom + 0.33)
+    bar_left = min(gates[0], licon.left - 0.08)
+    bar_right = max(gates[-1] + length, licon.right + 0.08)
+    box(drawing, "poly", bar_left, bar_bottom, bar_right, bar_bottom + 0.33)
+    put(drawing, "licon", licon)
+    put(drawing, "npc", grow(licon, 0.1))
+    put(drawing, "li", grow(licon, 0.08, 0))
+    put(drawing, "mcon", licon)
+    gate_met1 = put(drawing, "met1", grow(licon, 0.075))
+
+    extent = bound([grow(diff, IMPLANT), grow(licon, 0.1), gate_met1,
+                    db.DBox(bar_left, y - 0.13, bar_right, bar_bottom + 0.33)])
+    if thick:
+        put(drawing, "hvi", grow(extent, 0.2))
+        extent = grow(extent, 0.2)
+    return {"strips": result, "gate": gate_met1, "diff": diff, "box": extent,
+            "device": device, "bar_top": bar_bottom + 0.33}
+
+
+def join_strips(drawing, row, net, side):
+    """A met1 bar joining every strip of one net, below the row or above its poly bar."""
+    chosen = [strip["met1"] for strip in row["strips"] if strip["net"] == net]
+    if side == "below":
+        top = row["diff"].bottom - 0.3
+        bottom = top - 0.26
+    else:
+        bottom = max(row["gate"].top, row["bar_top"]) + 0.3
+        top = bottom + 0.26
+    bar = box(drawing, "met1", chosen[0].left, bottom, chosen[-1].right, top)
+    for met1 in chosen:
+        box(drawing, "met1", met1.left, min(met1.bottom, bottom), met1.right, max(met1.top, top))
+    return bar
+
+
+# wells
+
+def isolated_wells(drawing, x, y, widths, height, divider=1.43):
+    """P-wells side by side in one deep n-well, each in its own hole of the n-well ring.
+
+    (x, y) is the lower-left corner of the deep n-well. The ring carries an n-tap (for
+    vdd) and every hole a p-tap along its bottom edge. Returns the deep n-well, the
+    holes, the ring's met1 and the hole taps' met1.
+    """
+    ring = 1.43
+    inside = 1.03
+    holes = []
+    left = x + inside
+    for width in widths:
+        holes.append(db.DBox(left, y + inside, left + width, y + inside + height))
+        left += width + divider
+    dnwell = box(drawing, "dnwell", x, y, left - divider + inside, y + 2 * inside + height)
+    nwell = region(drawing, [grow(dnwell, ring - inside)]) - region(drawing, holes)
+    put_region(drawing, "nwell", nwell)
+
+    # n-tap ring, centred in the n-well
+    outer = grow(dnwell, ring - inside - (ring - TAP) / 2)
+    segments = [
+        db.DBox(outer.left, outer.bottom, outer.right, outer.bottom + TAP),
+        db.DBox(outer.left, outer.top - TAP, outer.right, outer.top),
+        db.DBox(outer.left, outer.bottom + TAP, outer.left + TAP, outer.top - TAP),
+        db.DBox(outer.right - TAP, outer.bottom + TAP, outer.right, outer.top - TAP),
+    ]
+    for first, second in zip(holes, holes[1:]):
+        centre = (first.right + second.left) / 2
+        segments.append(db.DBox(centre - TAP / 2, outer.bottom + TAP, centre + TAP / 2, outer.top - TAP))
+    taps = region(drawing, segments)
+    put_region(drawing, "tap", taps)
+    put_region(drawing, "nsdm", taps.sized(int(IMPLANT / drawing.layout.dbu)))
+    for segment in segments:
+        tap_contacts(drawing, segment)
+    put_region(drawing, "li", taps)
+    put_region(drawing, "met1", taps)
+
+    hole_taps = [tap(drawing, db.DBox(hole.left + 0.4, hole.bottom + 0.4, hole.right - 0.4,
+                                      hole.bottom + 0.4 + TAP), "p") for hole in holes]
+    return {"dnwell": dnwell, "holes": holes, "ring": segments, "taps": hole_taps}
+
+
+def pmos_well(drawing, x, y, width, nets, end_width=STRIP, gate_side="right"):
+    """pfet_01v8 row in an n-well of its own, with the n-tap left of the row.
+
+    The n-well must stay at least 4.5 from any deep n-well edge.
+    """
+    row = finger_row(drawing, x, y, "pfet_01v8", width, nets, end_width, gate_side)
+    diff = row["diff"]
+    area = db.DBox(diff.left - 0.7 - TAP, diff.bottom, diff.left - 0.7, diff.top)
+    row["tap"] = tap(drawing, area, "n")
+    well = grow(bound([diff, area]), 0.3)
+    put(drawing, "nwell", well)
+    row["box"] = bound([row["box"], well])
+    return row
+
+
+# MIM arrays
+
+def mim_array(drawing, x, y, rows, columns, dummy=MIM_UNIT, door=None):
+    """cap_mim_m3_1 units of 10 x 10 on one bottom plate, top plates on one met4 sheet.
+
+    (x, y) is the lower-left corner of the first active unit. A ring of dummy units on
+    its own plate (for vss) surrounds the array, with a door in its top side where the
+    bottom plate (met3) and top plate (met4) leave. Returns both exits, the dummy
+    ring's outline and the bounding box.
+    """
+    pitch = MIM_UNIT + MIM_SPACE
+    door = columns // 2 if door is None else door
+    units = []
+    for row in range(rows):
+        for column in range(columns):
+            left, bottom = x + column * pitch, y + row * pitch
+            units.append(box(drawing, "capm", left, bottom, left + MIM_UNIT, bottom + MIM_UNIT))
+    array = bound(units)
+    for unit in units:
+        cuts(drawing, "via3", grow(unit, -0.14), 0.2, 0.6, 0, 0)
+    plate = put(drawing, "met3", grow(array, 0.3))
+    sheet = put(drawing, "met4", grow(array, -0.07))
+
+    # dummy ring, 1.64 from the active units (capm.11, 1.34 to any other met3, and 0.3 plate)
+    spacing = 1.64
+
+    def span(index, count, origin):
+        if index < 0:
+            return origin - spacing - dummy, origin - spacing
+        if index >= count:
+            end = origin + (count - 1) * pitch + MIM_UNIT
+            return end + spacing, end + spacing + dummy
+        return origin + index * pitch, origin + index * pitch + MIM_UNIT
+
+    door_box = None
+    dummies = []
+    for row in range(-1, rows + 1):
+        for column in range(-1, columns + 1):
+            if 0 <= row < rows and 0 <= column < columns:
+                continue
+            x1, x2 = span(column, columns, x)
+            y1, y2 = span(row, rows, y)
+            if row == rows and column == door:
+                door_box = db.DBox(x1 - (MIM_SPACE - 0.3), y1 - 2, x2 + (MIM_SPACE - 0.3), y2 + 2)
+                continue
+            dummies.append(box(drawing, "capm", x1, y1, x2, y2))
+    for unit in dummies:
+        cuts(drawing, "via3", grow(unit, -0.14), 0.2, 0.6, 0, 0)
+    outline = grow(bound(dummies), 0.6)
+    ring3 = (region(drawing, [outline]) - region(drawing, [grow(array, spacing - 0.3)])
+             - region(drawing, [door_box]))
+    ring4 = (region(drawing, [outline]) - region(drawing, [grow(array, spacing + 0.07)])
+             - region(drawing, [door_box]))
+    put_region(drawing, "met3", ring3)
+    put_region(drawing, "met4", ring4)
+
+    # dummy top plates to their bottom plate, in the ring's outer margin
+    inner = grow(outline, -0.6)
+    margin = [
+        db.DBox(outline.left, outline.bottom, outline.right, inner.bottom),
+        db.DBox(outline.left, inner.bottom, inner.left, inner.top),
+        db.DBox(inner.right, inner.bottom, outline.right, inner.top),
+        db.DBox(outline.left, inner.top, door_box.left, outline.top),
+        db.DBox(door_box.right, inner.top, outline.right, outline.top),
+    ]
+    for strip in margin:
+        cuts(drawing, "via3", grow(strip, -0.2), 0.2, 0.6, 0, 0)
+
+    # exits through the door
+    centre = door_box.center().x
+    bottom_exit = box(drawing, "met3", centre - 3.5, plate.top - 0.01, centre - 1.5, outline.top + 1.0)
+    top_exit = box(drawing, "met4", centre + 1.5, sheet.top - 0.01, centre + 3.5, outline.top + 1.0)
+    return {
+        "top": db.DBox(top_exit.left, outline.top, top_exit.right, top_exit.top),
+        "bottom": db.DBox(bottom_exit.left, outline.top, bottom_exit.right, bottom_exit.top),
+        "dummy": outline,
+        "box": bound([outline, top_exit, bottom_exit]),
+    }
+
+
+# probe cell
+
+def probe():
+    drawing = Drawing("probe")
+
+    # two p-wells in one deep n-well
+    wells = isolated_wells(drawing, 0, 0, [3.4, 2.0], 4.6)
+    hole = wells["holes"][0]
+    switch = finger_row(drawing, hole.left + 0.6, hole.bottom + 1.6, "nfet_01v8", 1.0, ["a", "b", "a"])
+    label(drawing, "met1", "a", join_strips(drawing, switch, "a", "below"))
+    label(drawing, "met1", "b", switch["strips"][1]["met1"])
+    label(drawing, "met1", "g1", switch["gate"])
+    label(drawing, "met1", "pw1", wells["taps"][0])
+    label(drawing, "met1", "pw2", wells["taps"][1])
+    label(drawing, "met1", "vdd", wells["ring"][0])
+
+    # boosted PMOS, its n-well on its own net
+    pmos = pmos_well(drawing, wells["dnwell"].right + 6.1, 2.63, 1.0, ["top", "pd", "top"])
+    bar = join_strips(drawing, pmos, "top", "below")
+    box(drawing, "met1", pmos["tap"].left, bar.bottom, pmos["tap"].right, pmos["tap"].bottom)
+    box(drawing, "met1", pmos["tap"].left, bar.bottom, bar.right, bar.top)
+    label(drawing, "met1", "top", pmos["tap"])
+    label(drawing, "met1", "pd", pmos["strips"][1]["met1"])
+    label(drawing, "met1", "pg", pmos["gate"])
+
+    # 5 V pull-down on the substrate, with the vss tap beside it
+    high = finger_row(drawing, pmos["box"].right + 4.0, 2.63, "nfet_g5v0d10v5", 1.0, ["hd", "hs", "hd"])
+    label(drawing, "met1", "hd", join_strips(drawing, high, "hd", "below"))
+    label(drawing, "met1", "hs", high["strips"][1]["met1"])
+    label(drawing, "met1", "hg", high["gate"])
+    diff = high["diff"]
+    ground = tap(drawing, db.DBox(diff.left - 1.3, diff.bottom, diff.left - 0.7, diff.top + 0.4), "p")
+    put(drawing, "hvi", bound([high["box"], grow(ground, 0.3)]))
+    label(drawing, "met1", "vss", ground)
+
+    # 2 x 2 MIM array with its dummy ring, dummy plates on vss
+    mim = mim_array(drawing, 14.0, 22.0, 2, 2)
+    label(drawing, "met4", "ct", mim["top"])
+    label(drawing, "met3", "cb", mim["bottom"])
+    via_stack(drawing, ground, "met1", "met3")
+    box(drawing, "met3", ground.left, ground.bottom, ground.right, mim["dummy"].bottom + 0.3)
+    return drawing
+
+
+DRAWERS = {"probe": probe}
+
+
+if __name__ == "__main__":
+    name = sys.argv[1] if len(sys.argv) > 1 else "core"
+    path = sys.argv[2] if len(sys.argv) > 2 else f"build/gds/{name}.gds"
+    DRAWERS[name]().write(path)
