@@ -428,6 +428,55 @@ def probe():
     return drawing
 
 
+# blocks and the channel below them
+
+# Each block is drawn above the channel by its own function, block(drawing, x, y), with
+# (x, y) its lower-left corner. Nothing of a block lies below y + BLOCK_FLOOR except its
+# pins, met2 boxes whose bottom edge is on y. The channel joins the pins of one net on a
+# met1 track of its own below every block.
+BLOCK_FLOOR = 1.0
+BLOCK_GAP = 8.0
+TRACK_SPACE = 0.4
+TRACKS = [
+    ("vss", 1.0), ("vdd", 1.0), ("vin", 0.6), ("vout", 0.6), ("g_main", 0.4), ("g_dummy", 0.4),
+    ("vcopy", 0.4), ("trk", 0.4), ("trk_b", 0.4), ("smp", 0.4), ("smp_b", 0.4), ("hld", 0.4),
+    ("hld_b", 0.4), ("rel_main", 0.4), ("rel_dummy", 0.4), ("pw_main", 0.4), ("pw_dummy", 0.4),
+    ("pw_copy", 0.4), ("bot_main", 0.4), ("bot_dummy", 0.4),
+]
+
+
+def channel(drawing, blocks, y, ports):
+    """met1 tracks below y for every net with a pin, and the met2 drops onto them.
+
+    blocks are the results of the block functions ({"box", "pins"}). Nets in ports get a
+    label on their track. Returns the channel's bounding box.
+    """
+    pins = {}
+    for block in blocks:
+        for net, boxes in block["pins"].items():
+            pins.setdefault(net, []).extend(boxes)
+    unknown = sorted(set(pins) - {net for net, _ in TRACKS})
+    if unknown:
+        raise ValueError(f"no channel track for {', '.join(unknown)}")
+
+    left = min(block["box"].left for block in blocks)
+    top = y - TRACK_SPACE
+    extent = []
+    for net, width in TRACKS:
+        if net not in pins:
+            continue
+        track = box(drawing, "met1", left, top - width,
+                    max(pin.right for pin in pins[net]), top)
+        for pin in pins[net]:
+            box(drawing, "met2", pin.left, track.bottom, pin.right, pin.bottom)
+            via_stack(drawing, db.DBox(pin.left, track.bottom, pin.right, track.top), "met1", "met2")
+        if net in ports:
+            label(drawing, "met1", net, db.DBox(left, track.bottom, left + width, track.top))
+        extent.append(track)
+        top = track.bottom - TRACK_SPACE
+    return bound(extent)
+
+
 DRAWERS = {"probe": probe}
 
 
