@@ -1,9 +1,10 @@
 # tubhold: tests, sign-off and a quick run at the typical corner
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 FUNCTION_RUN := build/signoff/tubhold.sim.function/spec/function/tt
 
-.PHONY: all install test pytest signoff run
+.PHONY: all install layout test pytest signoff run crossings reltol-check
 
 all: test
 
@@ -11,7 +12,15 @@ all: test
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 
-test: pytest signoff
+# the drawn core, from its script; klayout.db lives in the kit tools' Python
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	@test -n "$(LAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set: it must name a Python with klayout.db"; exit 1; }
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/core.py core $@
+
+test: pytest layout signoff
 
 pytest: install
 	$(PYTHON) -m pytest -q tests
@@ -21,6 +30,18 @@ signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit $$?; done
 
 # the whole circuit at tt: figures, then held samples against the input
-run: install
+run: install layout
 	signoff sim signoff/tubhold.toml function --corner tt
 	$(PYTHON) -m tubhold table $(FUNCTION_RUN)/function.raw
+
+# outside CI: each block's shortest bench at the crossings of the ranges, on the schematic
+CROSSINGS := ss_cold_high ff_hot_low ss_cold_passives_low ff_hot_passives_high
+crossings: install layout
+	@for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings/crossings.toml clock_phases core_boost pedestal \
+			--corner $$corner --out build/crossings/$$corner || exit $$?; \
+	done
+
+# outside CI: the pedestal bench at reltol 1e-5, against the 1e-4 of every other run
+reltol-check: install layout
+	signoff sim signoff/tubhold.toml pedestal -D reltol=1e-5 --corner tt,slow_cold,fast_hot --out build/reltol

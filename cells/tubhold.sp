@@ -1,17 +1,11 @@
-* tubhold: top level, with the wiring and well estimates that the schematic lacks
+* tubhold: top level, with the wiring and well estimates that extraction can't give
 .subckt tubhold vin vout clk en vdd vss
 
 xclk clk en trk trk_b smp smp_b hld hld_b rel_main rel_dummy vdd vss clock_phases
-xbm vin trk trk_b smp smp_b rel_main g_main bot_main vdd vss bootstrap_main
-xbd vin g_main hld hld_b rel_main rel_dummy g_dummy vcopy pw_copy bot_dummy vdd vss bootstrap_dummy
-xsw vin vout g_main g_dummy vcopy rel_main rel_dummy pw_main pw_dummy vdd vss switch_pair
+xcore vin vout trk trk_b smp smp_b hld hld_b rel_main rel_dummy pw_main pw_dummy pw_copy
++ bot_main bot_dummy vdd vss core
 
-* wire loads (estimate until the core is drawn)
-cw_vin vin vss 10f
-cw_vout vout vss 5f
-cw_gmain g_main vss 10f
-cw_gdummy g_dummy vss 5f
-cw_vcopy vcopy vss 5f
+* wires between clock_phases and the core (estimate, until clock_phases is drawn)
 cw_trk trk vss 5f
 cw_trkb trk_b vss 5f
 cw_hld hld vss 5f
@@ -20,10 +14,6 @@ cw_smpb smp_b vss 5f
 cw_smp smp vss 5f
 cw_relmain rel_main vss 5f
 cw_reldummy rel_dummy vss 5f
-
-* MIM bottom plates to substrate, 1.5 percent of the plate (estimate, the kit's model has none)
-cbp_main bot_main vss 46f
-cbp_dummy bot_dummy vss 31f
 
 * isolated p-wells to their deep n-well on vdd (estimate of drawn well areas in m2 and m)
 * Capacitance is the kit's pw-dnw junction at zero bias, as a plain capacitor that follows

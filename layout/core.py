@@ -477,7 +477,25 @@ def channel(drawing, blocks, y, ports):
     return bound(extent)
 
 
-DRAWERS = {"probe": probe}
+# the core
+
+PORTS = ["vin", "vout", "trk", "trk_b", "smp", "smp_b", "hld", "hld_b", "rel_main", "rel_dummy",
+         "pw_main", "pw_dummy", "pw_copy", "bot_main", "bot_dummy", "vdd", "vss"]
+
+
+def core():
+    drawing = Drawing("core")
+    blocks = []
+    x = 0.0
+    for draw in (draw_main_generator, draw_switches, draw_dummy_generator):
+        block = draw(drawing, x, 0.0)
+        blocks.append(block)
+        x = block["box"].right + BLOCK_GAP
+    channel(drawing, blocks, 0.0, PORTS)
+    return drawing
+
+
+DRAWERS = {"core": core, "probe": probe}
 
 
 if __name__ == "__main__":

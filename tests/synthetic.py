@@ -84,7 +84,7 @@ HOLD_STEP = 0.004
 
 
 def generator_bench(levels, betas, copies, losses, lags, end=None):
-    """Bench columns with xdut.g_main and xdut.vcopy, one period per entry of levels.
+    """Bench columns with xdut.xcore.g_main and xdut.xcore.vcopy, one period per entry of levels.
 
     g_main climbs 10 mV while tracking to vin + betas[k] VDD 2 ns before the falling edge, sags
     back 10 mV at the edge and falls at 4 V/ns from lags[k] after it. At the edge vcopy is
@@ -118,7 +118,7 @@ def generator_bench(levels, betas, copies, losses, lags, end=None):
     for period in range(len(levels)):
         since = time - falling(period)
         columns["vin_src"] += VIN_DRIFT * np.clip(since / 20e-9, 0, 1) * (since < 55e-9)
-    for name, corners in (("vout", out), ("xdut.g_main", gate), ("xdut.vcopy", copy)):
+    for name, corners in (("vout", out), ("xdut.xcore.g_main", gate), ("xdut.xcore.vcopy", copy)):
         corner_times, corner_values = zip(*corners)
         columns[name] = np.interp(time, corner_times, corner_values)
     return columns

@@ -6,9 +6,9 @@ from pathlib import Path
 import pytest
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
-IP_CELLS = ["clock_phases", "bootstrap_main", "bootstrap_dummy", "switch_pair", "tubhold"]
+IP_CELLS = ["clock_phases", "bootstrap_main", "bootstrap_dummy", "switch_pair", "core", "tubhold"]
 KIT_DEVICE = re.compile(r"sky130_(fd_pr__\w+|fd_sc_hd__\w+)$")
-OWN_CELLS = {"clock_phases", "bootstrap_main", "bootstrap_dummy", "switch_pair"}
+OWN_CELLS = {"clock_phases", "bootstrap_main", "bootstrap_dummy", "switch_pair", "core"}
 
 
 def elements(name):

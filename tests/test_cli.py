@@ -157,7 +157,7 @@ def test_bad_inputs_to_other_commands(tmp_path, capsys, pedestal_raw, command):
     broken = _broken(tmp_path, pedestal_raw)
     if command[0] == "generator":
         # The pedestal record has no generator nodes, so the first one read is named
-        broken["no vout"] = (pedestal_raw, "'xdut.g_main' is not in the file")
+        broken["no vout"] = (pedestal_raw, "'xdut.xcore.g_main' is not in the file")
         del broken["nan"]
     for label, (path, message) in broken.items():
         assert main([command[0], str(path), *command[1:]]) == 1, label

@@ -54,7 +54,7 @@ def test_first_crossing_counts(tmp_path):
     columns = columns_of(EDGES)
     for period in range(1, 4):
         bump = np.clip(1 - np.abs(columns["time"] - synthetic.falling(period) - 4e-9) / 1e-9, 0, None)
-        columns["xdut.g_main"] += 2.5 * bump
+        columns["xdut.xcore.g_main"] += 2.5 * bump
     values = dict(generator(record(tmp_path, columns), VDD, skip=1).figures)
     assert values["sample_spread_ps"] == pytest.approx(143.25, abs=1e-3)
     assert values["sample_delay_ns"] == pytest.approx(0.5719167, abs=1e-6)
@@ -90,12 +90,12 @@ def test_gate_that_does_not_fall_in_10ns(tmp_path):
 
 def test_copy_near_zero_has_no_loss(tmp_path):
     columns = columns_of(EDGES)
-    columns["xdut.vcopy"] = np.full_like(columns["time"], 0.002)
+    columns["xdut.xcore.vcopy"] = np.full_like(columns["time"], 0.002)
     with pytest.raises(MeasurementError, match="too near 0 V for a copy loss"):
         generator(record(tmp_path, columns), VDD, skip=1)
 
 
-@pytest.mark.parametrize("name", ["xdut.g_main", "xdut.vcopy", "vout", "vin_src"])
+@pytest.mark.parametrize("name", ["xdut.xcore.g_main", "xdut.xcore.vcopy", "vout", "vin_src"])
 def test_missing_vector(tmp_path, name):
     columns = columns_of(EDGES)
     del columns[name]

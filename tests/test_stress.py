@@ -16,14 +16,14 @@ def _spike(time, peak, height):
 NODES = {
     "vdd_ip": np.full_like(TIME, 1.8),
     "vout": np.full_like(TIME, 0.9),
-    "xdut.g_main": _spike(TIME, 400e-9, 2.1),
+    "xdut.xcore.g_main": _spike(TIME, 400e-9, 2.1),
     "xdut.x1.a_27_47#": np.full_like(TIME, -0.15),
     "xdut.xsw.pw_main": np.full_like(TIME, 0.25),
     "xdut.dnw": 1.8 - _spike(TIME, 700e-9, 1.8),
 }
 
 DEVICES = {
-    "main": ("xdut.xsw.xmain", "sky130_fd_pr__nfet_01v8", "xdut.g_main", "vout", "0", "GND"),
+    "main": ("xdut.xsw.xmain", "sky130_fd_pr__nfet_01v8", "xdut.xcore.g_main", "vout", "0", "GND"),
     "buffer": ("xdut.x1.x3", "sky130_fd_pr__pfet_01v8_hvt", "vdd_ip", "xdut.x1.a_27_47#", "gnd", "vout"),
 }
 BLOCKS = ["clock,xdut.x1", "switch,xdut.xsw"]
@@ -84,7 +84,7 @@ def test_second_device_and_negative_forward_bias(tmp_path, raw):
     [
         (["clock,xdut.x1", "switch,xdut.xsw"], "switch"),
         (["wells,xdut.xsw.pw_main", "switch,xdut.xsw"], "wells"),
-        (["gates,xdut.g_main", "switch,xdut.xsw"], "gates"),
+        (["gates,xdut.xcore.g_main", "switch,xdut.xsw"], "gates"),
         (["switch,xdut.xs", "clock,xdut.xsw"], "clock"),
     ],
 )
@@ -159,7 +159,7 @@ def _disable_record(tmp_path, falls, pull_ua, drops_mv):
         vin -= 100 * pull * 1e-6 * ((TIME > fall + 5e-9) & (TIME < fall + 10e-9))
         copy -= drop * 1e-3 * ((TIME > fall + 5e-9) & (TIME < fall + 60e-9))
     columns = dict(NODES, en_src=en, vin_src=np.full_like(TIME, 1.7), vin=vin)
-    columns["xdut.vcopy"] = copy
+    columns["xdut.xcore.vcopy"] = copy
     path = tmp_path / "disable.raw"
     write_raw(path, ["time"] + [f"v({name})" for name in columns], [TIME] + list(columns.values()))
     return read_raw(path)

@@ -6,8 +6,8 @@ from tubhold import MeasurementError
 from tubhold.figures import Result
 from tubhold.held import crossings, edges, held_times, value_at
 
-MAIN_GATE = "xdut.g_main"
-COPY = "xdut.vcopy"
+MAIN_GATE = "xdut.xcore.g_main"
+COPY = "xdut.xcore.vcopy"
 
 TRACK_LEAD = 2e-9
 COPY_START = 1.5e-9

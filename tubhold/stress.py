@@ -18,7 +18,7 @@ GROUND = {"0", "gnd"}
 # the harness's source resistor, and how long after en falls a disable is watched
 SOURCE_OHMS = 100.0
 DISABLE_WINDOW = 20e-9
-COPY = "xdut.vcopy"
+COPY = "xdut.xcore.vcopy"
 
 
 def read_table(path, columns):
