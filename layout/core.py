@@ -384,6 +384,22 @@ def mim_array(drawing, x, y, rows, columns, dummy=MIM_UNIT, door=None):
     }
 
 
+def mim_array_below(drawing, x, y, rows, columns, dummy=MIM_UNIT, door=None):
+    """mim_array turned upside down, so its door and exits face down.
+
+    (x, y) is the lower-left corner of the dummy ring's outline, and the exits reach
+    1.0 below y. Returns the same entries as mim_array.
+    """
+    scratch = Drawing("scratch")
+    mim = mim_array(scratch, 0.0, 0.0, rows, columns, dummy, door)
+    outline = mim["dummy"]
+    turn = db.DTrans(db.DTrans.M0, db.DVector(x - outline.left, y + outline.top))
+    for layer, index in scratch.index.items():
+        for shape in scratch.top.shapes(index).each():
+            drawing.shapes(layer).insert(shape.dpolygon.transformed(turn))
+    return {name: shape.transformed(turn) for name, shape in mim.items()}
+
+
 # probe cell
 
 def probe():
@@ -477,7 +493,147 @@ def channel(drawing, blocks, y, ports):
     return bound(extent)
 
 
-DRAWERS = {"probe": probe}
+# switch block
+
+def draw_switches(drawing, x, y):
+    """Main switch, half-width dummy and copy switch, their well switches and C_H.
+
+    The three switches are rows of one 1 um finger, each in its own hole of one deep
+    n-well (main, dummy, copy from the left), and C_H sits above them with its exits
+    facing down onto vout.
+    """
+    # sizes, from cells/switch_pair.sp and the copy switch of cells/bootstrap_dummy.sp
+    FINGER = 1.0
+    MAIN_FINGERS = 14
+    DUMMY_FINGERS = 7
+    COPY_FINGERS = 8
+    WELL_SWITCH = 1.0
+    HOLD_UNITS = 5
+
+    # Junctions on vout: the main row alternates vout, vin, ... vout and the dummy row is
+    # all vout, so each puts 6 inner and 2 end strips of 0.30 x 1.0 on vout: 2.4 um2 of
+    # diffusion and 6.8 um of edge away from the gates in both rows.
+    def alternate(outer, inner, fingers):
+        return [outer if index % 2 == 0 else inner for index in range(fingers + 1)]
+
+    plan = [
+        (alternate("vout", "vin", MAIN_FINGERS), "g_main", ["vin", "pw_main"], "rel_main"),
+        (["vout"] * (DUMMY_FINGERS + 1), "g_dummy", ["vcopy", "pw_dummy"], "rel_dummy"),
+        (alternate("vcopy", "vin", COPY_FINGERS), "g_main", ["vin", "pw_copy"], "rel_main"),
+    ]
+
+    # wells, the n-well ring 4.5 inside the box on both sides
+    pitch = STRIP + DEVICES["nfet_01v8"][0]
+    inset = 0.6
+    spacing = 1.0
+    contact = 0.495
+    floor = y + BLOCK_FLOOR
+    widths = [2 * inset + (len(nets) - 1) * pitch + STRIP + spacing + pitch + STRIP + contact
+              for nets, _, _, _ in plan]
+    wells = isolated_wells(drawing, x + 4.5 + 0.4, floor + 4.5, widths, 4.3)
+    right = wells["dnwell"].right + 0.4 + 4.5
+
+    pins = {}
+
+    def pin(net, left, top, width=0.4):
+        shape = box(drawing, "met2", left, y, left + width, top)
+        pins.setdefault(net, []).append(shape)
+        return shape
+
+    def drop(area):
+        return via_stack(drawing, area, "met1", "met2")
+
+    # substrate tap
+    ground = tap(drawing, db.DBox(x + 0.2, floor + 0.2, right - 0.2, floor + 0.2 + TAP), "p")
+
+    # switch rows with their well switches, and the well pull-downs on the substrate
+    rows = []
+    for (nets, gate, well_nets, release), hole, hole_tap in zip(plan, wells["holes"], wells["taps"]):
+        row = finger_row(drawing, hole.left + inset, hole.bottom + 1.6, "nfet_01v8", FINGER, nets)
+        diff = row["diff"]
+        well = finger_row(drawing, diff.right + spacing, diff.top - WELL_SWITCH, "nfet_01v8",
+                          WELL_SWITCH, well_nets)
+        row["output"] = join_strips(drawing, row, nets[0], "above")
+        drop(row["output"])
+        box(drawing, "met1", row["gate"].left, row["gate"].bottom, well["gate"].right, row["gate"].top)
+        body = well["strips"][1]["met1"]
+        box(drawing, "met1", body.left, hole_tap.bottom, body.right, body.bottom)
+
+        if "vin" in nets:
+            bar = join_strips(drawing, row, "vin", "below")
+            feed = well["strips"][0]["met1"]
+            box(drawing, "met1", bar.left, bar.bottom, feed.right, bar.top)
+            box(drawing, "met1", feed.left, bar.bottom, feed.right, feed.bottom)
+            entry = pin("vin", bar.left, bar.top)
+            drop(db.DBox(entry.left, bar.bottom, entry.right, bar.top))
+
+        drop(row["gate"])
+        pin(gate, row["gate"].center().x - 0.2, row["gate"].top)
+
+        well_pin = pin(well_nets[1], well["diff"].right, hole_tap.top)
+        drop(db.DBox(well_pin.left, hole_tap.bottom, well_pin.right, hole_tap.top))
+        pull_down = finger_row(drawing, well_pin.center().x - STRIP / 2, floor + 1.2, "nfet_01v8",
+                               WELL_SWITCH, [well_nets[1], "vss"])
+        drop(pull_down["strips"][0]["met1"])
+        source = pull_down["strips"][1]["met1"]
+        box(drawing, "met1", source.left, ground.bottom, source.right, source.bottom)
+        drop(pull_down["gate"])
+        pin(release, pull_down["gate"].center().x - 0.2, pull_down["gate"].top)
+
+        row["well"] = well
+        rows.append(row)
+    main, dummy, copy = rows
+
+    # vout, from the left edge of the main row over the dummy
+    rail = main["output"]
+    out = box(drawing, "met2", main["diff"].left - 0.38, rail.bottom - 0.04,
+              dummy["output"].right, rail.top + 0.04)
+    pin("vout", out.left, out.top)
+
+    # vcopy, from the copy row to the dummy's well switch
+    tie = dummy["well"]["strips"][0]["met1"]
+    drop(tie)
+    line = pin("vcopy", tie.center().x - 0.2, out.top)
+    box(drawing, "met2", line.left, out.bottom, copy["output"].right, out.top)
+
+    # hold cap above, its top plate dropped onto vout and its plates on vss
+    hold_cap = mim_array_below(drawing, x, out.top + 0.5, HOLD_UNITS, 1)
+    top_plate = hold_cap["top"]
+    if top_plate.left < out.left or top_plate.right > dummy["output"].right:
+        raise ValueError("C_H top plate exit misses the vout bar")
+    box(drawing, "met4", top_plate.left, out.bottom, top_plate.right, top_plate.top)
+    via_stack(drawing, db.DBox(top_plate.left, out.bottom, top_plate.right, out.bottom + 1.0),
+              "met2", "met4")
+    # The door leaves the bottom plate apart from the dummy ring. A met3 bar across the
+    # door, 1.0 into the ring, puts both on vss.
+    bottom_plate = hold_cap["bottom"]
+    outline = hold_cap["dummy"]
+    box(drawing, "met3", bottom_plate.left - 3.04, bottom_plate.bottom, bottom_plate.right,
+        outline.bottom + 0.5)
+
+    # vss pin, to the substrate tap and down the left edge to the dummy ring
+    pin("vss", x, floor + 1.4, 1.0)
+    drop(db.DBox(x + 0.2, ground.bottom, x + 1.0, ground.top))
+    box(drawing, "met3", x, floor + 0.7, x + 1.0, outline.bottom + 0.5)
+    via_stack(drawing, db.DBox(x, floor + 0.7, x + 1.0, floor + 1.4), "met2", "met3")
+
+    # vdd pin on the ring's lower left corner
+    corner = wells["ring"][2]
+    ring = db.DBox(corner.left, wells["ring"][0].bottom, corner.right, wells["ring"][0].bottom + 1.5)
+    drop(ring)
+    pin("vdd", ring.right - 1.0, ring.top, 1.0)
+
+    return {"box": db.DBox(x, y, right, hold_cap["box"].top), "pins": pins}
+
+
+def block_switches():
+    drawing = Drawing("block_switches")
+    block = draw_switches(drawing, 0.0, 0.0)
+    channel(drawing, [block], 0.0, sorted(block["pins"]))
+    return drawing
+
+
+DRAWERS = {"block_switches": block_switches, "probe": probe}
 
 
 if __name__ == "__main__":
