@@ -18,6 +18,7 @@ DEVICES = {
     "nfet_01v8": (0.15, False, "nsdm"),
     "pfet_01v8": (0.15, False, "psdm"),
     "nfet_g5v0d10v5": (0.5, True, "nsdm"),
+    "pfet_g5v0d10v5": (0.5, True, "psdm"),
 }
 
 # metal stack: cut between a level and the next, its size and spacing, and the
@@ -477,7 +478,301 @@ def channel(drawing, blocks, y, ports):
     return bound(extent)
 
 
-DRAWERS = {"probe": probe}
+# main bootstrap generator
+
+def alternate(outer, inner, fingers):
+    """Strip nets of a row with fingers gates, outer nets at both ends when fingers is even."""
+    return [outer if index % 2 == 0 else inner for index in range(fingers + 1)]
+
+
+def hv_pmos_well(drawing, x, y, width, nets):
+    """pfet_g5v0d10v5 row in an n-well of its own with its n-tap left, all under one hvi."""
+    row = finger_row(drawing, x, y, "pfet_g5v0d10v5", width, nets)
+    diff = row["diff"]
+    area = db.DBox(diff.left - 0.7 - TAP, diff.bottom, diff.left - 0.7, diff.top)
+    row["tap"] = tap(drawing, area, "n", thick=True)
+    well = put(drawing, "nwell", grow(bound([diff, area]), 0.4))
+    marker = put(drawing, "hvi", bound([row["box"], well]))
+    row["well"] = well
+    row["box"] = marker
+    return row
+
+
+def flipped_mim(drawing, left, bottom, rows, columns, door):
+    """mim_array turned upside down, so its door and exits face the devices below it.
+
+    The array is drawn in a scratch layout and copied mirrored, with its outline's
+    lower-left corner at (left, bottom). Returns mim_array's boxes, moved.
+    """
+    scratch = Drawing("mim")
+    result = mim_array(scratch, 0, 0, rows, columns, door=door)
+    outline = result["dummy"]
+    flip = db.DTrans(0, True, left - outline.left, bottom + outline.top)
+    step = flip.to_itype(drawing.layout.dbu)
+    for key, index in scratch.index.items():
+        for shape in scratch.top.shapes(index).each():
+            drawing.top.shapes(drawing.index[key]).insert(shape, step)
+    return {key: value.transformed(flip) for key, value in result.items()}
+
+
+def draw_main_generator(drawing, x, y):
+    """bootstrap_main: its devices in one row above the floor, the boost cap above them."""
+    finger = 1.0
+    precharge_fingers = 2       # xmpc
+    drive_fingers = 4           # xmgd
+    control_p_fingers = 2       # xmgpp
+    control_n_fingers = 1       # xmgpn
+    kick_gp_fingers = 1         # xmgpk
+    input_fingers = 4           # xmbi
+    kick_fingers = 2            # xmbk1, xmbk2
+    bottom_pull_fingers = 1     # xmbn
+    gbi_p_fingers = 1           # xmgb, 5 V
+    gbi_pull_fingers = 3        # xmgbd, 5 V
+    gate_pull_fingers = 10      # xmpd, 5 V
+    cap_rows, cap_columns = 5, 3    # C_B1, 15 units
+
+    wire = 0.32
+    pin_width = 0.4
+    pins = {}
+    drawn = []
+
+    def via(area):
+        return via_stack(drawing, area, "met1", "met2")
+
+    def column(centre, bottom, top, width=wire):
+        return box(drawing, "met2", centre - width / 2, bottom, centre + width / 2, top)
+
+    def pin(net, centre, top, width=pin_width):
+        shape = column(centre, y, top, width)
+        pins.setdefault(net, []).append(shape)
+        return shape
+
+    def on_strip(strip, middle=None):
+        met1 = strip["met1"]
+        middle = met1.center().y if middle is None else middle
+        return via(db.DBox(met1.left, middle - wire / 2, met1.right, middle + wire / 2))
+
+    def on_bar(bar, centre, width=wire):
+        return via(db.DBox(centre - width / 2, bar.bottom, centre + width / 2, bar.top))
+
+    def centre_x(shape):
+        return shape.center().x
+
+    def strip_x(row, index):
+        return centre_x(row["strips"][index]["met1"])
+
+    base = y + 4.2
+
+    # xmgpp, n-well on vdd
+    control_p = pmos_well(drawing, x + 2.34, base, finger, alternate("vdd", "gp", control_p_fingers))
+    drawn.append(control_p["box"])
+    vdd_low = join_strips(drawing, control_p, "vdd", "below")
+    box(drawing, "met1", control_p["tap"].left, vdd_low.bottom, vdd_low.left, vdd_low.top)
+    box(drawing, "met1", control_p["tap"].left, vdd_low.bottom, control_p["tap"].right, control_p["tap"].bottom)
+    gp_high_e = join_strips(drawing, control_p, "gp", "above")
+    via(control_p["gate"])
+
+    # xmbn and a substrate tap, in the gap to the deep n-well
+    tap_left = control_p["diff"].right + 1.1
+    b_tap = tap(drawing, db.DBox(tap_left, base - 0.6, tap_left + TAP, base + finger), "p")
+    bottom_pull = finger_row(drawing, b_tap.right + 0.9, base, "nfet_01v8", finger,
+                             alternate("vss", "bot", bottom_pull_fingers), gate_side="left")
+    drawn += [grow(b_tap, IMPLANT), bottom_pull["box"]]
+    vss_low_b = join_strips(drawing, bottom_pull, "vss", "below")
+    box(drawing, "met1", b_tap.left, vss_low_b.bottom, vss_low_b.right, vss_low_b.top)
+    via(bottom_pull["gate"])
+
+    # thin NMOS on the bottom plate, one p-well in a deep n-well
+    dnwell_left = control_p["box"].right + 4.5
+    hole_left = dnwell_left + 1.03
+    rows = []
+    for nets in [alternate("vin", "bot", input_fingers), alternate("vin", "kick", kick_fingers),
+                 alternate("kick", "bot", kick_fingers), alternate("gp", "bot", kick_gp_fingers),
+                 alternate("bot", "gp", control_n_fingers)]:
+        left = hole_left + 1.3 if not rows else rows[-1]["gate"].right + 0.45
+        rows.append(finger_row(drawing, left, base, "nfet_01v8", finger, nets))
+    source, kick_in, kick_out, kick_gp, control_n = rows
+    wells = isolated_wells(drawing, dnwell_left, base - 1.6 - 1.03,
+                           [control_n["gate"].right + 0.55 - hole_left], 3.8)
+    drawn.append(grow(wells["dnwell"], 0.4))
+    bot_tap = wells["taps"][0]
+    ring_bottom, ring_top = wells["ring"][0], wells["ring"][1]
+
+    for row in (source, kick_gp, control_n):
+        low = join_strips(drawing, row, "bot", "below")
+        for strip in row["strips"]:
+            if strip["net"] == "bot":
+                box(drawing, "met1", strip["met1"].left, bot_tap.top, strip["met1"].right, low.top)
+    vin_high = join_strips(drawing, source, "vin", "above")
+    box(drawing, "met1", vin_high.left, vin_high.bottom,
+        join_strips(drawing, kick_in, "vin", "above").right, vin_high.top)
+    kick_low = join_strips(drawing, kick_in, "kick", "below")
+    box(drawing, "met1", kick_low.left, kick_low.bottom,
+        join_strips(drawing, kick_out, "kick", "below").right, kick_low.top)
+    gp_high_a = join_strips(drawing, kick_gp, "gp", "above")
+    box(drawing, "met1", gp_high_a.left, gp_high_a.bottom,
+        join_strips(drawing, control_n, "gp", "above").right, gp_high_a.top)
+    for row in rows:
+        via(row["gate"])
+
+    # xmbk2's source and xmbn's drain reach the well tap on met2
+    middle = [strip for strip in kick_out["strips"] if strip["net"] == "bot"][0]
+    on_strip(middle)
+    on_bar(bot_tap, centre_x(middle["met1"]))
+    jog = via(db.DBox(bot_tap.left, bot_tap.bottom, bot_tap.left + wire, bot_tap.top))
+    drain = bottom_pull["strips"][1]
+    on_strip(drain)
+    column(centre_x(drain["met1"]), bot_tap.bottom, drain["met1"].center().y + wire / 2)
+    box(drawing, "met2", centre_x(drain["met1"]) - wire / 2, bot_tap.bottom, jog.right, bot_tap.top)
+
+    # xmgb, 5 V, n-well on top
+    gbi_p = hv_pmos_well(drawing, wells["dnwell"].right + 4.5 + 0.4 + TAP + 0.7, base, finger,
+                         alternate("top", "g_bi", gbi_p_fingers))
+    drawn.append(gbi_p["box"])
+    top_low_d = join_strips(drawing, gbi_p, "top", "below")
+    box(drawing, "met1", gbi_p["tap"].left, top_low_d.bottom, top_low_d.right, top_low_d.top)
+    box(drawing, "met1", gbi_p["tap"].left, top_low_d.bottom, gbi_p["tap"].right, gbi_p["tap"].bottom)
+    gbi_high_d = join_strips(drawing, gbi_p, "g_bi", "above")
+    gbi_high_d = box(drawing, "met1", gbi_high_d.left - 0.5, gbi_high_d.bottom, gbi_high_d.right, gbi_high_d.top)
+    via(gbi_p["gate"])
+
+    # xmpc and xmgd, one n-well on top
+    precharge = pmos_well(drawing, gbi_p["well"].right + 2.0 + 0.3 + TAP + 0.7, base, finger,
+                          alternate("top", "vdd", precharge_fingers))
+    drive = finger_row(drawing, precharge["gate"].right + 0.3, base, "pfet_01v8", finger,
+                       alternate("top", "g_main", drive_fingers))
+    c_well = put(drawing, "nwell", db.DBox(precharge["box"].left, precharge["box"].bottom,
+                                           drive["diff"].right + 0.3, precharge["box"].top))
+    drawn += [precharge["box"], drive["box"], c_well]
+    top_low_c = join_strips(drawing, precharge, "top", "below")
+    box(drawing, "met1", precharge["tap"].left, top_low_c.bottom,
+        join_strips(drawing, drive, "top", "below").right, top_low_c.top)
+    box(drawing, "met1", precharge["tap"].left, top_low_c.bottom, precharge["tap"].right, precharge["tap"].bottom)
+    vdd_high_c = join_strips(drawing, precharge, "vdd", "above")
+    gm_high_c = join_strips(drawing, drive, "g_main", "above")
+    gate = precharge["gate"]
+    box(drawing, "met1", gate.left, gate.bottom, gate.right, gm_high_c.top)
+    box(drawing, "met1", gate.left, gm_high_c.bottom, gm_high_c.left, gm_high_c.top)
+    via(drive["gate"])
+
+    # 5 V pull-downs with their substrate tap between them, under one hvi
+    gm_centre = drive["diff"].right + 1.0
+    gate_pull = finger_row(drawing, drive["diff"].right + 1.5, base, "nfet_g5v0d10v5", finger,
+                           alternate("vss", "g_main", gate_pull_fingers))
+    tap_left = gate_pull["diff"].right + 1.27
+    f_tap = tap(drawing, db.DBox(tap_left, base - 0.6, tap_left + TAP, base + finger), "p", thick=True)
+    gbi_pull = finger_row(drawing, f_tap.right + 0.6, base, "nfet_g5v0d10v5", finger,
+                          alternate("vss", "g_bi", gbi_pull_fingers))
+    drawn.append(put(drawing, "hvi", bound([gate_pull["box"], gbi_pull["box"], grow(f_tap, 0.3)])))
+    vss_low_f = join_strips(drawing, gate_pull, "vss", "below")
+    box(drawing, "met1", vss_low_f.left, vss_low_f.bottom,
+        join_strips(drawing, gbi_pull, "vss", "below").right, vss_low_f.top)
+    gm_high_f = join_strips(drawing, gate_pull, "g_main", "above")
+    gbi_high_f = join_strips(drawing, gbi_pull, "g_bi", "above")
+    via(gate_pull["gate"])
+    via(gbi_pull["gate"])
+
+    # g_main: xmgd and xmpd meet on the pin's column
+    gm_link = db.DBox(gm_centre - pin_width / 2, gm_high_c.bottom, gm_centre + pin_width / 2, gm_high_f.top)
+    box(drawing, "met1", gm_high_c.left, gm_high_c.bottom, gm_link.right, gm_high_c.top)
+    box(drawing, "met1", gm_link.left, gm_high_f.bottom, gm_high_f.right, gm_high_f.top)
+    via(gm_link)
+
+    # buses, vdd on the ring's top side
+    vdd_bus = box(drawing, "met1", control_p["tap"].left, ring_top.bottom, vdd_high_c.right, ring_top.top)
+    box(drawing, "met1", control_p["tap"].left, control_p["tap"].top, control_p["tap"].right, vdd_bus.bottom)
+    box(drawing, "met1", vdd_high_c.left, vdd_high_c.bottom, vdd_high_c.right, vdd_bus.bottom)
+    level = {net: ring_top.top + 0.37 + 0.65 * index
+             for index, net in enumerate(["smp", "gp", "g_bi", "g_main", "bot"])}
+    level["top"] = level["bot"] + 0.95
+
+    # (x, where the riser starts); y marks a pin, which is its own riser
+    risers = {
+        "smp": [(centre_x(control_p["gate"]), y), (centre_x(kick_out["gate"]), kick_out["gate"].bottom),
+                (centre_x(kick_gp["gate"]), kick_gp["gate"].bottom)],
+        "gp": [(strip_x(control_p, 1), gp_high_e.bottom), (strip_x(kick_gp, 0), gp_high_a.bottom),
+               (centre_x(gbi_p["gate"]), gbi_p["gate"].bottom), (centre_x(drive["gate"]), drive["gate"].bottom)],
+        "g_bi": [(centre_x(source["gate"]), source["gate"].bottom), (gbi_high_d.left + wire / 2, gbi_high_d.bottom),
+                 (strip_x(gbi_pull, 1), gbi_high_f.bottom)],
+        "g_main": [(centre_x(control_n["gate"]), control_n["gate"].bottom), (gm_centre, y)],
+        "bot": [(strip_x(control_n, 0), base + 0.3)],
+        "top": [(centre_x(gbi_p["tap"]), gbi_p["tap"].bottom), (centre_x(precharge["tap"]), precharge["tap"].bottom)],
+    }
+    buses = {}
+    for net, points in risers.items():
+        bottom = level[net]
+        xs = [point[0] for point in points]
+        buses[net] = box(drawing, "met1", min(xs) - wire / 2, bottom, max(xs) + wire / 2, bottom + wire)
+        for centre, start in points:
+            if start != y:
+                column(centre, start, bottom + wire)
+            via(db.DBox(centre - wire / 2, bottom, centre + wire / 2, bottom + wire))
+    for bar, (centre, _) in [(gp_high_e, risers["gp"][0]), (gp_high_a, risers["gp"][1]),
+                             (gbi_high_d, risers["g_bi"][1]), (gbi_high_f, risers["g_bi"][2])]:
+        on_bar(bar, centre)
+    on_strip(control_n["strips"][0], base + 0.5)
+    for well_tap in (gbi_p["tap"], precharge["tap"]):
+        via(db.DBox(well_tap.left, well_tap.bottom, well_tap.right, well_tap.bottom + 0.5))
+
+    # boost cap above the buses, door down
+    mim = flipped_mim(drawing, x, level["top"] + 2.0, cap_rows, cap_columns, door=cap_columns // 2)
+    drawn.append(mim["box"])
+    top_exit, bottom_exit = mim["top"], mim["bottom"]
+    top_stack = db.DBox(top_exit.left, level["top"], top_exit.right, level["top"] + 0.6)
+    box(drawing, "met4", top_exit.left, top_stack.bottom, top_exit.right, top_exit.top)
+    via_stack(drawing, top_stack, "met1", "met4")
+    box(drawing, "met1", buses["top"].left, level["top"], max(buses["top"].right, top_stack.right),
+        level["top"] + wire)
+    bottom_stack = db.DBox(bottom_exit.left, level["bot"], bottom_exit.right, level["bot"] + 0.6)
+    box(drawing, "met3", bottom_exit.left, bottom_stack.bottom, bottom_exit.right, bottom_exit.top)
+    via_stack(drawing, bottom_stack, "met1", "met3")
+    box(drawing, "met1", buses["bot"].left, level["bot"], bottom_stack.right, level["bot"] + wire)
+
+    # vss: both substrate taps up to the cap's dummy ring
+    # The cuts land on a met3 tab below the ring, clear of the dummy capm.
+    ring_low = mim["dummy"].bottom
+    for vss_tap in (b_tap, f_tap):
+        centre = centre_x(vss_tap)
+        via(db.DBox(vss_tap.left, vss_tap.top - 0.5, vss_tap.right, vss_tap.top))
+        column(centre, vss_tap.top - 0.5, ring_low - 0.2, 0.4)
+        stack = db.DBox(centre - 0.2, ring_low - 0.8, centre + 0.2, ring_low - 0.2)
+        via_stack(drawing, stack, "met2", "met3")
+        box(drawing, "met3", stack.left, stack.bottom, stack.right, ring_low + 0.3)
+
+    # pins
+    pin("smp", centre_x(control_p["gate"]), buses["smp"].top)
+    pin("rel_main", centre_x(bottom_pull["gate"]), bottom_pull["gate"].top)
+    pin("vin", strip_x(source, 0), vin_high.top)
+    on_bar(vin_high, strip_x(source, 0), pin_width)
+    pin("trk", centre_x(kick_in["gate"]), kick_in["gate"].top)
+    pin("bot_main", centre_x(middle["met1"]), middle["met1"].center().y + wire / 2)
+    vdd_centre = kick_gp["diff"].left + 0.7
+    pin("vdd", vdd_centre, ring_bottom.top, 1.0)
+    via(db.DBox(vdd_centre - 0.5, ring_bottom.bottom, vdd_centre + 0.5, ring_bottom.top))
+    pin("g_main", gm_centre, buses["g_main"].top)
+    pin("smp_b", centre_x(gate_pull["gate"]), gate_pull["gate"].top)
+    pin("trk_b", centre_x(gbi_pull["gate"]), gbi_pull["gate"].top)
+    vss_centre = centre_x(f_tap)
+    vss_pad = box(drawing, "met1", vss_centre - 0.5, base - 1.9, vss_centre + 0.5, base - 0.9)
+    via(vss_pad)
+    box(drawing, "met1", f_tap.left, vss_pad.top - 0.1, f_tap.right, f_tap.bottom)
+    pin("vss", vss_centre, vss_pad.top, 1.0)
+
+    extent = bound(drawn + [shape for shapes in pins.values() for shape in shapes])
+    return {"box": db.DBox(extent.left, y, extent.right, extent.top), "pins": pins}
+
+
+MAIN_PORTS = ["vin", "trk", "trk_b", "smp", "smp_b", "rel_main", "g_main", "bot_main", "vdd", "vss"]
+
+
+def block_main_generator():
+    drawing = Drawing("block_main_generator")
+    result = draw_main_generator(drawing, 0, 0)
+    channel(drawing, [result], 0, MAIN_PORTS)
+    return drawing
+
+
+DRAWERS = {"probe": probe, "block_main_generator": block_main_generator}
 
 
 if __name__ == "__main__":
