@@ -12,8 +12,13 @@ all: test
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 
-# the drawn core, from its script; klayout.db lives in the kit tools' Python
-layout: build/gds/core.gds
+# the drawn core, from its script (klayout.db lives in the kit tools' Python), and the
+# netlist that the benches simulate: Magic's extraction with the dummy's junctions mended
+layout: build/extracted/core_drawn.spice
+
+build/extracted/core_drawn.spice: build/gds/core.gds layout/extracted.py layout/magic.toml $(wildcard cells/*.sp)
+	signoff extract layout/magic.toml core
+	$(PYTHON) layout/extracted.py build/extracted/core.spice $@
 
 build/gds/core.gds: layout/core.py
 	@test -n "$(LAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set: it must name a Python with klayout.db"; exit 1; }

@@ -2,14 +2,17 @@
 .subckt bootstrap_dummy vin g_main hld hld_b rel_main rel_dummy g_dummy vcopy pw_copy bot vdd vss
 
 * copy switch, a scaled main switch in its own switched p-well
-* 8 um on 3 pF keeps the copy's time constant within 0.4 ns of the main path's.
+* 8 um: its channel charge lands on C_C, so a wider switch moves vcopy more in hold. With
+* 16 um on 6.2 pF the extracted pedestal variation at fast_hot rose from 0.70 to 1.07 mV.
 xcopy vin g_main vcopy pw_copy sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * well switches, 1 um (about 700 ohm at tt) on the well's deep n-well junction (near
 * 21 fF, tubhold.sp estimate) and the copy switch's junctions: tens of ps
 xmcwt vin g_main pw_copy pw_copy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* copy cap, 15 units (3.1 pF), so the hold-phase loads on vcopy cost under 2 percent
+* copy cap, 30 units (6.2 pF). The extracted core lost 3% of vcopy in hold with 15 units
+* (C_B2's bottom plate, the dummy's p-well and their wiring), and the dummy's charge, which
+* follows vcopy, then left 1.3 mV of pedestal variation at fast_hot; 30 units halve the loss.
 xcc1 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc2 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc3 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -25,9 +28,26 @@ xcc12 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc13 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc14 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc15 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc16 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc17 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc18 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc19 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc20 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc21 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc22 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc23 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc24 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc25 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc26 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc27 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc28 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc29 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc30 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* boost cap, 10 units (2.1 pF), bottom plate on vcopy in hold
-* Smaller than the main one to keep its bottom-plate load off vcopy. It sets beta2.
+* boost cap, 20 units (4.1 pF), bottom plate on vcopy in hold. It sets beta2, the share of
+* vcopy that reaches g_dummy, and with it the slope of the dummy's channel charge. With 10
+* units the extracted pedestal fell 0.6 mV from 0.1 to 1.7 V at fast_hot; 20 units bring
+* that under 0.45 mV at each corner (design notes, pedestal terms).
 xcb1 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb2 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb3 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -38,6 +58,16 @@ xcb7 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb8 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb9 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb10 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb11 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb12 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb13 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb14 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb15 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb16 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb17 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb18 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb19 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb20 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * top-plate precharge and gate drive, n-wells on top
 * 2 um each: g_dummy drives the 7 um dummy, half of g_main's gate load, so half the

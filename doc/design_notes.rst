@@ -126,6 +126,58 @@ that the kit's SPICE lacks, the same node still reaches 2.29 V in a private copy
 The release flip-flop needs another cell or a latch of gates. The delay cells show the same
 effect, 2.36 V with the kit's SPICE and 2.32 V extracted (tt, 1.98 V).
 
+Well levels set by gmin
+-----------------------
+
+The p-well rows missed at slow_cold only at the very start of the supply ramp, when vdd is
+near 0, vin is at 1.7 V and no pull-down has a supply. The wells then float, and their level
+is set by leakage against ngspice's gmin, the conductance that it places across every
+junction. The startup bench at slow_cold gave these p-well forward biases with only
+``[spice] options`` changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - gmin
+     - pwell_forward_v at slow_cold
+   * - 1e-12 S (ngspice's default)
+     - 0.435 V
+   * - 1e-15 S
+     - 0.265 V
+   * - 1e-18 S
+     - 0.259 V
+   * - 1e-21 S
+     - 0.258 V
+
+The first two rows are from the landed circuit before the change, the last two from
+``signoff sim signoff/tubhold.toml startup --corner slow_cold`` with gmin set to each value
+in a scratch copy of signoff/tubhold.toml. Below 1e-15 S the figure moves by less than 7 mV,
+so every bench now runs at ``gmin=1e-18``. The 0.3 V limit is met with about 40 mV to spare.
+
+Disable released the wells under a boosted gate
+-----------------------------------------------
+
+rel_main was NAND(hld_b, run), so en falling in mid-track raised it one gate after the
+flip-flop cleared, while g_main was still at vdd + vin. The main p-well's pull-down and its
+bulk switch then conducted together. The landed circuit (tt, 1.98 V, vin at 1.7 V) put 2.27 V
+from the main switch's gate to its body and drew about 0.9 mA from vin. rel_dummy did the
+same to the dummy in mid-hold and drained vcopy by 180 mV. Each release now waits for a keep
+signal, NAND(run_n, trk_fb) for rel_main and NAND(run_n, hld_fb) for rel_dummy, which stays
+high while running and falls only once the delayed feedback of its own phase shows that phase
+off. A disable then follows the order of a clk edge. The stress bench drops en in mid-track
+with vin at 1.7 V and in mid-hold with vcopy at 1.7 V, and prints the largest current from the
+source and the largest loss of vcopy in the 20 ns after each drop. On the schematic at tt and
+1.98 V (``signoff sim signoff/tubhold.toml stress --corner tt``) the source current is
+221 uA, the same as at an ordinary sampling edge of that run, and g_main is low before
+rel_main rises.
+
+The dummy's bottom-plate pull-down was clocked by hld_b, which rises together with the
+g_dummy pull-down's gate. In a disable in mid-hold it pulled the bottom plate to vss while
+the bottom-plate input device was still on, and drained vcopy by 58 mV. It is now clocked by
+rel_dummy, after g_dummy is low, which cut the loss to 28 mV in the same run. What is left is
+the floating bottom plate dragged down with the top plate while g_dummy falls, the same as
+at every rising clk edge. It does no harm, because the next track reloads vcopy.
+
 Late hld widens the clock block's own skew
 ------------------------------------------
 

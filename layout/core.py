@@ -231,14 +231,14 @@ def finger_row(drawing, x, y, device, width, nets, end_width=STRIP, gate_side="r
             "device": device, "bar_top": bar_bottom + 0.33}
 
 
-def join_strips(drawing, row, net, side):
-    """A met1 bar joining every strip of one net, below the row or above its poly bar."""
+def join_strips(drawing, row, net, side, gap=0.3):
+    """A met1 bar joining every strip of one net, gap below the row or gap above its poly bar."""
     chosen = [strip["met1"] for strip in row["strips"] if strip["net"] == net]
     if side == "below":
-        top = row["diff"].bottom - 0.3
+        top = row["diff"].bottom - gap
         bottom = top - 0.26
     else:
-        bottom = max(row["gate"].top, row["bar_top"]) + 0.3
+        bottom = max(row["gate"].top, row["bar_top"]) + gap
         top = bottom + 0.26
     bar = box(drawing, "met1", chosen[0].left, bottom, chosen[-1].right, top)
     for met1 in chosen:
@@ -471,12 +471,15 @@ def probe():
 # Each block is drawn above the channel by its own function, block(drawing, x, y), with
 # (x, y) its lower-left corner. Nothing of a block lies below y + BLOCK_FLOOR except its
 # pins, met2 boxes whose bottom edge is on y. The channel joins the pins of one net on a
-# met1 track of its own below every block.
+# met1 track of its own below every block, from the net's leftmost pin to its rightmost.
+# A net listed twice gets a second track: the vss track between g_main and g_dummy keeps
+# the main gate's swing, which follows vin, off the dummy's gate and the copy net.
 BLOCK_FLOOR = 1.0
 BLOCK_GAP = 8.0
 TRACK_SPACE = 0.4
 TRACKS = [
-    ("vss", 1.0), ("vdd", 1.0), ("vin", 0.6), ("vout", 0.6), ("g_main", 0.4), ("g_dummy", 0.4),
+    ("vss", 1.0), ("vdd", 1.0), ("vin", 0.6), ("vout", 0.6), ("g_main", 0.4), ("vss", 0.4),
+    ("g_dummy", 0.4),
     ("vcopy", 0.4), ("trk", 0.4), ("trk_b", 0.4), ("smp", 0.4), ("smp_b", 0.4), ("hld", 0.4),
     ("hld_b", 0.4), ("rel_main", 0.4), ("rel_dummy", 0.4), ("pw_main", 0.4), ("pw_dummy", 0.4),
     ("pw_copy", 0.4), ("bot_main", 0.4), ("bot_dummy", 0.4),
@@ -497,19 +500,20 @@ def channel(drawing, blocks, y, ports):
     if unknown:
         raise ValueError(f"no channel track for {', '.join(unknown)}")
 
-    left = min(block["box"].left for block in blocks)
     top = y - TRACK_SPACE
     extent = []
+    labelled = set()
     for net, width in TRACKS:
         if net not in pins:
             continue
-        track = box(drawing, "met1", left, top - width,
-                    max(pin.right for pin in pins[net]), top)
+        left = min(pin.left for pin in pins[net])
+        track = box(drawing, "met1", left, top - width, max(pin.right for pin in pins[net]), top)
         for pin in pins[net]:
             box(drawing, "met2", pin.left, track.bottom, pin.right, pin.bottom)
             via_stack(drawing, db.DBox(pin.left, track.bottom, pin.right, track.top), "met1", "met2")
-        if net in ports:
+        if net in ports and net not in labelled:
             label(drawing, "met1", net, db.DBox(left, track.bottom, left + width, track.top))
+            labelled.add(net)
         extent.append(track)
         top = track.bottom - TRACK_SPACE
     return bound(extent)
@@ -518,8 +522,8 @@ def channel(drawing, blocks, y, ports):
 def draw_dummy_generator(drawing, x, y):
     """Bootstrap generator of the dummy: copy cap, boost cap and their devices, no copy switch."""
     # MIM units and total widths (um) from the schematic
-    COPY_UNITS = 15
-    BOOST_UNITS = 10
+    COPY_UNITS = 30
+    BOOST_UNITS = 20
     PRECHARGE = 2.0
     DRIVE = 2.0
     CONTROL_UP = 1.0
@@ -1065,6 +1069,9 @@ def draw_switches(drawing, x, y):
     COPY_FINGERS = 8
     WELL_SWITCH = 1.0
     HOLD_UNITS = 5
+    # The output bar sits 0.7 above the poly bar of its row rather than 0.3: the main row's
+    # bar is twice the dummy's length, and what it couples to g_main lands on vout unmatched.
+    OUTPUT_GAP = 0.7
 
     # Junctions on vout: the main row alternates vout, vin, ... vout and the dummy row is
     # all vout, so each puts 6 inner and 2 end strips of 0.30 x 1.0 on vout: 2.4 um2 of
@@ -1099,6 +1106,19 @@ def draw_switches(drawing, x, y):
     def drop(area):
         return via_stack(drawing, area, "met1", "met2")
 
+    def vout_tips(row):
+        """vout strips run up past the poly bar to a via each, joined on met2 alone.
+
+        A met1 bar along the row would couple to the poly bar over the row's length, which is
+        twice as long in the main row as in the dummy's.
+        """
+        bottom = row["bar_top"] + OUTPUT_GAP
+        chosen = [strip["met1"] for strip in row["strips"] if strip["net"] == "vout"]
+        for met1 in chosen:
+            box(drawing, "met1", met1.left, met1.top, met1.right, bottom + 0.32)
+            cuts(drawing, "via", db.DBox(met1.left, bottom, met1.right, bottom + 0.32), 0.15, 0.17, 0.055, 0.085)
+        return box(drawing, "met2", chosen[0].left, bottom + 0.03, chosen[-1].right, bottom + 0.29)
+
     # substrate tap
     ground = tap(drawing, db.DBox(x + 0.2, floor + 0.2, right - 0.2, floor + 0.2 + TAP), "p")
 
@@ -1109,8 +1129,11 @@ def draw_switches(drawing, x, y):
         diff = row["diff"]
         well = finger_row(drawing, diff.right + spacing, diff.top - WELL_SWITCH, "nfet_01v8",
                           WELL_SWITCH, well_nets)
-        row["output"] = join_strips(drawing, row, nets[0], "above")
-        drop(row["output"])
+        if nets[0] == "vout":
+            row["output"] = vout_tips(row)
+        else:
+            row["output"] = join_strips(drawing, row, nets[0], "above", OUTPUT_GAP)
+            drop(row["output"])
         box(drawing, "met1", row["gate"].left, row["gate"].bottom, well["gate"].right, row["gate"].top)
         body = well["strips"][1]["met1"]
         box(drawing, "met1", body.left, hole_tap.bottom, body.right, body.bottom)
@@ -1140,14 +1163,15 @@ def draw_switches(drawing, x, y):
         rows.append(row)
     main, dummy, copy = rows
 
-    # vout, from the left edge of the main row over the dummy
+    # vout, from the left edge of the main row over the dummy and on over the dummy's gate
+    # connector, as it passes over the main's: both gates then see the same vout metal
+    tie = dummy["well"]["strips"][0]["met1"]
     rail = main["output"]
     out = box(drawing, "met2", main["diff"].left - 0.38, rail.bottom - 0.04,
-              dummy["output"].right, rail.top + 0.04)
+              tie.center().x - 0.5, rail.top + 0.04)
     pin("vout", out.left, out.top)
 
     # vcopy, from the copy row to the dummy's well switch
-    tie = dummy["well"]["strips"][0]["met1"]
     drop(tie)
     line = pin("vcopy", tie.center().x - 0.2, out.top)
     box(drawing, "met2", line.left, out.bottom, copy["output"].right, out.top)
@@ -1155,7 +1179,7 @@ def draw_switches(drawing, x, y):
     # hold cap above, its top plate dropped onto vout and its plates on vss
     hold_cap = mim_array_below(drawing, x, out.top + 0.5, HOLD_UNITS, 1)
     top_plate = hold_cap["top"]
-    if top_plate.left < out.left or top_plate.right > dummy["output"].right:
+    if top_plate.left < out.left or top_plate.right > out.right:
         raise ValueError("C_H top plate exit misses the vout bar")
     box(drawing, "met4", top_plate.left, out.bottom, top_plate.right, top_plate.top)
     via_stack(drawing, db.DBox(top_plate.left, out.bottom, top_plate.right, out.bottom + 1.0),
