@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 FUNCTION_RUN := build/signoff/tubhold.sim.function/spec/function/tt
 
-.PHONY: all install layout test pytest signoff run crossings reltol-check
+.PHONY: all install layout test pytest signoff run crossings reltol-check pedestal-terms
 
 all: test
 
@@ -50,3 +50,10 @@ crossings: install layout
 # outside CI: the pedestal bench at reltol 1e-5, against the 1e-4 of every other run
 reltol-check: install layout
 	signoff sim signoff/tubhold.toml pedestal -D reltol=1e-5 --corner tt,slow_cold,fast_hot --out build/reltol
+
+# outside CI: the pedestal bench at fast_hot on the extracted core, then once more with each
+# term of the core taken out (tubhold/terms.py)
+TERMS_CORNER ?= fast_hot
+pedestal-terms: install layout
+	signoff sim signoff/tubhold.toml pedestal --corner $(TERMS_CORNER) --out build/terms/run
+	$(PYTHON) -m tubhold terms build/terms/run --out build/terms/edits --jobs 4

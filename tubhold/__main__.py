@@ -9,6 +9,7 @@ from tubhold.generator import generator
 from tubhold.probes import device_table
 from tubhold.raw import read_raw
 from tubhold.stress import stress
+from tubhold.terms import EDITS, table, terms
 
 
 def _periods(text):
@@ -80,6 +81,12 @@ def _parser():
     command.add_argument("--pwells", required=True)
     command.add_argument("--blocks", required=True)
     command.add_argument("--disables", type=_count, default=0, help="falls of en_src to watch")
+
+    command = commands.add_parser("terms", help="rerun a pedestal run with one term of the core taken out at a time")
+    command.add_argument("run", help="the --out folder of signoff sim CONFIG pedestal --corner C")
+    command.add_argument("--out", required=True, help="folder for the reruns, emptied per edit")
+    command.add_argument("--edits", default=",".join(EDITS), help="edits, with commas between them")
+    command.add_argument("--jobs", type=_count, default=1, help="ngspice runs at once")
     return parser
 
 
@@ -109,6 +116,17 @@ def measure(arguments):
 
 def main(argv=None):
     arguments = _parser().parse_args(argv)
+    if arguments.figure == "terms":
+        try:
+            if arguments.jobs < 1:
+                raise MeasurementError("--jobs must be 1 or more")
+            names = [name for name in arguments.edits.split(",") if name]
+            corner, results = terms(arguments.run, arguments.out, names, arguments.jobs)
+        except MeasurementError as error:
+            print(f"tubhold terms: error: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(table(corner, results)))
+        return 0
     try:
         result = measure(arguments)
         for name, value in result.figures:
