@@ -43,7 +43,7 @@ run: install layout
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_passives_low ff_hot_passives_high
 crossings: install layout
 	@for corner in $(CROSSINGS); do \
-		signoff sim benches/crossings/crossings.toml clock_phases core_boost pedestal \
+		signoff sim benches/crossings/crossings.toml clock_phases core_alone pedestal \
 			--corner $$corner --out build/crossings/$$corner || exit $$?; \
 	done
 

@@ -1,5 +1,6 @@
 * testbench harness: clock and enable buffers, 100 ohm source, the IP and its comparator load
 .include ../cells/tubhold.sp
+.include ../cells/wells.sp
 
 vbench vdd_bench 0 {vdd}
 xclkbuf clk_src 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_2

@@ -473,12 +473,13 @@ def probe():
 # pins, met2 boxes whose bottom edge is on y. The channel joins the pins of one net on a
 # met1 track of its own below every block, from the net's leftmost pin to its rightmost.
 # A net listed twice gets a second track: the vss track between g_main and g_dummy keeps
-# the main gate's swing, which follows vin, off the dummy's gate and the copy net.
+# the main gate's swing, which follows vin, off the dummy's gate and the copy net. vout's
+# track is the first, so that its drop crosses no other track and vss lies between it and vin.
 BLOCK_FLOOR = 1.0
 BLOCK_GAP = 8.0
 TRACK_SPACE = 0.4
 TRACKS = [
-    ("vss", 1.0), ("vdd", 1.0), ("vin", 0.6), ("vout", 0.6), ("g_main", 0.4), ("vss", 0.4),
+    ("vout", 0.6), ("vss", 1.0), ("vdd", 1.0), ("vin", 0.6), ("g_main", 0.4), ("vss", 0.4),
     ("g_dummy", 0.4),
     ("vcopy", 0.4), ("trk", 0.4), ("trk_b", 0.4), ("smp", 0.4), ("smp_b", 0.4), ("hld", 0.4),
     ("hld_b", 0.4), ("rel_main", 0.4), ("rel_dummy", 0.4), ("pw_main", 0.4), ("pw_dummy", 0.4),

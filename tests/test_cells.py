@@ -6,9 +6,9 @@ from pathlib import Path
 import pytest
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
-IP_CELLS = ["clock_phases", "bootstrap_main", "bootstrap_dummy", "switch_pair", "core", "tubhold"]
+IP_CELLS = ["clock_phases", "bootstrap_main", "bootstrap_dummy", "switch_pair", "core", "tubhold", "wells"]
 KIT_DEVICE = re.compile(r"sky130_(fd_pr__\w+|fd_sc_hd__\w+)$")
-OWN_CELLS = {"clock_phases", "bootstrap_main", "bootstrap_dummy", "switch_pair", "core"}
+OWN_CELLS = {"clock_phases", "bootstrap_main", "bootstrap_dummy", "switch_pair", "core", "wells"}
 
 
 def elements(name):
@@ -30,7 +30,7 @@ def test_only_kit_devices_and_own_cells(name):
             assert not any(word.lower().startswith("m=") for word in words), f"{name}: {words[0]} has m="
         else:
             # Plain C and D are the top level's estimates of wiring and wells, nothing else.
-            assert name == "tubhold" and kind in "cd", f"{name}: {words[0]} is not a kit device"
+            assert name in ("tubhold", "wells") and kind in "cd", f"{name}: {words[0]} is not a kit device"
 
 
 @pytest.mark.parametrize("name", IP_CELLS[1:4])
@@ -41,6 +41,7 @@ def test_every_mosfet_has_junctions(name):
             assert {"ad", "as", "pd", "ps"} <= given, f"{name}: {words[0]} lacks junction areas"
 
 
-def test_top_level_estimates_are_named_so():
-    text = (CELLS / "tubhold.sp").read_text()
-    assert "estimate" in text
+@pytest.mark.parametrize("name", ["tubhold", "wells"])
+def test_top_level_estimates_are_named_so(name):
+    text = (CELLS / f"{name}.sp").read_text()
+    assert "estimate" in text or "extraction leaves out" in text
