@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 FUNCTION_RUN := build/signoff/tubhold.sim.function/spec/function/tt
 
-.PHONY: all install layout test pytest signoff run crossings reltol-check pedestal-terms
+.PHONY: all install layout picture test pytest signoff run crossings reltol-check pedestal-terms
 
 all: test
 
@@ -25,6 +25,10 @@ build/gds/core.gds: layout/core.py
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/core.py core $@
 
+# the layout picture of the README, written by layout/picture.py from the built GDS
+picture: build/gds/core.gds
+	$(LAYOUT_PYTHON) layout/picture.py build/gds/core.gds doc/core.png 1400
+
 test: pytest layout signoff
 
 pytest: install
@@ -39,7 +43,7 @@ run: install layout
 	signoff sim signoff/tubhold.toml function --corner tt
 	$(PYTHON) -m tubhold table $(FUNCTION_RUN)/function.raw
 
-# outside CI: each block's shortest bench at the crossings of the ranges, on the schematic
+# outside CI: each block's shortest bench at the crossings of the ranges, extracted core
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_passives_low ff_hot_passives_high
 crossings: install layout
 	@for corner in $(CROSSINGS); do \

@@ -1,4 +1,4 @@
-* tubhold core alone: boost ratio and pedestal at the bottom, middle and top of the range
+* tubhold core alone: boost ratio and copy at the bottom, middle and top of the range
 * The phase inputs come from kit buffers on the bench supply, timed as clock_phases times
 * them while running (tt, delays rounded up): the gap between phases 3 ns, smp_b one delay
 * cell (1 ns) after trk_b, rel_main with hld and rel_dummy with trk. vin comes through

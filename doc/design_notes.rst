@@ -153,6 +153,10 @@ The first two rows are from the landed circuit before the change, the last two f
 ``signoff sim signoff/tubhold.toml startup --corner slow_cold`` with gmin set to each value
 in a scratch copy of signoff/tubhold.toml. Below 1e-15 S the figure moves by less than 7 mV,
 so every bench now runs at ``gmin=1e-18``. The 0.3 V limit is met with about 40 mV to spare.
+That was on the schematic. On the extracted core the operating point at t = 0 is reached only
+through ngspice's transient fallback, and the start-up figure there depends on the solver's
+path (Operating point at slow_cold, below); the stress row's figure, 0.26 V at slow_cold,
+still meets the limit.
 
 Disable released the wells under a boosted gate
 -----------------------------------------------
@@ -177,6 +181,213 @@ the bottom-plate input device was still on, and drained vcopy by 58 mV. It is no
 rel_dummy, after g_dummy is low, which cut the loss to 28 mV in the same run. What is left is
 the floating bottom plate dragged down with the top plate while g_dummy falls, the same as
 at every rising clk edge. It does no harm, because the next track reloads vcopy.
+
+Magic's junction for a transistor with both ends on one net
+-----------------------------------------------------------
+
+The first extracted pedestal run gave 5.58 mV of variation at tt against 0.68 mV on the
+schematic. Magic's netlist (``signoff extract``) gave one finger of the dummy, whose source
+and drain are both vout, a source junction of 4.8 um2 and 41.6 um, which is the whole vout
+diffusion of the main switch and the dummy together, and the other six fingers none. The
+dummy's drawn vout diffusion is 2.4 um2 and 6.8 um of edge away from the gates, the same as
+the main switch's, and the p-well steps cancel through that equality, so Magic's figure put
+an extra step of about 3 mV on vout. layout/extracted.py (run by ``make layout``) now copies
+Magic's netlist and gives each shorted finger's source the area and perimeter of its own
+drain, which is what the symmetric row draws; nothing else changes. Both configurations name
+the result as the core's ``extracted`` netlist, which signoff checks against the schematic and
+against Magic's capacitance. With it the same tt run gave 0.885 mV
+(``signoff sim signoff/tubhold.toml pedestal --corner tt``, extracted core).
+
+Pedestal of the first extracted core
+------------------------------------
+
+With the junctions mended the extracted pedestal variation was 0.885 mV at tt, 0.52 mV at
+slow_cold and 1.33 mV at fast_hot. Runs of copies of that fast_hot run folder, each with one
+line of the extracted netlist changed, found the causes. These copies ran ngspice directly,
+without the start-up file that signoff writes, and the unchanged copy gave 1.30 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change in the copy
+     - variation at fast_hot
+   * - none
+     - 1.30 mV
+   * - g_main to vout wiring capacitance (0.75 fF) removed
+     - 0.25 mV
+   * - g_dummy to vout wiring capacitance (0.49 fF) removed
+     - 2.03 mV
+   * - g_main to vout set equal to g_dummy to vout
+     - 0.87 mV
+   * - C_C doubled, and g_main to vout set equal to g_dummy to vout
+     - 0.33 mV
+
+The gate-to-vout wiring of the main switch was larger than the dummy's, because the met1 bar
+that joined the main row's vout strips ran beside the poly bar over twice the dummy's length.
+Its charge follows vin through g_main's swing, about 1.45 mV of variation per fF. The vout
+strips now end in vias 0.7 um past the poly bar and are joined on met2 alone, and vout's
+channel track lies beside vss instead of vin, which left 0.59 fF against the dummy's 0.48 fF.
+The copy loss was the other term: C_C went from 15 to 30 units (6.2 pF).
+
+A copy switch of 16 um, to keep its time constant with the larger C_C, raised the fast_hot
+variation from 0.70 to 1.07 mV, because its own channel charge lands on C_C, so it stays at
+8 um and the copy error at the edge is over its budget (on the pending list). C_B2, which
+sets beta2, went from 10 to 20 units: in netlist copies run the same way, 13 units moved the
+fast_hot variation from 1.07 to 0.98 mV with the 16 um copy switch, and 15 and 20 units moved
+it from 0.61 to 0.46 and 0.42 mV with the 8 um one. More C_B1 does the opposite: beta1 from
+0.942 to 0.962 raised it from 1.07 to 1.29 mV, so C_B1 stays at 15 units and beta1 is 0.946 at
+fast_hot and 0.956 at slow_cold. The plan budgets beta1 at slow_cold, and the boost-ratio row
+of signoff/core.toml is held there. The extracted core now gives 0.129, 0.171 and 0.451 mV
+at tt, slow_cold and fast_hot (CI's ``signoff run signoff/tubhold.toml`` on this tree).
+
+Pedestal terms at fast_hot
+--------------------------
+
+``make pedestal-terms`` runs the pedestal bench at fast_hot on the extracted core, then runs
+it again once for each term taken out of the core's netlist (tubhold/terms.py). The term is
+the full run's change of pedestal from 0.1 to 1.7 V less the edited run's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - variation
+     - change 0.1 to 1.7 V
+     - term
+   * - full
+     - 0.451 mV
+     - -0.427 mV
+     -
+   * - no dummy (its charge, feedthrough and junctions)
+     - 11.68 mV
+     - -11.68 mV
+     - +11.25 mV
+   * - dummy p-well kept at vss (its step and body effect)
+     - 8.02 mV
+     - -8.02 mV
+     - +7.60 mV
+   * - main p-well kept at vin in hold (its step)
+     - 5.15 mV
+     - +5.15 mV
+     - -5.58 mV
+   * - C_C ten times larger (copy loss)
+     - 0.43 mV
+     - +0.13 mV
+     - -0.55 mV
+   * - no wiring from g_main or g_dummy to vout
+     - 0.32 mV
+     - -0.24 mV
+     - -0.18 mV
+   * - no wiring capacitance at all
+     - 0.95 mV
+     - +0.95 mV
+     - -1.38 mV
+
+The largest terms cancel in pairs, and the copy loss is the largest that is left. What
+remains is bent rather than straight: the pedestal falls by 0.41 mV from 0.1 to 0.9 V and by
+0.01 mV above. g_main falls more slowly where the low inputs' switch turns off (10.6 V/ns at
+0.1 V against 15.2 V/ns at 1.5 V, read off an earlier fast_hot run of the extracted core with
+10 units of C_B2), because its pull-down leaves saturation there,
+so more of the channel charge leaves through the 100 ohm side. The same cause sets the
+sampling-instant spread; both are on the pending list. The sampling instant itself can't be
+taken out by a netlist edit and has no row here.
+
+Drawn switch couples vin into the hold node
+-------------------------------------------
+
+The droop bench steps vin to the other end of the range 10 ns into the hold. On the
+extracted core vout then moved 4.2 to 5.4 mV against 0.4 mV (0.08 mV on the schematic). The
+drawn main switch couples vin to vout by about 3 fF, most of it between the met1 of adjacent
+source and drain strips, and 3.3 fF on 1.06 pF carries 5 mV of the 1.6 V step. Two attempts:
+
+1. vout's channel track moved beside vss rather than vin, so its drop crosses no track:
+   3.0 fF left, droop 5.42 to 4.91 mV at fast_hot (full sign-off runs before and after).
+2. Contacts staggered so that each source strip's met1 covers only the lower half of its
+   diffusion and each drain strip's the upper half, on a copy of the switch block extracted
+   with Magic alone: 3.2 to 2.1 fF. Not kept, since it would leave more than 3 mV.
+
+The row needs under 0.26 fF. A 14 um switch has 14 um of source facing drain whatever its
+fingers, and its Ron sets that width against C_H, so no drawing of one switch gets there.
+Isolating vout from vin in hold (a series pair with its middle node held in hold) changes the
+architecture and its pedestal terms, and is not made here. The row stays on the pending list.
+
+Operating point at slow_cold
+----------------------------
+
+With the extracted core the pedestal bench at slow_cold stopped before its transient: ngspice,
+started as signoff starts it (``ngbehavior=hsa``), failed gmin and source stepping and then
+its transient fallback. The hold nodes, the wells and the clock cells have little more than
+gmin to hold them at vdd = 0 or with the switches open. ``itl1=500 srcsteps=100`` in
+``[spice] options`` let the fallback finish. In copies of that run, these settings and two
+others that also finish gave variations within 0.01 mV of each other (0.050 to 0.060 mV, on the
+netlist of that day), so the settings move no figure. signoff notes each bench whose
+operating point came only from the fallback.
+
+The start-up row is the exception. At t = 0 of the supply ramp vdd is 0, the p-wells float
+and their level comes from a solution that the solver reaches by its own path. On the same
+startup run at slow_cold the largest p-well forward bias was 0.34 V with CI's options, 0.19 V
+with ``rshunt=1e18`` added, 0.25 V with ``rshunt=1e18`` in place of the stepping options,
+and 0.25 V with nodesets of 0 V on the wells and hold nodes. The row stays on the pending list
+with the CI figure; from vdd = 0.8 V on every p-well is 0.10 V or less.
+
+Crossings
+---------
+
+``make crossings`` runs the clock_phases bench, core_alone and pedestal at four corners beyond
+the sign-off three (benches/crossings/crossings.toml, extracted core with the clock_phases
+schematic, reltol 1e-4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pedestal variation
+     - beta1
+     - gap at the falling and rising clk edge
+   * - ss, -40 C, 1.98 V
+     - 0.063 mV
+     - 0.959
+     - 2.10 and 1.40 ns
+   * - ff, 85 C, 1.62 V
+     - 0.155 mV
+     - 0.943
+     - 2.39 and 1.72 ns
+   * - ss, -40 C, 1.62 V, MIM and resistors low
+     - 0.087 mV
+     - 0.944
+     - 3.78 and 2.66 ns
+   * - ff, 85 C, 1.98 V, MIM and resistors high
+     - 0.246 mV
+     - 0.958
+     - 1.67 and 1.15 ns
+
+No block stops working and every pedestal is within the row. beta1 at ss, -40 C and 1.62 V
+with the MIM low is 0.944, under the plan's 0.95, and is on the pending list. A first run of
+the same configuration on the schematic, before it named the extracted netlist, gave 0.66 to
+1.05 mV: the schematic has none of the wiring that the pedestal now balances, so it is no
+longer the view of any row.
+
+reltol
+------
+
+``make reltol-check`` runs the pedestal bench at reltol 1e-5 at the three corners, against
+1e-4 in every other run (CI's run on this tree, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - variation at 1e-4
+     - variation at 1e-5
+   * - tt
+     - 0.129 mV
+     - 0.139 mV
+   * - slow_cold
+     - 0.171 mV
+     - 0.174 mV
+   * - fast_hot
+     - 0.451 mV
+     - 0.464 mV
 
 Late hld widens the clock block's own skew
 ------------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The numbers in the cases are the reviewers' hand estimates from the kit's model cards, not simulations. Cases C1 to C3 come from a second reading of the plan and the specification, also with no simulation; C2 and C3 were then run in the benches named in their rows, and C1 waits for the logic and the flow. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
+The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The numbers in the cases are the reviewers' hand estimates from the kit's model cards, not simulations. Cases C1 to C3 come from a second reading of the plan and the specification, also with no simulation; C2 and C3 were then run in the benches named in their rows, and C1 waits for the logic and the flow. Rows R1, R3, R4, R5 and G come from a review of the plan for the drawn core, the routed clock macro and the model fit; R1 was measured with a probe deck before it was fixed, and each is now covered by the run named in its row. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - O2. The load on vcopy holds the dummy p-well about 77 mV under vout at 1.7 V (about 1 mV of slope)
      - serious
      - Every load on vcopy is counted in epsilon, which must stay at 2% or less (C_C of 3 pF or more). Because the kit's MIM model has no bottom-plate capacitance, the schematic carries an estimate of it. Same cause as B1.
-     - pedestal, which prints ``epsilon``. The drawn core, its extraction, the model and model_agreement are not built yet, on the pending list.
+     - pedestal, which prints ``epsilon``, on the extracted core (still over its budget, on the pending list). The model and model_agreement are not built yet, on the pending list.
    * - O3. An error on vcopy reaches the pedestal at about 31 fF per volt, and a 5 V copy switch has no overdrive at 1.7 V, slow_cold
      - serious
      - The copy error must be 5 mV or less at the full-scale slew. The copy switch is a thin, scaled replica of the main switch in its own switched p-well, and its time constant is within 0.4 ns of the main path's. Same device finding as L1.
@@ -62,7 +62,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - B3. beta1 of 0.9 lets Ron move by 24% over the input range at slow_cold
      - moderate
      - beta1 must be 0.95 or more at slow_cold, with the g_main load taken from the drawn net once it exists.
-     - pedestal, which prints ``beta1``, and thd. The drawn g_main load is not built yet, on the pending list.
+     - pedestal, which prints ``beta1``, and thd, both on the extracted g_main net, and the boost_ratio row of signoff/core.toml at slow_cold.
    * - B4. The longest runs were estimated at about 260 CPU-minutes against the 240 that 8 cores give in 30 minutes (a probe found the estimate pessimistic, but the risk stands)
      - serious
      - Each bench has a CPU budget. stress simulates two sine periods around the steepest slope, a mismatch sample simulates one settled period, and reltol stays at 1e-4.
@@ -70,7 +70,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - B5. A dummy-width fault patched into the schematic alone leaves the extracted netlist unchanged, or fails LVS
      - moderate
      - The fault patches the schematic and the layout script together, so LVS still matches and the extracted pedestal_variation row fails.
-     - The fault itself, which needs the drawn core. Not built yet, on the pending list.
+     - The fault in signoff/tubhold.toml (tests/faults/dummy_width.patch), which the faults check catches as a failed pedestal_variation row.
    * - C1. The routed clock_phases macro is never compared with the netlist the benches simulate, and timing repair may resize or remove the delay cells in the NAND feedback, closing the non-overlap gap on silicon
      - serious
      - The latch and delay cells are marked dont_touch. The flow fails when the routed cells or connections differ from the clock_phases schematic, and the pedestal bench runs once on the routed netlist.
@@ -78,8 +78,28 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - C2. A droop bench that steps vin before the 8 ns reference hides vin-to-vout coupling (1 fF moves vout by 1.6 mV for a full-scale step)
      - serious
      - The droop bench holds vin at the sampled level and steps it to the other end of the range 10 ns after the falling clk edge, in both directions. The row then sees coupling and leakage together.
-     - droop.
+     - droop. On the extracted core it sees 3.0 fF from vin to vout and misses (3.8 to 4.9 mV), on the pending list.
    * - C3. The p-well forward bias was checked only at 1.98 V, where it cannot appear (at 1.62 V with vin = 1.7 V it is +0.08 V), and startup raised en at 90% of vdd, against the operating rule at slow_cold
      - moderate
      - stress also runs at 1.62 V, and the project row ``pwell_forward`` fails a forward bias above 0.3 V at both supplies. startup ramps vdd in 1 us and raises en at 1.05 us, after vdd has reached its final value.
-     - stress at 1.98 V and at 1.62 V (``pwell_forward``), and startup (``startup_pwell_forward``). Both rows are still open and on the pending list: 0.43 V at slow_cold at the unpowered start of the supply ramp.
+     - stress at 1.98 V and at 1.62 V (``pwell_forward``), and startup (``startup_pwell_forward``). pwell_forward is met (0.26 V at slow_cold, extracted core); startup_pwell_forward is on the pending list, 0.34 V at t = 0 of the ramp, where the figure depends on the solver's path.
+   * - R1. A disable released the wells while the channel still conducted: en falling in mid-track put 2.27 V from the main switch's gate to its body and drew about 0.9 mA from vin (tt, 1.98 V, vin at 1.7 V), and in mid-hold drained vcopy by 180 mV
+     - serious
+     - Each release waits for the delayed feedback of its own phase (keep_main, keep_dummy in clock_phases), so a disable keeps a clk edge's order, and the dummy's bottom-plate pull-down is clocked by rel_dummy.
+     - stress, which drops en in mid-track with vin at 1.7 V and in mid-hold with vcopy at 1.7 V and prints ``disable_source_ua`` (240 uA at tt, 1.98 V, as large as an ordinary edge) and ``disable_vcopy_drop_mv`` (28 mV), extracted core.
+   * - R3. The models configuration runs no DRC or LVS on a listed layout and simulates the extracted netlist even where LVS fails
+     - serious
+     - The drawn core also has signoff/core.toml, of kind analog, where both DRC decks and LVS judge it, with its own row (beta1 at slow_cold on the core_alone bench) and the layout fault.
+     - signoff/core.toml in CI; the main p-well tap fault fails its lvs check. The routed clock macro's own configuration waits for the flow, on the pending list.
+   * - R4. Extraction keeps a p-well over deep n-well only as 120 aF/um2 of linear capacitance, with no diode or sidewall
+     - serious
+     - The five well nets are ports of core, labelled in its top cell. cells/wells.sp, instantiated in cells/tubhold.sp, adds each junction's diode and the capacitance that extraction leaves out, from the well areas and perimeters measured on the drawn deep n-well holes.
+     - pedestal and the p-well rows on the extracted core, and the pedestal terms runs (``make pedestal-terms``).
+   * - R5. The committed stress probe table named schematic nodes, which the flat extracted core renames
+     - moderate
+     - The stress post builds its device table from the netlist that the run simulated (``--netlist $SIGNOFF_DIR/run.sp``); only the well list and the block rules are committed.
+     - startup and stress on the extracted core, which print their figures and the worst pair per block.
+   * - G. The p-well rows failed only through ngspice's default gmin: at slow_cold the floating wells sat 0.435 V above the deep n-well at 1e-12 S and 0.259 V at 1e-18 S
+     - moderate
+     - Every bench runs at ``gmin=1e-18``, where the figure had converged (design notes, Well levels set by gmin).
+     - stress (``pwell_forward``, met at 0.26 V). On the extracted core the start-up figure at t = 0 depends on the solver's path and stays on the pending list.

@@ -246,6 +246,11 @@ def join_strips(drawing, row, net, side, gap=0.3):
     return bar
 
 
+def alternate(outer, inner, fingers):
+    """Strip nets of a row with fingers gates, outer nets at both ends when fingers is even."""
+    return [outer if index % 2 == 0 else inner for index in range(fingers + 1)]
+
+
 # wells
 
 def isolated_wells(drawing, x, y, widths, height, divider=1.43):
@@ -385,27 +390,6 @@ def mim_array(drawing, x, y, rows, columns, dummy=MIM_UNIT, door=None):
     }
 
 
-def flipped(drawing, bottom, draw, *args, **kwargs):
-    """Run a drawing helper, then turn what it drew upside down with its lowest edge at y = bottom.
-
-    A MIM array drawn this way has its door and exits on its lower side. Returns the
-    helper's result with every box moved the same way.
-    """
-    top = drawing.top
-    scratch = drawing.layout.create_cell(top.name + "_flipped")
-    drawing.top = scratch
-    try:
-        result = draw(drawing, *args, **kwargs)
-    finally:
-        drawing.top = top
-    shift = snap(bottom + scratch.dbbox().top, drawing.layout.dbu)
-    move = db.DTrans(db.DTrans.M0, db.DVector(0, shift))
-    for layer in drawing.layout.layer_indexes():
-        top.shapes(layer).insert(scratch.shapes(layer), move.to_itype(drawing.layout.dbu))
-    drawing.layout.delete_cell(scratch.cell_index())
-    return {key: value.transformed(move) for key, value in result.items()}
-
-
 def mim_array_below(drawing, x, y, rows, columns, dummy=MIM_UNIT, door=None):
     """mim_array turned upside down, so its door and exits face down.
 
@@ -538,8 +522,6 @@ def draw_dummy_generator(drawing, x, y):
     def fingers(width):
         return max(1, round(width / FINGER))
 
-    def alternate(first, second, count):
-        return [first if index % 2 == 0 else second for index in range(count + 1)]
 
     def arrangement(units):
         rows = max(count for count in range(1, 6) if units % count == 0)
@@ -587,10 +569,9 @@ def draw_dummy_generator(drawing, x, y):
     # copy cap on the left, boost cap on the right, doors facing the devices
     copy_rows, copy_columns = arrangement(COPY_UNITS)
     boost_rows, boost_columns = arrangement(BOOST_UNITS)
-    ring = 1.64 + MIM_UNIT + 0.6
-    copy = flipped(drawing, array_bottom - 1.0, mim_array, x + ring, 0.0, copy_rows, copy_columns,
+    copy = mim_array_below(drawing, x, array_bottom, copy_rows, copy_columns,
                    door=copy_columns - 1)
-    boost = flipped(drawing, array_bottom - 1.0, mim_array, copy["dummy"].right + ring, 0.0,
+    boost = mim_array_below(drawing, copy["dummy"].right, array_bottom,
                     boost_rows, boost_columns, door=0)
 
     # isolated p-well on bot_dummy, placed so that xmbi's vcopy strip sits under the copy cap's exit
@@ -762,11 +743,6 @@ def block_dummy_generator():
 
 # main bootstrap generator
 
-def alternate(outer, inner, fingers):
-    """Strip nets of a row with fingers gates, outer nets at both ends when fingers is even."""
-    return [outer if index % 2 == 0 else inner for index in range(fingers + 1)]
-
-
 def hv_pmos_well(drawing, x, y, width, nets):
     """pfet_g5v0d10v5 row in an n-well of its own with its n-tap left, all under one hvi."""
     row = finger_row(drawing, x, y, "pfet_g5v0d10v5", width, nets)
@@ -778,23 +754,6 @@ def hv_pmos_well(drawing, x, y, width, nets):
     row["well"] = well
     row["box"] = marker
     return row
-
-
-def flipped_mim(drawing, left, bottom, rows, columns, door):
-    """mim_array turned upside down, so its door and exits face the devices below it.
-
-    The array is drawn in a scratch layout and copied mirrored, with its outline's
-    lower-left corner at (left, bottom). Returns mim_array's boxes, moved.
-    """
-    scratch = Drawing("mim")
-    result = mim_array(scratch, 0, 0, rows, columns, door=door)
-    outline = result["dummy"]
-    flip = db.DTrans(0, True, left - outline.left, bottom + outline.top)
-    step = flip.to_itype(drawing.layout.dbu)
-    for key, index in scratch.index.items():
-        for shape in scratch.top.shapes(index).each():
-            drawing.top.shapes(drawing.index[key]).insert(shape, step)
-    return {key: value.transformed(flip) for key, value in result.items()}
 
 
 def draw_main_generator(drawing, x, y):
@@ -997,7 +956,7 @@ def draw_main_generator(drawing, x, y):
         via(db.DBox(well_tap.left, well_tap.bottom, well_tap.right, well_tap.bottom + 0.5))
 
     # boost cap above the buses, door down
-    mim = flipped_mim(drawing, x, level["top"] + 2.0, cap_rows, cap_columns, door=cap_columns // 2)
+    mim = mim_array_below(drawing, x, level["top"] + 2.0, cap_rows, cap_columns, door=cap_columns // 2)
     drawn.append(mim["box"])
     top_exit, bottom_exit = mim["top"], mim["bottom"]
     top_stack = db.DBox(top_exit.left, level["top"], top_exit.right, level["top"] + 0.6)
@@ -1077,8 +1036,6 @@ def draw_switches(drawing, x, y):
     # Junctions on vout: the main row alternates vout, vin, ... vout and the dummy row is
     # all vout, so each puts 6 inner and 2 end strips of 0.30 x 1.0 on vout: 2.4 um2 of
     # diffusion and 6.8 um of edge away from the gates in both rows.
-    def alternate(outer, inner, fingers):
-        return [outer if index % 2 == 0 else inner for index in range(fingers + 1)]
 
     plan = [
         (alternate("vout", "vin", MAIN_FINGERS), "g_main", ["vin", "pw_main"], "rel_main"),

@@ -23,84 +23,125 @@ switched p-wells.
                                                     ^ vin                      +------------------------+
 ```
 
+The core, drawn by `layout/core.py` and extracted (`make layout`, then `make picture` for this image):
+
+![core layout](doc/core.png)
+
+From the left: the main generator with C_B1 (15 units) above it, the switch block (main
+switch, half-width dummy and copy switch in one deep n-well, C_H above), and the dummy
+generator with C_C (30 units) and C_B2 (20 units). The met1 channel along the bottom joins
+the blocks and carries the ports.
+
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, MIM
-bottom plates and p-well junctions), made by `signoff run signoff/tubhold.toml` inside `.ci/run` on a
-fresh clone of this tree on 2026-12-24. Nothing is drawn yet, so no figure comes from an extracted layout or from
-the model. The specification holds several rows on extracted transistors, and until the core
-is drawn the sign-off command judges them on the schematic.
-A row marked pending is on `signoff/pending` with its reason.
+Every figure below comes from the extracted core (Magic's netlist of `build/gds/core.gds`,
+with the one correction that `layout/extracted.py` makes, see Sign-off) together with the
+schematic of clock_phases, its kit cells as the kit's SPICE gives them, and the p-well
+junction estimates of `cells/wells.sp`. They were made by `signoff run signoff/tubhold.toml`
+inside `.ci/run` on a fresh clone of this tree on 2026-12-25. signoff prints "met on the
+schematic" for these rows because clock_phases is not drawn yet. No figure comes from the
+model, which is not built yet. A row marked pending is on `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Function error (tt alone) | 20 mV max | 2.78 mV |  |  | met (schematic) |
-| Function error | 20 mV max | 2.78 mV | 1.64 mV | 3.61 mV | met (schematic) |
-| THD, 1.6 Vpp near Nyquist | -62 dB max | -80 dB | -79 dB | -77.6 dB | met (schematic) |
-| THD, stretch (tt) | -70 dB max | -80 dB |  |  | met (schematic, stretch, gates nothing) |
-| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.429 mV | 0.206 mV | 0.708 mV | met (schematic) |
-| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.0719 mV |  |  | met (schematic) |
-| Settling error 80 ns after a full-scale step | 0.8 mV max | 0.0001 mV | 1e-05 mV | 0.008 mV | met (schematic) |
-| Droop over 100 ns of hold | 0.4 mV max | 0.014 mV | 0.01 mV | 0.0778 mV | met (schematic) |
-| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.42 V | 2.48 V | 2.41 V | pending |
-| Power (tt) | 60 uW max | 9.43 uW |  |  | met (schematic) |
-| Start-up | 2 cycles max | 1 | 1 | 1 | met (schematic) |
-| P-well forward bias, stress at 1.62 and 1.98 V (project row) | 0.3 V max | 0.228 V | 0.435 V | 0.101 V | pending |
-| P-well forward bias, start-up (project row) | 0.3 V max | 0.228 V | 0.435 V | 0.101 V | pending |
-| Model against extracted pedestal | 0.2 mV max | | | | pending, no model or layout yet |
+| Function error (tt alone) | 20 mV max | 2.95 mV |  |  | met |
+| Function error | 20 mV max | 2.95 mV | 1.57 mV | 4.24 mV | met |
+| THD, 1.6 Vpp near Nyquist | -62 dB max | -77.6 dB | -82.1 dB | -74.1 dB | met |
+| THD, stretch (tt) | -70 dB max | -77.6 dB |  |  | met (stretch, gates nothing) |
+| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.129 mV | 0.171 mV | 0.451 mV | met |
+| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.0876 mV |  |  | met |
+| Settling error 80 ns after a full-scale step | 0.8 mV max | 0.0002 mV | 4e-05 mV | 0.0083 mV | met |
+| Droop over 100 ns of hold, full-scale vin step in hold | 0.4 mV max | 4.30 mV | 3.82 mV | 4.91 mV | pending |
+| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.48 V | 2.50 V | 2.45 V | pending |
+| Power (tt) | 60 uW max | 12.7 uW |  |  | met |
+| Start-up | 2 cycles max | 1 | 1 | 1 | met |
+| P-well forward bias, stress at 1.62 and 1.98 V (project row) | 0.3 V max | 0.084 V | 0.259 V | 0.080 V | met |
+| P-well forward bias, start-up (project row) | 0.3 V max | 0.084 V | 0.342 V | 0.079 V | pending |
+| Model against extracted pedestal | 0.2 mV max | | | | pending, no model yet |
 | Logic bench failures | 0 | | | | pending, no logic yet |
 | Reset test unknowns | 0 | | | | pending, no logic yet |
 | Flow routing violations | 0 | | | | pending, no flow yet |
 | Flow setup slack | 0 ns min | | | | pending, no flow yet |
 | Flow hold slack | 0 ns min | | | | pending, no flow yet |
 
-The stress row holds the largest of the six terminal-pair voltages of every 1.8 V MOSFET of the
-IP, clock_phases included, at 1.98 V. Both misses behind it are described in the design notes.
-The p-well rows miss only at the first instant of the supply ramp at slow_cold, when vdd is 0
-and nothing can hold the wells.
+`signoff run signoff/core.toml` in the same CI run judges the drawn core alone: both DRC
+decks and LVS pass, and its own row, beta1 of 0.95 or more at slow_cold on the core_alone
+bench, is met at 0.958. It signs off (SIGNOFF PASS).
+
+Three rows miss. Droop: the drawn main switch couples vin to vout by 3.0 fF, and the droop
+bench steps vin full scale in the hold; a single switch can't be drawn with the 0.26 fF that
+the row needs, and isolating vout in hold is an architecture change not yet made. Stress: the
+precharge PMOS of bootstrap_main and kit cells of clock_phases exceed 2.1 V (worst per block
+at slow_cold and 1.98 V: bootstrap_main 2.50 V, clock_phases 2.41 V, bootstrap_dummy 2.31 V,
+switch_pair 2.04 V); it waits until the rest of the specification is built. Start-up p-well:
+at t = 0 of the ramp, with vdd at 0, the wells float and the figure depends on the solver's
+path (0.19 to 0.34 V). The design notes give each cause and the attempts.
 
 Figures of the plan's budgets that are not locked rows are printed by the benches, unlocked,
-in the same run (schematic). Where two benches print a figure, both are given (pedestal with DC
-levels / thd with the sine).
+in the same run (extracted core). Where two benches print a figure, both are given (pedestal
+with DC levels / thd with the sine).
 
 | Figure | Budget | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| boost ratio beta1, lowest | 0.95 or more | 0.967 / 0.968 | 0.970 / 0.971 | 0.962 / 0.964 |
-| copy loss epsilon, largest share | 2% or less | 11% / 11% | 11% / 12% | 14% / 13% |
-| copy error at the clock edge (thd) | 5 mV or less | 2.9 mV | 3.3 mV | 2.8 mV |
-| sampling-instant spread | 20 ps or less | 17 / 21 ps | 38 / 34 ps | 18 / 18 ps |
+| boost ratio beta1, lowest | 0.95 or more at slow_cold | 0.952 / 0.954 | 0.956 / 0.957 | 0.946 / 0.949 |
+| copy loss epsilon, largest share | 2% or less | 7.8% / 7.7% | 7.7% / 7.9% | 9.2% / 9.1% |
+| copy error at the clock edge (thd) | 5 mV or less | 7.6 mV | 8.9 mV | 6.4 mV |
+| sampling-instant spread | 20 ps or less | 35 / 35 ps | 51 / 63 ps | 33 / 33 ps |
+| pedestal variation | 0.5 mV or less | 0.129 mV | 0.171 mV | 0.451 mV |
+| pedestals at 0.1, 0.9, 1.7 V agree within | 0.4 mV | 0.13 mV | 0.16 mV | 0.43 mV |
+| constant pedestal | 8 mV or less | -2.9 mV | -1.5 mV | -4.1 mV |
 
-The largest share of epsilon falls at the 0.1 V level, where a loss of about 10 mV that does
-not scale with the input dominates. Read from the record of `signoff sim signoff/tubhold.toml pedestal --corner tt` (the
-same circuit at tt), the loss grows by about 27 mV per volt above that, a share of 2.7%. Both are over the 2% budget. The
-spread misses its budget at slow_cold and with the sine at tt. Both misses are on the
-pending list. The constant pedestal (budget 8 mV) is -2.6 mV at tt, -1.6 mV at
-slow_cold and -3.3 mV at fast_hot.
+The copy loss is 5.5 to 6.6 mV plus 2.0 to 2.4% of the input, so its largest share falls at
+the 0.1 V level. Every budget over its bound is on the pending list with its cause. The
+crossings of the ranges (`make crossings`), the reltol check (`make reltol-check`) and the
+pedestal terms at fast_hot (`make pedestal-terms`) were run once outside CI on the extracted
+core; their figures and commands are in the design notes.
 
 ## Sign-off
 
 The project needs the `signoff` command (installed on the design machines, read
 `signoff help`). Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every check that failed is on the pending list, `signoff/pending`, which CI prints.
-The locked limits are `signoff/tubhold.limits.toml`, an equal copy of the locked file. The
-project adds its own rows in `signoff/tubhold.toml` (p-well forward bias against the deep
-n-well, at most 0.3 V, in the stress bench at 1.62 V and 1.98 V and in the startup bench).
+There are two configurations:
 
-The configuration is of kind models, which does not check by itself that a bench's corner is
-real, that a block is transistors or that a figure comes from a simulation. We check these as
-follows. Every deck carries no model, temperature or supply of its own, so the sign-off
-command supplies the kit's corner section, `.temp` and `vdd` and refuses a run at another
-temperature. `tests/test_cells.py` reads the IP's netlists and fails on anything other than a
-kit device, one of our own cells or a top-level estimate (plain C and D), on an `m=`, and on a
-MOSFET without junction areas. Each figure is printed by a `post` script that reads the raw
-file written by that run, and fails when the file or a vector is missing.
+- `signoff/tubhold.toml` (kind models) runs every bench of the whole circuit on the extracted
+  core and judges the specification's rows. The locked limits are
+  `signoff/tubhold.limits.toml`, an equal copy of the locked file. The project adds its own
+  rows (p-well forward bias against the deep n-well, at most 0.3 V, in the stress bench at
+  1.62 V and 1.98 V and in the startup bench), and a planted fault that widens the dummy.
+- `signoff/core.toml` (kind analog) judges the drawn core alone: DRC in both decks, LVS, its
+  boost-ratio row on `benches/core_alone.sp`, and a planted fault that drops the main
+  p-well's tap.
+
+The benches simulate Magic's extraction of the core with one correction. For a transistor
+whose source and drain are one net (the dummy), Magic gives one finger a source junction as
+large as the whole vout diffusion of the main switch and the dummy together, and the other
+fingers none. `layout/extracted.py` gives each such finger's source the junction of its own
+drain, as the symmetric row draws it, and changes nothing else; both configurations name the
+result as the core's `extracted` netlist, which signoff checks against the schematic and
+against Magic's capacitance. Magic's figure would have put about 3 mV of pedestal variation
+that the drawn core doesn't have (design notes).
+
+The models configuration does not check by itself that a bench's corner is real, that a block
+is transistors or that a figure comes from a simulation. We check these as follows. Every deck
+carries no model, temperature or supply of its own, so the sign-off command supplies the
+kit's corner section, `.temp` and `vdd` and refuses a run at another temperature.
+`tests/test_cells.py` reads the IP's netlists and fails on anything other than a kit device,
+one of our own cells or an estimate (plain C and D, in `tubhold.sp` and `wells.sp`), on an
+`m=`, and on a MOSFET without junction areas. Each figure is printed by a `post` script that
+reads the raw file written by that run, and fails when the file or a vector is missing.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make test` | pytest on the measurement code, a check that the stress probe table is up to date, then `signoff run` on every configuration in `signoff/` |
-| `make run` | simulates the whole circuit at tt (the function bench) and prints its held samples against the input |
+| `make test` | installs the package with its test extra, runs pytest, builds the layout and its netlist, then `signoff run` on every configuration in `signoff/` |
+| `make run` | installs, builds the layout, simulates the whole circuit at tt (the function bench) and prints its held samples against the input |
+| `make layout` | writes `build/gds/core.gds` with `$PYTHON_EXE` (klayout.db), extracts it with `signoff extract` and writes the mended netlist `build/extracted/core_drawn.spice` |
+| `make picture` | writes `doc/core.png` from the built GDS |
+| `make crossings` | outside CI: the clock_phases, core_alone and pedestal benches at four corners beyond the sign-off three |
+| `make reltol-check` | outside CI: the pedestal bench at reltol 1e-5 at the three corners |
+| `make pedestal-terms` | outside CI: the pedestal bench at fast_hot, then once more with each term of the core taken out |
 
 `.ci/run` installs what it needs, runs `make test`, prints `signoff/pending` and its own wall
 time. A bench can be run alone while designing, for example
@@ -142,12 +183,13 @@ vin.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block; `tubhold.sp` is the top level with its estimates |
-| benches/ | ngspice testbenches, one a figure, sharing `harness.inc`; `stress_devices.csv` is generated by `make probes` |
+| cells/ | one hand-written SPICE subcircuit a block; `core.sp` joins the three drawn blocks, `tubhold.sp` is the top level with its wire estimates, `wells.sp` the p-well junction estimates |
+| layout/ | `core.py` draws the core, `extracted.py` mends Magic's netlist, `magic.toml` names the core for `signoff extract`, `picture.py` draws `doc/core.png` |
+| benches/ | ngspice testbenches, one a figure, sharing `harness.inc`; `core_alone.sp` drives the core alone; `crossings/` holds the crossings configuration |
 | tubhold/ | Python measurement code run as `python3 -m tubhold FIGURE FILE` after each bench |
-| tests/ | pytest tests of the measurement code and the netlists, with hand-written cases in `tests/cases/` |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| tests/ | pytest tests of the measurement code, the netlists and `layout/extracted.py`, with hand-written cases in `tests/cases/` and the planted faults in `tests/faults/` |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| doc/ | design review table, design notes and the layout picture |
 
 ## Notes on the kit and tools
 
