@@ -86,7 +86,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - R1. A disable released the wells while the channel still conducted: en falling in mid-track put 2.27 V from the main switch's gate to its body and drew about 0.9 mA from vin (tt, 1.98 V, vin at 1.7 V), and in mid-hold drained vcopy by 180 mV
      - serious
      - Each release waits for the delayed feedback of its own phase (keep_main, keep_dummy in clock_phases), so a disable keeps a clk edge's order, and the dummy's bottom-plate pull-down is clocked by rel_dummy.
-     - stress, which drops en in mid-track with vin at 1.7 V and in mid-hold with vcopy at 1.7 V and prints ``disable_source_ua`` (240 uA at tt, 1.98 V, as large as an ordinary edge) and ``disable_vcopy_drop_mv`` (28 mV), extracted core.
+     - stress, which drops en in mid-track with vin at 1.7 V and in mid-hold with vcopy at 1.7 V and prints ``disable_source_ua`` (240 uA at tt, 1.98 V, extracted core; on the schematic the 221 uA of a disable equalled an ordinary sampling edge's, design notes) and ``disable_vcopy_drop_mv`` (28 mV).
    * - R3. The models configuration runs no DRC or LVS on a listed layout and simulates the extracted netlist even where LVS fails
      - serious
      - The drawn core also has signoff/core.toml, of kind analog, where both DRC decks and LVS judge it, with its own row (beta1 at slow_cold on the core_alone bench) and the layout fault.
