@@ -66,7 +66,7 @@ model, which is not built yet. A row marked pending is on `signoff/pending` with
 
 `signoff run signoff/core.toml` in the same CI run judges the drawn core alone: both DRC
 decks and LVS pass, and its own row, beta1 of 0.95 or more at slow_cold on the core_alone
-bench, is met at 0.958. It signs off (SIGNOFF PASS).
+bench, is met at 0.957. It signs off (SIGNOFF PASS).
 
 Three rows miss. Droop: the drawn main switch couples vin to vout by 3.0 fF, and the droop
 bench steps vin full scale in the hold; a single switch can't be drawn with the 0.26 fF that
