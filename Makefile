@@ -12,11 +12,13 @@ all: test
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 
-# the drawn core, from its script (klayout.db lives in the kit tools' Python), and the
-# netlist that the benches simulate: Magic's extraction with the dummy's junctions mended
+# the drawn core, from its script (klayout.db lives in the kit tools' Python), a check that the
+# p-well estimates of cells/wells.sp follow it, and the netlist that the benches simulate:
+# Magic's extraction with the dummy's junctions mended
 layout: build/extracted/core_drawn.spice
 
-build/extracted/core_drawn.spice: build/gds/core.gds layout/extracted.py layout/magic.toml $(wildcard cells/*.sp)
+build/extracted/core_drawn.spice: build/gds/core.gds layout/extracted.py layout/magic.toml layout/wells.py $(wildcard cells/*.sp)
+	$(LAYOUT_PYTHON) layout/wells.py cells/wells.sp
 	signoff extract layout/magic.toml core
 	$(PYTHON) layout/extracted.py build/extracted/core.spice $@
 

@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Failures met while designing, each with its cause and the fix that went in. Figures are from
-single-corner schematic runs at tt (``signoff sim signoff/tubhold.toml BENCH --corner tt``) unless
-a note says otherwise.
+Failures met while designing, each with its cause and the fix that went in. In the notes up to
+"Well levels set by gmin", figures are from single-corner schematic runs at tt
+(``signoff sim signoff/tubhold.toml BENCH --corner tt``) unless a note says otherwise. The
+notes from "Magic's junction for a transistor with both ends on one net" on are about the drawn
+core and name the run and the view of each figure.
 
 Kit p-well diode stops the transient
 ------------------------------------
@@ -126,6 +128,11 @@ that the kit's SPICE lacks, the same node still reaches 2.29 V in a private copy
 The release flip-flop needs another cell or a latch of gates. The delay cells show the same
 effect, 2.36 V with the kit's SPICE and 2.32 V extracted (tt, 1.98 V).
 
+On the extracted core the row is 2.48, 2.50 and 2.45 V at tt, slow_cold and fast_hot (CI's run
+on this tree), the worst in each case the same precharge PMOS, drain to gate; the worst pair of
+clock_phases there is 2.41 V, in the release flip-flop at tt and in a delay cell at slow_cold. No attempt was spent on it while
+drawing.
+
 Well levels set by gmin
 -----------------------
 
@@ -191,7 +198,7 @@ and drain are both vout, a source junction of 4.8 um2 and 41.6 um, which is the 
 diffusion of the main switch and the dummy together, and the other six fingers none. The
 dummy's drawn vout diffusion is 2.4 um2 and 6.8 um of edge away from the gates, the same as
 the main switch's, and the p-well steps cancel through that equality, so Magic's figure put
-an extra step of about 3 mV on vout. layout/extracted.py (run by ``make layout``) now copies
+an extra p-well step on vout that the drawn core doesn't have. layout/extracted.py (run by ``make layout``) now copies
 Magic's netlist and gives each shorted finger's source the area and perimeter of its own
 drain, which is what the symmetric row draws; nothing else changes. Both configurations name
 the result as the core's ``extracted`` netlist, which signoff checks against the schematic and
@@ -328,7 +335,36 @@ and their level comes from a solution that the solver reaches by its own path. O
 startup run at slow_cold the largest p-well forward bias was 0.34 V with CI's options, 0.19 V
 with ``rshunt=1e18`` added, 0.25 V with ``rshunt=1e18`` in place of the stepping options,
 and 0.25 V with nodesets of 0 V on the wells and hold nodes. The row stays on the pending list
-with the CI figure; from vdd = 0.8 V on every p-well is 0.10 V or less.
+with the CI figure; from vdd = 0.8 V on every p-well is 0.06 V or less at every corner
+(CI's run on this tree, extracted core).
+
+vout on met3 shorted to the hold capacitor's plate
+--------------------------------------------------
+
+To take the vout bar between the main switch and the dummy off the main's gate connector, it
+was first moved from met2 to met3. Magic's extraction of the switch block then named vout
+vss: the bar ran into the met3 exit that takes C_H's bottom plate down to vss. The bar stayed
+on met2, and the gate-to-vout imbalance was taken down instead by ending the vout strips in vias
+joined on met2 (Pedestal of the first extracted core).
+
+The core's own row refused a bench with undrawn cells
+-----------------------------------------------------
+
+The first boost-ratio bench of signoff/core.toml used the whole circuit, and signoff refused
+the row there: in a configuration of kind analog every cell that a row's bench simulates must
+be drawn, and clock_phases and comparator_pair are not. benches/core_alone.sp drives the core
+alone, its phases from kit buffers timed as clock_phases times them at tt, through 100 ohm,
+with one input device of the comparator as its load and the well junctions of cells/wells.sp,
+which moved out of cells/tubhold.sp so that both benches use them.
+
+The terms runner lost ngspice's start-up file
+---------------------------------------------
+
+The first ``tubhold terms`` run gave 0.49 mV for the unedited fast_hot run where signoff had
+printed 0.52 mV from the same deck. It passed the start-up folder to ngspice as a relative
+path from a different working folder, so ngspice ran without signoff's start-up file
+(``ngbehavior=hsa`` and the rest). The path is now made absolute, and the unedited run
+reproduces signoff's figure.
 
 Crossings
 ---------

@@ -78,15 +78,15 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - C2. A droop bench that steps vin before the 8 ns reference hides vin-to-vout coupling (1 fF moves vout by 1.6 mV for a full-scale step)
      - serious
      - The droop bench holds vin at the sampled level and steps it to the other end of the range 10 ns after the falling clk edge, in both directions. The row then sees coupling and leakage together.
-     - droop. On the extracted core it sees 3.0 fF from vin to vout and misses (3.8 to 4.9 mV), on the pending list.
+     - droop. On the extracted core it sees 3.0 fF from vin to vout and misses (3.8 to 4.9 mV, CI's run on this tree), on the pending list.
    * - C3. The p-well forward bias was checked only at 1.98 V, where it cannot appear (at 1.62 V with vin = 1.7 V it is +0.08 V), and startup raised en at 90% of vdd, against the operating rule at slow_cold
      - moderate
      - stress also runs at 1.62 V, and the project row ``pwell_forward`` fails a forward bias above 0.3 V at both supplies. startup ramps vdd in 1 us and raises en at 1.05 us, after vdd has reached its final value.
-     - stress at 1.98 V and at 1.62 V (``pwell_forward``), and startup (``startup_pwell_forward``). pwell_forward is met (0.26 V at slow_cold, extracted core); startup_pwell_forward is on the pending list, 0.34 V at t = 0 of the ramp, where the figure depends on the solver's path.
+     - stress at 1.98 V and at 1.62 V (``pwell_forward``), and startup (``startup_pwell_forward``). pwell_forward is met (0.26 V at slow_cold, extracted core, CI's run on this tree); startup_pwell_forward is on the pending list, 0.34 V at t = 0 of the ramp, where the figure depends on the solver's path.
    * - R1. A disable released the wells while the channel still conducted: en falling in mid-track put 2.27 V from the main switch's gate to its body and drew about 0.9 mA from vin (tt, 1.98 V, vin at 1.7 V), and in mid-hold drained vcopy by 180 mV
      - serious
      - Each release waits for the delayed feedback of its own phase (keep_main, keep_dummy in clock_phases), so a disable keeps a clk edge's order, and the dummy's bottom-plate pull-down is clocked by rel_dummy.
-     - stress, which drops en in mid-track with vin at 1.7 V and in mid-hold with vcopy at 1.7 V and prints ``disable_source_ua`` (240 uA at tt, 1.98 V, extracted core; on the schematic the 221 uA of a disable equalled an ordinary sampling edge's, design notes) and ``disable_vcopy_drop_mv`` (28 mV).
+     - stress, which drops en in mid-track with vin at 1.7 V and in mid-hold with vcopy at 1.7 V and prints ``disable_source_ua`` (240 uA at tt, 1.98 V, extracted core, CI's run on this tree; on the schematic the 221 uA of a disable equalled an ordinary sampling edge's, design notes) and ``disable_vcopy_drop_mv`` (28 mV, the same run).
    * - R3. The models configuration runs no DRC or LVS on a listed layout and simulates the extracted netlist even where LVS fails
      - serious
      - The drawn core also has signoff/core.toml, of kind analog, where both DRC decks and LVS judge it, with its own row (beta1 at slow_cold on the core_alone bench) and the layout fault.
@@ -102,4 +102,4 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - G. The p-well rows failed only through ngspice's default gmin: at slow_cold the floating wells sat 0.435 V above the deep n-well at 1e-12 S and 0.259 V at 1e-18 S
      - moderate
      - Every bench runs at ``gmin=1e-18``, where the figure had converged (design notes, Well levels set by gmin).
-     - stress (``pwell_forward``, met at 0.26 V). On the extracted core the start-up figure at t = 0 depends on the solver's path and stays on the pending list.
+     - stress (``pwell_forward``, met at 0.26 V at slow_cold, extracted core, CI's run on this tree). On the extracted core the start-up figure at t = 0 depends on the solver's path and stays on the pending list.

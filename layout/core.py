@@ -47,6 +47,8 @@ class Drawing:
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.label_index = {key: self.layout.layer(*value) for key, value in LABELS.items()}
+        # each isolated p-well's hole, by the net of its tap (layout/wells.py checks cells/wells.sp)
+        self.wells = {}
 
     def shapes(self, layer):
         return self.top.shapes(self.index[layer])
@@ -253,12 +255,12 @@ def alternate(outer, inner, fingers):
 
 # wells
 
-def isolated_wells(drawing, x, y, widths, height, divider=1.43):
+def isolated_wells(drawing, x, y, widths, height, nets, divider=1.43):
     """P-wells side by side in one deep n-well, each in its own hole of the n-well ring.
 
     (x, y) is the lower-left corner of the deep n-well. The ring carries an n-tap (for
-    vdd) and every hole a p-tap along its bottom edge. Returns the deep n-well, the
-    holes, the ring's met1 and the hole taps' met1.
+    vdd) and every hole a p-tap along its bottom edge, for the net of the same place in
+    nets. Returns the deep n-well, the holes, the ring's met1 and the hole taps' met1.
     """
     ring = 1.43
     inside = 1.03
@@ -290,6 +292,12 @@ def isolated_wells(drawing, x, y, widths, height, divider=1.43):
     put_region(drawing, "li", taps)
     put_region(drawing, "met1", taps)
 
+    if len(nets) != len(holes):
+        raise ValueError(f"{len(holes)} p-wells but {len(nets)} nets")
+    for net, hole in zip(nets, holes):
+        if net in drawing.wells:
+            raise ValueError(f"p-well {net} drawn twice")
+        drawing.wells[net] = hole
     hole_taps = [tap(drawing, db.DBox(hole.left + 0.4, hole.bottom + 0.4, hole.right - 0.4,
                                       hole.bottom + 0.4 + TAP), "p") for hole in holes]
     return {"dnwell": dnwell, "holes": holes, "ring": segments, "taps": hole_taps}
@@ -406,50 +414,6 @@ def mim_array_below(drawing, x, y, rows, columns, dummy=MIM_UNIT, door=None):
     return {name: shape.transformed(turn) for name, shape in mim.items()}
 
 
-# probe cell
-
-def probe():
-    drawing = Drawing("probe")
-
-    # two p-wells in one deep n-well
-    wells = isolated_wells(drawing, 0, 0, [3.4, 2.0], 4.6)
-    hole = wells["holes"][0]
-    switch = finger_row(drawing, hole.left + 0.6, hole.bottom + 1.6, "nfet_01v8", 1.0, ["a", "b", "a"])
-    label(drawing, "met1", "a", join_strips(drawing, switch, "a", "below"))
-    label(drawing, "met1", "b", switch["strips"][1]["met1"])
-    label(drawing, "met1", "g1", switch["gate"])
-    label(drawing, "met1", "pw1", wells["taps"][0])
-    label(drawing, "met1", "pw2", wells["taps"][1])
-    label(drawing, "met1", "vdd", wells["ring"][0])
-
-    # boosted PMOS, its n-well on its own net
-    pmos = pmos_well(drawing, wells["dnwell"].right + 6.1, 2.63, 1.0, ["top", "pd", "top"])
-    bar = join_strips(drawing, pmos, "top", "below")
-    box(drawing, "met1", pmos["tap"].left, bar.bottom, pmos["tap"].right, pmos["tap"].bottom)
-    box(drawing, "met1", pmos["tap"].left, bar.bottom, bar.right, bar.top)
-    label(drawing, "met1", "top", pmos["tap"])
-    label(drawing, "met1", "pd", pmos["strips"][1]["met1"])
-    label(drawing, "met1", "pg", pmos["gate"])
-
-    # 5 V pull-down on the substrate, with the vss tap beside it
-    high = finger_row(drawing, pmos["box"].right + 4.0, 2.63, "nfet_g5v0d10v5", 1.0, ["hd", "hs", "hd"])
-    label(drawing, "met1", "hd", join_strips(drawing, high, "hd", "below"))
-    label(drawing, "met1", "hs", high["strips"][1]["met1"])
-    label(drawing, "met1", "hg", high["gate"])
-    diff = high["diff"]
-    ground = tap(drawing, db.DBox(diff.left - 1.3, diff.bottom, diff.left - 0.7, diff.top + 0.4), "p")
-    put(drawing, "hvi", bound([high["box"], grow(ground, 0.3)]))
-    label(drawing, "met1", "vss", ground)
-
-    # 2 x 2 MIM array with its dummy ring, dummy plates on vss
-    mim = mim_array(drawing, 14.0, 22.0, 2, 2)
-    label(drawing, "met4", "ct", mim["top"])
-    label(drawing, "met3", "cb", mim["bottom"])
-    via_stack(drawing, ground, "met1", "met3")
-    box(drawing, "met3", ground.left, ground.bottom, ground.right, mim["dummy"].bottom + 0.3)
-    return drawing
-
-
 # blocks and the channel below them
 
 # Each block is drawn above the channel by its own function, block(drawing, x, y), with
@@ -502,243 +466,6 @@ def channel(drawing, blocks, y, ports):
         extent.append(track)
         top = track.bottom - TRACK_SPACE
     return bound(extent)
-
-
-def draw_dummy_generator(drawing, x, y):
-    """Bootstrap generator of the dummy: copy cap, boost cap and their devices, no copy switch."""
-    # MIM units and total widths (um) from the schematic
-    COPY_UNITS = 30
-    BOOST_UNITS = 20
-    PRECHARGE = 2.0
-    DRIVE = 2.0
-    CONTROL_UP = 1.0
-    CONTROL_DOWN = 1.0
-    KICK = 1.0
-    INPUT = 2.0
-    RELEASE = 1.0
-    PULL_DOWN = 2.0
-    FINGER = 1.0
-
-    def fingers(width):
-        return max(1, round(width / FINGER))
-
-
-    def arrangement(units):
-        rows = max(count for count in range(1, 6) if units % count == 0)
-        return rows, units // rows
-
-    def via1(area):
-        centre = area.center()
-        return via_stack(drawing, db.DBox(centre.x - 0.13, centre.y - 0.16, centre.x + 0.13, centre.y + 0.16),
-                         "met1", "met2")
-
-    def metal2(centre, bottom, top, width=0.3):
-        return box(drawing, "met2", centre - width / 2, bottom, centre + width / 2, top)
-
-    def strips(row, net):
-        return [strip["met1"] for strip in row["strips"] if strip["net"] == net]
-
-    def strap(row, net, ground):
-        """Join a row's strips of one net below the row and run the bar to its tap."""
-        bar = join_strips(drawing, row, net, "below")
-        box(drawing, "met1", min(ground.left, bar.left), bar.bottom, max(ground.right, bar.right), bar.top)
-        box(drawing, "met1", ground.left, bar.bottom, ground.right, ground.bottom + 0.01)
-        return bar
-
-    pins = {}
-    risers = {}
-
-    def pin(net, centre, top, width=0.4):
-        pins.setdefault(net, []).append(metal2(centre, y, top, width))
-
-    def rise(net, centre, bottom):
-        risers.setdefault(net, []).append((centre, bottom))
-
-    # well and row heights
-    deep_bottom = y + 1.6
-    hole_height = 4.6
-    hole_bottom = deep_bottom + 1.03
-    row_y = hole_bottom + 1.6
-    bus_y = {net: deep_bottom + 2.06 + hole_height + 1.2 + 1.0 * index
-             for index, net in enumerate(["hld", "g_dummy", "gp"])}
-
-    # bot_dummy's bus keeps 2 um from the clocked buses, whose coupling lands on the copy in hold
-    bus_y["bot_dummy"] = bus_y["gp"] + 2.5
-    array_bottom = bus_y["bot_dummy"] + 0.5 + 3.5
-
-    # copy cap on the left, boost cap on the right, doors facing the devices
-    copy_rows, copy_columns = arrangement(COPY_UNITS)
-    boost_rows, boost_columns = arrangement(BOOST_UNITS)
-    copy = mim_array_below(drawing, x, array_bottom, copy_rows, copy_columns,
-                   door=copy_columns - 1)
-    boost = mim_array_below(drawing, copy["dummy"].right, array_bottom,
-                    boost_rows, boost_columns, door=0)
-
-    # isolated p-well on bot_dummy, placed so that xmbi's vcopy strip sits under the copy cap's exit
-    input_row = alternate("gp", "bot_dummy", fingers(CONTROL_DOWN))
-    if input_row[-1] != "bot_dummy":
-        input_row.reverse()
-    input_row += alternate("bot_dummy", "vcopy", fingers(INPUT))[1:]
-    kick_row = alternate("gp", "bot_dummy", fingers(KICK))
-    first_copy = input_row.index("vcopy")
-    copy_offset = STRIP / 2 + first_copy * (STRIP + DEVICES["nfet_01v8"][0])
-    input_width = len(input_row) * STRIP + (len(input_row) - 1) * DEVICES["nfet_01v8"][0]
-    kick_width = len(kick_row) * STRIP + (len(kick_row) - 1) * DEVICES["nfet_01v8"][0]
-    # bot_dummy's column, both rows with their gate contacts, and a margin
-    hole_width = 1.6 + input_width + 1.3 + kick_width + 0.52 + 0.6
-    input_left = snap(copy["top"].center().x - copy_offset)
-    hole_left = input_left - 1.6
-    wells = isolated_wells(drawing, hole_left - 1.03, deep_bottom, [hole_width], hole_height)
-    hole, well_tap = wells["holes"][0], wells["taps"][0]
-    deep = wells["dnwell"]
-
-    gate_row = finger_row(drawing, input_left, row_y, "nfet_01v8", FINGER, input_row)
-    kick = finger_row(drawing, gate_row["diff"].right + 1.3, row_y, "nfet_01v8", FINGER, kick_row)
-    for row in (gate_row, kick):
-        for met1 in strips(row, "bot_dummy"):
-            box(drawing, "met1", met1.left, well_tap.bottom, met1.right, met1.top)
-        for met1 in strips(row, "gp"):
-            via1(met1)
-            rise("gp", met1.center().x, met1.center().y)
-    rise("g_dummy", gate_row["gate"].center().x, via1(gate_row["gate"]).bottom)
-    rise("hld", kick["gate"].center().x, via1(kick["gate"]).bottom)
-
-    # vcopy: one met2 line from the pin to the copy cap's exit
-    copy_strips = strips(gate_row, "vcopy")
-    exit_area = db.DBox(min(copy["top"].left, copy_strips[0].left - 0.2), array_bottom - 2.2,
-                        max(copy["top"].right, copy_strips[-1].right + 0.2), array_bottom - 0.8)
-    via_stack(drawing, exit_area, "met2", "met4")
-    for index, met1 in enumerate(copy_strips):
-        via1(met1)
-        if index == 0:
-            pin("vcopy", met1.center().x, exit_area.bottom + 0.01)
-        else:
-            metal2(met1.center().x, met1.center().y, exit_area.bottom + 0.01)
-
-    # bot_dummy from the hole tap, and vdd on the ring
-    bot_x = hole.left + 0.7
-    via_stack(drawing, db.DBox(bot_x - 0.2, well_tap.bottom, bot_x + 0.2, well_tap.top), "met1", "met2")
-    pin("bot_dummy", bot_x, well_tap.top)
-    rise("bot_dummy", bot_x, well_tap.top - 0.01)
-    ring_bottom = wells["ring"][0]
-    vdd_x = pins["vcopy"][0].right + 0.4 + 0.5 + 0.1
-    via_stack(drawing, db.DBox(vdd_x - 0.5, ring_bottom.bottom, vdd_x + 0.5, ring_bottom.top), "met1", "met2")
-    pin("vdd", vdd_x, ring_bottom.top, 1.0)
-
-    # g_dummy pull-down, 5 V, on the substrate left of the deep n-well
-    # Its hvi edge is kept 1.0 from the ring's n-well, as Magic wants 0.825 from any 5 V
-    # diffusion and the KLayout deck does not check it.
-    pull_row = alternate("vss", "g_dummy", fingers(PULL_DOWN))
-    pull_width = len(pull_row) * STRIP + (len(pull_row) - 1) * DEVICES["nfet_g5v0d10v5"][0]
-    pull_left = deep.left - 0.4 - 1.0 - 0.72 - pull_width
-    pull = finger_row(drawing, pull_left, row_y, "nfet_g5v0d10v5", FINGER, pull_row)
-    diff = pull["diff"]
-    pull_tap = tap(drawing, db.DBox(diff.left - 1.3, diff.bottom, diff.left - 0.7, diff.top + 0.4), "p")
-    put(drawing, "hvi", bound([pull["box"], grow(pull_tap, 0.3)]))
-    strap(pull, "vss", pull_tap)
-    for index, met1 in enumerate(strips(pull, "g_dummy")):
-        via1(met1)
-        if index == 0:
-            pin("g_dummy", met1.center().x, met1.top)
-        rise("g_dummy", met1.center().x, met1.center().y)
-    via1(pull["gate"])
-    pin("hld_b", pull["gate"].center().x, pull["gate"].top)
-
-    # vss from the tap up to the copy cap's plate and both dummy rings
-    ground_x = pull_tap.center().x
-    via_stack(drawing, db.DBox(ground_x - 0.5, pull_tap.top - 0.5, ground_x + 0.5, pull_tap.top), "met1", "met2")
-    pin("vss", ground_x, pull_tap.top, 1.0)
-    landing = db.DBox(ground_x - 0.5, array_bottom - 1.6, ground_x + 0.5, array_bottom - 0.6)
-    metal2(ground_x, pull_tap.top - 0.01, landing.bottom + 0.01, 1.0)
-    via_stack(drawing, landing, "met2", "met3")
-    box(drawing, "met3", landing.left, landing.bottom - 0.2, copy["bottom"].right, array_bottom + 0.3)
-
-    # bottom-plate pull-down on the substrate right of the deep n-well
-    release_row = alternate("vss", "bot_dummy", fingers(RELEASE))
-    release_left = deep.right + 0.4 + 1.2
-    release_tap = tap(drawing, db.DBox(release_left, row_y, release_left + 0.6, row_y + FINGER + 0.4), "p")
-    release = finger_row(drawing, release_tap.right + 0.7, row_y, "nfet_01v8", FINGER, release_row)
-    strap(release, "vss", release_tap)
-    release_x = release_tap.center().x
-    via_stack(drawing, db.DBox(release_x - 0.5, release_tap.top - 0.5, release_x + 0.5, release_tap.top),
-              "met1", "met2")
-    pin("vss", release_x, release_tap.top, 1.0)
-    via1(release["gate"])
-    pin("rel_dummy", release["gate"].center().x, release["gate"].top)
-    bar = join_strips(drawing, release, "bot_dummy", "above")
-    for met1 in strips(release, "bot_dummy"):
-        landing = via1(db.DBox(met1.left, bar.bottom - 0.03, met1.right, bar.top + 0.03))
-        rise("bot_dummy", met1.center().x, landing.bottom)
-
-    # PMOS on the boosted top plate, one n-well on top
-    precharge_row = alternate("top", "vdd", fingers(PRECHARGE))
-    drive_row = alternate("top", "g_dummy", fingers(DRIVE))
-    precharge_left = max(deep.right + 4.5 + 1.34, release["box"].right + 1.5 + 1.34)
-    precharge = pmos_well(drawing, precharge_left, row_y, FINGER, precharge_row)
-    drive = finger_row(drawing, precharge["diff"].right + 1.3, row_y, "pfet_01v8", FINGER, drive_row)
-    put(drawing, "nwell", db.DBox(precharge["tap"].left - 0.3, row_y - 0.3,
-                                  drive["diff"].right + 0.3, row_y + FINGER + 0.3))
-    top_tap = precharge["tap"]
-    strap(precharge, "top", top_tap)
-    strap(drive, "top", top_tap)
-    vdd_strips = strips(precharge, "vdd")
-    if len(vdd_strips) > 1:
-        join_strips(drawing, precharge, "vdd", "above")
-    via1(vdd_strips[0])
-    pin("vdd", vdd_strips[0].center().x, vdd_strips[0].center().y, 1.0)
-    rise("g_dummy", precharge["gate"].center().x, via1(precharge["gate"]).bottom)
-    for met1 in strips(drive, "g_dummy"):
-        via1(met1)
-        rise("g_dummy", met1.center().x, met1.center().y)
-    rise("gp", drive["gate"].center().x, via1(drive["gate"]).bottom)
-
-    # top: met4 from the boost cap's exit down onto the n-tap
-    via_stack(drawing, top_tap, "met1", "met4")
-    box(drawing, "met4", top_tap.left, top_tap.bottom, top_tap.right, array_bottom - 1.5)
-    box(drawing, "met4", top_tap.left, array_bottom - 2.0, boost["top"].right, array_bottom - 1.0)
-
-    # gp pull-up, n-well on vdd
-    control_row = alternate("vdd", "gp", fingers(CONTROL_UP))
-    control_left = drive["diff"].right + 0.52 + 1.6 + 1.34
-    control = pmos_well(drawing, control_left, row_y, FINGER, control_row, end_width=0.4)
-    control_tap = control["tap"]
-    strap(control, "vdd", control_tap)
-    via_stack(drawing, db.DBox(control_tap.left, control_tap.bottom, control_tap.right, control_tap.bottom + 0.4),
-              "met1", "met2")
-    pin("vdd", control_tap.center().x, control_tap.bottom + 0.4, 1.0)
-    for met1 in strips(control, "gp"):
-        via1(met1)
-        rise("gp", met1.center().x, met1.center().y)
-    rise("hld", control["gate"].center().x, via1(control["gate"]).bottom)
-    hld_x = control["gate"].right + 0.8
-    pin("hld", hld_x, bus_y["hld"] + 0.5)
-    rise("hld", hld_x, bus_y["hld"])
-
-    # bot_dummy comes down from the boost cap's exit to its bus
-    bottom_exit = boost["bottom"]
-    box(drawing, "met3", bottom_exit.left, bus_y["bot_dummy"], bottom_exit.right, bottom_exit.bottom + 0.01)
-
-    # buses, met3 above the wells, with met2 risers
-    for net, level in bus_y.items():
-        spots = [centre for centre, _ in risers[net]]
-        right = max(spots) + 0.2
-        if net == "bot_dummy":
-            right = max(right, bottom_exit.right)
-        box(drawing, "met3", min(spots) - 0.2, level, right, level + 0.5)
-        for centre, bottom in risers[net]:
-            metal2(centre, bottom, level + 0.5)
-            via_stack(drawing, db.DBox(centre - 0.2, level, centre + 0.2, level + 0.5), "met2", "met3")
-
-    pieces = [piece for boxes in pins.values() for piece in boxes]
-    extent = bound([copy["box"], boost["box"], grow(deep, 0.4)] + pieces)
-    return {"box": extent, "pins": pins}
-
-
-def block_dummy_generator():
-    drawing = Drawing("block_dummy_generator")
-    block = draw_dummy_generator(drawing, 0.0, 0.0)
-    channel(drawing, [block], 0.0, list(block["pins"]))
-    return drawing
 
 
 # main bootstrap generator
@@ -834,7 +561,7 @@ def draw_main_generator(drawing, x, y):
         rows.append(finger_row(drawing, left, base, "nfet_01v8", finger, nets))
     source, kick_in, kick_out, kick_gp, control_n = rows
     wells = isolated_wells(drawing, dnwell_left, base - 1.6 - 1.03,
-                           [control_n["gate"].right + 0.55 - hole_left], 3.8)
+                           [control_n["gate"].right + 0.55 - hole_left], 3.8, ["bot_main"])
     drawn.append(grow(wells["dnwell"], 0.4))
     bot_tap = wells["taps"][0]
     ring_bottom, ring_top = wells["ring"][0], wells["ring"][1]
@@ -1003,16 +730,6 @@ def draw_main_generator(drawing, x, y):
     return {"box": db.DBox(extent.left, y, extent.right, extent.top), "pins": pins}
 
 
-MAIN_PORTS = ["vin", "trk", "trk_b", "smp", "smp_b", "rel_main", "g_main", "bot_main", "vdd", "vss"]
-
-
-def block_main_generator():
-    drawing = Drawing("block_main_generator")
-    result = draw_main_generator(drawing, 0, 0)
-    channel(drawing, [result], 0, MAIN_PORTS)
-    return drawing
-
-
 # switch block
 
 def draw_switches(drawing, x, y):
@@ -1051,7 +768,8 @@ def draw_switches(drawing, x, y):
     floor = y + BLOCK_FLOOR
     widths = [2 * inset + (len(nets) - 1) * pitch + STRIP + spacing + pitch + STRIP + contact
               for nets, _, _, _ in plan]
-    wells = isolated_wells(drawing, x + 4.5 + 0.4, floor + 4.5, widths, 4.3)
+    wells = isolated_wells(drawing, x + 4.5 + 0.4, floor + 4.5, widths, 4.3,
+                           [well_nets[1] for _, _, well_nets, _ in plan])
     right = wells["dnwell"].right + 0.4 + 4.5
 
     pins = {}
@@ -1164,11 +882,236 @@ def draw_switches(drawing, x, y):
     return {"box": db.DBox(x, y, right, hold_cap["box"].top), "pins": pins}
 
 
-def block_switches():
-    drawing = Drawing("block_switches")
-    block = draw_switches(drawing, 0.0, 0.0)
-    channel(drawing, [block], 0.0, sorted(block["pins"]))
-    return drawing
+# dummy bootstrap generator
+
+def draw_dummy_generator(drawing, x, y):
+    """Bootstrap generator of the dummy: copy cap, boost cap and their devices, no copy switch."""
+    # MIM units and total widths (um) from the schematic
+    COPY_UNITS = 30
+    BOOST_UNITS = 20
+    PRECHARGE = 2.0
+    DRIVE = 2.0
+    CONTROL_UP = 1.0
+    CONTROL_DOWN = 1.0
+    KICK = 1.0
+    INPUT = 2.0
+    RELEASE = 1.0
+    PULL_DOWN = 2.0
+    FINGER = 1.0
+
+    def fingers(width):
+        return max(1, round(width / FINGER))
+
+
+    def arrangement(units):
+        rows = max(count for count in range(1, 6) if units % count == 0)
+        return rows, units // rows
+
+    def via1(area):
+        centre = area.center()
+        return via_stack(drawing, db.DBox(centre.x - 0.13, centre.y - 0.16, centre.x + 0.13, centre.y + 0.16),
+                         "met1", "met2")
+
+    def metal2(centre, bottom, top, width=0.3):
+        return box(drawing, "met2", centre - width / 2, bottom, centre + width / 2, top)
+
+    def strips(row, net):
+        return [strip["met1"] for strip in row["strips"] if strip["net"] == net]
+
+    def strap(row, net, ground):
+        """Join a row's strips of one net below the row and run the bar to its tap."""
+        bar = join_strips(drawing, row, net, "below")
+        box(drawing, "met1", min(ground.left, bar.left), bar.bottom, max(ground.right, bar.right), bar.top)
+        box(drawing, "met1", ground.left, bar.bottom, ground.right, ground.bottom + 0.01)
+        return bar
+
+    pins = {}
+    risers = {}
+
+    def pin(net, centre, top, width=0.4):
+        pins.setdefault(net, []).append(metal2(centre, y, top, width))
+
+    def rise(net, centre, bottom):
+        risers.setdefault(net, []).append((centre, bottom))
+
+    # well and row heights
+    deep_bottom = y + 1.6
+    hole_height = 4.6
+    hole_bottom = deep_bottom + 1.03
+    row_y = hole_bottom + 1.6
+    bus_y = {net: deep_bottom + 2.06 + hole_height + 1.2 + 1.0 * index
+             for index, net in enumerate(["hld", "g_dummy", "gp"])}
+
+    # bot_dummy's bus keeps 2 um from the clocked buses, whose coupling lands on the copy in hold
+    bus_y["bot_dummy"] = bus_y["gp"] + 2.5
+    array_bottom = bus_y["bot_dummy"] + 0.5 + 3.5
+
+    # copy cap on the left, boost cap on the right, doors facing the devices
+    copy_rows, copy_columns = arrangement(COPY_UNITS)
+    boost_rows, boost_columns = arrangement(BOOST_UNITS)
+    copy = mim_array_below(drawing, x, array_bottom, copy_rows, copy_columns,
+                   door=copy_columns - 1)
+    boost = mim_array_below(drawing, copy["dummy"].right, array_bottom,
+                    boost_rows, boost_columns, door=0)
+
+    # isolated p-well on bot_dummy, placed so that xmbi's vcopy strip sits under the copy cap's exit
+    input_row = alternate("gp", "bot_dummy", fingers(CONTROL_DOWN))
+    if input_row[-1] != "bot_dummy":
+        input_row.reverse()
+    input_row += alternate("bot_dummy", "vcopy", fingers(INPUT))[1:]
+    kick_row = alternate("gp", "bot_dummy", fingers(KICK))
+    first_copy = input_row.index("vcopy")
+    copy_offset = STRIP / 2 + first_copy * (STRIP + DEVICES["nfet_01v8"][0])
+    input_width = len(input_row) * STRIP + (len(input_row) - 1) * DEVICES["nfet_01v8"][0]
+    kick_width = len(kick_row) * STRIP + (len(kick_row) - 1) * DEVICES["nfet_01v8"][0]
+    # bot_dummy's column, both rows with their gate contacts, and a margin
+    hole_width = 1.6 + input_width + 1.3 + kick_width + 0.52 + 0.6
+    input_left = snap(copy["top"].center().x - copy_offset)
+    hole_left = input_left - 1.6
+    wells = isolated_wells(drawing, hole_left - 1.03, deep_bottom, [hole_width], hole_height, ["bot_dummy"])
+    hole, well_tap = wells["holes"][0], wells["taps"][0]
+    deep = wells["dnwell"]
+
+    gate_row = finger_row(drawing, input_left, row_y, "nfet_01v8", FINGER, input_row)
+    kick = finger_row(drawing, gate_row["diff"].right + 1.3, row_y, "nfet_01v8", FINGER, kick_row)
+    for row in (gate_row, kick):
+        for met1 in strips(row, "bot_dummy"):
+            box(drawing, "met1", met1.left, well_tap.bottom, met1.right, met1.top)
+        for met1 in strips(row, "gp"):
+            via1(met1)
+            rise("gp", met1.center().x, met1.center().y)
+    rise("g_dummy", gate_row["gate"].center().x, via1(gate_row["gate"]).bottom)
+    rise("hld", kick["gate"].center().x, via1(kick["gate"]).bottom)
+
+    # vcopy: one met2 line from the pin to the copy cap's exit
+    copy_strips = strips(gate_row, "vcopy")
+    exit_area = db.DBox(min(copy["top"].left, copy_strips[0].left - 0.2), array_bottom - 2.2,
+                        max(copy["top"].right, copy_strips[-1].right + 0.2), array_bottom - 0.8)
+    via_stack(drawing, exit_area, "met2", "met4")
+    for index, met1 in enumerate(copy_strips):
+        via1(met1)
+        if index == 0:
+            pin("vcopy", met1.center().x, exit_area.bottom + 0.01)
+        else:
+            metal2(met1.center().x, met1.center().y, exit_area.bottom + 0.01)
+
+    # bot_dummy from the hole tap, and vdd on the ring
+    bot_x = hole.left + 0.7
+    via_stack(drawing, db.DBox(bot_x - 0.2, well_tap.bottom, bot_x + 0.2, well_tap.top), "met1", "met2")
+    pin("bot_dummy", bot_x, well_tap.top)
+    rise("bot_dummy", bot_x, well_tap.top - 0.01)
+    ring_bottom = wells["ring"][0]
+    vdd_x = pins["vcopy"][0].right + 0.4 + 0.5 + 0.1
+    via_stack(drawing, db.DBox(vdd_x - 0.5, ring_bottom.bottom, vdd_x + 0.5, ring_bottom.top), "met1", "met2")
+    pin("vdd", vdd_x, ring_bottom.top, 1.0)
+
+    # g_dummy pull-down, 5 V, on the substrate left of the deep n-well
+    # Its hvi edge is kept 1.0 from the ring's n-well, as Magic wants 0.825 from any 5 V
+    # diffusion and the KLayout deck does not check it.
+    pull_row = alternate("vss", "g_dummy", fingers(PULL_DOWN))
+    pull_width = len(pull_row) * STRIP + (len(pull_row) - 1) * DEVICES["nfet_g5v0d10v5"][0]
+    pull_left = deep.left - 0.4 - 1.0 - 0.72 - pull_width
+    pull = finger_row(drawing, pull_left, row_y, "nfet_g5v0d10v5", FINGER, pull_row)
+    diff = pull["diff"]
+    pull_tap = tap(drawing, db.DBox(diff.left - 1.3, diff.bottom, diff.left - 0.7, diff.top + 0.4), "p")
+    put(drawing, "hvi", bound([pull["box"], grow(pull_tap, 0.3)]))
+    strap(pull, "vss", pull_tap)
+    for index, met1 in enumerate(strips(pull, "g_dummy")):
+        via1(met1)
+        if index == 0:
+            pin("g_dummy", met1.center().x, met1.top)
+        rise("g_dummy", met1.center().x, met1.center().y)
+    via1(pull["gate"])
+    pin("hld_b", pull["gate"].center().x, pull["gate"].top)
+
+    # vss from the tap up to the copy cap's plate and both dummy rings
+    ground_x = pull_tap.center().x
+    via_stack(drawing, db.DBox(ground_x - 0.5, pull_tap.top - 0.5, ground_x + 0.5, pull_tap.top), "met1", "met2")
+    pin("vss", ground_x, pull_tap.top, 1.0)
+    landing = db.DBox(ground_x - 0.5, array_bottom - 1.6, ground_x + 0.5, array_bottom - 0.6)
+    metal2(ground_x, pull_tap.top - 0.01, landing.bottom + 0.01, 1.0)
+    via_stack(drawing, landing, "met2", "met3")
+    box(drawing, "met3", landing.left, landing.bottom - 0.2, copy["bottom"].right, array_bottom + 0.3)
+
+    # bottom-plate pull-down on the substrate right of the deep n-well
+    release_row = alternate("vss", "bot_dummy", fingers(RELEASE))
+    release_left = deep.right + 0.4 + 1.2
+    release_tap = tap(drawing, db.DBox(release_left, row_y, release_left + 0.6, row_y + FINGER + 0.4), "p")
+    release = finger_row(drawing, release_tap.right + 0.7, row_y, "nfet_01v8", FINGER, release_row)
+    strap(release, "vss", release_tap)
+    release_x = release_tap.center().x
+    via_stack(drawing, db.DBox(release_x - 0.5, release_tap.top - 0.5, release_x + 0.5, release_tap.top),
+              "met1", "met2")
+    pin("vss", release_x, release_tap.top, 1.0)
+    via1(release["gate"])
+    pin("rel_dummy", release["gate"].center().x, release["gate"].top)
+    bar = join_strips(drawing, release, "bot_dummy", "above")
+    for met1 in strips(release, "bot_dummy"):
+        landing = via1(db.DBox(met1.left, bar.bottom - 0.03, met1.right, bar.top + 0.03))
+        rise("bot_dummy", met1.center().x, landing.bottom)
+
+    # PMOS on the boosted top plate, one n-well on top
+    precharge_row = alternate("top", "vdd", fingers(PRECHARGE))
+    drive_row = alternate("top", "g_dummy", fingers(DRIVE))
+    precharge_left = max(deep.right + 4.5 + 1.34, release["box"].right + 1.5 + 1.34)
+    precharge = pmos_well(drawing, precharge_left, row_y, FINGER, precharge_row)
+    drive = finger_row(drawing, precharge["diff"].right + 1.3, row_y, "pfet_01v8", FINGER, drive_row)
+    put(drawing, "nwell", db.DBox(precharge["tap"].left - 0.3, row_y - 0.3,
+                                  drive["diff"].right + 0.3, row_y + FINGER + 0.3))
+    top_tap = precharge["tap"]
+    strap(precharge, "top", top_tap)
+    strap(drive, "top", top_tap)
+    vdd_strips = strips(precharge, "vdd")
+    if len(vdd_strips) > 1:
+        join_strips(drawing, precharge, "vdd", "above")
+    via1(vdd_strips[0])
+    pin("vdd", vdd_strips[0].center().x, vdd_strips[0].center().y, 1.0)
+    rise("g_dummy", precharge["gate"].center().x, via1(precharge["gate"]).bottom)
+    for met1 in strips(drive, "g_dummy"):
+        via1(met1)
+        rise("g_dummy", met1.center().x, met1.center().y)
+    rise("gp", drive["gate"].center().x, via1(drive["gate"]).bottom)
+
+    # top: met4 from the boost cap's exit down onto the n-tap
+    via_stack(drawing, top_tap, "met1", "met4")
+    box(drawing, "met4", top_tap.left, top_tap.bottom, top_tap.right, array_bottom - 1.5)
+    box(drawing, "met4", top_tap.left, array_bottom - 2.0, boost["top"].right, array_bottom - 1.0)
+
+    # gp pull-up, n-well on vdd
+    control_row = alternate("vdd", "gp", fingers(CONTROL_UP))
+    control_left = drive["diff"].right + 0.52 + 1.6 + 1.34
+    control = pmos_well(drawing, control_left, row_y, FINGER, control_row, end_width=0.4)
+    control_tap = control["tap"]
+    strap(control, "vdd", control_tap)
+    via_stack(drawing, db.DBox(control_tap.left, control_tap.bottom, control_tap.right, control_tap.bottom + 0.4),
+              "met1", "met2")
+    pin("vdd", control_tap.center().x, control_tap.bottom + 0.4, 1.0)
+    for met1 in strips(control, "gp"):
+        via1(met1)
+        rise("gp", met1.center().x, met1.center().y)
+    rise("hld", control["gate"].center().x, via1(control["gate"]).bottom)
+    hld_x = control["gate"].right + 0.8
+    pin("hld", hld_x, bus_y["hld"] + 0.5)
+    rise("hld", hld_x, bus_y["hld"])
+
+    # bot_dummy comes down from the boost cap's exit to its bus
+    bottom_exit = boost["bottom"]
+    box(drawing, "met3", bottom_exit.left, bus_y["bot_dummy"], bottom_exit.right, bottom_exit.bottom + 0.01)
+
+    # buses, met3 above the wells, with met2 risers
+    for net, level in bus_y.items():
+        spots = [centre for centre, _ in risers[net]]
+        right = max(spots) + 0.2
+        if net == "bot_dummy":
+            right = max(right, bottom_exit.right)
+        box(drawing, "met3", min(spots) - 0.2, level, right, level + 0.5)
+        for centre, bottom in risers[net]:
+            metal2(centre, bottom, level + 0.5)
+            via_stack(drawing, db.DBox(centre - 0.2, level, centre + 0.2, level + 0.5), "met2", "met3")
+
+    pieces = [piece for boxes in pins.values() for piece in boxes]
+    extent = bound([copy["box"], boost["box"], grow(deep, 0.4)] + pieces)
+    return {"box": extent, "pins": pins}
 
 
 # the core
@@ -1189,10 +1132,12 @@ def core():
     return drawing
 
 
-DRAWERS = {"core": core, "block_dummy_generator": block_dummy_generator, "block_main_generator": block_main_generator, "probe": probe, "block_switches": block_switches}
+DRAWERS = {"core": core}
 
 
 if __name__ == "__main__":
     name = sys.argv[1] if len(sys.argv) > 1 else "core"
+    if name not in DRAWERS or len(sys.argv) > 3:
+        sys.exit(f"usage: layout/core.py [{'|'.join(DRAWERS)}] [OUT.gds]")
     path = sys.argv[2] if len(sys.argv) > 2 else f"build/gds/{name}.gds"
     DRAWERS[name]().write(path)

@@ -68,7 +68,8 @@ model, which is not built yet. A row marked pending is on `signoff/pending` with
 decks and LVS pass, and its own row, beta1 of 0.95 or more at slow_cold on the core_alone
 bench, is met at 0.957. It signs off (SIGNOFF PASS).
 
-Three rows miss. Droop: the drawn main switch couples vin to vout by 3.0 fF, and the droop
+Three rows miss. Droop: the drawn main switch couples vin to vout by 3.0 fF (in the extracted
+netlist of the same run), and the droop
 bench steps vin full scale in the hold; a single switch can't be drawn with the 0.26 fF that
 the row needs, and isolating vout in hold is an architecture change not yet made. Stress: the
 precharge PMOS of bootstrap_main and kit cells of clock_phases exceed 2.1 V (worst per block
@@ -91,7 +92,8 @@ with DC levels / thd with the sine).
 | pedestals at 0.1, 0.9, 1.7 V agree within | 0.4 mV | 0.13 mV | 0.16 mV | 0.43 mV |
 | constant pedestal | 8 mV or less | -2.9 mV | -1.5 mV | -4.1 mV |
 
-The copy loss is 5.5 to 6.6 mV plus 2.0 to 2.4% of the input, so its largest share falls at
+The copy loss is 5.5 to 6.6 mV plus 2.0 to 2.4% of the input (a straight-line fit over the
+nine levels of the same run's pedestal bench), so its largest share falls at
 the 0.1 V level. Every budget over its bound is on the pending list with its cause. The
 crossings of the ranges (`make crossings`), the reltol check (`make reltol-check`) and the
 pedestal terms at fast_hot (`make pedestal-terms`) were run once outside CI on the extracted
@@ -119,8 +121,8 @@ large as the whole vout diffusion of the main switch and the dummy together, and
 fingers none. `layout/extracted.py` gives each such finger's source the junction of its own
 drain, as the symmetric row draws it, and changes nothing else; both configurations name the
 result as the core's `extracted` netlist, which signoff checks against the schematic and
-against Magic's capacitance. Magic's figure would have put about 3 mV of pedestal variation
-that the drawn core doesn't have (design notes).
+against Magic's capacitance. On the first extracted core Magic's figure gave 5.58 mV of
+pedestal variation at tt where the mended netlist gave 0.885 mV (design notes).
 
 The models configuration does not check by itself that a bench's corner is real, that a block
 is transistors or that a figure comes from a simulation. We check these as follows. Every deck
@@ -173,7 +175,8 @@ At the falling clk edge trk_b rises and pulls g_bi, the gate of the bottom-plate
 of the main generator, to ground. The bottom plate is then cut from vin before anything moves.
 One delay cell later smp_b turns on the 5 V g_main pull-down, and g_main falls as a ramp,
 dragging the floating boost capacitor down with it. The main switch and the copy switch open
-together (the sampling instant, about 1.2 ns after the clk edge at tt). After the non-overlap
+together (the sampling instant, 1.27 ns after the clk edge at tt in the pedestal bench of the
+CI run named under Results, extracted core). After the non-overlap
 gap rel_main returns the main and copy p-wells to vss, and hld lifts the dummy's p-well to
 vcopy and its gate to VDD + vcopy. At the rising clk edge the order is reversed: the dummy is
 released first, then the main generator boosts g_main to VDD + vin and the main p-well follows
