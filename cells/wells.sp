@@ -5,8 +5,9 @@
 * isolated p-wells to their deep n-well on vdd. Extraction gives each p-well only a linear
 * area capacitance of 120 aF/um2 and no diode, so the junction is completed here from the
 * drawn well areas (m2) and perimeters (m), measured on the holes of the deep n-wells in
-* build/gds/core.gds: the zero-bias area capacitance less what extraction already holds,
-* plus the sidewall term, as plain capacitors that follow the corner through sw_pw_dnw_cj.
+* build/gds/core.gds (make layout checks them with layout/wells.py): the zero-bias area
+* capacitance less what extraction already holds, plus the sidewall term, as plain
+* capacitors that follow the corner through sw_pw_dnw_cj.
 * Conduction uses the kit's saturation currents on a level-1 diode with no capacitance of
 * its own, over the full area. The kit's pw2dn diode, and a level-1 diode carrying the
 * junction capacitance, both stop ngspice with "timestep too small" (the second at

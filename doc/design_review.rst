@@ -93,7 +93,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
      - signoff/core.toml in CI; the main p-well tap fault fails its lvs check. The routed clock macro's own configuration waits for the flow, on the pending list.
    * - R4. Extraction keeps a p-well over deep n-well only as 120 aF/um2 of linear capacitance, with no diode or sidewall
      - serious
-     - The five well nets are ports of core, labelled in its top cell. cells/wells.sp, instantiated in cells/tubhold.sp, adds each junction's diode and the capacitance that extraction leaves out, from the well areas and perimeters measured on the drawn deep n-well holes.
+     - The five well nets are ports of core, labelled in its top cell. cells/wells.sp, instantiated in cells/tubhold.sp, adds each junction's diode and the capacitance that extraction leaves out, from the well areas and perimeters of the drawn deep n-well holes, which ``make layout`` checks against the layout script (layout/wells.py).
      - pedestal and the p-well rows on the extracted core, and the pedestal terms runs (``make pedestal-terms``).
    * - R5. The committed stress probe table named schematic nodes, which the flat extracted core renames
      - moderate

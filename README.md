@@ -139,7 +139,7 @@ reads the raw file written by that run, and fails when the file or a vector is m
 |---|---|
 | `make test` | installs the package with its test extra, runs pytest, builds the layout and its netlist, then `signoff run` on every configuration in `signoff/` |
 | `make run` | installs, builds the layout, simulates the whole circuit at tt (the function bench) and prints its held samples against the input |
-| `make layout` | writes `build/gds/core.gds` with `$PYTHON_EXE` (klayout.db), extracts it with `signoff extract` and writes the mended netlist `build/extracted/core_drawn.spice` |
+| `make layout` | writes `build/gds/core.gds` with `$PYTHON_EXE` (klayout.db), checks that the p-well estimates of `cells/wells.sp` follow the drawn wells, extracts the core with `signoff extract` and writes the mended netlist `build/extracted/core_drawn.spice` |
 | `make picture` | writes `doc/core.png` from the built GDS |
 | `make crossings` | outside CI: the clock_phases, core_alone and pedestal benches at four corners beyond the sign-off three |
 | `make reltol-check` | outside CI: the pedestal bench at reltol 1e-5 at the three corners |
@@ -187,7 +187,7 @@ vin.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `core.sp` joins the three drawn blocks, `tubhold.sp` is the top level with its wire estimates, `wells.sp` the p-well junction estimates |
-| layout/ | `core.py` draws the core, `extracted.py` mends Magic's netlist, `magic.toml` names the core for `signoff extract`, `picture.py` draws `doc/core.png` |
+| layout/ | `core.py` draws the core, `wells.py` holds `cells/wells.sp` to its p-wells, `extracted.py` mends Magic's netlist, `magic.toml` names the core for `signoff extract`, `picture.py` draws `doc/core.png` |
 | benches/ | ngspice testbenches, one a figure, sharing `harness.inc`; `core_alone.sp` drives the core alone; `crossings/` holds the crossings configuration |
 | tubhold/ | Python measurement code run as `python3 -m tubhold FIGURE FILE` after each bench |
 | tests/ | pytest tests of the measurement code, the netlists and `layout/extracted.py`, with hand-written cases in `tests/cases/` and the planted faults in `tests/faults/` |
