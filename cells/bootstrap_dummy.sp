@@ -3,16 +3,18 @@
 
 * copy switch, a scaled main switch in its own switched p-well
 * 8 um: its channel charge lands on C_C, so a wider switch moves vcopy more in hold. With
-* 16 um on 6.2 pF the extracted pedestal variation at fast_hot rose from 0.70 to 1.07 mV.
+* 16 um on 6.2 pF the extracted pedestal variation at fast_hot was 1.09 mV, against 0.76 mV
+* with 8 um (design notes, pedestal of the first extracted core).
 xcopy vin g_main vcopy pw_copy sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * well switches, 1 um (about 700 ohm at tt) on the well's deep n-well junction (near
-* 21 fF, tubhold.sp estimate) and the copy switch's junctions: tens of ps
+* 21 fF, cells/wells.sp estimate) and the copy switch's junctions: tens of ps
 xmcwt vin g_main pw_copy pw_copy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * copy cap, 30 units (6.2 pF). The extracted core lost 3% of vcopy in hold with 15 units
 * (C_B2's bottom plate, the dummy's p-well and their wiring), and the dummy's charge, which
-* follows vcopy, then left 1.3 mV of pedestal variation at fast_hot; 30 units halve the loss.
+* follows vcopy, then left 1.3 mV of pedestal variation at fast_hot; with 30 units the largest
+* share of the loss there fell from 15.8% to 8.6% (design notes).
 xcc1 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc2 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc3 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -47,7 +49,7 @@ xcc30 vcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * boost cap, 20 units (4.1 pF), bottom plate on vcopy in hold. It sets beta2, the share of
 * vcopy that reaches g_dummy, and with it the slope of the dummy's channel charge. With 10
 * units the extracted pedestal fell 0.6 mV from 0.1 to 1.7 V at fast_hot; 20 units bring
-* that under 0.45 mV at each corner (design notes, pedestal terms).
+* that under 0.45 mV at each corner (CI run, extracted core; design notes).
 xcb1 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb2 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb3 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -64,6 +64,7 @@ xmbn bot rel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * g_main pull-down, 5 V device since its drain reaches vdd + vin
 * Saturated at Vgs = vdd, so g_main falls as a current-limited ramp. Its clock smp_b
 * rises a few hundred ps after trk_b, once g_bi is low. 10 um makes g_main fall fast
-* enough for a sampling-instant spread near 18 ps at tt; 4 um gave 37 ps (design notes).
+* enough for a sampling-instant spread near 18 ps at tt on the schematic; 4 um gave 37 ps
+* (design notes). The extracted core gives 35 ps at tt, over its budget (signoff/pending).
 xmpd g_main smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5.0 as=5.0 pd=21 ps=21
 .ends bootstrap_main

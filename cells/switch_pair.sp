@@ -6,7 +6,7 @@ xmain vin g_main vout pw_main sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.0
 
 * main p-well follows vin while tracking, vss in hold
 * 1 um each, about 700 ohm (tt), on the well's junction to the deep n-well (near 33 fF,
-* tubhold.sp estimate) and the switch's own junctions: tens of ps, inside the gap
+* cells/wells.sp estimate) and the switch's own junctions: tens of ps, inside the gap
 xmpwt vin g_main pw_main pw_main sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Released after the non-overlap gap, when g_main is low, so the well never moves under a channel.
 xmpwh pw_main rel_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -236,13 +236,15 @@ strips now end in vias 0.7 um past the poly bar and are joined on met2 alone, an
 channel track lies beside vss instead of vin, which left 0.59 fF against the dummy's 0.48 fF.
 The copy loss was the other term: C_C went from 15 to 30 units (6.2 pF).
 
-A copy switch of 16 um, to keep its time constant with the larger C_C, raised the fast_hot
-variation from 0.70 to 1.07 mV, because its own channel charge lands on C_C, so it stays at
-8 um and the copy error at the edge is over its budget (on the pending list). C_B2, which
-sets beta2, went from 10 to 20 units: in netlist copies run the same way, 13 units moved the
-fast_hot variation from 1.07 to 0.98 mV with the 16 um copy switch, and 15 and 20 units moved
-it from 0.61 to 0.46 and 0.42 mV with the 8 um one. More C_B1 does the opposite: beta1 from
-0.942 to 0.962 raised it from 1.07 to 1.29 mV, so C_B1 stays at 15 units and beta1 is 0.946 at
+A copy switch of 16 um, to keep its time constant with the larger C_C, gave 1.09 mV at
+fast_hot against 0.76 mV with 8 um (``signoff sim`` at fast_hot, extracted core, both with 30
+units of C_C and before the vout wiring and C_B2 changes). Its own channel charge lands on
+C_C, which is the likely cause; no term run split it out. The switch stays at 8 um, and the
+copy error at the edge is over its budget (on the pending list). C_B2, which sets beta2, went
+from 10 to 20 units: in netlist copies run as in the table above, 13 units moved the fast_hot
+variation from 1.07 to 0.98 mV with the 16 um copy switch, and 15 and 20 units moved it from
+0.61 to 0.46 and 0.42 mV with the 8 um one. More C_B1 does the opposite: beta1 from 0.942 to
+0.962 raised it from 1.07 to 1.29 mV, so C_B1 stays at 15 units and beta1 is 0.946 at
 fast_hot and 0.956 at slow_cold. The plan budgets beta1 at slow_cold, and the boost-ratio row
 of signoff/core.toml is held there. The extracted core now gives 0.129, 0.171 and 0.451 mV
 at tt, slow_cold and fast_hot (CI's ``signoff run signoff/tubhold.toml`` on this tree).
