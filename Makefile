@@ -63,3 +63,14 @@ TERMS_CORNER ?= fast_hot
 pedestal-terms: install layout
 	signoff sim signoff/tubhold.toml pedestal --corner $(TERMS_CORNER) --out build/terms/run
 	$(PYTHON) -m tubhold terms build/terms/run --out build/terms/edits --jobs 4
+
+# outside CI: long records on the behavioural model at its tt fit, CSV files in build/model
+.PHONY: model-spectrum model-thd-amplitude model-thd-frequency
+model-spectrum:
+	$(PYTHON) model/records.py spectrum --out build/model
+
+model-thd-amplitude:
+	$(PYTHON) model/records.py thd-amplitude --out build/model
+
+model-thd-frequency:
+	$(PYTHON) model/records.py thd-frequency --out build/model

@@ -5,40 +5,40 @@
 // section 2, equations 1 to 5), with the split fraction, boost ratios, copy loss, p-well
 // junctions and feedthrough measured on the extracted core by model/fit.py.
 //
-// The defaults are the fit at tt (doc/model.rst); model/fit.py rewrites them at each corner.
+// The defaults are the fit at tt (doc/model.rst). The model bench sets each corner's own fit.
 
 `timescale 1ns / 1ps
 
 module tubhold #(
     // hold node
-    parameter real c_hold = 1.0e-12,       // F, C_H with vout's wiring and load
-    parameter real tau = 0.2,              // ns, track time constant
-    parameter real i_leak = 0.0,           // A, hold-node leakage at vout = 0, out of vout
-    parameter real g_leak = 0.0,           // S, leakage growth with vout
-    parameter real c_vin = 0.0,            // F, vin to vout coupling in hold
+    parameter real c_hold = 1.1252e-12,     // F, C_H with vout's wiring and load
+    parameter real tau = 1.40874,           // ns, track time constant
+    parameter real i_leak = -3.62469e-11,   // A, hold-node leakage at vout = 0, out of vout
+    parameter real g_leak = 5.11153e-11,    // S, leakage growth with vout
+    parameter real c_vin = 3.03121e-15,     // F, vin to vout coupling in hold
     // switches
-    parameter real c_channel = 10.0e-15,   // F, W1 L1 Cox of the main switch (the dummy has half)
-    parameter real v_th = 0.5,             // V, threshold with the body at the source
-    parameter real f = 0.5,                // share of the main channel charge that lands on vout
-    parameter real c_ov_main = 1.0e-15,    // F, main gate to vout, overlap and wiring
-    parameter real c_ov_dummy = 1.0e-15,   // F, dummy gate to vout, both overlaps and wiring
+    parameter real c_channel = 1.77452e-14, // F, W1 L1 Cox of the main switch (the dummy has half)
+    parameter real v_th = 0.518653,         // V, threshold with the body at the source
+    parameter real f = 0.762589,            // share of the main channel charge that lands on vout
+    parameter real c_ov_main = 4.84948e-15, // F, main gate to vout, overlap and wiring
+    parameter real c_ov_dummy = 2.40468e-15, // F, dummy gate to vout, both overlaps and wiring
     // generators and copy
-    parameter real beta1 = 0.95,           // g_main = beta1 (vdd + vin) while tracking
-    parameter real beta2 = 0.95,           // g_dummy = beta2 (vdd + vcopy) in hold
-    parameter real copy_offset = 0.0,      // V, vcopy less vin after the sample, at vin = 0
-    parameter real copy_slope = 0.0,       // vcopy less vin, per volt of vin
-    parameter real epsilon = 0.02,         // share of vcopy lost to the dummy generator
-    parameter real copy_loss = 0.0,        // V, constant part of that loss
+    parameter real beta1 = 0.973852,        // g_main = beta1 (vdd + vin) while tracking
+    parameter real beta2 = 0.988624,        // g_dummy = beta2 (vdd + vcopy) in hold
+    parameter real copy_offset = -0.00298461, // V, vcopy less vin after the sample, at vin = 0
+    parameter real copy_slope = -0.000894552, // vcopy less vin, per volt of vin
+    parameter real epsilon = 0.0211438,     // share of vcopy lost to the dummy generator
+    parameter real copy_loss = 0.00566574,  // V, constant part of that loss
     // p-wells and constant feedthrough
-    parameter real c_well_main = 1.0e-15,  // F, main p-well junction to vout at zero bias
-    parameter real c_well_linear = 0.0,    // F, linear part of the main p-well step
-    parameter real c_well_dummy = 1.0e-15, // F, dummy p-well junction to vout at zero bias
-    parameter real v_release = 0.0,        // V, step of the main p-well release at vin = 0
-    parameter real grading = 0.295,        // junction grading coefficient, the kit's mjs
-    parameter real potential = 0.72468,    // V, junction potential, the kit's pbs
+    parameter real c_well_main = 1.30352e-14, // F, main p-well junction to vout at zero bias
+    parameter real c_well_linear = -6.35384e-15, // F, linear part of the main p-well step
+    parameter real c_well_dummy = 8.25956e-15, // F, dummy p-well junction to vout at zero bias
+    parameter real v_release = 0.000805457, // V, step of the main p-well release at vin = 0
+    parameter real grading = 0.295,         // junction grading coefficient, the kit's mjs
+    parameter real potential = 0.72468,     // V, junction potential, the kit's pbs
     // time steps of the model
-    parameter real t_track = 0.05,         // ns, step while tracking
-    parameter real t_hold = 1.0            // ns, step of the leakage in hold
+    parameter real t_track = 0.05,          // ns, step while tracking
+    parameter real t_hold = 1.0             // ns, step of the leakage in hold
 ) (
     input  real  vin,
     input  logic clk,

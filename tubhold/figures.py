@@ -132,6 +132,17 @@ def spectrum(values, fundamental):
     return float(thd_db), float(sfdr_db), harmonics, spur
 
 
+def spectrum_levels(values, fundamental):
+    """Level in dBc of every bin from 0 to samples/2 of coherently sampled values, DC removed."""
+    thd_db, _, _, _ = spectrum(values, fundamental)
+    values = np.asarray(values, dtype=float)
+    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    with np.errstate(divide="ignore"):
+        levels = 10 * np.log10(power / power[fundamental])
+    # an empty bin (DC after its removal, or an exact zero) reads as -400 dBc, not -inf
+    return np.maximum(levels, -400.0), thd_db
+
+
 def thd(record, skip, samples, fundamental):
     times, held, _ = held_samples(record, skip)
     if len(held) < samples:
