@@ -450,3 +450,40 @@ Run time
 The first function bench used a 20 ps maximum step and took 4 min for 2.1 us. The benches now
 give 0.5 ns as the print step, which is also the largest step, and ngspice's own step control
 resolves the edges. The function bench takes about 26 s at tt.
+
+Behavioural model
+=================
+
+Failures met while building the model and its fit (doc/model.rst), each on the tt runs of the
+model bench on 2026-12-25, extracted core.
+
+The first dummy run carried the main p-well's step
+--------------------------------------------------
+
+In the first benches/model/dummy.sp, rel_main rose with the first hld pulse, as it does in
+clock_phases. The first pulse's step then held the main p-well's step too (about -3 mV at
+0.9 V) and the later pulses did not, so no single law fitted the three. rel_main now rises 3 ns
+before the first pulse, and the main run measures the p-well step on its own.
+
+A linear junction step missed by 0.2 mV
+---------------------------------------
+
+The main p-well's step on vout is not linear in vin: it moves by 1.04 mV per 0.2 V at the
+bottom of the range and 0.51 mV at the top. A straight line left 0.21 mV of residual. The
+junction now follows the kit's area grading (mjs 0.295, pbs 0.725 V of the nfet_01v8 card)
+with a linear part, which leaves 0.013 mV, and the dummy's junction uses the same law. With a
+straight line in the dummy step as well, its fit on the later pulses missed the first pulse
+by up to 0.29 mV, against 0.08 mV now.
+
+The least-squares rank test refused farads beside volts
+-------------------------------------------------------
+
+With the main step written in farads over C_H (about 1e12 per volt) beside columns near
+0.01, numpy's rank test called the matrix singular. model/fit.py scales every column to unit
+length before the rank test and the solve.
+
+The main run lost its top level
+-------------------------------
+
+The leakage window (10 to 45 ns after the edge) ran past the end of the 1920 ns record at the
+last level, so the fit dropped 1.7 V. The main run now ends at 1950 ns.
