@@ -454,8 +454,9 @@ resolves the edges. The function bench takes about 26 s at tt.
 Behavioural model
 =================
 
-Failures met while building the model and its fit (doc/model.rst), each on the tt runs of the
-model bench on 2026-12-25, extracted core.
+Failures met while building the model and its fit (doc/model.rst). The figures are from the
+block runs at tt of 2026-12-25 on the extracted core, read by short scripts that were not kept
+before model/fit.py took their place.
 
 The first dummy run carried the main p-well's step
 --------------------------------------------------
