@@ -52,7 +52,7 @@ def generator(record, vdd, skip):
         )
     starts = np.asarray(falling[skip:skip + count])
 
-    # boost ratio while tracking
+    # boost ratio while tracking, as Vgs / VDD (the stricter reading, below g_main / (vdd + vin))
     lead = starts - TRACK_LEAD
     betas = (value_at(record, MAIN_GATE, lead) - value_at(record, "vin_src", lead)) / vdd
 
