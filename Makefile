@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 FUNCTION_RUN := build/signoff/tubhold.sim.function/spec/function/tt
 
-.PHONY: all install layout picture test pytest signoff run crossings reltol-check pedestal-terms
+.PHONY: all install layout flow logic picture test pytest signoff run crossings reltol-check pedestal-terms
 
 all: test
 
@@ -27,11 +27,16 @@ build/gds/core.gds: layout/core.py
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/core.py core $@
 
+# clock_phases through the stock OpenROAD flow: build/gds/clock_phases.gds with its ports
+# labelled, build/sdf/clock_phases_{slow,fast}.sdf and the flow's figures
+flow:
+	$(PYTHON) flow/flow.py
+
 # the layout picture of the README, written by layout/picture.py from the built GDS
 picture: build/gds/core.gds
 	$(LAYOUT_PYTHON) layout/picture.py build/gds/core.gds doc/core.png 1400
 
-test: pytest layout signoff
+test: pytest layout flow signoff
 
 pytest: install
 	$(PYTHON) -m pytest -q tests
