@@ -21,7 +21,7 @@ foreach corner {slow fast} {
   }
   report_checks -path_delay min_max -corner $corner -format full_clock_expanded -digits 3 \
     > $::env(OUT)/timing_$corner.rpt
-  write_sdf -corner $corner -divider / -digits 4 $::env(OUT)/clock_phases_$corner.sdf
+  write_sdf -corner $corner -divider / -digits 4 -include_typ -no_timestamp $::env(OUT)/clock_phases_$corner.sdf
 }
 
 # port shapes: net, layer, box in um
