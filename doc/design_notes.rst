@@ -450,3 +450,115 @@ Run time
 The first function bench used a 20 ps maximum step and took 4 min for 2.1 us. The benches now
 give 0.5 ns as the print step, which is also the largest step, and ngspice's own step control
 resolves the edges. The function bench takes about 26 s at tt.
+
+Clock logic and the stock flow
+==============================
+
+rtl/clock_phases.sv instantiates the same 30 kit cells as cells/clock_phases.sp, and
+``make flow`` (flow/flow.py) places and routes exactly that netlist with the stock OpenROAD
+flow on sky130hd. Every instance and net is dont_touch, port buffering, tie repair, antenna
+repair and the incremental repairs are switched off, the clocks are taken away before the
+clock-tree step so that it finds no net to buffer, and only fill cells go in. The script
+compares the routed netlist with the RTL, instance by instance, and stops if anything but tap
+and fill cells was added or changed. The die is 60 um square.
+
+Timing uses the kit's ss view at -40 C and 1.60 V, slower than slow_cold, and its ff view at
+100 C and 1.95 V, the nearest to fast_hot, since the kit has no ff view above 1.95 V. The SDC
+(flow/clock_phases.sdc) derates every delay by 5% either way and asks for every phase edge
+within 8 ns of its clk edge, the time of the held sample. It removes the paths that cannot
+happen: a run through both delay chains, a chain through a keep gate while running, and a
+falling run or an opening of the hold side at a rising clk edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - violations (routing, antenna, KLayout DRC)
+     - 0
+   * - setup slack, worst of slow and fast
+     - 0.433 ns (slow: rising clk, hld chain, trk, one delay cell, smp)
+   * - hold slack, worst of slow and fast
+     - 0.367 ns (fast: release removal)
+
+(``signoff sim signoff/tubhold.toml flow --corner tt``, 2026-12-25, routed macro.)
+
+Routed macro against the schematic
+----------------------------------
+
+The same block bench on the routed macro as extracted and on the kit's cell SPICE
+(``signoff sim signoff/tubhold.toml clock_phases --corner slow_cold``, with and without
+``--schematic``, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - slow_cold
+     - routed, extracted
+     - schematic
+   * - gap at the falling clk edge
+     - 5.27 ns
+     - 3.78 ns
+   * - gap at the rising clk edge
+     - 3.81 ns
+     - 2.65 ns
+   * - hld after the falling clk edge
+     - 6.29 ns
+     - 4.48 ns
+   * - power
+     - 15.3 uW
+     - 12.9 uW
+
+The drawn cells carry their junctions and wiring, which the kit's SPICE lacks, so every
+delay cell is slower. At tt and fast_hot the routed gaps are 3.00 and 2.17 ns, and 2.21 and
+1.58 ns (``signoff sim signoff/clock_phases.toml clock_phases``), all above the 0.5 ns rows of
+signoff/clock_phases.toml. hld now rises 6.29 ns after the falling edge at slow_cold, which
+leaves g_dummy 1.7 ns to settle before the held sample at 8 ns. The pedestal bench with the
+routed macro gives 0.1545 mV of variation and a constant of -2.20 mV at tt (``signoff sim
+signoff/tubhold.toml pedestal --corner tt``), against 0.129 mV and -2.9 mV with the schematic
+in the last CI run. The other corners were not rerun here.
+
+Logic bench
+-----------
+
+``python3 -m tubhold.logic`` compiles benches/logic with Icarus (-g2012, -gspecify) and runs
+it once with each SDF of the routed macro. The chain limits are the sums of the four delay
+cells' IOPATH delays in that SDF (3.80 and 3.66 ns slow, 1.43 and 1.39 ns fast, for the
+track and hold chains). Overlap, gaps, the first track after a release, disables in mid-track,
+mid-hold and in both gaps, a stopped clock and the well releases are counted as failures. The
+reset test holds en low with clk running, stopped low and stopped high, then releases it, and
+counts every unknown output sample from 20 ns on. Both give 0 at both corners on clock_phases
+alone. The model's held samples wait for model/tubhold.sv.
+
+With the feedback fault (tests/faults/logic_feedback.patch) applied to a copy, ``make flow``
+and the bench gave 74 failures (28 slow, 46 fast): every gap is 0.2 to 0.4 ns against a chain
+of 1.4 to 3.7 ns, and at the fast corner trk and hld overlap 14 times. With ``--plain`` (no
+-gspecify, no SDF) the clean and the faulty RTL print the same 56 failures at the same times,
+with no overlap in either: every gap is 0 ns, so the bench fails the correct logic too and
+cannot tell the fault from it.
+
+Failures met
+------------
+
+*Port labels off the metal.* LVS of the first routed GDS found every signal port open. The
+flow draws a pin only on the pin datatype, and its wire stops short of the pin's centre, where
+the label went. flow/label.py now puts each label on the drawn metal inside the pin box.
+
+*No delays annotated.* Icarus annotated nothing from the first SDF, because OpenSTA wrote
+min::max triples with no typical value, which Icarus reads. write_sdf now has -include_typ.
+Icarus still refuses the header's min::max voltage and temperature lines, and the runner
+accepts those two messages and no other.
+
+*Kit Verilog that does not elaborate.* sky130_fd_sc_hd.v has a timing model of
+lpflow_bleeder_1 with a path to an undeclared VPWR, which stops Icarus when every module is
+elaborated. The benches are compiled with their top named (-s).
+
+*Rising-edge gap under the chain at hld.* Timed from hld falling to trk rising, the gap at the
+fast corner was 1.363 ns against the hold chain's 1.386 ns. hld is taken one inverter after
+hld_b, where the chain starts, so at hld the gap is shorter by that inverter. The bench times
+each gap from trk_b or hld_b, where its chain starts, and keeps the overlap check on trk and hld.
+
+*Setup paths through the NAND loop.* The first timing run had -95 ns of setup slack from
+output budgets on the rising clk edge, which a falling-edge path can never meet, and then
+-0.39 ns from paths that go around both chains. The SDC now gives each phase 8 ns from its
+own clk edge and names the paths that cannot happen, each with its reason.

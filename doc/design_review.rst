@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The numbers in the cases are the reviewers' hand estimates from the kit's model cards, not simulations. Cases C1 to C3 come from a second reading of the plan and the specification, also with no simulation; C2 and C3 were then run in the benches named in their rows, and C1 waits for the logic and the flow. Rows R1, R3, R4, R5 and G come from a review of the plan for the drawn core, the routed clock macro and the model fit; R1 was measured with a probe deck before it was fixed, and each is now covered by the run named in its row. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
+The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The numbers in the cases are the reviewers' hand estimates from the kit's model cards, not simulations. Cases C1 to C3 come from a second reading of the plan and the specification, also with no simulation; C2 and C3 were then run in the benches named in their rows, and C1 by the flow and the routed macro's own configuration. Rows R1 to R5 and G come from a review of the plan for the drawn core, the routed clock macro and the model fit; R1 was measured with a probe deck before it was fixed, and each is now covered by the run named in its row. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - C1. The routed clock_phases macro is never compared with the netlist the benches simulate, and timing repair may resize or remove the delay cells in the NAND feedback, closing the non-overlap gap on silicon
      - serious
      - The latch and delay cells are marked dont_touch. The flow fails when the routed cells or connections differ from the clock_phases schematic, and the pedestal bench runs once on the routed netlist.
-     - Not built yet, on the pending list (with the logic and the flow).
+     - flow (every instance dont_touch, and flow/flow.py fails when the routed netlist differs from rtl/clock_phases.sv), LVS of the routed GDS against the clock_phases schematic in signoff/clock_phases.toml, and the pedestal bench, which simulates the routed macro as extracted (0.1545 mV at tt, ``signoff sim signoff/tubhold.toml pedestal --corner tt``, 2026-12-25).
    * - C2. A droop bench that steps vin before the 8 ns reference hides vin-to-vout coupling (1 fF moves vout by 1.6 mV for a full-scale step)
      - serious
      - The droop bench holds vin at the sampled level and steps it to the other end of the range 10 ns after the falling clk edge, in both directions. The row then sees coupling and leakage together.
@@ -87,10 +87,14 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
      - serious
      - Each release waits for the delayed feedback of its own phase (keep_main, keep_dummy in clock_phases), so a disable keeps a clk edge's order, and the dummy's bottom-plate pull-down is clocked by rel_dummy.
      - stress, which drops en in mid-track with vin at 1.7 V and in mid-hold with vcopy at 1.7 V and prints ``disable_source_ua`` (240 uA at tt, 1.98 V, extracted core, CI's run on this tree; on the schematic the 221 uA of a disable equalled an ordinary sampling edge's, design notes) and ``disable_vcopy_drop_mv`` (28 mV, the same run).
+   * - R2. The kit's Verilog models of the delay, NAND, AND and inverter cells have no delay, so in Icarus the chain is 0 ns, the gap check fails on the correct logic and the feedback fault changes nothing
+     - serious
+     - The logic bench compiles with -gspecify, annotates the SDF that OpenSTA writes for the routed macro at the slow and the fast corner, and takes each gap limit from the four delay cells' annotated delays in that SDF.
+     - logic (``python3 -m tubhold.logic``), and the logic_feedback fault. Without the SDF the clean and the faulty RTL print the same 56 failures at the same times (design notes); with it the clean RTL gives 0 and the fault 74. logic_bench itself waits for the model, on the pending list.
    * - R3. The models configuration runs no DRC or LVS on a listed layout and simulates the extracted netlist even where LVS fails
      - serious
-     - The drawn core also has signoff/core.toml, of kind analog, where both DRC decks and LVS judge it, with its own row (beta1 at slow_cold on the core_alone bench) and the layout fault.
-     - signoff/core.toml in CI; the main p-well tap fault fails its lvs check. The routed clock macro's own configuration waits for the flow, on the pending list.
+     - The drawn core also has signoff/core.toml, of kind analog, where both DRC decks and LVS judge it, with its own row (beta1 at slow_cold on the core_alone bench) and the layout fault. The routed clock macro has signoff/clock_phases.toml, with its non-overlap gap as its own row.
+     - signoff/core.toml in CI; the main p-well tap fault fails its lvs check. The routed clock macro has signoff/clock_phases.toml, where both DRC decks and LVS pass on build/gds/clock_phases.gds and the gap rows hold at every corner (``signoff run signoff/clock_phases.toml --only drc,lvs,pex`` and ``signoff sim`` of its bench, 2026-12-25).
    * - R4. Extraction keeps a p-well over deep n-well only as 120 aF/um2 of linear capacitance, with no diode or sidewall
      - serious
      - The five well nets are ports of core, labelled in its top cell. cells/wells.sp, instantiated in cells/tubhold.sp, adds each junction's diode and the capacitance that extraction leaves out, from the well areas and perimeters of the drawn deep n-well holes, which ``make layout`` checks against the layout script (layout/wells.py).
