@@ -452,7 +452,7 @@ give 0.5 ns as the print step, which is also the largest step, and ngspice's own
 resolves the edges. The function bench takes about 26 s at tt.
 
 Clock logic and the stock flow
-==============================
+------------------------------
 
 rtl/clock_phases.sv instantiates the same 30 kit cells as cells/clock_phases.sp, and
 ``make flow`` (flow/flow.py) places and routes exactly that netlist with the stock OpenROAD
@@ -484,7 +484,7 @@ falling run or an opening of the hold side at a rising clk edge.
 (``signoff sim signoff/tubhold.toml flow --corner tt``, 2026-12-25, routed macro.)
 
 Routed macro against the schematic
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The same block bench on the routed macro as extracted and on the kit's cell SPICE
 (``signoff sim signoff/tubhold.toml clock_phases --corner slow_cold``, with and without
@@ -519,7 +519,7 @@ signoff/tubhold.toml pedestal --corner tt``), against 0.129 mV and -2.9 mV with 
 in the last CI run. The other corners were not rerun here.
 
 Logic bench
------------
+~~~~~~~~~~~
 
 ``python3 -m tubhold.logic`` compiles benches/logic with Icarus (-g2012, -gspecify) and runs
 it once with each SDF of the routed macro. The chain limits are the sums of the four delay
@@ -538,14 +538,14 @@ with no overlap in either: every gap is 0 ns, so the bench fails the correct log
 cannot tell the fault from it.
 
 Failures met
-------------
+~~~~~~~~~~~~
 
 *Port labels off the metal.* LVS of the first routed GDS found every signal port open. The
 flow draws a pin only on the pin datatype, and its wire stops short of the pin's centre, where
 the label went. flow/label.py now puts each label on the drawn metal inside the pin box.
 
-*No delays annotated.* Icarus annotated nothing from the first SDF, because OpenSTA wrote
-min::max triples with no typical value, which Icarus reads. write_sdf now has -include_typ.
+*No delays annotated.* Icarus annotated nothing from the first SDF. OpenSTA wrote min::max
+triples with no typical value, and Icarus takes the typical one. write_sdf now has -include_typ.
 Icarus still refuses the header's min::max voltage and temperature lines, and the runner
 accepts those two messages and no other.
 
