@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 FUNCTION_RUN := build/signoff/tubhold.sim.function/spec/function/tt
 
-.PHONY: all install layout flow logic picture test pytest signoff run crossings reltol-check pedestal-terms
+.PHONY: all install layout flow picture test pytest signoff run crossings reltol-check pedestal-terms
 
 all: test
 
