@@ -1,5 +1,5 @@
-"""Logic bench of clock_phases in Icarus, with the routed macro's SDF at the slow and fast
-corners: python3 -m tubhold.logic [--sdf-dir build/sdf] [--out DIR]."""
+"""Logic bench of the model and its clock_phases in Icarus, with the routed macro's SDF at the
+slow and fast corners: python3 -m tubhold.logic [--sdf-dir build/sdf] [--out DIR]."""
 import argparse
 import os
 import pathlib
@@ -9,6 +9,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
+MODEL = ROOT / "model" / "tubhold.sv"
 CORNERS = ("slow", "fast")
 CHAINS = {"trk": [f"xdlytrk{n}" for n in range(1, 5)], "hld": [f"xdlyhld{n}" for n in range(1, 5)]}
 # SDF header fields whose min::max triples Icarus refuses without effect on any delay
@@ -77,6 +78,7 @@ def compile_bench(top, out, rtl, specify=True):
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     sources = [kit / "primitives.v", kit / "sky130_fd_sc_hd.v", rtl]
     sources += [BENCH / name for name in ("stimulus.sv", "phase_checks.sv", f"{top}.sv")]
+    sources.append(MODEL)
     image = out / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
     if specify:
@@ -90,8 +92,6 @@ def main(argv=None):
     parser.add_argument("--sdf-dir", default=str(ROOT / "build" / "sdf"))
     parser.add_argument("--out", default=str(ROOT / "build" / "logic"))
     parser.add_argument("--rtl", default=str(ROOT / "rtl" / "clock_phases.sv"))
-    parser.add_argument("--without-model", action="store_true",
-                        help="clock_phases alone, while model/tubhold.sv is not in the tree")
     parser.add_argument("--plain", action="store_true",
                         help="no -gspecify and no SDF: the kit models' zero delays (gap limits still from the SDF)")
     args = parser.parse_args(argv)
@@ -105,8 +105,10 @@ def main(argv=None):
         for path in sdf.values():
             if not path.is_file():
                 raise LogicError(f"missing {path} (make flow writes it)")
+        if not MODEL.is_file():
+            raise LogicError(f"missing {MODEL}")
         images = {top: compile_bench(top, out, args.rtl, specify=not args.plain)
-                  for top in ("phases_tb", "reset_tb")}
+                  for top in ("logic_tb", "reset_tb")}
 
         failures = unknowns = 0
         for corner in CORNERS:
@@ -116,7 +118,7 @@ def main(argv=None):
             plusargs = [f"+trk_chain_ns={chains['trk']['rise']}", f"+hld_chain_ns={chains['hld']['rise']}"]
             if not args.plain:
                 plusargs.append(f"+sdf={sdf[corner]}")
-            for top, name in (("phases_tb", "failures"), ("reset_tb", "reset_unknowns")):
+            for top, name in (("logic_tb", "failures"), ("reset_tb", "reset_unknowns")):
                 log = out / f"{top}_{corner}.log"
                 text = _run(["vvp", "-n", str(images[top])] + plusargs, log)
                 if not args.plain:
@@ -136,10 +138,6 @@ def main(argv=None):
 
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
-    if not args.without_model:
-        print("error: model/tubhold.sv is not in the tree, so the held samples and the model's vout "
-              "were not checked", file=sys.stderr)
-        return 1
     return 0
 
 

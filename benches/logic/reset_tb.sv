@@ -1,20 +1,20 @@
 // Reset test: en held low with clk running, then with clk stopped low and high, then
-// released. Every output of clock_phases is sampled each 0.5 ns from 20 ns on, and every
-// unknown sample (X or Z) of every output is counted.
+// released. Every output of the model's clock_phases and the model's vout are sampled each
+// 0.5 ns from 20 ns on, and every unknown sample (X or Z, or vout not a number) is counted.
 `timescale 1ns / 1ps
 
 module reset_tb;
 
     logic clk, en;
-    logic trk, trk_b, smp, smp_b, hld, hld_b, rel_main, rel_dummy;
+    real vin = 0.9, vout;
     int unknowns = 0;
     int samples = 0;
     string sdf;
 
-    clock_phases dut (.*);
+    tubhold model (.vin(vin), .clk(clk), .en(en), .vdd(1.8), .vout(vout));
 
     initial begin
-        if ($value$plusargs("sdf=%s", sdf)) $sdf_annotate(sdf, dut);
+        if ($value$plusargs("sdf=%s", sdf)) $sdf_annotate(sdf, model.phases);
         else $display("note: no SDF, the kit models' delays are zero");
     end
 
@@ -40,7 +40,8 @@ module reset_tb;
         $finish;
     end
 
-    wire [7:0] outputs = {trk, trk_b, smp, smp_b, hld, hld_b, rel_main, rel_dummy};
+    wire [7:0] outputs = {model.trk, model.trk_b, model.smp, model.smp_b, model.hld, model.hld_b,
+                          model.rel_main, model.rel_dummy};
 
     initial begin
         #20;
@@ -51,6 +52,10 @@ module reset_tb;
                     unknowns++;
                     if (unknowns <= 20) $display("unknown %0t ns: output bit %0d of %b", $realtime, bit_index, outputs);
                 end
+            if (vout != vout) begin
+                unknowns++;
+                if (unknowns <= 20) $display("unknown %0t ns: vout is not a number", $realtime);
+            end
             #0.5;
         end
     end
