@@ -521,21 +521,26 @@ in the last CI run. The other corners were not rerun here.
 Logic bench
 ~~~~~~~~~~~
 
-``python3 -m tubhold.logic`` compiles benches/logic with Icarus (-g2012, -gspecify) and runs
-it once with each SDF of the routed macro. The chain limits are the sums of the four delay
-cells' IOPATH delays in that SDF (3.80 and 3.66 ns slow, 1.43 and 1.39 ns fast, for the
-track and hold chains). Overlap, gaps, the first track after a release, disables in mid-track,
-mid-hold and in both gaps, a stopped clock and the well releases are counted as failures. The
-reset test holds en low with clk running, stopped low and stopped high, then releases it, and
-counts every unknown output sample from 20 ns on. Both give 0 at both corners on clock_phases
-alone. The model's held samples wait for model/tubhold.sv.
+``python3 -m tubhold.logic`` compiles benches/logic with Icarus (-g2012, -gspecify) around the
+behavioural model (model/tubhold.sv) and its clock_phases instance, and runs it once with each
+SDF of the routed macro. The chain limits are the sums of the four delay cells' IOPATH delays
+in that SDF (3.80 and 3.66 ns slow, 1.43 and 1.39 ns fast, for the track and hold chains).
+Overlap, gaps, the first track after a release, disables in mid-track, mid-hold and in both
+gaps, a stopped clock and the well releases are counted as failures, and so is every held
+sample (vout 8 ns after a falling clk edge, 11 scrambled levels over 0.1 to 1.7 V) more than
+20 mV from vin. The model holds each sample about 2.8 mV under vin. The reset test holds en
+low with clk running, stopped low and stopped high, then releases it, and counts every unknown
+sample of the clock outputs and every vout that is not a number from 20 ns on. Both give 0 at
+both corners (``signoff sim signoff/tubhold.toml logic --corner tt``, 2026-12-25, model with the
+routed macro's delays).
 
 With the feedback fault (tests/faults/logic_feedback.patch) applied to a copy, ``make flow``
 and the bench gave 74 failures (28 slow, 46 fast): every gap is 0.2 to 0.4 ns against a chain
-of 1.4 to 3.7 ns, and at the fast corner trk and hld overlap 14 times. With ``--plain`` (no
--gspecify, no SDF) the clean and the faulty RTL print the same 56 failures at the same times,
-with no overlap in either: every gap is 0 ns, so the bench fails the correct logic too and
-cannot tell the fault from it.
+of 1.4 to 3.7 ns, and at the fast corner trk and hld overlap 14 times. The held samples still
+pass. With ``--plain`` (no -gspecify, no SDF) the clean and the faulty RTL print the same 56
+failures at the same times, with no overlap in either: every gap is 0 ns, so the bench fails
+the correct logic too and cannot tell the fault from it. signoff's faults check was not run on
+this tree, because it reruns the dummy-width fault at three corners as well.
 
 Failures met
 ~~~~~~~~~~~~

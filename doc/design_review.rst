@@ -90,7 +90,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - R2. The kit's Verilog models of the delay, NAND, AND and inverter cells have no delay, so in Icarus the chain is 0 ns, the gap check fails on the correct logic and the feedback fault changes nothing
      - serious
      - The logic bench compiles with -gspecify, annotates the SDF that OpenSTA writes for the routed macro at the slow and the fast corner, and takes each gap limit from the four delay cells' annotated delays in that SDF.
-     - logic (``python3 -m tubhold.logic``), and the logic_feedback fault. Without the SDF the clean and the faulty RTL print the same 56 failures at the same times (design notes); with it the clean RTL gives 0 and the fault 74. logic_bench itself waits for the model, on the pending list.
+     - logic (``python3 -m tubhold.logic``), and the logic_feedback fault. Without the SDF the clean and the faulty RTL print the same 56 failures at the same times (design notes); with it the clean RTL gives 0 and the fault 74 (``python3 -m tubhold.logic`` in a copy of the tree with the patch, after ``make flow``, 2026-12-25).
    * - R3. The models configuration runs no DRC or LVS on a listed layout and simulates the extracted netlist even where LVS fails
      - serious
      - The drawn core also has signoff/core.toml, of kind analog, where both DRC decks and LVS judge it, with its own row (beta1 at slow_cold on the core_alone bench) and the layout fault. The routed clock macro has signoff/clock_phases.toml, with its non-overlap gap as its own row.
