@@ -21,7 +21,7 @@ export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0
 
-# small die, 38 cells
+# small die, 30 cells
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.35
