@@ -4,12 +4,15 @@ import argparse
 import math
 import sys
 
-from tubhold import MeasurementError, figures
+from tubhold import MeasurementError, datasheet, figures
 from tubhold.generator import generator
 from tubhold.probes import device_table
 from tubhold.raw import read_raw
 from tubhold.stress import stress
 from tubhold.terms import EDITS, table, terms
+
+
+DATASHEET = ("compare", "kickback", "energy", "droop-levels", "noise")
 
 
 def _periods(text):
@@ -82,12 +85,53 @@ def _parser():
     command.add_argument("--blocks", required=True)
     command.add_argument("--disables", type=_count, default=0, help="falls of en_src to watch")
 
+    command = commands.add_parser("compare", help="pedestals of the IP, the IP with hld low and a transmission gate")
+    command.add_argument("raw")
+    command.add_argument("--skip", type=_count, default=0, help="falling edges to skip")
+    command.add_argument("--csv", help="also write the pedestals against vin here")
+
+    command = commands.add_parser("kickback", help="charge out of vsrc after rising clk edges")
+    command.add_argument("raw")
+    command.add_argument("--periods", type=_periods, required=True, help="rising edge numbers, from 0")
+    command.add_argument("--window-ns", type=_positive, default=datasheet.KICKBACK_WINDOW * 1e9)
+    command.add_argument("--csv")
+
+    command = commands.add_parser("energy", help="energy from vsup per clock period")
+    command.add_argument("raw")
+    command.add_argument("--vdd", type=_positive, required=True, help="supply of the record, V")
+    command.add_argument("--first", type=_count, required=True, help="rising edge that starts the first period")
+    command.add_argument("--count", type=_count, required=True, help="periods")
+    command.add_argument("--csv")
+
+    command = commands.add_parser("droop-levels", help="droop at each held level, vin kept and stepped")
+    command.add_argument("raw")
+    command.add_argument("--skip", type=_count, default=0, help="falling edges to skip")
+    command.add_argument("--levels", type=_count, required=True)
+    command.add_argument("--csv")
+
+    command = commands.add_parser("noise", help="rms of output noise densities")
+    command.add_argument("spectra", nargs="+", help="text files of frequency and density")
+
     command = commands.add_parser("terms", help="rerun a pedestal run with one term of the core taken out at a time")
     command.add_argument("run", help="the --out folder of signoff sim CONFIG pedestal --corner C")
     command.add_argument("--out", required=True, help="folder for the reruns, emptied per edit")
     command.add_argument("--edits", default=",".join(EDITS), help="edits, with commas between them")
     command.add_argument("--jobs", type=_count, default=1, help="ngspice runs at once")
     return parser
+
+
+def measure_datasheet(arguments):
+    """(result, table or None) of a datasheet figure."""
+    if arguments.figure == "noise":
+        return datasheet.noise(arguments.spectra), None
+    record = read_raw(arguments.raw)
+    if arguments.figure == "compare":
+        return datasheet.compare(record, arguments.skip)
+    if arguments.figure == "kickback":
+        return datasheet.kickback(record, arguments.periods, arguments.window_ns * 1e-9)
+    if arguments.figure == "energy":
+        return datasheet.energy(record, arguments.vdd, arguments.first, arguments.count)
+    return datasheet.droop_levels(record, arguments.skip, arguments.levels)
 
 
 def measure(arguments):
@@ -128,10 +172,16 @@ def main(argv=None):
         print("\n".join(table(corner, results)))
         return 0
     try:
-        result = measure(arguments)
+        listing = None
+        if arguments.figure in DATASHEET:
+            result, listing = measure_datasheet(arguments)
+        else:
+            result = measure(arguments)
         for name, value in result.figures:
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} came out as {value}")
+        if listing is not None and getattr(arguments, "csv", None):
+            datasheet.write_csv(arguments.csv, listing)
     except MeasurementError as error:
         print(f"tubhold {arguments.figure}: error: {error}", file=sys.stderr)
         return 1
