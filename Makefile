@@ -4,7 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 FUNCTION_RUN := build/signoff/tubhold.sim.function/spec/function/tt
 
-.PHONY: all install layout picture test pytest signoff run crossings reltol-check pedestal-terms
+.PHONY: all install layout picture test pytest signoff run crossings reltol-check pedestal-terms \
+	install-plot compare kickback energy noise droop-levels plots
 
 all: test
 
@@ -63,3 +64,59 @@ TERMS_CORNER ?= fast_hot
 pedestal-terms: install layout
 	signoff sim signoff/tubhold.toml pedestal --corner $(TERMS_CORNER) --out build/terms/run
 	$(PYTHON) -m tubhold terms build/terms/run --out build/terms/edits --jobs 4
+
+# outside CI: the datasheet's runs and plots, extracted core unless a deck says otherwise
+DATASHEET := benches/datasheet/datasheet.toml
+DATASHEET_CORNERS := tt slow_cold fast_hot
+
+install-plot:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[plot]"
+
+# pedestal of the IP, the IP with hld held low and a transmission gate, in one run at tt
+compare: install-plot layout
+	signoff sim benches/compare/compare.toml gate_ron compare --corner tt --out build/compare/run
+	$(PYTHON) -m tubhold compare build/compare/run/spec/compare/tt/compare.raw --skip 1 --csv build/compare/compare.csv
+	$(PYTHON) -m tubhold.plots --only compare
+
+# charge drawn from vin in the first 40 ns of track, second period at each level
+kickback: install layout
+	signoff sim $(DATASHEET) kickback --corner tt --out build/datasheet/kickback_tt
+	$(PYTHON) -m tubhold kickback build/datasheet/kickback_tt/spec/kickback/tt/kickback.raw \
+		--periods 2,4,6,8,10,12,14,16,18 --csv build/datasheet/kickback.csv
+
+# supply energy per period, and the power bench's mean power as its cross-check
+energy: install layout
+	signoff sim $(DATASHEET) energy --corner tt --out build/datasheet/energy_tt
+	$(PYTHON) -m tubhold energy build/datasheet/energy_tt/spec/energy/tt/energy.raw \
+		--vdd 1.8 --first 2 --count 10 --csv build/datasheet/energy.csv
+	signoff sim signoff/tubhold.toml power --corner tt --out build/datasheet/power_tt
+
+# track noise of the switch pair, one corner at a time
+noise: install layout
+	@for corner in $(DATASHEET_CORNERS); do \
+		signoff sim $(DATASHEET) noise --corner $$corner --out build/datasheet/noise_$$corner || exit $$?; \
+	done
+
+# droop against the held level, one corner at a time
+DROOP_LEVELS := $(foreach corner,$(DATASHEET_CORNERS),build/datasheet/droop_levels_$(corner)/spec/droop_levels/$(corner)/droop_levels.raw)
+droop-levels: install $(DROOP_LEVELS)
+	@for corner in $(DATASHEET_CORNERS); do \
+		$(PYTHON) -m tubhold droop-levels build/datasheet/droop_levels_$$corner/spec/droop_levels/$$corner/droop_levels.raw \
+			--skip 1 --levels 9 --csv build/datasheet/droop_levels_$$corner.csv || exit $$?; \
+	done
+
+# the plots of doc/datasheet.rst from built runs; the model's CSVs come from its own targets
+PLOT_RUNS := $(foreach corner,$(DATASHEET_CORNERS),build/plots/pedestal_$(corner)/spec/pedestal/$(corner)/pedestal.raw) \
+	build/plots/thd_tt/spec/thd/tt/thd.raw build/datasheet/droop_levels_tt/spec/droop_levels/tt/droop_levels.raw
+plots: install-plot $(PLOT_RUNS)
+	$(PYTHON) -m tubhold.plots --only pedestal,spectrum,thd_sweeps,droop_levels
+
+BENCH_INPUTS := build/extracted/core_drawn.spice benches/harness.inc $(wildcard cells/*.sp)
+
+define bench_run
+$(1)/spec/$(2)/$(3)/$(2).raw: $(4) $(5) $(BENCH_INPUTS)
+	signoff sim $(4) $(2) --corner $(3) --out $(1)
+endef
+$(foreach corner,$(DATASHEET_CORNERS),$(eval $(call bench_run,build/plots/pedestal_$(corner),pedestal,$(corner),signoff/tubhold.toml,benches/pedestal.sp)))
+$(foreach corner,$(DATASHEET_CORNERS),$(eval $(call bench_run,build/datasheet/droop_levels_$(corner),droop_levels,$(corner),$(DATASHEET),benches/datasheet/droop_levels.sp)))
+$(eval $(call bench_run,build/plots/thd_tt,thd,tt,signoff/tubhold.toml,benches/thd.sp))

@@ -29,7 +29,9 @@ def test_compare_labels_carry_each_variation():
     vin, curves = plots.compare_curves(CASES / "compare.csv")
     assert vin.tolist() == [0.1, 0.9, 1.7]
     assert [label for label, _ in curves] == [
-        "tubhold, 0.50 mV", "tubhold, hld held low, 13.00 mV", "transmission gate, 53.00 mV"
+        "tubhold (variation 0.50 mV)",
+        "tubhold, hld held low (variation 13.00 mV)",
+        "transmission gate (variation 53.00 mV)",
     ]
 
 
@@ -103,3 +105,20 @@ def test_garbled_input_stops_before_any_file_is_written(tmp_path, capsys):
 def test_unknown_plot_fails(tmp_path, capsys):
     assert plots.main(["--only", "bode", "--build", str(tmp_path), "--doc", str(tmp_path)]) == 1
     assert "unknown plot bode" in capsys.readouterr().err
+
+
+def test_droop_curves_split_the_steps_by_direction(tmp_path):
+    levels = [0.1 + 0.2 * k for k in range(9)]
+    paired = [levels[0]] + [level for level in levels for _ in range(2)]
+    columns = synthetic.bench(paired, slopes=[0.0] + [0.0, 1e4] * 9)
+    # vin_src of the stepped holds goes to the far end, 1.7 V up to 0.9 V and 0.1 V above
+    for k, level in enumerate(levels):
+        start = synthetic.falling(2 * k + 2)
+        during = (columns["time"] > start + 10e-9) & (columns["time"] < start + 110e-9)
+        columns["vin_src"][during] = 1.7 if level <= 0.9 else 0.1
+    held, kept, stepped = plots.droop_curves(synthetic.write(tmp_path / "droop.raw", columns))
+    assert kept == pytest.approx([0.0] * 9, abs=1e-9)
+    assert [label for label, _, _ in stepped] == ["vin stepped up to 1.7 V", "vin stepped down to 0.1 V"]
+    assert stepped[0][1] == pytest.approx(levels[:5], abs=1e-3)
+    assert stepped[1][1] == pytest.approx(levels[5:], abs=1e-3)
+    assert stepped[0][2] == pytest.approx([1.0] * 5, abs=1e-9)
