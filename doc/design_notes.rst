@@ -450,3 +450,34 @@ Run time
 The first function bench used a 20 ps maximum step and took 4 min for 2.1 us. The benches now
 give 0.5 ns as the print step, which is also the largest step, and ngspice's own step control
 resolves the edges. The function bench takes about 26 s at tt.
+
+Datasheet runs
+--------------
+
+Noise spectrum file named as a variable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first noise deck wrote each spectrum with ``wrdata noise_$level.txt``. ngspice read
+``$level.txt`` as one variable name and found none. Once named, the files were still empty
+of data, because after ``noise`` the current plot is the integrated one and
+``onoise_spectrum`` lives in the plot before it. The deck now names the files by index
+(``spectrum_0`` to ``spectrum_2``) and calls ``setplot previous`` before ``wrdata``.
+
+Noise band
+~~~~~~~~~~
+
+The integral of the noise was first refused when more than 1% of it lay in the last decade
+of the band. Over 1 kHz to 1 THz the last decade holds 2% (tt), because the spectrum levels
+off near 5 pV/sqrt(Hz) above 100 GHz instead of falling with the hold node's pole near
+1 GHz. The band stays at 1 THz and the check now allows 5%. At 0.9 V and tt the estimate
+is 60.3 uV rms to 1 THz against 59.8 uV to 100 GHz (``make noise``, schematic switch pair).
+
+Noise estimate over the plan's budget at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make noise`` gives 71.6 uV rms at fast_hot (0.1 V), 60.9 uV at tt and 50.1 uV at
+slow_cold, against the plan's budget of 64 uV. The budget is kT/C for 1 pF at room
+temperature. At fast_hot the 85 C and the low MIM corner together leave about 0.97 pF
+of effective capacitance on vout at 358 K. Meeting 64 uV there takes about a quarter more
+hold capacitance, which would move every pedestal figure, so C_H is unchanged and no row
+depends on the noise.
