@@ -170,9 +170,9 @@ switch couples vin to vout by 3.0 fF, and the stress row waits for a new turn-of
 generators and drawn clock cells. Both are on the pending list with their causes, and the
 README gives the project's own p-well rows.
 
-The pedestal at the three corners, from ``signoff sim signoff/tubhold.toml pedestal --corner
-CORNER`` for each corner on 2026-12-25 in this tree (extracted core, ``make plots``), is the
-same run as the CI row above, figure for figure:
+The pedestal against the input at the three corners comes from ``signoff sim
+signoff/tubhold.toml pedestal --corner CORNER``, run once per corner by ``make plots`` on
+2026-12-25 (extracted core). Its variations equal those of the CI run above.
 
 .. image:: pedestal.png
 

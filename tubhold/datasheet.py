@@ -1,5 +1,4 @@
-"""Figures of the datasheet runs: the pedestal comparison, kickback, energy per sample, droop
-against the held level and the noise estimate."""
+"""Figures of the datasheet's own runs."""
 
 import csv
 import os
@@ -246,7 +245,7 @@ def noise(paths):
         raise MeasurementError("no noise spectrum given")
     result = Result()
     totals = []
-    for index, path in enumerate(paths):
+    for path in paths:
         frequency, density = read_spectrum(path)
         power = density ** 2
         steps = (power[1:] + power[:-1]) / 2 * np.diff(frequency)

@@ -27,7 +27,7 @@ MAKERS = {
     "thd": "make plots (signoff sim signoff/tubhold.toml thd --corner tt)",
     "droop_levels": "make droop-levels",
     "model_spectrum": "make model-spectrum",
-    "model_sweeps": "the model's THD sweeps",
+    "model_sweeps": "the model's THD sweep targets",
 }
 
 
@@ -239,7 +239,7 @@ def main(argv=None):
     missing = [(path, maker) for name in names for maker, path in table[name] if not path.is_file()]
     if missing:
         for path, maker in missing:
-            print(f"tubhold plots: error: {path} is missing; {MAKERS[maker]} writes it", file=sys.stderr)
+            print(f"tubhold plots: error: {path} is missing (written by {MAKERS[maker]})", file=sys.stderr)
         return 1
     try:
         data = {name: load(name, [path for _, path in table[name]]) for name in names}
