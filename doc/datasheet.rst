@@ -216,17 +216,18 @@ The run is ``make compare`` on 2026-12-25 (``build/compare/compare.csv``). tubho
 run's time steps, and the difference is within what reltol moves (the design notes give the
 pedestal at reltol 1e-5).
 
-Without the dummy the boosted switch leaves about 24 mV on vout, falling by 7.7 mV per volt of
-input. The transmission gate's pedestal bends where its PMOS takes over, because the PMOS
+Without the dummy the boosted switch pulls vout down by 17 to 30 mV, 7.7 mV more for each volt
+of input. The transmission gate's pedestal bends where its PMOS takes over, because the PMOS
 channel charge grows with the input while the NMOS charge shrinks.
 
 Input kickback
 --------------
 
-At the start of track vin lifts the bottom plate of C_B1, and with it g_main's load, and the
-main and copy p-wells to the input, and it tops up C_C, which lost part of its copy in hold. ``make kickback`` integrates the current of the
-100 ohm source over 40 ns from the 50% point of the rising clk edge, in the second period at
-each level, so vout already sits at the level and the charge is the IP's own. Almost all of it
+At the start of track vin must lift the bottom plate of C_B1 (and through it the load on
+g_main) and the main and copy p-wells to the input, and top up C_C, which lost part of its
+copy in hold. ``make kickback`` integrates the current of the 100 ohm source over 40 ns from
+the 50% point of the rising clk edge. It takes the second period at each level, so vout
+already sits at the level and the charge is the IP's own. Almost all of it
 arrives within 10 ns. The 40 ns after the window hold under 0.05 fC at every level.
 
 .. list-table::
@@ -255,8 +256,8 @@ Energy per sample
 ``make energy`` integrates the supply current of the IP over each of ten periods with the THD
 bench's 1.6 Vpp sine at tt. A sample costs 2.55 pJ on average, 2.26 to 2.94 pJ depending on
 where the sine is. The same record gives a mean power of 12.73 uW, and the power bench in the
-same command gives 12.73 uW as well (2.55 pJ at 5 MHz). The comparator's bias and the input source are
-not counted. Run on 2026-12-25, extracted core.
+same command gives 12.73 uW as well (2.55 pJ at 5 MHz). The comparator's bias and the input
+source are not counted. Run on 2026-12-25, extracted core.
 
 Noise
 -----
