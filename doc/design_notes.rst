@@ -320,6 +320,23 @@ fingers, and its Ron sets that width against C_H, so no drawing of one switch ge
 Isolating vout from vin in hold (a series pair with its middle node held in hold) changes the
 architecture and its pedestal terms, and is not made here. The row stays on the pending list.
 
+3. The series pair, tried on the schematic in a scratch copy that was not kept
+   (2026-12-25, ``signoff sim signoff/tubhold.toml droop|pedestal --schematic``). The main
+   switch became two 14 um devices in series on g_main, both in the main p-well, and a 2 um
+   NMOS gated by g_dummy, in the dummy's p-well, tied the middle node to vcopy in hold, where
+   it sits within the copy error of vout. Each drawn switch was given its 3 fF of source to
+   drain coupling and vin to vout 0.1 fF of wiring. Droop at tt fell from 4.48 mV (the same
+   bench on the single switch with its 3 fF) to 0.18 mV, 0.15 mV of it through the 0.1 fF.
+   The pedestal did not survive it. At fast_hot the constant moved from -1.7 to -13.4 mV,
+   because the series device leaves the main channel charge a slower path back to vin, and
+   the variation from 0.78 to 0.93 mV (schematic, where the drawn junction balance is
+   missing). A 12 um dummy took the constant back to +5.7 mV but left 11.4 mV of variation,
+   since the dummy's junctions on vout grow with it and no longer match the main switch's.
+
+The droop row therefore needs the series pair with its own dummy and junction balance, a
+redrawn switch block with under 0.15 fF from vin to vout, and its own review, because it
+changes the architecture. It stays on the pending list with three recorded attempts.
+
 Operating point at slow_cold
 ----------------------------
 
