@@ -541,8 +541,8 @@ falling run or an opening of the hold side at a rising clk edge.
 Cells against the pair limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The cells stay those of the schematic. The survey of drawn kit cells at 1.98 V in the sign-off
-notes of the kit puts the block's worst pairs in the delay cells (clkdlybuf4s50_1, 2.36 V
+The cells stay those of the schematic. The survey of drawn kit cells at 1.98 V ("Notes on
+signoff, ngspice and the kits", section ngspice) puts the block's worst pairs in the delay cells (clkdlybuf4s50_1, 2.36 V
 alone), the release flip-flop (dfrtp_1, 2.29 V) and the cross-coupled NAND pair (2.21 to
 2.26 V), and the kit has no delay cell, flip-flop or latch within 2.1 V. Swapping the input
 buffers and the AND gates (clkbuf_1, buf_1 and and2_1, 2.14 to 2.17 V) for buf_2 or and2_4
