@@ -104,7 +104,7 @@ core; their figures and commands are in the design notes.
 The project needs the `signoff` command (installed on the design machines, read
 `signoff help`). Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every check that failed is on the pending list, `signoff/pending`, which CI prints.
-There are two configurations:
+There are three configurations:
 
 - `signoff/tubhold.toml` (kind models) runs every bench of the whole circuit on the extracted
   core and judges the specification's rows. The locked limits are
@@ -114,6 +114,18 @@ There are two configurations:
 - `signoff/core.toml` (kind analog) judges the drawn core alone: DRC in both decks, LVS, its
   boost-ratio row on `benches/core_alone.sp`, and a planted fault that drops the main
   p-well's tap.
+- `signoff/clock_phases.toml` (kind analog) judges the routed clock macro alone: DRC in both
+  decks, LVS of the flow's GDS against `cells/clock_phases.sp`, and its own rows, a
+  non-overlap gap of 0.5 ns or more at both clk edges on `benches/clock_phases.sp`.
+
+The models configuration runs no DRC or LVS, so each drawn cell is judged in its own analog
+configuration, and every bench of `signoff/tubhold.toml` simulates both drawn cells as
+extracted. `signoff/tubhold.toml` also holds the behavioural model's bench (`model`, which
+fits the model from block runs of the extracted core and compares its pedestal with the
+transistors' at each corner), the logic bench (`logic`, the RTL and the model in Icarus with
+the routed macro's delays), the flow (`flow`) and three more planted faults: C_C shrunk
+tenfold, aimed at the model's own pedestal variation, and the NAND feedback taken before the
+delay cells, aimed at the logic bench.
 
 The benches simulate Magic's extraction of the core with one correction. For a transistor
 whose source and drain are one net (the dummy), Magic gives one finger a source junction as
@@ -139,11 +151,16 @@ reads the raw file written by that run, and fails when the file or a vector is m
 |---|---|
 | `make test` | installs the package with its test extra, runs pytest, builds the layout and its netlist, then `signoff run` on every configuration in `signoff/` |
 | `make run` | installs, builds the layout, simulates the whole circuit at tt (the function bench) and prints its held samples against the input |
+| `make flow` | runs the stock OpenROAD flow on `rtl/clock_phases.sv` (`flow/flow.py`) and writes the routed macro `build/gds/clock_phases.gds` with its ports labelled, and its SDF at the slow and fast corners in `build/sdf/` |
 | `make layout` | writes `build/gds/core.gds` with `$PYTHON_EXE` (klayout.db), checks that the p-well estimates of `cells/wells.sp` follow the drawn wells, extracts the core with `signoff extract` and writes the mended netlist `build/extracted/core_drawn.spice` |
 | `make picture` | writes `doc/core.png` from the built GDS |
 | `make crossings` | outside CI: the clock_phases, core_alone and pedestal benches at four corners beyond the sign-off three |
 | `make reltol-check` | outside CI: the pedestal bench at reltol 1e-5 at the three corners |
 | `make pedestal-terms` | outside CI: the pedestal bench at fast_hot, then once more with each term of the core taken out |
+| `make model-spectrum`, `make model-thd-amplitude`, `make model-thd-frequency` | outside CI: the model's 1024-sample spectrum and its THD against amplitude and frequency, CSV files in `build/model/` |
+| `make compare` | outside CI: the pedestal of tubhold, of its core with the dummy idle and of a transmission gate, in one run (`doc/compare.png`) |
+| `make kickback`, `make energy`, `make noise`, `make droop-levels` | outside CI: the datasheet's input kickback, energy per sample, kT/C noise estimate and droop against the held level |
+| `make plots` | outside CI: the datasheet's plots from built runs (needs the model's CSV files first) |
 
 `.ci/run` installs what it needs, runs `make test`, prints `signoff/pending` and its own wall
 time. A bench can be run alone while designing, for example
@@ -186,13 +203,16 @@ vin.
 
 | Folder | Contents |
 |---|---|
+| rtl/ | `clock_phases.sv`, the clock logic as the kit cells that `cells/clock_phases.sp` instantiates |
+| flow/ | the stock flow's settings, SDC and hooks, `flow.py` that runs it, and `label.py` that labels the routed GDS's ports |
+| model/ | `tubhold.sv`, the real-number model, `fit.py` that takes its parameters from block runs, `bench.py` (the model bench) and `records.py` (the long records) |
 | cells/ | one hand-written SPICE subcircuit a block; `core.sp` joins the three drawn blocks, `tubhold.sp` is the top level with its wire estimates, `wells.sp` the p-well junction estimates |
 | layout/ | `core.py` draws the core, `wells.py` holds `cells/wells.sp` to its p-wells, `extracted.py` mends Magic's netlist, `magic.toml` names the core for `signoff extract`, `picture.py` draws `doc/core.png` |
-| benches/ | ngspice testbenches, one a figure, sharing `harness.inc`; `core_alone.sp` drives the core alone; `crossings/` holds the crossings configuration |
+| benches/ | ngspice testbenches, one a figure, sharing `harness.inc`; `core_alone.sp` drives the core alone; `model/` the model's block runs, `logic/` the SystemVerilog logic bench and reset test; `crossings/`, `compare/` and `datasheet/` the configurations of runs outside CI |
 | tubhold/ | Python measurement code run as `python3 -m tubhold FIGURE FILE` after each bench |
 | tests/ | pytest tests of the measurement code, the netlists and `layout/extracted.py`, with hand-written cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | the datasheet, the model's page, the design review table, the design notes, and the plots and layout picture (`make plots`, `make compare`, `make picture`) |
 
 ## Notes on the kit and tools
 
