@@ -123,7 +123,7 @@ configuration, and every bench of `signoff/tubhold.toml` simulates both drawn ce
 extracted. `signoff/tubhold.toml` also holds the behavioural model's bench (`model`, which
 fits the model from block runs of the extracted core and compares its pedestal with the
 transistors' at each corner), the logic bench (`logic`, the RTL and the model in Icarus with
-the routed macro's delays), the flow (`flow`) and three more planted faults: C_C shrunk
+the routed macro's delays), the flow (`flow`) and two more planted faults: C_C shrunk
 tenfold, aimed at the model's own pedestal variation, and the NAND feedback taken before the
 delay cells, aimed at the logic bench.
 
