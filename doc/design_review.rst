@@ -14,11 +14,11 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - O1. A g_main fall slow enough for 20 ps of spread leaves only about 0.2 of the channel charge on C_H, and the half-width dummy over-corrects (15 to 25 mV constant pedestal at fast_hot)
      - serious
      - The constant pedestal gets a budget of its own (8 mV). The old slope rule is replaced by simulated pedestals at 0.1, 0.9 and 1.7 V, which must agree within 0.4 mV at each corner. C_B2, C_C and the dummy's junctions are the knobs, and the model takes the fitted split fraction f.
-     - function and pedestal. The block run that measures f is not built yet, on the pending list.
+     - function and pedestal, and the model bench, whose block run with hld held low prints the split fraction ``f`` at each corner (extracted core).
    * - O2. The load on vcopy holds the dummy p-well about 77 mV under vout at 1.7 V (about 1 mV of slope)
      - serious
      - Every load on vcopy is counted in epsilon, which must stay at 2% or less (C_C of 3 pF or more). Because the kit's MIM model has no bottom-plate capacitance, the schematic carries an estimate of it. Same cause as B1.
-     - pedestal, which prints ``epsilon``, on the extracted core (still over its budget, on the pending list). The model and model_agreement are not built yet, on the pending list.
+     - pedestal, which prints ``epsilon``, on the extracted core (still over its budget, on the pending list), and the model bench, which fits epsilon from its own block run and holds the model's pedestal to the transistors' (model_agreement).
    * - O3. An error on vcopy reaches the pedestal at about 31 fF per volt, and a 5 V copy switch has no overdrive at 1.7 V, slow_cold
      - serious
      - The copy error must be 5 mV or less at the full-scale slew. The copy switch is a thin, scaled replica of the main switch in its own switched p-well, and its time constant is within 0.4 ns of the main path's. Same device finding as L1.
@@ -46,7 +46,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - L4. en rising in hold, after a long power-down, boosts the dummy with no track first (g_dummy 3.4 V above a drifted vout)
      - serious
      - A flip-flop in clock_phases releases en only at a rising clk edge, which makes the first phase a track. An operating rule keeps clk low for at most 10 us while en is high.
-     - stress (en raised and dropped in mid-track and mid-hold, and a 10 us hold). The logic and its reset test are not built yet, on the pending list.
+     - stress (en raised and dropped in mid-track and mid-hold, and a 10 us hold), and the logic bench and its reset test in Icarus with the routed macro's delays (logic_bench, logic_reset), whose first-track and stopped-clock cases cover the release.
    * - L5. Released by trk_b, the main p-well drops while g_main is still falling, so the switch opens 170 ps earlier at 1.7 V than at 0.1 V (about -52 dB)
      - serious
      - The main p-well and the main bottom plate are released by rel_main at least 0.5 ns after g_main is low. A bulk switch and its pull-down then never conduct together. The design adds one more ordering of this kind. The bottom-plate input device has its own gate (g_bi), which falls before g_main, and the g_main pull-down is clocked by the late-rising smp_b. This keeps the generator's turn-off current from being drawn out of vin through the 100 ohm source just before the sample.
@@ -58,7 +58,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - B2. The half-width dummy assumes equal halves, but a slow ramp sends about 0.3 of the charge to C_H (0.8 mV of slope, a model 3.8 mV off)
      - serious
      - The dummy keeps half width. beta1 of 0.95 or more and a narrower main switch keep the residue small. The split fraction f is measured in a switch_pair block run with the real ramp and the 100 ohm source and passed to the model (Wegmann, Vittoz and Rahali, "Charge injection in analog MOS switches").
-     - pedestal. The f block run, the model and model_agreement are not built yet, on the pending list.
+     - pedestal, and the model bench, which prints ``f`` from its block run with hld held low and holds the model to the transistors' pedestal (model_agreement).
    * - B3. beta1 of 0.9 lets Ron move by 24% over the input range at slow_cold
      - moderate
      - beta1 must be 0.95 or more at slow_cold, with the g_main load taken from the drawn net once it exists.
