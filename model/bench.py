@@ -21,7 +21,8 @@ import fit  # noqa: E402
 from tubhold import MeasurementError, figures  # noqa: E402
 from tubhold.raw import read_raw  # noqa: E402
 
-DECKS = ["benches/model/main.sp", "benches/model/dummy.sp", "benches/model/pedestal.sp"]
+DECKS = ["benches/model/main.sp", "benches/model/dummy.sp", "benches/model/pedestal.sp",
+         "benches/model/threshold.sp"]
 LEVELS = 9
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 SOURCES = ["model/tubhold.sv", "rtl/clock_phases.sv"]
@@ -30,12 +31,14 @@ SOURCES = ["model/tubhold.sv", "rtl/clock_phases.sv"]
 FIGURES = {
     "c_hold": ("c_hold_ff", 1e15), "tau": ("tau_ns", 1.0), "i_leak": ("i_leak_na", 1e9),
     "g_leak": ("g_leak_ns", 1e9), "c_vin": ("c_vin_ff", 1e15), "c_channel": ("c_channel_ff", 1e15),
-    "v_th": ("v_th_v", 1.0), "f": ("f", 1.0), "c_ov_main": ("c_ov_main_ff", 1e15),
-    "c_ov_dummy": ("c_ov_dummy_ff", 1e15), "beta1": ("beta1", 1.0), "beta2": ("beta2", 1.0),
+    "c_dummy": ("c_dummy_ff", 1e15), "v_th": ("v_th_v", 1.0), "f": ("f", 1.0),
+    "c_ov_main": ("c_ov_main_ff", 1e15), "c_ov_dummy": ("c_ov_dummy_ff", 1e15),
+    "q_hold_edges": ("q_hold_edges_fc", 1e15), "beta1": ("beta1", 1.0), "beta2": ("beta2", 1.0),
     "copy_offset": ("copy_offset_mv", 1e3), "copy_slope": ("copy_slope", 1.0),
     "epsilon": ("epsilon", 1.0), "copy_loss": ("copy_loss_mv", 1e3),
-    "c_well_main": ("c_well_main_ff", 1e15), "c_well_linear": ("c_well_linear_ff", 1e15),
-    "c_well_dummy": ("c_well_dummy_ff", 1e15), "v_release": ("v_release_mv", 1e3),
+    "c_well_main": ("c_well_main_ff", 1e15), "c_well_dummy": ("c_well_dummy_ff", 1e15),
+    "v_release": ("v_release_mv", 1e3), "v_rel_dummy": ("v_rel_dummy_mv", 1e3), "t_fall": ("t_fall_ns", 1.0),
+    "slew": ("slew_v_per_ns", 1.0), "slew_gain": ("slew_gain_per_ns", 1.0),
 }
 
 
@@ -111,7 +114,7 @@ def run():
     if len(transistor) != LEVELS:
         raise MeasurementError(f"transistor pedestal: {len(transistor)} levels, expected {LEVELS}")
 
-    parameters, notes = fit.fit_records(raws["main"], raws["dummy"], vdd)
+    parameters, notes = fit.fit_records(raws["main"], raws["dummy"], raws["threshold"], vdd)
     levels, model = model_pedestals(parameters, vdd, folder / "icarus")
     difference = model - transistor
     worst = int(np.argmax(np.abs(difference)))

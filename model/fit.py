@@ -1,15 +1,17 @@
-"""Parameters of model/tubhold.sv from two block runs of the extracted core at one corner.
+"""Parameters of model/tubhold.sv from three block runs at one corner.
 
-usage: python3 model/fit.py MAIN_RAW DUMMY_RAW --vdd VDD
+usage: python3 model/fit.py MAIN_RAW DUMMY_RAW THRESHOLD_RAW --vdd VDD
 
-MAIN_RAW is benches/model/main.sp: clock_phases drives the main side, the dummy generator is
-held idle (hld at vss, hld_b and rel_dummy at vdd), nine DC levels after a settling period.
-DUMMY_RAW is benches/model/dummy.sp: phases from kit buffers, three hld pulses in each hold.
-Neither run is the pedestal that the model is compared with.
+MAIN_RAW is benches/model/main.sp: clock_phases drives the main side and rel_dummy, the dummy
+generator is held idle (hld at vss, hld_b at vdd), nine DC levels after a settling period and a
+last period at 0.9 V with rel_dummy held at vdd. DUMMY_RAW is benches/model/dummy.sp: phases
+from kit buffers, three hld pulses in each hold. THRESHOLD_RAW is benches/model/threshold.sp,
+the switches' device alone. None of them is the pedestal that the model is compared with.
 """
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -21,17 +23,30 @@ from tubhold import MeasurementError  # noqa: E402
 from tubhold.held import HOLD_DELAY, crossings, edges, value_at  # noqa: E402
 from tubhold.raw import read_raw  # noqa: E402
 
-# area junction of the switches' n+ diffusion in their p-wells, the kit's nfet_01v8 card (mjs, pbs)
-JUNCTION_GRADING = 0.295
-JUNCTION_POTENTIAL = 0.72468
+ROOT = Path(__file__).resolve().parents[1]
+SWITCHES = ROOT / "cells" / "switch_pair.sp"
+
+# The n+ diffusions on vout meet their p-wells mostly along the gate edge. The kit's nfet_01v8
+# bins at L = 0.15 um (W of 7 um and up) grade that junction with mjswgs 0.8 and pbswgs 0.956 V;
+# the area part (mjs 0.44) and a linear part added nothing but a negative capacitance.
+JUNCTION_GRADING = 0.8
+JUNCTION_POTENTIAL = 0.95578
+
+# gate oxide of every nfet_01v8 bin at every corner (epsrox 3.9, toxe 4.148 nm)
+OXIDE = 3.9 * 8.8541878128e-12 / 4.148e-9
+
+# threshold run: drain at 50 mV, the gate ramped
+THRESHOLD_DRAIN = 0.05
 
 # main run: known charge put on vout in the first hold (iprobe, 1 uA for 10 ns)
 PROBE_CHARGE = 10e-15
 PROBE_BEFORE = 119e-9
 PROBE_AFTER = 132e-9
 
-# main run: windows after each falling clk edge
+# main run: windows after each falling clk edge; the last period is the rel_dummy reference
 TRACK_LEAD = 2e-9
+OPEN_WINDOW = 10e-9
+SLOPE_SPAN = 20e-12
 LEAK_START = 10e-9
 LEAK_END = 45e-9
 STEP_BEFORE = 49e-9
@@ -48,14 +63,48 @@ PULSE_AFTER = 15e-9
 PULSES = 3
 
 MAIN_VECTORS = ("clk_src", "vin_src", "vout", "rel_main", "xcore.g_main", "xcore.vcopy")
+THRESHOLD_VECTORS = ("gate", "i(vd)")
 DUMMY_VECTORS = ("trk_src", "hld_src", "vin_src", "vout", "xcore.g_dummy", "xcore.vcopy")
 
 # every parameter of the model that the fit sets, in the order printed
 PARAMETERS = (
-    "c_hold", "tau", "i_leak", "g_leak", "c_vin", "c_channel", "v_th", "f", "c_ov_main",
-    "c_ov_dummy", "beta1", "beta2", "copy_offset", "copy_slope", "epsilon", "copy_loss",
-    "c_well_main", "c_well_linear", "c_well_dummy", "v_release",
+    "c_hold", "tau", "i_leak", "g_leak", "c_vin", "c_channel", "c_dummy", "v_th", "f", "c_ov_main",
+    "c_ov_dummy", "q_hold_edges", "beta1", "beta2", "copy_offset", "copy_slope", "epsilon", "copy_loss",
+    "c_well_main", "c_well_dummy", "v_release", "v_rel_dummy", "t_fall", "slew", "slew_gain",
 )
+
+
+def drawn_channels(path=SWITCHES):
+    """(main, dummy) W L Cox of the switches as drawn in cells/switch_pair.sp."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    result = []
+    for name in ("xmain", "xdummy"):
+        line = re.search(rf"^{name}\s.*$", text, re.MULTILINE | re.IGNORECASE)
+        width = line and re.search(r"\bw=([0-9.]+)", line.group(0))
+        length = line and re.search(r"\bl=([0-9.]+)", line.group(0))
+        if not (width and length):
+            raise MeasurementError(f"{path}: no {name} with w= and l= in um")
+        result.append(float(width.group(1)) * 1e-6 * float(length.group(1)) * 1e-6 * OXIDE)
+    return tuple(result)
+
+
+def read_threshold(record):
+    """Threshold of the device by linear extrapolation at its largest transconductance."""
+    _check(record, THRESHOLD_VECTORS)
+    gate = record.vector("gate")
+    current = -record.vector("i(vd)")
+    if gate.size < 20 or np.ptp(gate) < 0.5:
+        raise MeasurementError(f"{record.path}: the gate sweeps {np.ptp(gate):.3g} V in {gate.size} points")
+    if current.max() <= 0:
+        raise MeasurementError(f"{record.path}: the device never conducts")
+    slope = np.gradient(current, gate)
+    peak = int(np.argmax(slope))
+    if peak in (0, gate.size - 1):
+        raise MeasurementError(f"{record.path}: the transconductance peaks at the end of the sweep")
+    return float(gate[peak] - current[peak] / slope[peak] - THRESHOLD_DRAIN / 2)
 
 
 def junction_charge(vout, swing):
@@ -96,8 +145,8 @@ def _check(record, names):
         record.vector(name)
 
 
-def read_main(record):
-    """Per-level quantities of the main run, the settling period left out."""
+def read_main(record, v_th):
+    """Per-level quantities of the main run, the settling period and the reference left out."""
     _check(record, MAIN_VECTORS)
     falling = edges(record, "clk_src", rising=False)
     rising = edges(record, "clk_src", rising=True)
@@ -108,6 +157,9 @@ def read_main(record):
 
     levels = falling[1:]
     levels = levels[levels + LEAK_END <= record.end]
+    if len(levels) < 3:
+        raise MeasurementError(f"{record.path}: {len(levels)} periods after the settling one, need 3 or more")
+    levels, reference = levels[:-1], levels[-1]
     release = []
     for edge in levels:
         after = releases[(releases > edge) & (releases < edge + HOLD_DELAY)]
@@ -115,14 +167,40 @@ def read_main(record):
             raise MeasurementError(f"{record.path}: rel_main does not rise within 8 ns of the edge at {edge:.6g} s")
         release.append(after[0])
     release = np.array(release)
+    reference_release = releases[(releases > reference) & (releases < reference + HOLD_DELAY)]
+    if not reference_release.size:
+        raise MeasurementError(f"{record.path}: rel_main does not rise in the reference period")
 
+    # rel_dummy's fall: the same level with and without it
     vin = value_at(record, "vin_src", levels)
+    reference_vin = value_at(record, "vin_src", [reference])[0]
+    same = np.flatnonzero(np.abs(vin - reference_vin) < 1e-6)
+    if not same.size:
+        raise MeasurementError(f"{record.path}: no level at the reference's {reference_vin:.4g} V")
+    reference_held = value_at(record, "vout", reference_release[:1])[0]
+    rel_dummy_step = value_at(record, "vout", release[same[:1]])[0] - reference_held
+
+    # g_main's fall through vin + V_TH, timed from the clk_src edge
+    gate = record.vector("xcore.g_main")
+    opened, slopes = [], []
+    for edge, level in zip(levels, vin + v_th):
+        found = crossings(record.time, gate, level, rising=False)
+        found = found[(found > edge) & (found < edge + OPEN_WINDOW)]
+        if not found.size:
+            raise MeasurementError(f"{record.path}: g_main does not fall through {level:.4f} V within 10 ns "
+                                   f"of the edge at {edge:.6g} s")
+        around = value_at(record, "xcore.g_main", [found[0] - SLOPE_SPAN, found[0] + SLOPE_SPAN])
+        opened.append(found[0] - edge)
+        slopes.append((around[0] - around[1]) / (2 * SLOPE_SPAN))
     main = {
         "vin": vin,
         "gate": value_at(record, "xcore.g_main", levels - TRACK_LEAD),
         "released": value_at(record, "vout", release),
         "held": value_at(record, "vout", levels + HOLD_DELAY),
         "copy": value_at(record, "xcore.vcopy", levels + HOLD_DELAY),
+        "rel_dummy_step": float(rel_dummy_step),
+        "open_time": np.array(opened),
+        "open_slope": np.array(slopes),
     }
     early = value_at(record, "vout", levels + LEAK_START)
     late = value_at(record, "vout", levels + LEAK_END)
@@ -195,12 +273,20 @@ def read_dummy(record):
     return np.array(rows)
 
 
-def fit(main, dummy, vdd):
-    """(parameters, notes): every parameter of PARAMETERS, and the residual of each fit."""
+def fit(main, dummy, v_th, vdd, channels):
+    """(parameters, notes): every parameter of PARAMETERS, and the residual of each fit.
+
+    channels is (main, dummy) W L Cox, as drawn_channels gives it.
+    """
     if not (math.isfinite(vdd) and vdd > 0):
         raise MeasurementError(f"vdd must be a positive number, not {vdd}")
+    if not (math.isfinite(v_th) and 0 < v_th < vdd):
+        raise MeasurementError(f"the threshold must lie between 0 and vdd, not {v_th}")
+    c_channel, c_dummy = channels
+    if not (c_channel > 0 and c_dummy > 0):
+        raise MeasurementError(f"channel capacitances must be positive, not {c_channel} and {c_dummy}")
     notes = []
-    result = {}
+    result = {"c_channel": c_channel, "c_dummy": c_dummy, "v_th": v_th}
 
     # hold capacitance: a known charge on vout in hold
     if main["probe_step"] <= 0:
@@ -242,42 +328,55 @@ def fit(main, dummy, vdd):
     result["beta2"] = beta2
     notes.append(f"beta2 residual {worst * 1e3:.3g} mV")
 
-    # Dummy step, equations 2 and 5 with the dummy's p-well junction:
-    # c_hold step = c_channel/2 (g_dummy - vout - v_th) + c_ov_dummy g_dummy + c_well_dummy J
-    # with g_dummy = beta2 (vdd + vcopy), linear in its four coefficients. The first pulse of
-    # each hold is left out, so the fit sees only the lowered copies of the later pulses.
+    # Dummy step, equations 2 and 5 with the dummy's p-well junction and the hld edges:
+    # c_hold step = c_dummy (g_dummy - vout - v_th) + c_ov_dummy g_dummy + c_well_dummy J + q_hold_edges
+    # with g_dummy = beta2 (vdd + vcopy). The channel and the threshold are known, so the rest is
+    # linear in three coefficients. The first pulse of each hold is left out, so the fit sees only
+    # the lowered copies of the later pulses.
     later = pulse > 0
+    gate_model = beta2 * (vdd + copy_after)
     junction = junction_charge(vout_before, copy_after)
-    (constant, per_copy, per_vout, per_junction), worst = least_squares(
-        [1.0, copy_after[later], vout_before[later], junction[later]], step[later], "dummy step")
-    half = -per_vout * c_hold
-    if half <= 0:
-        raise MeasurementError(f"the dummy step grows with vout ({per_vout:.4g}), so no channel charge can be read")
-    result["c_channel"] = 2 * half
-    result["c_ov_dummy"] = per_copy * c_hold / beta2 - half
-    result["v_th"] = (per_copy * vdd - constant) * c_hold / half
-    result["c_well_dummy"] = per_junction * c_hold
-    first = ~later
-    predicted = constant + per_copy * copy_after + per_vout * vout_before + per_junction * junction
-    notes.append(f"dummy step residual {worst * 1e3:.3g} mV on the later pulses, "
-                 f"{np.abs(predicted - step)[first].max() * 1e3:.3g} mV on the first, which the fit left out")
+    rest = c_hold * step - c_dummy * (gate_model - vout_before - v_th)
+    (c_ov_dummy, c_well_dummy, q_edges), worst = least_squares(
+        [gate_model[later], junction[later], 1.0], rest[later], "dummy step")
+    result["c_ov_dummy"], result["c_well_dummy"], result["q_hold_edges"] = c_ov_dummy, c_well_dummy, q_edges
+    predicted = c_ov_dummy * gate_model + c_well_dummy * junction + q_edges
+    notes.append(f"dummy step residual {worst / c_hold * 1e3:.3g} mV on the later pulses, "
+                 f"{np.abs(predicted - rest)[~later].max() / c_hold * 1e3:.3g} mV on the first, which the fit left out")
 
-    # main switch at the sampling instant, equations 1 and 4 with the split fraction f:
-    # c_hold (vout - vin) = -f c_channel (g_main - vin - v_th) - c_ov_main (vin + v_th)
-    overdrive = beta1 * (vdd + vin) - vin - result["v_th"]
+    # main switch at the sampling instant, equations 1 and 4 with the split fraction f, less
+    # the step that rel_dummy's fall leaves:
+    # c_hold (vout - vin - v_rel_dummy) = -f c_channel (g_main - vin - v_th) - c_ov_main (vin + v_th)
+    result["v_rel_dummy"] = main["rel_dummy_step"]
+    overdrive = beta1 * (vdd + vin) - vin - v_th
     (f, c_ov_main), worst = least_squares(
-        [-result["c_channel"] * overdrive / c_hold, -(vin + result["v_th"]) / c_hold],
-        main["released"] - vin, "main step")
+        [-c_channel * overdrive / c_hold, -(vin + v_th) / c_hold],
+        main["released"] - vin - main["rel_dummy_step"], "main step")
     result["f"], result["c_ov_main"] = f, c_ov_main
     notes.append(f"main step residual {worst * 1e3:.3g} mV")
 
-    # main p-well from vin to vss: its junction along the kit's grading, a linear part
-    # (wiring and what the well drags with it) and the constant feedthrough of rel_main
+    # main p-well from vin to vss: its junction to vout and the constant feedthrough of rel_main
     junction = junction_charge(main["released"], vin)
-    (release, well, linear), worst = least_squares(
-        [1.0, -junction / c_hold, -vin / c_hold], main["held"] - main["released"], "main p-well step")
-    result["v_release"], result["c_well_main"], result["c_well_linear"] = release, well, linear
+    (release, well), worst = least_squares([1.0, -junction / c_hold], main["held"] - main["released"],
+                                           "main p-well step")
+    result["v_release"], result["c_well_main"] = release, well
     notes.append(f"main p-well step residual {worst * 1e3:.3g} mV")
+
+    # g_main's fall: a ramp from its track level, t_fall after the clk edge, at the slope that it
+    # has where it crosses vin + v_th; that slope grows with the crossing level
+    level = vin + v_th
+    (slew, gain), worst = least_squares([1.0, level], main["open_slope"] * 1e-9, "g_main slope")
+    rate = slew + gain * level
+    if np.any(rate <= 0):
+        raise MeasurementError("g_main's fitted slope is not a fall at every level")
+    ramp = (beta1 * (vdd + vin) - level) / rate * 1e-9
+    result["t_fall"] = float(np.mean(main["open_time"] - ramp) * 1e9)
+    result["slew"], result["slew_gain"] = slew, gain
+    model_open = result["t_fall"] * 1e-9 + ramp
+    notes.append(f"g_main slope residual {worst:.3g} V/ns, opening instant residual "
+                 f"{np.abs(model_open - main['open_time']).max() * 1e12:.3g} ps")
+    notes.append(f"sampling spread {np.ptp(main['open_time']) * 1e12:.3g} ps in the main run, "
+                 f"{np.ptp(model_open) * 1e12:.3g} ps in the model")
 
     missing = set(PARAMETERS) - set(result)
     if missing:
@@ -288,18 +387,21 @@ def fit(main, dummy, vdd):
     return {name: float(result[name]) for name in PARAMETERS}, notes
 
 
-def fit_records(main_raw, dummy_raw, vdd):
-    return fit(read_main(read_raw(main_raw)), read_dummy(read_raw(dummy_raw)), vdd)
+def fit_records(main_raw, dummy_raw, threshold_raw, vdd):
+    v_th = read_threshold(read_raw(threshold_raw))
+    return fit(read_main(read_raw(main_raw), v_th), read_dummy(read_raw(dummy_raw)), v_th, vdd, drawn_channels())
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 model/fit.py", description=__doc__.splitlines()[0])
     parser.add_argument("main_raw")
     parser.add_argument("dummy_raw")
+    parser.add_argument("threshold_raw")
     parser.add_argument("--vdd", type=float, required=True)
     arguments = parser.parse_args(argv)
     try:
-        parameters, notes = fit_records(arguments.main_raw, arguments.dummy_raw, arguments.vdd)
+        parameters, notes = fit_records(arguments.main_raw, arguments.dummy_raw, arguments.threshold_raw,
+                                       arguments.vdd)
     except MeasurementError as error:
         print(f"fit.py: error: {error}", file=sys.stderr)
         return 1

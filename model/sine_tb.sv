@@ -6,23 +6,29 @@
 module sine_tb;
     localparam real PERIOD = 200.0;
     localparam real STEP = 0.05;
+    localparam real FINE = 0.01;
     localparam real PI = 3.14159265358979;
 
     real vin, vdd, vout, frequency, amplitude, now;
+    real fallen = -1e9;
     logic clk, en;
     integer samples, warmup, index;
 
     tubhold dut (.vin(vin), .clk(clk), .en(en), .vdd(vdd), .vout(vout));
 
-    // input, updated at the model's own track step
+    // input, at the model's track step, and finer from each falling clk edge until 5 ns after it,
+    // where the switch opens
     initial begin
         vin = 0.9;
         forever begin
-            #(STEP);
+            if (clk === 1'b0 && $realtime - fallen < 5.0) #(FINE);
+            else #(STEP);
             now = $realtime;
             vin = 0.9 + amplitude / 2 * $sin(2 * PI * frequency * now * 1e-9);
         end
     end
+
+    always @(negedge clk) fallen = $realtime;
 
     initial begin
         if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("frequency=%f", frequency)

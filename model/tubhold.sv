@@ -1,9 +1,11 @@
 // Real-number model of tubhold. The phases come from the clock_phases netlist, so en and the
-// gap behave as in the circuit. While trk is high vout follows vin through the track time
-// constant. The pedestal is built from the charge equations of the reference paper (Tanno et
-// al., "Low-Voltage, Low-Distortion and Rail-to-Rail CMOS Sample and Hold Circuit",
-// section 2, equations 1 to 5), with the split fraction, boost ratios, copy loss, p-well
-// junctions and feedthrough measured on the extracted core by model/fit.py.
+// gap behave as in the circuit. While the main switch conducts vout follows vin through the
+// track time constant. When trk falls g_main starts to fall, and the switch opens where g_main
+// crosses vin + V_TH, so the sampling instant moves with vin as in the circuit. The pedestal is
+// built from the charge equations of the reference paper (Tanno et al., "Low-Voltage,
+// Low-Distortion and Rail-to-Rail CMOS Sample and Hold Circuit", section 2, equations 1 to 5),
+// with the split fraction, boost ratios, copy loss, p-well junctions and feedthrough measured by
+// model/fit.py on block runs of the extracted core.
 //
 // The defaults are the fit at tt (doc/model.rst). The model bench sets each corner's own fit.
 
@@ -11,33 +13,40 @@
 
 module tubhold #(
     // hold node
-    parameter real c_hold = 1.1252e-12,     // F, C_H with vout's wiring and load
-    parameter real tau = 1.40874,           // ns, track time constant
-    parameter real i_leak = -3.62469e-11,   // A, hold-node leakage at vout = 0, out of vout
-    parameter real g_leak = 5.11153e-11,    // S, leakage growth with vout
-    parameter real c_vin = 3.03121e-15,     // F, vin to vout coupling in hold
+    parameter real c_hold = 1.12441e-12,    // F, C_H with vout's wiring and load
+    parameter real tau = 1.43327,           // ns, track time constant
+    parameter real i_leak = -3.64683e-11,   // A, hold-node leakage at vout = 0, out of vout
+    parameter real g_leak = 5.15117e-11,    // S, leakage growth with vout
+    parameter real c_vin = 3.05636e-15,     // F, vin to vout coupling in hold
     // switches
-    parameter real c_channel = 1.77452e-14, // F, W1 L1 Cox of the main switch (the dummy has half)
-    parameter real v_th = 0.518653,         // V, threshold with the body at the source
-    parameter real f = 0.762589,            // share of the main channel charge that lands on vout
-    parameter real c_ov_main = 4.84948e-15, // F, main gate to vout, overlap and wiring
-    parameter real c_ov_dummy = 2.40468e-15, // F, dummy gate to vout, both overlaps and wiring
+    parameter real c_channel = 1.74821e-14, // F, drawn W L Cox of the main switch
+    parameter real c_dummy = 8.74106e-15,   // F, drawn W L Cox of the dummy
+    parameter real v_th = 0.705197,         // V, threshold with the body at the source
+    parameter real f = 0.826301,            // share of the main channel charge that lands on vout
+    parameter real c_ov_main = 4.7575e-15,  // F, main gate to vout, overlap and wiring
+    parameter real c_ov_dummy = 6.25451e-15, // F, dummy gate to vout, both overlaps and wiring
+    parameter real q_hold_edges = -5.07819e-15, // C, hld and hld_b edges onto vout
     // generators and copy
-    parameter real beta1 = 0.973852,        // g_main = beta1 (vdd + vin) while tracking
+    parameter real beta1 = 0.973862,        // g_main = beta1 (vdd + vin) while tracking
     parameter real beta2 = 0.988624,        // g_dummy = beta2 (vdd + vcopy) in hold
-    parameter real copy_offset = -0.00298461, // V, vcopy less vin after the sample, at vin = 0
-    parameter real copy_slope = -0.000894552, // vcopy less vin, per volt of vin
+    parameter real copy_offset = -0.00305849, // V, vcopy less vin after the sample, at vin = 0
+    parameter real copy_slope = -0.00089008, // vcopy less vin, per volt of vin
     parameter real epsilon = 0.0211438,     // share of vcopy lost to the dummy generator
     parameter real copy_loss = 0.00566574,  // V, constant part of that loss
+    // g_main's fall
+    parameter real t_fall = 1.55097,        // ns, from trk's fall to the start of g_main's ramp
+    parameter real slew = 6.8697,           // V/ns, g_main's slope at a crossing level of 0 V
+    parameter real slew_gain = 0.942829,    // 1/ns, growth of that slope per volt of crossing level
     // p-wells and constant feedthrough
-    parameter real c_well_main = 1.30352e-14, // F, main p-well junction to vout at zero bias
-    parameter real c_well_linear = -6.35384e-15, // F, linear part of the main p-well step
-    parameter real c_well_dummy = 8.25956e-15, // F, dummy p-well junction to vout at zero bias
-    parameter real v_release = 0.000805457, // V, step of the main p-well release at vin = 0
-    parameter real grading = 0.295,         // junction grading coefficient, the kit's mjs
-    parameter real potential = 0.72468,     // V, junction potential, the kit's pbs
+    parameter real c_well_main = 6.67e-15,  // F, main p-well junction to vout at zero bias
+    parameter real c_well_dummy = 4.55182e-15, // F, dummy p-well junction to vout at zero bias
+    parameter real v_release = 0.000815092, // V, step of the main p-well release at vin = 0
+    parameter real v_rel_dummy = -0.000133601, // V, step left by rel_dummy's fall before the sample
+    parameter real grading = 0.8,           // junction grading, the kit's gate-edge mjswgs
+    parameter real potential = 0.95578,     // V, junction potential, the kit's pbswgs
     // time steps of the model
     parameter real t_track = 0.05,          // ns, step while tracking
+    parameter real t_edge = 0.002,          // ns, step while g_main falls
     parameter real t_hold = 1.0             // ns, step of the leakage in hold
 ) (
     input  real  vin,
@@ -60,7 +69,9 @@ module tubhold #(
                    * ($pow(1.0 + high / potential, 1.0 - grading) - $pow(1.0 + low / potential, 1.0 - grading));
     endfunction
 
-    real v_sampled, v_copy, g_main, g_dummy, q_main, q_dummy, dummy_step, vin_last;
+    real v_sampled, v_copy, g_main, g_track, rate, g_dummy, q_main, q_dummy, dummy_step, vin_last;
+    real started, last, previous, overdrive, fraction;
+    integer count;
     logic sampled, released, dummy_on;
 
     initial begin
@@ -72,63 +83,87 @@ module tubhold #(
         dummy_on = 0;
     end
 
-    // track
-    always @(posedge trk) begin
+    // Track, then g_main's fall. The switch conducts until g_main crosses vin + v_th; the
+    // sample is vout at that crossing, taken between the last two steps.
+    always begin
+        wait (trk === 1'b1);
+        sampled = 0;
+        released = 0;
         while (trk === 1'b1) begin
-            vout = vout + (vin - vout) * (1.0 - $exp(-t_track / tau));
+            last = $realtime;
+            fork : track_step
+                begin #(t_track); disable track_step; end
+                begin @(negedge trk); disable track_step; end
+            join
+            vout = vout + (vin - vout) * (1.0 - $exp(-($realtime - last) / tau));
             vin_last = vin;
-            #(t_track);
+        end
+
+        started = $realtime;
+        g_track = beta1 * (vdd + vin);
+        g_main = g_track;
+        count = 0;
+        while (!sampled && trk !== 1'b1 && count < 100000) begin
+            #(t_edge);
+            count = count + 1;
+            overdrive = g_main - vin - v_th;
+            if ($realtime - started > t_fall) begin
+                rate = slew + slew_gain * (vin + v_th);
+                g_main = g_main - rate * t_edge;
+            end
+            previous = vout;
+            vout = vout + (vin - vout) * (1.0 - $exp(-t_edge / tau));
+            vin_last = vin;
+            if (g_main - vin - v_th <= 0.0) begin
+                // back to the crossing inside this step
+                fraction = overdrive / (overdrive - (g_main - vin - v_th));
+                vout = previous + (vout - previous) * fraction;
+                open_switch();
+            end
         end
     end
 
+    // sampling instant, equations 1 and 4 with the split fraction f, and rel_dummy's step
+    task automatic open_switch;
+        v_sampled = vout;
+        q_main = f * c_channel * (g_track - v_sampled - v_th) + c_ov_main * (v_sampled + v_th);
+        vout = vout - q_main / c_hold + v_rel_dummy;
+        v_copy = vin + copy_offset + copy_slope * vin;
+        sampled = 1;
+    endtask
+
     // hold: leakage, and vin coupling through the open switch
-    always @(negedge trk) begin
-        while (trk === 1'b0) begin
+    always @(posedge sampled) begin
+        while (sampled && trk !== 1'b1) begin
             #(t_hold);
-            if (trk === 1'b0)
+            if (sampled && trk !== 1'b1)
                 vout = vout - (i_leak + g_leak * vout) * t_hold * 1e-9 / c_hold;
         end
     end
 
     always @(vin) begin
-        if (trk !== 1'b1)
+        if (sampled && trk !== 1'b1)
             vout = vout + c_vin / c_hold * (vin - vin_last);
         vin_last = vin;
     end
 
-    // The events of one edge are taken in the circuit's order, whatever order the
-    // zero-delay cells raise them in.
-    always @(trk or hld or rel_main) begin
-        if (trk === 1'b1) begin
-            sampled = 0;
-            released = 0;
-        end
-
-        // sampling instant, equations 1 and 4 with the split fraction f
-        if (trk === 1'b0 && !sampled) begin
-            sampled = 1;
-            v_sampled = vout;
-            g_main = beta1 * (vdd + vin);
-            q_main = f * c_channel * (g_main - v_sampled - v_th) + c_ov_main * (v_sampled + v_th);
-            vout = vout - q_main / c_hold;
-            v_copy = vin + copy_offset + copy_slope * vin;
-        end
-
+    // The well release and the dummy wait for the sample, whatever order the zero-delay
+    // cells raise them in.
+    always @(hld or rel_main or sampled) begin
         // main p-well from vin to vss
         if (rel_main === 1'b1 && sampled && !released) begin
             released = 1;
-            vout = vout - (c_well_main * junction(vout - v_sampled, vout) + c_well_linear * v_sampled) / c_hold
-                   + v_release;
+            vout = vout - c_well_main * junction(vout - v_sampled, vout) / c_hold + v_release;
         end
 
         // dummy on, equations 2 and 5: vcopy shares with the bottom plate, then the dummy's
-        // channel, its overlaps and its p-well (vss to vcopy) draw on vout
+        // channel, its overlaps, its p-well (vss to vcopy) and the hld edges draw on vout
         if (hld === 1'b1 && released && !dummy_on) begin
             dummy_on = 1;
             v_copy = (1.0 - epsilon) * v_copy - copy_loss;
             g_dummy = beta2 * (vdd + v_copy);
-            q_dummy = 0.5 * c_channel * (g_dummy - vout - v_th) + c_ov_dummy * g_dummy
-                      + c_well_dummy * junction(vout - v_copy, vout);
+            q_dummy = c_dummy * (g_dummy - vout - v_th) + c_ov_dummy * g_dummy
+                      + c_well_dummy * junction(vout - v_copy, vout) + q_hold_edges;
             dummy_step = q_dummy / c_hold;
             vout = vout + dummy_step;
         end

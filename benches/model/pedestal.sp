@@ -1,6 +1,5 @@
 * tubhold model check: the transistor pedestal at nine DC levels, as benches/pedestal.sp
 .include ../harness.inc
-.include ../../cells/clock_phases.sp
 .include ../../cells/comparator_pair.sp
 
 vsup vdd_ip 0 {vdd}
