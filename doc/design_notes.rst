@@ -452,14 +452,14 @@ give 0.5 ns as the print step, which is also the largest step, and ngspice's own
 resolves the edges. The function bench takes about 26 s at tt.
 
 Behavioural model
-==========
+-----------------
 
 Failures met while building the model and its fit (doc/model.rst). The figures are from the
 block runs at tt of 2026-12-25 on the extracted core, read by short scripts that were not kept
 before model/fit.py took their place.
 
 The first dummy run carried the main p-well's step
---------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the first benches/model/dummy.sp, rel_main rose with the first hld pulse, as it does in
 clock_phases. The first pulse's step then held the main p-well's step too (about -3 mV at
@@ -467,28 +467,77 @@ clock_phases. The first pulse's step then held the main p-well's step too (about
 before the first pulse, and the main run measures the p-well step on its own.
 
 A linear junction step missed by 0.2 mV
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The main p-well's step on vout is not linear in vin: it moves by 1.04 mV per 0.2 V at the
 bottom of the range and 0.51 mV at the top. A straight line left 0.21 mV of residual. The
-junction now follows the kit's area grading (mjs 0.295, pbs 0.725 V of the nfet_01v8 card)
-with a linear part, which leaves 0.013 mV, and the dummy's junction uses the same law. With a
+junction then followed a graded law (0.295, 0.725 V, read from the wrong card, as a later
+note says) with a linear part, which left 0.013 mV, and the dummy's junction used the same law. With a
 straight line in the dummy step as well, its fit on the later pulses missed the first pulse
 by up to 0.29 mV, against 0.08 mV now.
 
 The least-squares rank test refused farads beside volts
--------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the main step written in farads over C_H (about 1e12 per volt) beside columns near
 0.01, numpy's rank test called the matrix singular. model/fit.py scales every column to unit
 length before the rank test and the solve.
 
 The main run lost its top level
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The leakage window (10 to 45 ns after the edge) ran past the end of the 1920 ns record at the
 last level, so the fit dropped 1.7 V. The main run now ends at 1950 ns.
-=======
+
+The model's runs simulated the clock_phases schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once clock_phases became the routed macro, the model bench still printed exactly the figures
+of the schematic. Its decks included cells/clock_phases.sp themselves, and a command bench
+with cell = "core" is given only the core's netlist. The bench now names both cells (cell =
+["core", "clock_phases"]), the decks no longer include the schematic, and ngspice stops if the
+macro is missing. With the macro the tt agreement of the old model went from 0.175 to 0.156 mV
+(``signoff sim signoff/tubhold.toml model --corner tt``, 2026-12-25).
+
+The model sat above the transistors because rel_dummy never fell in the main run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vout was compared in the main run and in the transistor pedestal run at each level, 0.3 ns
+before the first of rel_main and hld, after the main switch has opened. The pedestal run was
+0.09 to 0.12 mV lower at every level at tt. In the IP rel_dummy falls about 1 ns after the
+clk edge, 0.7 ns before the main switch opens, and pulls pw_dummy to -60 mV; the main run had
+rel_dummy tied to vdd. The main run now takes rel_dummy from clock_phases and repeats 0.9 V in
+a last period with rel_dummy held at vdd. The difference, v_rel_dummy (-0.13 mV at tt), is
+added at the sample. Each step was compared as in this note by a script in build/ that was not
+kept.
+
+The junction law came from the wrong device's card
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The grading 0.295 and potential 0.725 V were the area junction of the nfet_20v0 card, not of
+nfet_01v8. Beside it the fit needed a negative linear capacitance (-6.4 fF at tt). The
+nfet_01v8 bins at L = 0.15 um give mjs 0.44 for the area and mjswgs 0.8 (pbswgs 0.956 V) for
+the gate edge. On the main run at tt, the area law alone left 0.145 mV of residual, and the
+gate-edge law alone 0.040 mV, with a positive 6.7 fF and no linear part. Both p-well junctions
+now use the gate-edge law.
+
+V_TH and the dummy's overlap were split by a constant they did not own
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dummy step fitted V_TH from its constant, but the hld and hld_b edges put their own
+constant charge on vout, so V_TH came out at 0.03 V and c_ov_dummy at -0.46 fF at slow_cold.
+The threshold is now measured on the device alone (benches/model/threshold.sp, 0.705 V at tt),
+the channels are the drawn W L Cox (17.48 and 8.74 fF at every corner, since every nfet_01v8
+card has toxe 4.148 nm), and the constant is named q_hold_edges. With the channel fixed, a
+free vout term in the dummy step came out at 0.08 fF beside the 8.74 fF channel, so the drawn
+channel agrees with the run. At slow_cold V_TH is now 0.773 V and c_ov_dummy 5.34 fF.
+
+before is a SystemVerilog keyword
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A variable named before stopped Icarus (-g2012) with a syntax error in the model's variable
+list. It is now called overdrive.
+
 Clock logic and the stock flow
 ------------------------------
 
