@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The numbers in the cases are the reviewers' hand estimates from the kit's model cards, not simulations. Cases C1 to C3 come from a second reading of the plan and the specification, also with no simulation; C2 and C3 were then run in the benches named in their rows, and C1 by the flow and the routed macro's own configuration. Rows R1 to R5 and G come from a review of the plan for the drawn core, the routed clock macro and the model fit; R1 was measured with a probe deck before it was fixed, and each is now covered by the run named in its row. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
+The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The numbers in the cases are the reviewers' hand estimates from the kit's model cards, not simulations. Cases C1 to C3 come from a second reading of the plan and the specification, also with no simulation; C2 and C3 were then run in the benches named in their rows, and C1 by the flow and the routed macro's own configuration. Rows R1 to R5 and G come from a review of the plan for the drawn core, the routed clock macro and the model fit; R1 was measured with a probe deck before it was fixed, and each is now covered by the run named in its row. Rows D1 to D6 come from a review of a proposed change for the droop row, a series main switch with its middle node held on vcopy in hold, by a reviewer who had the specification, the plan and the proposal with its schematic trial; the numbers are from single-device and small-circuit probe decks of the kit's models at ss, -40 C, 1.62 V, tt and ff, 85 C, 1.98 V. The change was not adopted. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,27 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
      - moderate
      - Every bench runs at ``gmin=1e-18``, where the figure had converged (design notes, Well levels set by gmin).
      - stress (``pwell_forward``, met at 0.26 V at slow_cold, extracted core, CI's run on this tree). On the extracted core the start-up figure at t = 0 depends on the solver's path and stays on the pending list.
+   * - D1. Two 20 um switches in series give 68 to 75 ohm at slow_cold against the 60 ohm Ron budget (one 14 um switch 50 to 55 ohm); each needs 25 to 28 um
+     - serious
+     - Not adopted: the series pair would be 3.3 to 3.7 times the gate area of the single switch.
+     - none; the single switch stays (settling and thd on the extracted core).
+   * - D2. The constant pedestal of the series pair is about -21 mV at every corner with a junction-balanced dummy (28 um each, 14 um dummy), against the 8 mV budget, because the first device's channel charge on the middle node reaches vout through the second
+     - serious
+     - Not adopted. A wider dummy with the junctions of a narrower one would set the constant, but not D3.
+     - none; the trial's -13.4 mV at fast_hot with 14 um devices is in the design notes (droop attempts).
+   * - D3. The pedestal slope of the series pair changes by 2.8 to 3.3 mV from ss to ff, so a trim set at tt leaves 1.1 to 1.6 mV of variation at slow_cold and fast_hot against the 0.8 mV row (the single switch's 0.8 mV spread leaves its 0.31 to 0.45 mV)
+     - serious
+     - Not adopted; no fix was found that keeps the series pair within the Ron budget. The droop row stays on the pending list.
+     - droop and pedestal on the extracted single switch (CI).
+   * - D4. Restoring the middle node after the sample draws a signal-dependent 2 to 13 mV from C_C (0.44 to 0.66% more epsilon, 0.2 to 0.3 mV of pedestal slope), which the epsilon budget did not count
+     - moderate
+     - Not adopted with the change.
+     - none.
+   * - D5. The series pair adds 42 to 49 fF on g_main, which takes beta1 from 0.969 to 0.954 and slows the g_main fall, widening the sampling-instant spread that is already over its budget
+     - moderate
+     - Not adopted with the change.
+     - none; beta1 and the spread are printed by pedestal and thd.
+   * - D6. A 0.15 fF vin-to-vout target with the 2 nA leakage allowance adds up to 0.42 mV, over the 0.4 mV droop row; the measured hold leakage is tens of pA
+     - minor
+     - Not adopted with the change. Any later isolation of vout must split the droop row between coupling and leakage from measured figures.
+     - droop, whose bench with vin kept at the level gives 0.04 mV or less (``make droop-levels``, extracted core).
