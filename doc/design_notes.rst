@@ -333,9 +333,15 @@ architecture and its pedestal terms, and is not made here. The row stays on the 
    missing). A 12 um dummy took the constant back to +5.7 mV but left 11.4 mV of variation,
    since the dummy's junctions on vout grow with it and no longer match the main switch's.
 
-The droop row therefore needs the series pair with its own dummy and junction balance, a
-redrawn switch block with under 0.15 fF from vin to vout, and its own review, because it
-changes the architecture. It stays on the pending list with three recorded attempts.
+The series pair then went to review as a change of the architecture (doc/design_review.rst,
+rows D1 to D6). At the Ron budget each device must be 25 to 28 um, and at that size the
+pedestal slope changes by about 3 mV from ss to ff, so no trim of C_B2, C_C or the junctions
+set at one corner holds the 0.8 mV row at the others. The change was not adopted. Removing the
+single switch's coupling in layout is bounded by attempt 2: with half the met1 over the
+strips gone 2.1 fF was left, so the li and contacts along the 14 um of facing strips carry
+about 1.2 fF by themselves, and a vss shield between them needs strips more than twice as wide.
+The row stays on the pending list with three recorded attempts, the best 3.0 fF drawn
+(3.8 to 4.9 mV).
 
 Operating point at slow_cold
 ----------------------------
