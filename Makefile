@@ -30,7 +30,12 @@ build/gds/core.gds: layout/core.py
 
 # clock_phases through the stock OpenROAD flow: build/gds/clock_phases.gds with its ports
 # labelled, build/sdf/clock_phases_{slow,fast}.sdf and the flow's figures
+# flow always reruns (CI and the logic fault's copy); the runs outside CI take the built macro
 flow:
+	$(PYTHON) flow/flow.py
+
+CLOCK_GDS := build/gds/clock_phases.gds
+$(CLOCK_GDS): rtl/clock_phases.sv $(wildcard flow/*)
 	$(PYTHON) flow/flow.py
 
 # the layout picture of the README, written by layout/picture.py from the built GDS
@@ -47,26 +52,26 @@ signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit $$?; done
 
 # the whole circuit at tt: figures, then held samples against the input
-run: install layout
+run: install layout $(CLOCK_GDS)
 	signoff sim signoff/tubhold.toml function --corner tt
 	$(PYTHON) -m tubhold table $(FUNCTION_RUN)/function.raw
 
 # outside CI: each block's shortest bench at the crossings of the ranges, extracted core
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_passives_low ff_hot_passives_high
-crossings: install layout
+crossings: install layout $(CLOCK_GDS)
 	@for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings/crossings.toml clock_phases core_alone pedestal \
 			--corner $$corner --out build/crossings/$$corner || exit $$?; \
 	done
 
 # outside CI: the pedestal bench at reltol 1e-5, against the 1e-4 of every other run
-reltol-check: install layout
+reltol-check: install layout $(CLOCK_GDS)
 	signoff sim signoff/tubhold.toml pedestal -D reltol=1e-5 --corner tt,slow_cold,fast_hot --out build/reltol
 
 # outside CI: the pedestal bench at fast_hot on the extracted core, then once more with each
 # term of the core taken out (tubhold/terms.py)
 TERMS_CORNER ?= fast_hot
-pedestal-terms: install layout
+pedestal-terms: install layout $(CLOCK_GDS)
 	signoff sim signoff/tubhold.toml pedestal --corner $(TERMS_CORNER) --out build/terms/run
 	$(PYTHON) -m tubhold terms build/terms/run --out build/terms/edits --jobs 4
 
@@ -89,26 +94,26 @@ install-plot:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[plot]"
 
 # pedestal of the IP, the IP with hld held low and a transmission gate, in one run at tt
-compare: install-plot layout
+compare: install-plot layout $(CLOCK_GDS)
 	signoff sim benches/compare/compare.toml gate_ron compare --corner tt --out build/compare/run
 	$(PYTHON) -m tubhold compare build/compare/run/spec/compare/tt/compare.raw --skip 1 --csv build/compare/compare.csv
 	$(PYTHON) -m tubhold.plots --only compare
 
 # charge drawn from vin in the first 40 ns of track, second period at each level
-kickback: install layout
+kickback: install layout $(CLOCK_GDS)
 	signoff sim $(DATASHEET) kickback --corner tt --out build/datasheet/kickback_tt
 	$(PYTHON) -m tubhold kickback build/datasheet/kickback_tt/spec/kickback/tt/kickback.raw \
 		--periods 2,4,6,8,10,12,14,16,18 --csv build/datasheet/kickback.csv
 
 # supply energy per period, and the power bench's mean power as its cross-check
-energy: install layout
+energy: install layout $(CLOCK_GDS)
 	signoff sim $(DATASHEET) energy --corner tt --out build/datasheet/energy_tt
 	$(PYTHON) -m tubhold energy build/datasheet/energy_tt/spec/energy/tt/energy.raw \
 		--vdd 1.8 --first 2 --count 10 --csv build/datasheet/energy.csv
 	signoff sim signoff/tubhold.toml power --corner tt --out build/datasheet/power_tt
 
 # track noise of the switch pair, one corner at a time
-noise: install layout
+noise: install layout $(CLOCK_GDS)
 	@for corner in $(DATASHEET_CORNERS); do \
 		signoff sim $(DATASHEET) noise --corner $$corner --out build/datasheet/noise_$$corner || exit $$?; \
 	done
@@ -127,7 +132,7 @@ PLOT_RUNS := $(foreach corner,$(DATASHEET_CORNERS),build/plots/pedestal_$(corner
 plots: install-plot $(PLOT_RUNS)
 	$(PYTHON) -m tubhold.plots --only pedestal,spectrum,thd_sweeps,droop_levels
 
-BENCH_INPUTS := build/extracted/core_drawn.spice benches/harness.inc $(wildcard cells/*.sp)
+BENCH_INPUTS := build/extracted/core_drawn.spice $(CLOCK_GDS) benches/harness.inc $(wildcard cells/*.sp)
 
 define bench_run
 $(1)/spec/$(2)/$(3)/$(2).raw: $(4) $(5) $(BENCH_INPUTS)
