@@ -38,9 +38,10 @@ CLOCK_GDS := build/gds/clock_phases.gds
 $(CLOCK_GDS): rtl/clock_phases.sv $(wildcard flow/*)
 	$(PYTHON) flow/flow.py
 
-# the layout picture of the README, written by layout/picture.py from the built GDS
-picture: build/gds/core.gds
+# the layout pictures of the README and the datasheet, written by layout/picture.py from the built GDS
+picture: build/gds/core.gds $(CLOCK_GDS)
 	$(LAYOUT_PYTHON) layout/picture.py build/gds/core.gds doc/core.png 1400
+	$(LAYOUT_PYTHON) layout/picture.py $(CLOCK_GDS) doc/clock_phases.png 600
 
 test: pytest layout flow signoff
 

@@ -185,7 +185,10 @@ def draw(name, data, pyplot):
         axes.set_xlabel("vin (V)")
         axes.set_ylabel("pedestal (mV)")
         axes.set_title("Pedestal against input, extracted core")
-        axes.legend(fontsize=8, loc="best")
+        # room under the lowest curve, so the legend covers none
+        low, high = axes.get_ylim()
+        axes.set_ylim(low - 0.45 * (high - low), high)
+        axes.legend(fontsize=8, loc="lower right")
     elif name == "spectrum":
         (frequency, levels, thd_db), (model_frequency, model_levels) = data
         left.stem(frequency / 1e6, levels, bottom=-160, basefmt=" ", markerfmt=".")
