@@ -359,9 +359,16 @@ The start-up row is the exception. At t = 0 of the supply ramp vdd is 0, the p-w
 and their level comes from a solution that the solver reaches by its own path. On the same
 startup run at slow_cold the largest p-well forward bias was 0.34 V with CI's options, 0.19 V
 with ``rshunt=1e18`` added, 0.25 V with ``rshunt=1e18`` in place of the stepping options,
-and 0.25 V with nodesets of 0 V on the wells and hold nodes. The row stays on the pending list
-with the CI figure; from vdd = 0.8 V on every p-well is 0.06 V or less at every corner
-(CI's run on this tree, extracted core).
+and 0.25 V with nodesets of 0 V on the wells and hold nodes. The row stood on the pending list
+with the CI figure; from vdd = 0.8 V on every p-well was 0.06 V or less at every corner
+(CI's run of that tree, extracted core).
+
+With clock_phases simulated as its routed, extracted macro, the same bench with CI's options
+gives 0.254 V at slow_cold (``signoff sim signoff/tubhold.toml startup --corner slow_cold``,
+2026-12-25), and the row is met and off the pending list. The level at t = 0 is still reached
+by the solver's own path, so the margin of 0.05 V rests on it, as the spread above shows. A
+well clamp that holds every p-well at the deep n-well with no supply would make the figure
+well defined, and is not built.
 
 vout on met3 shorted to the hold capacitor's plate
 --------------------------------------------------
