@@ -402,8 +402,8 @@ Crossings
 ---------
 
 ``make crossings`` runs the clock_phases bench, core_alone and pedestal at four corners beyond
-the sign-off three (benches/crossings/crossings.toml, extracted core with the clock_phases
-schematic, reltol 1e-4):
+the sign-off three (benches/crossings/crossings.toml, extracted core and routed clock macro
+extracted, reltol 1e-4, run on 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -413,27 +413,29 @@ schematic, reltol 1e-4):
      - beta1
      - gap at the falling and rising clk edge
    * - ss, -40 C, 1.98 V
-     - 0.063 mV
-     - 0.959
-     - 2.10 and 1.40 ns
+     - 0.240 mV
+     - 0.960
+     - 2.86 and 1.99 ns
    * - ff, 85 C, 1.62 V
-     - 0.155 mV
-     - 0.943
-     - 2.39 and 1.72 ns
-   * - ss, -40 C, 1.62 V, MIM and resistors low
-     - 0.087 mV
+     - 0.253 mV
      - 0.944
-     - 3.78 and 2.66 ns
+     - 3.21 and 2.37 ns
+   * - ss, -40 C, 1.62 V, MIM and resistors low
+     - 0.077 mV
+     - 0.945
+     - 5.22 and 3.84 ns
    * - ff, 85 C, 1.98 V, MIM and resistors high
-     - 0.246 mV
-     - 0.958
-     - 1.67 and 1.15 ns
+     - 0.183 mV
+     - 0.959
+     - 2.21 and 1.58 ns
 
-No block stops working and every pedestal is within the row. beta1 at ss, -40 C and 1.62 V
-with the MIM low is 0.944, under the plan's 0.95, and is on the pending list. A first run of
-the same configuration on the schematic, before it named the extracted netlist, gave 0.66 to
-1.05 mV: the schematic has none of the wiring that the pedestal now balances, so it is no
-longer the view of any row.
+No block stops working, en_ok is 1 at every corner and every pedestal is within the row.
+beta1 is under the plan's 0.95 at ss, -40 C, 1.62 V with the MIM low (0.945) and at ff,
+85 C, 1.62 V (0.944), and is on the pending list. With the clock schematic in place of the
+routed macro the same run had given 0.063 to 0.246 mV of variation and gaps of 1.67 to
+3.78 ns. A first run of the same configuration on the core's schematic, before it named the
+extracted netlist, gave 0.66 to 1.05 mV: the schematic has none of the wiring that the
+pedestal now balances, so it is no longer the view of any row.
 
 reltol
 ------
