@@ -441,7 +441,8 @@ reltol
 ------
 
 ``make reltol-check`` runs the pedestal bench at reltol 1e-5 at the three corners, against
-1e-4 in every other run (CI's run on this tree, extracted core):
+1e-4 in every other run (extracted core and routed clock macro, 2026-12-25; the 1e-4 column is
+``signoff sim signoff/tubhold.toml pedestal`` of the same day):
 
 .. list-table::
    :header-rows: 1
@@ -450,14 +451,18 @@ reltol
      - variation at 1e-4
      - variation at 1e-5
    * - tt
-     - 0.129 mV
-     - 0.139 mV
+     - 0.155 mV
+     - 0.181 mV
    * - slow_cold
-     - 0.171 mV
-     - 0.174 mV
+     - 0.239 mV
+     - 0.249 mV
    * - fast_hot
-     - 0.451 mV
-     - 0.464 mV
+     - 0.307 mV
+     - 0.344 mV
+
+The figure moves by up to 0.037 mV with the time step, against 0.013 mV with the clock
+schematic (0.129, 0.171 and 0.451 mV at 1e-4 against 0.139, 0.174 and 0.464 mV at 1e-5),
+and stays well inside the 0.8 mV row.
 
 Late hld widens the clock block's own skew
 ------------------------------------------
