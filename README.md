@@ -34,70 +34,87 @@ the blocks and carries the ports.
 
 ## Results
 
-Every figure below comes from the extracted core (Magic's netlist of `build/gds/core.gds`,
-with the one correction that `layout/extracted.py` makes, see Sign-off) together with the
-schematic of clock_phases, its kit cells as the kit's SPICE gives them, and the p-well
-junction estimates of `cells/wells.sp`. They were made by `signoff run signoff/tubhold.toml`
-inside `.ci/run` on a fresh clone of this tree on 2026-12-25. signoff prints "met on the
-schematic" for these rows because clock_phases is not drawn yet. No figure comes from the
-model, which is not built yet. A row marked pending is on `signoff/pending` with its reason.
+The transistor figures below come from the extracted core (Magic's netlist of
+`build/gds/core.gds`, with the one correction that `layout/extracted.py` makes, see Sign-off)
+and the routed clock macro as Magic extracts it from the flow's GDS, with the p-well junction
+estimates of `cells/wells.sp` and the wire estimates between the two blocks in
+`cells/tubhold.sp`. The model rows come from the behavioural model (`model/tubhold.sv`) fitted
+in the same run, the logic rows from Icarus with the routed macro's SDF, and the flow rows
+from the stock flow. Everything was made by `.ci/run` on a fresh clone of this tree on
+2026-12-25 (`signoff run` of every configuration, 466 s in all). signoff prints "met on the
+schematic" for the transistor rows because the bench's clock driver (sky130_fd_sc_hd__clkbuf_2)
+and the comparator load are simulated from SPICE; every block of the IP is simulated as
+extracted. A row marked pending is on `signoff/pending` with its reason. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the curves and the figures of the runs outside CI.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Function error (tt alone) | 20 mV max | 2.95 mV |  |  | met |
-| Function error | 20 mV max | 2.95 mV | 1.57 mV | 4.24 mV | met |
-| THD, 1.6 Vpp near Nyquist | -62 dB max | -77.6 dB | -82.1 dB | -74.1 dB | met |
-| THD, stretch (tt) | -70 dB max | -77.6 dB |  |  | met (stretch, gates nothing) |
-| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.129 mV | 0.171 mV | 0.451 mV | met |
-| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.0876 mV |  |  | met |
-| Settling error 80 ns after a full-scale step | 0.8 mV max | 0.0002 mV | 4e-05 mV | 0.0083 mV | met |
-| Droop over 100 ns of hold, full-scale vin step in hold | 0.4 mV max | 4.30 mV | 3.82 mV | 4.91 mV | pending |
-| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.48 V | 2.50 V | 2.45 V | pending |
-| Power (tt) | 60 uW max | 12.7 uW |  |  | met |
-| Start-up | 2 cycles max | 1 | 1 | 1 | met |
-| P-well forward bias, stress at 1.62 and 1.98 V (project row) | 0.3 V max | 0.084 V | 0.259 V | 0.080 V | met |
-| P-well forward bias, start-up (project row) | 0.3 V max | 0.084 V | 0.342 V | 0.079 V | pending |
-| Model against extracted pedestal | 0.2 mV max | | | | pending, no model yet |
-| Logic bench failures | 0 | | | | pending, no logic yet |
-| Reset test unknowns | 0 | | | | pending, no logic yet |
-| Flow routing violations | 0 | | | | pending, no flow yet |
-| Flow setup slack | 0 ns min | | | | pending, no flow yet |
-| Flow hold slack | 0 ns min | | | | pending, no flow yet |
+| Row | Limit | tt | slow_cold | fast_hot | View | Status |
+|---|---|---|---|---|---|---|
+| Function error (tt alone) | 20 mV max | 2.24 mV |  |  | extracted | met |
+| Function error | 20 mV max | 2.24 mV | 1.09 mV | 3.31 mV | extracted | met |
+| THD, 1.6 Vpp near Nyquist | -62 dB max | -75.9 dB | -76.8 dB | -73.9 dB | extracted | met |
+| THD, stretch (tt) | -70 dB max | -75.9 dB |  |  | extracted | met (stretch, gates nothing) |
+| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.155 mV | 0.239 mV | 0.307 mV | extracted | met |
+| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.0886 mV |  |  | extracted | met |
+| Settling error 80 ns after a full-scale step | 0.8 mV max | 0.0002 mV | 6e-05 mV | 0.0083 mV | extracted | met |
+| Droop over 100 ns of hold, full-scale vin step in hold | 0.4 mV max | 4.30 mV | 3.82 mV | 4.91 mV | extracted | pending |
+| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.47 V | 2.49 V | 2.44 V | extracted | pending |
+| Power (tt) | 60 uW max | 15.7 uW |  |  | extracted | met |
+| Start-up | 2 cycles max | 1 | 1 | 1 | extracted | met |
+| P-well forward bias, stress at 1.62 and 1.98 V (project row) | 0.3 V max | 0.084 V | 0.258 V | 0.081 V | extracted | met |
+| P-well forward bias, start-up (project row) | 0.3 V max | 0.084 V | 0.254 V | 0.079 V | extracted | met |
+| Model against extracted pedestal | 0.2 mV max | 0.071 mV | 0.031 mV | 0.079 mV | model and extracted | met |
+| Model's own pedestal variation (project row) | 0.8 mV max | 0.193 mV | 0.240 mV | 0.296 mV | model | met |
+| Logic bench failures | 0 | 0 |  |  | model, routed delays | met |
+| Reset test unknowns | 0 | 0 |  |  | RTL, routed delays | met |
+| Flow routing violations | 0 | 0 |  |  | routed | met |
+| Flow setup slack, slow and fast, 5% derate | 0 ns min | 0.433 ns |  |  | routed | met |
+| Flow hold slack, slow and fast, 5% derate | 0 ns min | 0.367 ns |  |  | routed | met |
+
+The specification asks for the mismatch row on the schematic; it is simulated on the extracted
+core and macro, like every other transistor row. The logic and flow rows run once, at no
+process corner, and their figures stand in the tt column.
 
 `signoff run signoff/core.toml` in the same CI run judges the drawn core alone: both DRC
-decks and LVS pass, and its own row, beta1 of 0.95 or more at slow_cold on the core_alone
-bench, is met at 0.957. It signs off (SIGNOFF PASS).
+decks and LVS pass, its own row, beta1 of 0.95 or more at slow_cold on the core_alone bench,
+is met at 0.957, and the main p-well tap fault fails LVS as it must. It signs off (SIGNOFF
+PASS). `signoff run signoff/clock_phases.toml` judges the routed clock macro alone: both DRC
+decks and LVS against `cells/clock_phases.sp` pass, and its own rows, the non-overlap gap of
+0.5 ns or more, are met with 3.00, 5.27 and 2.21 ns at the falling clk edge and 2.17, 3.81 and
+1.58 ns at the rising edge (tt, slow_cold, fast_hot). It signs off too. In
+`signoff/tubhold.toml` the three planted faults (the dummy at full width, C_C shrunk
+tenfold, the NAND feedback taken before the delay cells) each fail their row, and the
+configuration ends SIGNOFF OPEN, every miss being on the pending list.
 
-Three rows miss. Droop: the drawn main switch couples vin to vout by 3.0 fF (in the extracted
-netlist of the same run), and the droop
-bench steps vin full scale in the hold; a single switch can't be drawn with the 0.26 fF that
-the row needs, and isolating vout in hold is an architecture change not yet made. Stress: the
-precharge PMOS of bootstrap_main and kit cells of clock_phases exceed 2.1 V (worst per block
-at slow_cold and 1.98 V: bootstrap_main 2.50 V, clock_phases 2.41 V, bootstrap_dummy 2.31 V,
-switch_pair 2.04 V); it waits until the rest of the specification is built. Start-up p-well:
-at t = 0 of the ramp, with vdd at 0, the wells float and the figure depends on the solver's
-path (0.19 to 0.34 V). The design notes give each cause and the attempts.
+Two rows miss. Droop: the drawn main switch couples vin to vout by 3.0 fF (in the extracted
+netlist), and the droop bench steps vin full scale in the hold. A single switch can't be drawn
+with the 0.26 fF that the row needs, and the series switch that would isolate vout was
+reviewed and not adopted, because its pedestal slope moves by about 3 mV over the corners
+(doc/design_review.rst, D1 to D6). Stress: the precharge PMOS of bootstrap_main, the copy
+switch and the kit cells of clock_phases exceed 2.1 V (worst per block at slow_cold and
+1.98 V: bootstrap_main 2.49 V, clock_phases 2.36 V, bootstrap_dummy 2.31 V, switch_pair
+2.05 V); it waits for its own work on the generators' turn-off order and the clock cells. The
+design notes give each cause and the attempts.
 
 Figures of the plan's budgets that are not locked rows are printed by the benches, unlocked,
-in the same run (extracted core). Where two benches print a figure, both are given (pedestal
-with DC levels / thd with the sine).
+in the same run (extracted core, routed macro). Where two benches print a figure, both are
+given (pedestal with DC levels / thd with the sine).
 
 | Figure | Budget | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| boost ratio beta1, lowest | 0.95 or more at slow_cold | 0.952 / 0.954 | 0.956 / 0.957 | 0.946 / 0.949 |
-| copy loss epsilon, largest share | 2% or less | 7.8% / 7.7% | 7.7% / 7.9% | 9.2% / 9.1% |
+| boost ratio beta1, lowest Vgs / VDD | 0.95 or more at slow_cold | 0.952 / 0.954 | 0.956 / 0.957 | 0.946 / 0.949 |
+| copy loss epsilon, largest share | 2% or less | 9.5% / 9.5% | 7.7% / 9.3% | 9.2% / 9.1% |
 | copy error at the clock edge (thd) | 5 mV or less | 7.6 mV | 8.9 mV | 6.4 mV |
-| sampling-instant spread | 20 ps or less | 35 / 35 ps | 51 / 63 ps | 33 / 33 ps |
-| pedestal variation | 0.5 mV or less | 0.129 mV | 0.171 mV | 0.451 mV |
-| pedestals at 0.1, 0.9, 1.7 V agree within | 0.4 mV | 0.13 mV | 0.16 mV | 0.43 mV |
-| constant pedestal | 8 mV or less | -2.9 mV | -1.5 mV | -4.1 mV |
+| sampling-instant spread | 20 ps or less | 43 / 43 ps | 61 / 63 ps | 36 / 35 ps |
+| pedestal variation | 0.5 mV or less | 0.155 mV | 0.239 mV | 0.307 mV |
+| pedestals at 0.1, 0.9, 1.7 V agree within | 0.4 mV | 0.12 mV | 0.24 mV | 0.31 mV |
+| constant pedestal | 8 mV or less | -2.2 mV | -1.0 mV | -3.2 mV |
 
-The copy loss is 5.5 to 6.6 mV plus 2.0 to 2.4% of the input (a straight-line fit over the
-nine levels of the same run's pedestal bench), so its largest share falls at
-the 0.1 V level. Every budget over its bound is on the pending list with its cause. The
-crossings of the ranges (`make crossings`), the reltol check (`make reltol-check`) and the
-pedestal terms at fast_hot (`make pedestal-terms`) were run once outside CI on the extracted
-core; their figures and commands are in the design notes.
+The copy loss is a constant 4.7 to 6.8 mV plus 1.9 to 2.3% of the input (the model bench's
+fit in the same run), so its largest share falls at the 0.1 V level. Every budget over its
+bound is on the pending list with its cause. The crossings of the ranges (`make crossings`),
+the reltol check (`make reltol-check`) and the pedestal terms at fast_hot
+(`make pedestal-terms`) were run outside CI; their figures and commands are in the design
+notes.
 
 ## Sign-off
 
@@ -153,7 +170,7 @@ reads the raw file written by that run, and fails when the file or a vector is m
 | `make run` | installs, builds the layout, simulates the whole circuit at tt (the function bench) and prints its held samples against the input |
 | `make flow` | runs the stock OpenROAD flow on `rtl/clock_phases.sv` (`flow/flow.py`) and writes the routed macro `build/gds/clock_phases.gds` with its ports labelled, and its SDF at the slow and fast corners in `build/sdf/` |
 | `make layout` | writes `build/gds/core.gds` with `$PYTHON_EXE` (klayout.db), checks that the p-well estimates of `cells/wells.sp` follow the drawn wells, extracts the core with `signoff extract` and writes the mended netlist `build/extracted/core_drawn.spice` |
-| `make picture` | writes `doc/core.png` from the built GDS |
+| `make picture` | writes `doc/core.png` and `doc/clock_phases.png` from the built GDS files |
 | `make crossings` | outside CI: the clock_phases, core_alone and pedestal benches at four corners beyond the sign-off three |
 | `make reltol-check` | outside CI: the pedestal bench at reltol 1e-5 at the three corners |
 | `make pedestal-terms` | outside CI: the pedestal bench at fast_hot, then once more with each term of the core taken out |
@@ -207,7 +224,7 @@ vin.
 | flow/ | the stock flow's settings, SDC and hooks, `flow.py` that runs it, and `label.py` that labels the routed GDS's ports |
 | model/ | `tubhold.sv`, the real-number model, `fit.py` that takes its parameters from block runs, `bench.py` (the model bench) and `records.py` (the long records) |
 | cells/ | one hand-written SPICE subcircuit a block; `core.sp` joins the three drawn blocks, `tubhold.sp` is the top level with its wire estimates, `wells.sp` the p-well junction estimates |
-| layout/ | `core.py` draws the core, `wells.py` holds `cells/wells.sp` to its p-wells, `extracted.py` mends Magic's netlist, `magic.toml` names the core for `signoff extract`, `picture.py` draws `doc/core.png` |
+| layout/ | `core.py` draws the core, `wells.py` holds `cells/wells.sp` to its p-wells, `extracted.py` mends Magic's netlist, `magic.toml` names the core for `signoff extract`, `picture.py` draws the layout pictures |
 | benches/ | ngspice testbenches, one a figure, sharing `harness.inc`; `core_alone.sp` drives the core alone; `model/` the model's block runs, `logic/` the SystemVerilog logic bench and reset test; `crossings/`, `compare/` and `datasheet/` the configurations of runs outside CI |
 | tubhold/ | Python measurement code run as `python3 -m tubhold FIGURE FILE` after each bench |
 | tests/ | pytest tests of the measurement code, the netlists and `layout/extracted.py`, with hand-written cases in `tests/cases/` and the planted faults in `tests/faults/` |
