@@ -209,7 +209,7 @@ At the falling clk edge trk_b rises and pulls g_bi, the gate of the bottom-plate
 of the main generator, to ground. The bottom plate is then cut from vin before anything moves.
 One delay cell later smp_b turns on the 5 V g_main pull-down, and g_main falls as a ramp,
 dragging the floating boost capacitor down with it. The main switch and the copy switch open
-together (the sampling instant, 1.27 ns after the clk edge at tt in the pedestal bench of the
+together (the sampling instant, 1.70 ns after the clk edge at tt in the pedestal bench of the
 CI run named under Results, extracted core). After the non-overlap
 gap rel_main returns the main and copy p-wells to vss, and hld lifts the dummy's p-well to
 vcopy and its gate to VDD + vcopy. At the rising clk edge the order is reversed: the dummy is
