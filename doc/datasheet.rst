@@ -38,6 +38,13 @@ From the left are the main generator with its boost capacitor C_B1 above it, the
 (main switch, dummy and copy switch in one deep n-well, C_H above) and the dummy generator
 with C_C and its boost capacitor C_B2.
 
+clock_phases is placed and routed by the stock OpenROAD flow from ``rtl/clock_phases.sv``
+(``make flow``), with the 30 kit cells of ``cells/clock_phases.sp`` kept as they are, on a die of
+60 um by 60 um:
+
+.. image:: clock_phases.png
+   :width: 50%
+
 Ports
 -----
 
@@ -73,8 +80,9 @@ Ports
      - 0 V
      -
 
-A sample is taken at the falling clk edge. The switch opens 1.27 ns after the 50% point of
-that edge at tt, and vout is read 8 ns after it, once the dummy has settled.
+A sample is taken at the falling clk edge. The switch opens 1.70 ns after the 50% point of
+that edge at tt (1.29 ns at fast_hot, 2.81 ns at slow_cold), and vout is read 8 ns after it,
+once the dummy has settled.
 
 Operating rules
 ---------------
@@ -97,9 +105,9 @@ Results
 -------
 
 The table gives the specification's rows as ``signoff run signoff/tubhold.toml`` made them in
-``.ci/run`` on a fresh clone on 2026-12-25. The view of every figure is the extracted core
-(Magic's netlist of the drawn core) with the schematic of clock_phases and the p-well junction
-estimates. No figure comes from the model, which is not built yet.
+``.ci/run`` on a fresh clone on 2026-12-25. Transistor figures come from the extracted core
+and the routed clock macro as extracted, with the p-well junction estimates; the model rows
+from the behavioural model fitted in the same run at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -109,72 +117,206 @@ estimates. No figure comes from the model, which is not built yet.
      - tt
      - slow_cold
      - fast_hot
+     - View
      - Status
    * - Function error
      - 20 mV max
-     - 2.95 mV
-     - 1.57 mV
-     - 4.24 mV
+     - 2.24 mV
+     - 1.09 mV
+     - 3.31 mV
+     - extracted
      - met
-   * - THD, 1.6 Vpp at 2.42 MHz
+   * - THD, 1.6 Vpp at 2.42 MHz, 64 samples
      - -62 dB max
-     - -77.6 dB
-     - -82.1 dB
-     - -74.1 dB
+     - -75.9 dB
+     - -76.8 dB
+     - -73.9 dB
+     - extracted
      - met
    * - Pedestal variation, 0.1 to 1.7 V
      - 0.8 mV max
-     - 0.129 mV
-     - 0.171 mV
-     - 0.451 mV
+     - 0.155 mV
+     - 0.239 mV
+     - 0.307 mV
+     - extracted
      - met
    * - Pedestal mismatch sigma, 30 samples
      - 0.3 mV max
-     - 0.0876 mV
+     - 0.0886 mV
      -
      -
+     - extracted
      - met
    * - Settling error 80 ns after a full-scale step
      - 0.8 mV max
      - 0.0002 mV
-     - 0.00004 mV
+     - 0.00006 mV
      - 0.0083 mV
+     - extracted
      - met
    * - Droop over 100 ns of hold, full-scale vin step in hold
      - 0.4 mV max
      - 4.30 mV
      - 3.82 mV
      - 4.91 mV
+     - extracted
      - not met
    * - Largest 1.8 V device pair at 1.98 V
      - 2.1 V max
-     - 2.48 V
-     - 2.50 V
-     - 2.45 V
+     - 2.47 V
+     - 2.49 V
+     - 2.44 V
+     - extracted
      - not met
    * - Power
      - 60 uW max
-     - 12.7 uW
+     - 15.7 uW
      -
      -
+     - extracted
      - met
    * - Start-up
      - 2 cycles max
      - 1
      - 1
      - 1
+     - extracted
+     - met
+   * - Model pedestal against the transistors
+     - 0.2 mV max
+     - 0.071 mV
+     - 0.031 mV
+     - 0.079 mV
+     - model and extracted
      - met
 
 THD at the stretch limit of -70 dB is met at tt. The droop misses because the drawn main
 switch couples vin to vout by 3.0 fF, and the stress row waits for a new turn-off order in the
-generators and drawn clock cells. Both are on the pending list with their causes, and the
-README gives the project's own p-well rows.
+generators and for the clock cells. Both are on the pending list with their causes. The clock
+logic's bench, its reset test and the flow are in their own section below, and the README
+gives the project's own p-well rows.
 
 The pedestal against the input at the three corners comes from ``signoff sim
 signoff/tubhold.toml pedestal --corner CORNER``, run once per corner by ``make plots`` on
-2026-12-25 (extracted core). Its variations equal those of the CI run above.
+2026-12-25 (extracted core and routed macro). Its variations equal those of the CI run above.
 
 .. image:: pedestal.png
+
+The held-sample spectrum of the thd bench at tt (extracted, 64 samples, the CI run's stimulus
+run again by ``make plots``) stands beside the model's 1024-sample spectrum at bin 495 of 1024
+(2.417 MHz, ``make model-spectrum``). 2.421875 MHz is bin 496 of 1024, which repeats every 64
+samples, so the model's record uses the next odd bin.
+
+.. image:: spectrum.png
+
+Behavioural model
+-----------------
+
+``model/tubhold.sv`` is a real-number SystemVerilog model with the IP's ports, whose phases
+come from ``rtl/clock_phases.sv`` and whose pedestal follows the charge equations of Tanno et
+al. (section 2), with the split fraction, boost ratios, copy loss, p-well junctions and
+feedthrough measured on the extracted core. ``model/fit.py`` takes its parameters at each
+corner from block runs of the extracted core (the main switch alone with the dummy idle, the
+dummy fired three times in each hold, and the switch device alone for its threshold), never
+from the pedestal that it is compared with. The model's page (doc/model.rst) gives its
+equations and every parameter. The main ones, from the model bench of the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+   * - split fraction f
+     - 0.826
+     - 0.797
+     - 0.830
+   * - beta1, g_main / (VDD + vin)
+     - 0.974
+     - 0.977
+     - 0.970
+   * - beta2, g_dummy / (VDD + vcopy)
+     - 0.989
+     - 0.989
+     - 0.987
+   * - epsilon, and the constant copy loss
+     - 2.11%, 5.7 mV
+     - 1.95%, 4.7 mV
+     - 2.33%, 6.8 mV
+   * - threshold V_TH
+     - 0.705 V
+     - 0.773 V
+     - 0.654 V
+   * - vin to vout in hold
+     - 3.06 fF
+     - 3.04 fF
+     - 3.05 fF
+   * - agreement with the transistors
+     - 0.071 mV
+     - 0.031 mV
+     - 0.079 mV
+   * - model's own pedestal variation
+     - 0.193 mV
+     - 0.240 mV
+     - 0.296 mV
+
+The records too long for CI run on the model at its tt fit (``make model-spectrum``,
+``make model-thd-amplitude``, ``make model-thd-frequency``, 2026-12-25). At 1.6 Vpp and
+2.417 MHz the model gives -75.8 dB over 1024 samples, against -75.9 dB for the transistors
+over 64 samples at 2.422 MHz. Its THD falls from -79.6 dB at 0.10 MHz to -75.7 dB at
+2.49 MHz, because the sampling instant moves with the input (the model's g_main ramp crosses
+vin + V_TH later for low inputs), and rises from -94.4 dB at 0.2 Vpp to -75.8 dB at 1.6 Vpp.
+
+.. image:: thd_sweeps.png
+
+Clock logic and its flow
+------------------------
+
+``rtl/clock_phases.sv`` instantiates the kit cells of ``cells/clock_phases.sp`` one for one.
+The stock OpenROAD flow places and routes it on sky130hd with every instance kept, no clock
+tree, no repair or port buffers and fill cells only (``flow/flow.py``), and fails if the routed
+netlist differs from the RTL. Timing uses the kit's ss view at -40 C, 1.60 V and its ff view at
+100 C, 1.95 V, with a 5% derate on every delay. The routed GDS is clock_phases' layout in every
+bench, and ``signoff/clock_phases.toml`` passes both DRC decks and LVS against the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - routing, antenna and KLayout DRC violations
+     - 0
+     - flow bench, CI
+   * - setup slack, worst of slow and fast
+     - 0.433 ns
+     - flow bench, CI
+   * - hold slack, worst of slow and fast
+     - 0.367 ns
+     - flow bench, CI
+   * - failed checks of the logic bench, both SDF corners
+     - 0
+     - logic bench, CI
+   * - unknown outputs after reset, both SDF corners
+     - 0
+     - logic bench, CI
+   * - gap at the falling clk edge (tt, slow_cold, fast_hot)
+     - 3.00, 5.27, 2.21 ns
+     - clock_phases bench, signoff/clock_phases.toml, CI, extracted macro
+   * - gap at the rising clk edge (tt, slow_cold, fast_hot)
+     - 2.17, 3.81, 1.58 ns
+     - same
+   * - macro area
+     - 3600 um2
+     - CI
+
+The logic bench runs the RTL in Icarus around the model, with the routed macro's delays
+annotated from the SDF that OpenSTA writes at each corner, and checks that trk and hld never
+overlap, that each gap is at least its delay chain, that en low clears both phases and
+releases the wells only after them, that the first phase after a release is a track from a
+rising clk edge, and that the model's held samples follow vin within 20 mV. The reset test
+holds en low with clk running and stopped, then releases it, and counts every unknown output.
 
 What the technique buys
 -----------------------
@@ -199,25 +341,26 @@ range both devices are near threshold and the on-resistance peaks at 410 ohm.
      - Mean pedestal
      - View
    * - tubhold
-     - 0.136 mV
-     - -2.93 mV
+     - 0.199 mV
+     - -2.23 mV
      - extracted core
    * - tubhold, hld held low
-     - 12.29 mV
-     - -23.87 mV
+     - 12.11 mV
+     - -23.16 mV
      - extracted core
    * - transmission gate
-     - 52.53 mV
-     - 10.57 mV
-     - schematic gate, schematic clock_phases
+     - 52.17 mV
+     - 10.79 mV
+     - schematic gate
 
-The run is ``make compare`` on 2026-12-25 (``build/compare/compare.csv``). tubhold shows
-0.136 mV here against 0.129 mV in its own pedestal bench. The two other circuits share the
-run's time steps, and the difference is within what reltol moves (the design notes give the
-pedestal at reltol 1e-5).
+The run is ``make compare`` on 2026-12-25 (``build/compare/compare.csv``), with the routed
+clock macro as extracted driving all three. tubhold shows 0.199 mV here, against 0.155 mV in
+its own pedestal bench at reltol 1e-4 and 0.181 mV at 1e-5 (design notes, reltol): the figure
+moves by a few hundredths of a millivolt with the time steps, which the three circuits share
+in this run.
 
-Without the dummy the boosted switch pulls vout down by 17 to 30 mV, 7.7 mV more for each volt
-of input. The transmission gate's pedestal bends where its PMOS takes over, because the PMOS
+Without the dummy the boosted switch pulls vout down by 17 to 29 mV, about 7.6 mV more for
+each volt of input. The transmission gate's pedestal bends where its PMOS takes over, because the PMOS
 channel charge grows with the input while the NMOS charge shrinks.
 
 Input kickback
@@ -240,13 +383,13 @@ arrives within 10 ns. The 40 ns after the window hold under 0.05 fC at every lev
      - 1.3 V
      - 1.7 V
    * - Charge drawn from vin
-     - 158 fC
-     - 318 fC
-     - 473 fC
-     - 640 fC
-     - 869 fC
+     - 157 fC
+     - 317 fC
+     - 471 fC
+     - 639 fC
+     - 867 fC
 
-These come from ``make kickback`` on 2026-12-25 at tt (extracted core,
+These come from ``make kickback`` on 2026-12-25 at tt (extracted core and routed macro,
 ``build/datasheet/kickback.csv`` holds all nine levels). The driver of vin must deliver up to
 0.87 pC at every rising clk edge and settle within the track phase.
 
@@ -254,10 +397,12 @@ Energy per sample
 -----------------
 
 ``make energy`` integrates the supply current of the IP over each of ten periods with the THD
-bench's 1.6 Vpp sine at tt. A sample costs 2.55 pJ on average, 2.26 to 2.94 pJ depending on
-where the sine is. The same record gives a mean power of 12.73 uW, and the power bench in the
-same command gives 12.73 uW as well (2.55 pJ at 5 MHz). The comparator's bias and the input
-source are not counted. Run on 2026-12-25, extracted core.
+bench's 1.6 Vpp sine at tt. A sample costs 3.15 pJ on average, 2.86 to 3.54 pJ depending on
+where the sine is. The same record gives a mean power of 15.74 uW, and the power bench in the
+same command gives 15.74 uW as well (3.15 pJ at 5 MHz). The comparator's bias and the input
+source are not counted. Run on 2026-12-25, extracted core and routed macro. With the kit's
+cell SPICE in place of the routed macro the same run gave 2.55 pJ, because the drawn cells
+carry the junctions and wiring that the kit's SPICE leaves out.
 
 Noise
 -----
@@ -334,4 +479,4 @@ levels up to 0.9 V, 0.1 V above).
 With vin kept, the hold node loses at most 0.04 mV (fast_hot), far inside the specification's
 0.4 mV. With vin stepped the change follows the step, 2.7 mV per volt at tt, through the
 3.0 fF that the drawn main switch puts between vin and vout. These are from
-``make droop-levels`` on 2026-12-25 (extracted core), and the plot shows tt.
+``make droop-levels`` on 2026-12-25 (extracted core and routed macro), and the plot shows tt.
