@@ -78,15 +78,15 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - C2. A droop bench that steps vin before the 8 ns reference hides vin-to-vout coupling (1 fF moves vout by 1.6 mV for a full-scale step)
      - serious
      - The droop bench holds vin at the sampled level and steps it to the other end of the range 10 ns after the falling clk edge, in both directions. The row then sees coupling and leakage together.
-     - droop. On the extracted core it sees 3.0 fF from vin to vout and misses (3.8 to 4.9 mV, CI's run on this tree), on the pending list.
+     - droop. On the extracted core it sees 3.0 fF from vin to vout and misses (3.8 to 4.9 mV, CI's run on this tree), on the pending list. The series switch that would isolate vout was reviewed and not adopted (D1 to D6).
    * - C3. The p-well forward bias was checked only at 1.98 V, where it cannot appear (at 1.62 V with vin = 1.7 V it is +0.08 V), and startup raised en at 90% of vdd, against the operating rule at slow_cold
      - moderate
      - stress also runs at 1.62 V, and the project row ``pwell_forward`` fails a forward bias above 0.3 V at both supplies. startup ramps vdd in 1 us and raises en at 1.05 us, after vdd has reached its final value.
-     - stress at 1.98 V and at 1.62 V (``pwell_forward``), and startup (``startup_pwell_forward``). pwell_forward is met (0.26 V at slow_cold, extracted core, CI's run on this tree); startup_pwell_forward is on the pending list, 0.34 V at t = 0 of the ramp, where the figure depends on the solver's path.
+     - stress at 1.98 V and at 1.62 V (``pwell_forward``), and startup (``startup_pwell_forward``). pwell_forward is met (0.26 V at slow_cold, extracted core and routed macro, CI's run on this tree), and so is startup_pwell_forward (0.25 V at slow_cold, the same run), although at t = 0 of the ramp that figure depends on the solver's path (design notes).
    * - R1. A disable released the wells while the channel still conducted: en falling in mid-track put 2.27 V from the main switch's gate to its body and drew about 0.9 mA from vin (tt, 1.98 V, vin at 1.7 V), and in mid-hold drained vcopy by 180 mV
      - serious
      - Each release waits for the delayed feedback of its own phase (keep_main, keep_dummy in clock_phases), so a disable keeps a clk edge's order, and the dummy's bottom-plate pull-down is clocked by rel_dummy.
-     - stress, which drops en in mid-track with vin at 1.7 V and in mid-hold with vcopy at 1.7 V and prints ``disable_source_ua`` (240 uA at tt, 1.98 V, extracted core, CI's run on this tree; on the schematic the 221 uA of a disable equalled an ordinary sampling edge's, design notes) and ``disable_vcopy_drop_mv`` (28 mV, the same run).
+     - stress, which drops en in mid-track with vin at 1.7 V and in mid-hold with vcopy at 1.7 V and prints ``disable_source_ua`` (236 uA at tt, 1.98 V, extracted core and routed macro, CI's run on this tree; on the schematic the 221 uA of a disable equalled an ordinary sampling edge's, design notes) and ``disable_vcopy_drop_mv`` (28 mV, the same run).
    * - R2. The kit's Verilog models of the delay, NAND, AND and inverter cells have no delay, so in Icarus the chain is 0 ns, the gap check fails on the correct logic and the feedback fault changes nothing
      - serious
      - The logic bench compiles with -gspecify, annotates the SDF that OpenSTA writes for the routed macro at the slow and the fast corner, and takes each gap limit from the four delay cells' annotated delays in that SDF.
@@ -106,7 +106,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - G. The p-well rows failed only through ngspice's default gmin: at slow_cold the floating wells sat 0.435 V above the deep n-well at 1e-12 S and 0.259 V at 1e-18 S
      - moderate
      - Every bench runs at ``gmin=1e-18``, where the figure had converged (design notes, Well levels set by gmin).
-     - stress (``pwell_forward``, met at 0.26 V at slow_cold, extracted core, CI's run on this tree). On the extracted core the start-up figure at t = 0 depends on the solver's path and stays on the pending list.
+     - stress (``pwell_forward``, met at 0.26 V at slow_cold, extracted core and routed macro, CI's run on this tree). The start-up figure at t = 0 is met at 0.25 V in the same run but depends on the solver's path (design notes).
    * - D1. Two 20 um switches in series give 68 to 75 ohm at slow_cold against the 60 ohm Ron budget (one 14 um switch 50 to 55 ohm); each needs 25 to 28 um
      - serious
      - Not adopted: the series pair would be 3.3 to 3.7 times the gate area of the single switch.
