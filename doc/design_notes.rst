@@ -654,7 +654,8 @@ signoff/clock_phases.toml. hld now rises 6.29 ns after the falling edge at slow_
 leaves g_dummy 1.7 ns to settle before the held sample at 8 ns. The pedestal bench with the
 routed macro gives 0.1545 mV of variation and a constant of -2.20 mV at tt (``signoff sim
 signoff/tubhold.toml pedestal --corner tt``), against 0.129 mV and -2.9 mV with the schematic
-in the last CI run. The other corners were not rerun here.
+in the last CI run. The CI run of 2026-12-25 on the routed macro gives 0.155, 0.239 and
+0.307 mV at tt, slow_cold and fast_hot, against 0.129, 0.171 and 0.451 mV with the schematic.
 
 Logic bench
 ~~~~~~~~~~~
