@@ -235,3 +235,5 @@ vin.
 
 - The kit's `pw2dn` parasitic diode stops ngspice's transient, so the p-well junction estimates carry the kit's junction parameters in two parts: the zero-bias capacitance as a plain capacitor that follows the corner, and the conduction on a level-1 diode (see the design notes).
 - `sky130_fd_sc_hd__dlygate4sd3_1` fails ngspice's model check at ss, so the delay cells are `clkdlybuf4s50_1`.
+- Besides `signoff`, ngspice, Magic and netgen, the project needs the stock OpenROAD flow in `$FLOW_HOME` (with openroad, yosys and klayout) for `make flow`, and Icarus Verilog (`iverilog`, `vvp`) for the model and the logic bench; `.ci/run` stops with a message when one is missing. The flow's own `make lvs` is not used: LVS of both drawn cells goes through Magic and netgen in signoff.
+- The kit's Verilog cell models carry no delay unless compiled without `FUNCTIONAL` and with `-gspecify`, so the logic bench annotates the routed macro's SDF; the model's own runs use the plain functional models, where the clock cells switch at the clk edge itself.
