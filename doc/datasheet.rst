@@ -357,7 +357,7 @@ The run is ``make compare`` on 2026-12-25 (``build/compare/compare.csv``), with 
 clock macro as extracted driving all three. tubhold shows 0.199 mV here, against 0.155 mV in
 its own pedestal bench at reltol 1e-4 and 0.181 mV at 1e-5 (design notes, reltol): the figure
 moves by a few hundredths of a millivolt with the time steps, which the three circuits share
-in this run.
+in this run. The difference was not traced further.
 
 Without the dummy the boosted switch pulls vout down by 17 to 29 mV, about 7.6 mV more for
 each volt of input. The transmission gate's pedestal bends where its PMOS takes over, because the PMOS
