@@ -9,10 +9,6 @@ read_sdc $::env(CLOCK_PHASES_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS)/6_final.spef
 
-# derate again, in case the SDC is read without it
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
-
 foreach corner {slow fast} {
   foreach {check min_max} {setup max hold min} {
     set paths [find_timing_paths -path_delay $min_max -corner $corner -group_path_count 1000]

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from tubhold import MeasurementError
-from tubhold.figures import Result
+from tubhold.figures import Result, chosen_edges
 from tubhold.held import DROOP_END, HOLD_DELAY, edges, held_times, value_at
 
 # hold node of each circuit in the compare bench, and its name in figures and tables
@@ -39,15 +39,6 @@ def write_csv(path, table):
         for row in table.rows:
             writer.writerow([f"{value:.9g}" if isinstance(value, float) else value for value in row])
     os.replace(temporary, path)
-
-
-def _starts(record, edge_times, periods, kind):
-    for index in periods:
-        if index < 0 or index >= len(edge_times):
-            raise MeasurementError(
-                f"{record.path}: {kind} clk_src edge {index} asked for, the record has {len(edge_times)}"
-            )
-    return np.array([edge_times[index] for index in periods])
 
 
 def integral(record, name, start, stop):
@@ -105,7 +96,7 @@ def kickback(record, periods, window=KICKBACK_WINDOW, tail=KICKBACK_TAIL):
     if window <= 0 or tail <= 0:
         raise MeasurementError("the window and its tail must be positive")
     rising = edges(record, "clk_src", rising=True)
-    starts = _starts(record, rising, periods, "rising")
+    starts = chosen_edges(record, rising, periods, "rising")
     falling = edges(record, "clk_src", rising=False)
     for start in starts:
         later = falling[falling > start]
@@ -144,7 +135,7 @@ def energy(record, vdd, first, count):
     if count < 1:
         raise MeasurementError("at least one period is needed")
     rising = edges(record, "clk_src", rising=True)
-    starts = _starts(record, rising, range(first, first + count + 1), "rising")
+    starts = chosen_edges(record, rising, range(first, first + count + 1), "rising")
 
     energies = np.array([
         -vdd * integral(record, "i(vsup)", start, stop) for start, stop in zip(starts[:-1], starts[1:])
@@ -173,8 +164,8 @@ def droop_levels(record, skip, count):
     if count < 1:
         raise MeasurementError("at least one level is needed")
     falling = edges(record, "clk_src", rising=False)
-    kept = _starts(record, falling, range(skip, skip + 2 * count, 2), "falling")
-    stepped = _starts(record, falling, range(skip + 1, skip + 2 * count, 2), "falling")
+    kept = chosen_edges(record, falling, range(skip, skip + 2 * count, 2), "falling")
+    stepped = chosen_edges(record, falling, range(skip + 1, skip + 2 * count, 2), "falling")
 
     columns = []
     for starts in (kept, stepped):

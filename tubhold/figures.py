@@ -161,18 +161,19 @@ def thd(record, skip, samples, fundamental):
     return result
 
 
-def _indices(record, edge_times, periods, kind):
+def chosen_edges(record, edge_times, periods, kind):
+    """The clk_src edges of the given periods, an error for one that the record lacks."""
     for index in periods:
         if index < 0 or index >= len(edge_times):
             raise MeasurementError(
                 f"{record.path}: {kind} clk_src edge {index} asked for, the record has {len(edge_times)}"
             )
-    return [edge_times[index] for index in periods]
+    return np.array([edge_times[index] for index in periods])
 
 
 def settling(record, periods):
     rising = edges(record, "clk_src", rising=True)
-    starts = np.array(_indices(record, rising, periods, "rising"))
+    starts = chosen_edges(record, rising, periods, "rising")
     times = starts + SETTLE_DELAY
     errors = np.abs(value_at(record, "vout", times) - value_at(record, "vin_src", times)) * 1e3
     worst = int(np.argmax(errors))
@@ -187,7 +188,7 @@ def settling(record, periods):
 
 def droop(record, periods):
     falling = edges(record, "clk_src", rising=False)
-    starts = np.array(_indices(record, falling, periods, "falling"))
+    starts = chosen_edges(record, falling, periods, "falling")
     early = value_at(record, "vout", starts + HOLD_DELAY)
     late = value_at(record, "vout", starts + DROOP_END)
     changes = np.abs(late - early) * 1e3
