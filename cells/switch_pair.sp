@@ -1,22 +1,32 @@
-* switch_pair: main switch, half-width dummy, their p-well switches and the hold cap
-.subckt switch_pair vin vout g_main g_dummy vcopy rel_main rel_dummy pw_main pw_dummy vdd vss
+* switch_pair: series main pair, its middle-node tie, half-width dummy, p-well switches and the hold cap
+.subckt switch_pair vin vout mid g_main g_dummy vcopy rel_main rel_dummy pw_main pw_dummy vdd vss
 
-* main switch, 14 um for Ron under 60 ohm at slow_cold with Vgs = 0.95 vdd
-xmain vin g_main vout pw_main sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* main pair, one row of 1 um fingers with strips vout, mid, vin, mid, vout ... vout
+* 8 um each: about 190 ohm for the pair at slow_cold, under the 250 ohm that the THD margin
+* allows, with the gate load and channel charge of the old single 14 um switch.
+* Junctions as drawn, strips of 0.30 x 1.0 um: 4 on vin, 8 on mid shared by both devices,
+* 5 on vout (2 at the row's ends).
+xouter vin g_main mid pw_main sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.2 as=1.2 pd=10.4 ps=10.4
+xinner mid g_main vout pw_main sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.2 as=1.5 pd=10.4 ps=13.0
+
+* middle node on vcopy in hold, so a vin step meets only nodes that C_C holds
+* 2 um in the dummy's p-well, gated by g_dummy: a few hundred ohm on about 20 fF of mid,
+* settled long before the held sample, and off before trk rises.
+xmid vcopy g_dummy mid pw_dummy sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.6 as=0.3 pd=5.2 ps=2.6
 
 * main p-well follows vin while tracking, vss in hold
-* 1 um each, about 700 ohm (tt), on the well's junction to the deep n-well (near 33 fF,
-* cells/wells.sp estimate) and the switch's own junctions: tens of ps, inside the gap
+* 1 um each, about 700 ohm (tt), on the well's junction to the deep n-well (near 40 fF,
+* cells/wells.sp estimate) and the pair's own junctions: tens of ps, inside the gap
 xmpwt vin g_main pw_main pw_main sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Released after the non-overlap gap, when g_main is low, so the well never moves under a channel.
 xmpwh pw_main rel_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dummy, half width, both ends on vout
-* Its two junctions on vout together match the main switch's one, so the well steps cancel.
-xdummy vout g_dummy vout pw_dummy sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* dummy, half the inner device, both ends on vout
+* 4 fingers give 5 strips on vout, as many as the inner device has, so the well steps cancel.
+xdummy vout g_dummy vout pw_dummy sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.75 as=0.75 pd=6.5 ps=6.5
 
 * dummy p-well, vcopy in hold and vss while tracking
-* 1 um each, as for the main p-well, on a deep n-well junction near 19 fF
+* 1 um each, as for the main p-well, on a deep n-well junction near 20 fF
 xmpdh vcopy g_dummy pw_dummy pw_dummy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpdt pw_dummy rel_dummy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -733,16 +733,16 @@ def draw_main_generator(drawing, x, y):
 # switch block
 
 def draw_switches(drawing, x, y):
-    """Main switch, half-width dummy and copy switch, their well switches and C_H.
+    """Main pair, half-width dummy and copy switch, their well switches and C_H.
 
     The three switches are rows of one 1 um finger, each in its own hole of one deep
     n-well (main, dummy, copy from the left), and C_H sits above them with its exits
-    facing down onto vout.
+    facing down onto vout. The middle-node switch shares the dummy's well-switch row.
     """
     # sizes, from cells/switch_pair.sp and the copy switch of cells/bootstrap_dummy.sp
     FINGER = 1.0
-    MAIN_FINGERS = 14
-    DUMMY_FINGERS = 7
+    MAIN_FINGERS = 16
+    DUMMY_FINGERS = 4
     COPY_FINGERS = 8
     WELL_SWITCH = 1.0
     HOLD_UNITS = 5
@@ -750,26 +750,32 @@ def draw_switches(drawing, x, y):
     # bar is twice the dummy's length, and what it couples to g_main lands on vout unmatched.
     OUTPUT_GAP = 0.7
 
-    # Junctions on vout: the main row alternates vout, vin, ... vout and the dummy row is
-    # all vout, so each puts 6 inner and 2 end strips of 0.30 x 1.0 on vout: 2.4 um2 of
-    # diffusion and 6.8 um of edge away from the gates in both rows.
+    # The pair's row runs vout, mid, vin, mid, vout ... vout, so every vin strip faces mid and
+    # none faces vout. Its outer fingers (vin to mid) and inner fingers (mid to vout) are 8 each.
+    # Junctions on vout: the pair's row and the all-vout dummy row each put 3 inner and 2 end
+    # strips of 0.30 x 1.0 on vout, 1.5 um2 of diffusion in both wells.
+    pair = [("vout", "mid", "vin", "mid")[index % 4] for index in range(MAIN_FINGERS + 1)]
 
     plan = [
-        (alternate("vout", "vin", MAIN_FINGERS), "g_main", ["vin", "pw_main"], "rel_main"),
-        (["vout"] * (DUMMY_FINGERS + 1), "g_dummy", ["vcopy", "pw_dummy"], "rel_dummy"),
+        (pair, "g_main", ["vin", "pw_main"], "rel_main"),
+        (["vout"] * (DUMMY_FINGERS + 1), "g_dummy", ["vcopy", "mid", "vcopy", "pw_dummy"], "rel_dummy"),
         (alternate("vcopy", "vin", COPY_FINGERS), "g_main", ["vin", "pw_copy"], "rel_main"),
     ]
 
     # wells, the n-well ring 4.5 inside the box on both sides
     pitch = STRIP + DEVICES["nfet_01v8"][0]
     inset = 0.6
-    spacing = 1.0
+    # The pair's well switch sits 2.0 from the row, with a shield between, because its vin
+    # strip would face the row's last vout strip.
+    def spacing(nets):
+        return 2.0 if "mid" in nets else 1.0
+
     contact = 0.495
     floor = y + BLOCK_FLOOR
-    widths = [2 * inset + (len(nets) - 1) * pitch + STRIP + spacing + pitch + STRIP + contact
-              for nets, _, _, _ in plan]
-    wells = isolated_wells(drawing, x + 4.5 + 0.4, floor + 4.5, widths, 4.3,
-                           [well_nets[1] for _, _, well_nets, _ in plan])
+    widths = [2 * inset + (len(nets) - 1) * pitch + STRIP + spacing(nets) + (len(well_nets) - 1) * pitch
+              + STRIP + contact for nets, _, well_nets, _ in plan]
+    wells = isolated_wells(drawing, x + 4.5 + 0.4, floor + 4.5, widths, 4.65,
+                           [well_nets[-1] for _, _, well_nets, _ in plan])
     right = wells["dnwell"].right + 0.4 + 4.5
 
     pins = {}
@@ -801,9 +807,9 @@ def draw_switches(drawing, x, y):
     # switch rows with their well switches, and the well pull-downs on the substrate
     rows = []
     for (nets, gate, well_nets, release), hole, hole_tap in zip(plan, wells["holes"], wells["taps"]):
-        row = finger_row(drawing, hole.left + inset, hole.bottom + 1.6, "nfet_01v8", FINGER, nets)
+        row = finger_row(drawing, hole.left + inset, hole.bottom + 1.95, "nfet_01v8", FINGER, nets)
         diff = row["diff"]
-        well = finger_row(drawing, diff.right + spacing, diff.top - WELL_SWITCH, "nfet_01v8",
+        well = finger_row(drawing, diff.right + spacing(nets), diff.top - WELL_SWITCH, "nfet_01v8",
                           WELL_SWITCH, well_nets)
         if nets[0] == "vout":
             row["output"] = vout_tips(row)
@@ -811,10 +817,32 @@ def draw_switches(drawing, x, y):
             row["output"] = join_strips(drawing, row, nets[0], "above", OUTPUT_GAP)
             drop(row["output"])
         box(drawing, "met1", row["gate"].left, row["gate"].bottom, well["gate"].right, row["gate"].top)
-        body = well["strips"][1]["met1"]
+        body = well["strips"][-1]["met1"]
         box(drawing, "met1", body.left, hole_tap.bottom, body.right, body.bottom)
+        if well_nets.count("vcopy") > 1:
+            join_strips(drawing, well, "vcopy", "below")
 
-        if "vin" in nets:
+        if "mid" in nets:
+            # The pair's mid strips run down to a met1 bar under the whole row, with a stub up
+            # between its last vout strip and the well switch, so no vout metal faces vin. vin
+            # crosses that bar on met2 to its own bar below, and enters at the well switch's end,
+            # away from vout's pin on the left.
+            feed = well["strips"][0]["met1"]
+            first, last = row["strips"][0]["met1"], row["strips"][-1]["met1"]
+            shield = join_strips(drawing, row, "mid", "below")
+            box(drawing, "met1", first.left - 0.3, shield.bottom, (last.right + feed.left) / 2, shield.top)
+            middle = (last.right + feed.left) / 2
+            box(drawing, "met1", middle - 0.25, shield.bottom, middle + 0.25, row["diff"].top + 0.1)
+            inputs = [strip["met1"] for strip in row["strips"] if strip["net"] == "vin"]
+            bar = box(drawing, "met1", inputs[0].left, shield.bottom - 0.48, feed.right, shield.bottom - 0.16)
+            for met1 in inputs:
+                box(drawing, "met2", met1.left, bar.bottom, met1.right, met1.bottom + 0.32)
+                drop(db.DBox(met1.left, met1.bottom, met1.right, met1.bottom + 0.32))
+                drop(db.DBox(met1.left, bar.bottom, met1.right, bar.top))
+            box(drawing, "met1", feed.left, bar.bottom, feed.right, feed.bottom)
+            entry = pin("vin", feed.center().x - 0.4, bar.top)
+            drop(db.DBox(entry.left, bar.bottom, entry.right, bar.top))
+        elif "vin" in nets:
             bar = join_strips(drawing, row, "vin", "below")
             feed = well["strips"][0]["met1"]
             box(drawing, "met1", bar.left, bar.bottom, feed.right, bar.top)
@@ -825,10 +853,10 @@ def draw_switches(drawing, x, y):
         drop(row["gate"])
         pin(gate, row["gate"].center().x - 0.2, row["gate"].top)
 
-        well_pin = pin(well_nets[1], well["diff"].right, hole_tap.top)
+        well_pin = pin(well_nets[-1], well["diff"].right, hole_tap.top)
         drop(db.DBox(well_pin.left, hole_tap.bottom, well_pin.right, hole_tap.top))
         pull_down = finger_row(drawing, well_pin.center().x - STRIP / 2, floor + 1.2, "nfet_01v8",
-                               WELL_SWITCH, [well_nets[1], "vss"])
+                               WELL_SWITCH, [well_nets[-1], "vss"])
         drop(pull_down["strips"][0]["met1"])
         source = pull_down["strips"][1]["met1"]
         box(drawing, "met1", source.left, ground.bottom, source.right, source.bottom)
@@ -843,14 +871,24 @@ def draw_switches(drawing, x, y):
     # connector, as it passes over the main's: both gates then see the same vout metal
     tie = dummy["well"]["strips"][0]["met1"]
     rail = main["output"]
-    out = box(drawing, "met2", main["diff"].left - 0.38, rail.bottom - 0.04,
+    # vout's pin drops 3 um left of the pair's row, clear of its vin crossings
+    out = box(drawing, "met2", main["diff"].left - 3.0, rail.bottom - 0.04,
               tie.center().x - 0.5, rail.top + 0.04)
     pin("vout", out.left, out.top)
 
-    # vcopy, from the copy row to the dummy's well switch
+    # vcopy, from the copy row to the dummy's well switch; the pin is narrow to clear the
+    # middle node's via beside the tie
     drop(tie)
-    line = pin("vcopy", tie.center().x - 0.2, out.top)
+    line = pin("vcopy", tie.center().x - 0.13, out.top, 0.26)
     box(drawing, "met2", line.left, out.bottom, copy["output"].right, out.top)
+
+    # middle node, on met3 across the pair's row and the dummy's, to its switch's strip
+    mids = [strip["met1"] for strip in main["strips"] + dummy["well"]["strips"] if strip["net"] == "mid"]
+    for met1 in mids:
+        centre = met1.center().x
+        via_stack(drawing, db.DBox(centre - 0.165, met1.bottom, centre + 0.165, met1.top), "met1", "met3")
+    middle = mids[0].center().y
+    box(drawing, "met3", mids[0].center().x - 0.165, middle - 0.25, mids[-1].center().x + 0.165, middle + 0.25)
 
     # hold cap above, its top plate dropped onto vout and its plates on vss
     hold_cap = mim_array_below(drawing, x, out.top + 0.5, HOLD_UNITS, 1)
@@ -878,6 +916,9 @@ def draw_switches(drawing, x, y):
     ring = db.DBox(corner.left, wells["ring"][0].bottom, corner.right, wells["ring"][0].bottom + 1.5)
     drop(ring)
     pin("vdd", ring.right - 1.0, ring.top, 1.0)
+    # Magic couples met2 over several um: the vdd metal goes on up the ring between vout's drop
+    # and the pair's vin crossings.
+    box(drawing, "met2", ring.right - 1.0, ring.top, ring.right, out.bottom - 0.3)
 
     return {"box": db.DBox(x, y, right, hold_cap["box"].top), "pins": pins}
 
