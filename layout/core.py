@@ -741,8 +741,7 @@ def draw_switches(drawing, x, y):
     """
     # sizes, from cells/switch_pair.sp and the copy switch of cells/bootstrap_dummy.sp
     FINGER = 1.0
-    MAIN_FINGERS = 16
-    DUMMY_FINGERS = 4
+    DUMMY_FINGERS = 3
     COPY_FINGERS = 8
     WELL_SWITCH = 1.0
     HOLD_UNITS = 5
@@ -750,11 +749,12 @@ def draw_switches(drawing, x, y):
     # bar is twice the dummy's length, and what it couples to g_main lands on vout unmatched.
     OUTPUT_GAP = 0.7
 
-    # The pair's row runs vout, mid, vin, mid, vout ... vout, so every vin strip faces mid and
-    # none faces vout. Its outer fingers (vin to mid) and inner fingers (mid to vout) are 8 each.
-    # Junctions on vout: the pair's row and the all-vout dummy row each put 3 inner and 2 end
-    # strips of 0.30 x 1.0 on vout, 1.5 um2 of diffusion in both wells.
-    pair = [("vout", "mid", "vin", "mid")[index % 4] for index in range(MAIN_FINGERS + 1)]
+    # Every vin strip of the pair's row faces mid and none faces vout. The middle vin, mid, vin
+    # gives the outer device (vin to mid) 8 fingers against the inner device's 6 (mid to vout).
+    # Junctions on vout: the pair's row and the all-vout dummy row each put 2 inner and 2 end
+    # strips of 0.30 x 1.0 on vout, and 6 gate edges.
+    pair = ["vout", "mid", "vin", "mid", "vout", "mid", "vin", "mid", "vin", "mid", "vout", "mid", "vin",
+            "mid", "vout"]
 
     plan = [
         (pair, "g_main", ["vin", "pw_main"], "rel_main"),
