@@ -12,7 +12,7 @@
 * its own, over the full area. The kit's pw2dn diode, and a level-1 diode carrying the
 * junction capacitance, both stop ngspice with "timestep too small" (the second at
 * slow_cold during the supply ramp).
-.param area_main=51.36e-12 perim_main=31.39e-6 area_dummy=27.88e-12 perim_dummy=21.29e-6
+.param area_main=57.40e-12 perim_main=33.99e-6 area_dummy=29.97e-12 perim_dummy=22.19e-6
 + area_copy=34.15e-12 perim_copy=23.99e-6 area_bmain=46.07e-12 perim_bmain=31.85e-6
 + area_bdummy=29.53e-12 perim_bdummy=22.04e-6
 * area capacitance per square metre that extraction puts on each p-well

@@ -741,20 +741,20 @@ def draw_switches(drawing, x, y):
     """
     # sizes, from cells/switch_pair.sp and the copy switch of cells/bootstrap_dummy.sp
     FINGER = 1.0
-    DUMMY_FINGERS = 3
+    DUMMY_FINGERS = 4
     COPY_FINGERS = 8
     WELL_SWITCH = 1.0
     HOLD_UNITS = 5
+    MID_UNITS = 2
     # The output bar sits 0.7 above the poly bar of its row rather than 0.3: the main row's
     # bar is twice the dummy's length, and what it couples to g_main lands on vout unmatched.
     OUTPUT_GAP = 0.7
 
-    # Every vin strip of the pair's row faces mid and none faces vout. The middle vin, mid, vin
-    # gives the outer device (vin to mid) 8 fingers against the inner device's 6 (mid to vout).
-    # Junctions on vout: the pair's row and the all-vout dummy row each put 2 inner and 2 end
-    # strips of 0.30 x 1.0 on vout, and 6 gate edges.
-    pair = ["vout", "mid", "vin", "mid", "vout", "mid", "vin", "mid", "vin", "mid", "vout", "mid", "vin",
-            "mid", "vout"]
+    # The pair's row runs vout, mid, vin, mid, vout ... vout, so every vin strip faces mid and
+    # none faces vout. Its outer fingers (vin to mid) and inner fingers (mid to vout) are 8 each.
+    # Junctions on vout: the pair's row and the all-vout dummy row each put 3 inner and 2 end
+    # strips of 0.30 x 1.0 on vout, and 8 gate edges.
+    pair = [("vout", "mid", "vin", "mid")[index % 4] for index in range(17)]
 
     plan = [
         (pair, "g_main", ["vin", "pw_main"], "rel_main"),
@@ -768,7 +768,7 @@ def draw_switches(drawing, x, y):
     # The pair's well switch sits 2.0 from the row, with a shield between, because its vin
     # strip would face the row's last vout strip.
     def spacing(nets):
-        return 2.0 if "mid" in nets else 1.0
+        return 2.4 if "mid" in nets else 1.0
 
     contact = 0.495
     floor = y + BLOCK_FLOOR
@@ -894,7 +894,7 @@ def draw_switches(drawing, x, y):
     hold_cap = mim_array_below(drawing, x, out.top + 0.5, HOLD_UNITS, 1)
     top_plate = hold_cap["top"]
     if top_plate.left < out.left or top_plate.right > out.right:
-        raise ValueError("C_H top plate exit misses the vout bar")
+        raise ValueError(f"C_H top plate exit {top_plate} misses the vout bar {out}")
     box(drawing, "met4", top_plate.left, out.bottom, top_plate.right, top_plate.top)
     via_stack(drawing, db.DBox(top_plate.left, out.bottom, top_plate.right, out.bottom + 1.0),
               "met2", "met4")
@@ -904,6 +904,16 @@ def draw_switches(drawing, x, y):
     outline = hold_cap["dummy"]
     box(drawing, "met3", bottom_plate.left - 3.04, bottom_plate.bottom, bottom_plate.right,
         outline.bottom + 0.5)
+
+    # middle-node cap beside C_H, its ring merged with C_H's on vss. Its bottom plate is mid,
+    # reached by the middle node's met3 bar, and a met4 bar across its door puts the top plate
+    # on the ring.
+    mid_cap = mim_array_below(drawing, outline.right, out.top + 0.5, MID_UNITS, 1, dummy=2.0)
+    mid_plate, mid_sheet = mid_cap["bottom"], mid_cap["top"]
+    box(drawing, "met3", mids[0].center().x - 0.165, middle - 0.25, mid_plate.right, middle + 0.25)
+    box(drawing, "met3", mid_plate.left, middle - 0.25, mid_plate.right, mid_plate.top)
+    box(drawing, "met4", mid_sheet.left, mid_sheet.bottom, mid_sheet.right + 3.04,
+        mid_cap["dummy"].bottom + 0.5)
 
     # vss pin, to the substrate tap and down the left edge to the dummy ring
     pin("vss", x, floor + 1.4, 1.0)
@@ -920,7 +930,7 @@ def draw_switches(drawing, x, y):
     # and the pair's vin crossings.
     box(drawing, "met2", ring.right - 1.0, ring.top, ring.right, out.bottom - 0.3)
 
-    return {"box": db.DBox(x, y, right, hold_cap["box"].top), "pins": pins}
+    return {"box": db.DBox(x, y, max(right, mid_cap["box"].right), hold_cap["box"].top), "pins": pins}
 
 
 # dummy bootstrap generator

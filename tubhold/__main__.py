@@ -5,7 +5,7 @@ import math
 import sys
 
 from tubhold import MeasurementError, datasheet, figures
-from tubhold.generator import generator
+from tubhold.generator import generator, pair_budgets
 from tubhold.probes import device_table
 from tubhold.raw import read_raw
 from tubhold.stress import stress
@@ -60,6 +60,8 @@ def _parser():
     command.add_argument("raw")
     command.add_argument("--vdd", type=_positive, required=True, help="supply of the record, V")
     command.add_argument("--skip", type=_count, default=0, help="falling edges to skip")
+    command.add_argument("--ron-current", type=_positive, help="test current drawn from vout in track, A: adds the pair's budgets")
+    command.add_argument("--hold-cap", type=_positive, help="C_H and its load, F, for the Ron delay term")
 
     command = commands.add_parser("thd")
     command.add_argument("raw")
@@ -143,7 +145,16 @@ def measure(arguments):
     if arguments.figure == "table":
         return figures.table(record, arguments.skip)
     if arguments.figure == "generator":
-        return generator(record, arguments.vdd, arguments.skip)
+        result = generator(record, arguments.vdd, arguments.skip)
+        if (arguments.ron_current is None) != (arguments.hold_cap is None):
+            raise MeasurementError("--ron-current and --hold-cap go together")
+        if arguments.ron_current is not None:
+            pair = pair_budgets(record, arguments.skip, arguments.ron_current, arguments.hold_cap)
+            values = dict(result.figures + pair.figures)
+            result.figures += pair.figures
+            result.figures.append(("delay_ps", values["sample_spread_ps"] + values["ron_term_ps"]))
+            result.notes += pair.notes
+        return result
     if arguments.figure == "function":
         return figures.function(record, arguments.skip)
     if arguments.figure == "thd":

@@ -1,10 +1,10 @@
-"""Boost ratio, copy error, copy loss and sampling instant of the two bootstrap generators."""
+"""Boost ratio, copy error, copy loss and sampling instant of the two bootstrap generators, and the pair's budgets."""
 
 import numpy as np
 
 from tubhold import MeasurementError
 from tubhold.figures import Result
-from tubhold.held import crossings, edges, held_times, value_at
+from tubhold.held import HOLD_DELAY, crossings, edges, held_times, value_at
 
 MAIN_GATE = "xdut.xcore.g_main"
 COPY = "xdut.xcore.vcopy"
@@ -17,6 +17,7 @@ CROSSING_WINDOW = 10e-9
 
 # A copy below 10 mV is refused, because epsilon is a ratio to it and would mean nothing.
 MIN_COPY = 0.01
+MIN_SWING = 0.1
 
 
 def _delays(record, starts, skip):
@@ -89,4 +90,59 @@ def generator(record, vdd, skip):
     result.notes.append(
         f"earliest g_main crossing at edge {skip + early}, latest at edge {skip + late}"
     )
+    return result
+
+
+# pair budgets of the pedestal bench: a test current drawn from vout in each track phase
+RON_OFF_LEAD = 55e-9
+RON_ON_LEAD = 32e-9
+PIN = "vin"
+MIDDLE = "xdut.xcore.mid"
+
+
+def pair_budgets(record, skip, current, hold_cap):
+    """Ron of the main pair at each level, its delay term, and the middle node against vcopy in hold.
+
+    The bench draws current from vout between RON_OFF_LEAD and RON_ON_LEAD before each falling
+    edge, so Ron is the change of vin - vout (at the IP's pin) over that step, divided by current.
+    """
+    if not current > 0:
+        raise MeasurementError(f"the test current must be positive, not {current} A")
+    if not hold_cap > 0:
+        raise MeasurementError(f"the hold capacitance must be positive, not {hold_cap} F")
+    falling = edges(record, "clk_src", rising=False)
+    count = len(held_times(record, falling, skip))
+    if not count:
+        raise MeasurementError(
+            f"{record.path}: no falling clk_src edge with 8 ns of record after it, after skipping {skip}"
+        )
+    starts = np.asarray(falling[skip:skip + count])
+
+    def across(times):
+        return value_at(record, PIN, times) - value_at(record, "vout", times)
+
+    resistances = (across(starts - RON_ON_LEAD) - across(starts - RON_OFF_LEAD)) / current
+    if np.any(resistances <= 0):
+        index = int(np.flatnonzero(resistances <= 0)[0])
+        raise MeasurementError(
+            f"{record.path}: vin - vout does not grow with the test current before falling clk_src edge "
+            f"{skip + index}, so no Ron can be read"
+        )
+    levels = value_at(record, "vin_src", starts - RON_ON_LEAD)
+    low, high = int(np.argmin(levels)), int(np.argmax(levels))
+    if levels[high] - levels[low] < MIN_SWING:
+        raise MeasurementError(f"{record.path}: the levels span only {levels[high] - levels[low]:.3g} V")
+    ron_term = (resistances.max() - resistances.min()) * hold_cap
+
+    held = starts + HOLD_DELAY
+    offsets = (value_at(record, MIDDLE, held) - value_at(record, COPY, held)) * 1e3
+    worst = int(np.argmax(np.abs(offsets)))
+
+    result = Result()
+    result.figures.append(("ron_low_ohm", float(resistances[low])))
+    result.figures.append(("ron_high_ohm", float(resistances[high])))
+    result.figures.append(("ron_term_ps", float(ron_term * 1e12)))
+    result.figures.append(("mid_offset_mv", float(abs(offsets[worst]))))
+    result.notes.append(f"Ron at {levels[low]:.3f} V and {levels[high]:.3f} V, largest {resistances.max():.1f} ohm")
+    result.notes.append(f"largest mid - vcopy at edge {skip + worst}, {offsets[worst]:+.3f} mV")
     return result
