@@ -39,6 +39,8 @@ FIGURES = {
     "c_well_main": ("c_well_main_ff", 1e15), "c_well_dummy": ("c_well_dummy_ff", 1e15),
     "v_release": ("v_release_mv", 1e3), "v_rel_dummy": ("v_rel_dummy_mv", 1e3), "t_fall": ("t_fall_ns", 1.0),
     "slew": ("slew_v_per_ns", 1.0), "slew_gain": ("slew_gain_per_ns", 1.0),
+    "c_mid_vout": ("c_mid_vout_ff", 1e15), "mid_offset": ("mid_offset_mv", 1e3), "mid_slope": ("mid_slope", 1.0),
+    "mid_release": ("mid_release_mv", 1e3), "mid_well": ("mid_well", 1.0),
 }
 
 
@@ -114,7 +116,8 @@ def run():
     if len(transistor) != LEVELS:
         raise MeasurementError(f"transistor pedestal: {len(transistor)} levels, expected {LEVELS}")
 
-    parameters, notes = fit.fit_records(raws["main"], raws["dummy"], raws["threshold"], vdd)
+    parameters, notes = fit.fit_records(raws["main"], raws["dummy"], raws["threshold"], vdd,
+                                        settings["SIGNOFF_NETLIST"])
     levels, model = model_pedestals(parameters, vdd, folder / "icarus")
     difference = model - transistor
     worst = int(np.argmax(np.abs(difference)))

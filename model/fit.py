@@ -1,10 +1,11 @@
 """Parameters of model/tubhold.sv from three block runs at one corner.
 
-usage: python3 model/fit.py MAIN_RAW DUMMY_RAW THRESHOLD_RAW --vdd VDD
+usage: python3 model/fit.py MAIN_RAW DUMMY_RAW THRESHOLD_RAW --vdd VDD --netlist NETLIST
 
 MAIN_RAW is benches/model/main.sp: clock_phases drives the main side and rel_dummy, the dummy
 generator is held idle (hld at vss, hld_b at vdd), nine DC levels after a settling period and a
-last period at 0.9 V with rel_dummy held at vdd. DUMMY_RAW is benches/model/dummy.sp: phases
+last period at 0.9 V with rel_dummy held at vdd. NETLIST is the one that the runs simulated,
+for the extracted mid-to-vout capacitance. DUMMY_RAW is benches/model/dummy.sp: phases
 from kit buffers, three hld pulses in each hold. THRESHOLD_RAW is benches/model/threshold.sp,
 the switches' device alone. None of them is the pedestal that the model is compared with.
 """
@@ -62,7 +63,7 @@ PULSE_BEFORE = 0.3e-9
 PULSE_AFTER = 15e-9
 PULSES = 3
 
-MAIN_VECTORS = ("clk_src", "vin_src", "vout", "rel_main", "xcore.g_main", "xcore.vcopy")
+MAIN_VECTORS = ("clk_src", "vin_src", "vout", "rel_main", "xcore.g_main", "xcore.vcopy", "xcore.mid")
 THRESHOLD_VECTORS = ("gate", "i(vd)")
 DUMMY_VECTORS = ("trk_src", "hld_src", "vin_src", "vout", "xcore.g_dummy", "xcore.vcopy")
 
@@ -71,24 +72,64 @@ PARAMETERS = (
     "c_hold", "tau", "i_leak", "g_leak", "c_vin", "c_channel", "c_dummy", "v_th", "f", "c_ov_main",
     "c_ov_dummy", "q_hold_edges", "beta1", "beta2", "copy_offset", "copy_slope", "epsilon", "copy_loss",
     "c_well_main", "c_well_dummy", "v_release", "v_rel_dummy", "t_fall", "slew", "slew_gain",
+    "c_mid_vout", "mid_offset", "mid_slope", "mid_release", "mid_well",
 )
+
+# a capacitor line of the flat netlist: name, two nodes, value with an optional SPICE scale
+CAPACITOR = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.e]+)([a-z]*)\s*$", re.IGNORECASE)
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def drawn_channels(path=SWITCHES):
-    """(main, dummy) W L Cox of the switches as drawn in cells/switch_pair.sp."""
+    """(inner, dummy) W L Cox of the switches as drawn in cells/switch_pair.sp.
+
+    The outer device must be drawn too, because the mid terms of the model stand for it.
+    """
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    result = []
-    for name in ("xmain", "xdummy"):
+    result = {}
+    for name in ("xouter", "xinner", "xdummy"):
         line = re.search(rf"^{name}\s.*$", text, re.MULTILINE | re.IGNORECASE)
         width = line and re.search(r"\bw=([0-9.]+)", line.group(0))
         length = line and re.search(r"\bl=([0-9.]+)", line.group(0))
         if not (width and length):
             raise MeasurementError(f"{path}: no {name} with w= and l= in um")
-        result.append(float(width.group(1)) * 1e-6 * float(length.group(1)) * 1e-6 * OXIDE)
-    return tuple(result)
+        result[name] = float(width.group(1)) * 1e-6 * float(length.group(1)) * 1e-6 * OXIDE
+    return result["xinner"], result["xdummy"]
+
+
+def mid_to_vout(path):
+    """Capacitance from mid to vout in the core of a flat netlist, the sum of its C lines."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    total, found, inside = 0.0, 0, False
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        if not (inside and line[:1] in "cC"):
+            continue
+        match = CAPACITOR.match(line.strip())
+        if not match:
+            raise MeasurementError(f"{path}: cannot read the capacitor line '{line.strip()}'")
+        if {match.group(1).lower(), match.group(2).lower()} != {"mid", "vout"}:
+            continue
+        scale = SCALES.get(match.group(4).lower())
+        if scale is None:
+            raise MeasurementError(f"{path}: unknown scale '{match.group(4)}' in '{line.strip()}'")
+        total += float(match.group(3)) * scale
+        found += 1
+    if not found:
+        raise MeasurementError(f"{path}: no capacitor from mid to vout in the core")
+    if not total > 0:
+        raise MeasurementError(f"{path}: mid to vout adds up to {total:.3g} F, not a positive capacitance")
+    return total
 
 
 def read_threshold(record):
@@ -182,7 +223,7 @@ def read_main(record, v_th):
 
     # g_main's fall through vin + V_TH, timed from the clk_src edge
     gate = record.vector("xcore.g_main")
-    opened, slopes = [], []
+    opened, slopes, crossed = [], [], []
     for edge, level in zip(levels, vin + v_th):
         found = crossings(record.time, gate, level, rising=False)
         found = found[(found > edge) & (found < edge + OPEN_WINDOW)]
@@ -191,6 +232,7 @@ def read_main(record, v_th):
                                    f"of the edge at {edge:.6g} s")
         around = value_at(record, "xcore.g_main", [found[0] - SLOPE_SPAN, found[0] + SLOPE_SPAN])
         opened.append(found[0] - edge)
+        crossed.append(found[0])
         slopes.append((around[0] - around[1]) / (2 * SLOPE_SPAN))
     main = {
         "vin": vin,
@@ -201,6 +243,9 @@ def read_main(record, v_th):
         "rel_dummy_step": float(rel_dummy_step),
         "open_time": np.array(opened),
         "open_slope": np.array(slopes),
+        "mid_open": value_at(record, "xcore.mid", crossed),
+        "mid_released": value_at(record, "xcore.mid", release),
+        "mid_held": value_at(record, "xcore.mid", levels + HOLD_DELAY),
     }
     early = value_at(record, "vout", levels + LEAK_START)
     late = value_at(record, "vout", levels + LEAK_END)
@@ -273,10 +318,11 @@ def read_dummy(record):
     return np.array(rows)
 
 
-def fit(main, dummy, v_th, vdd, channels):
+def fit(main, dummy, v_th, vdd, channels, c_mid_vout):
     """(parameters, notes): every parameter of PARAMETERS, and the residual of each fit.
 
-    channels is (main, dummy) W L Cox, as drawn_channels gives it.
+    channels is (inner, dummy) W L Cox, as drawn_channels gives it, and c_mid_vout the extracted
+    capacitance from mid to vout, as mid_to_vout gives it.
     """
     if not (math.isfinite(vdd) and vdd > 0):
         raise MeasurementError(f"vdd must be a positive number, not {vdd}")
@@ -285,8 +331,10 @@ def fit(main, dummy, v_th, vdd, channels):
     c_channel, c_dummy = channels
     if not (c_channel > 0 and c_dummy > 0):
         raise MeasurementError(f"channel capacitances must be positive, not {c_channel} and {c_dummy}")
+    if not (math.isfinite(c_mid_vout) and c_mid_vout > 0):
+        raise MeasurementError(f"the mid to vout capacitance must be positive, not {c_mid_vout}")
     notes = []
-    result = {"c_channel": c_channel, "c_dummy": c_dummy, "v_th": v_th}
+    result = {"c_channel": c_channel, "c_dummy": c_dummy, "v_th": v_th, "c_mid_vout": c_mid_vout}
 
     # hold capacitance: a known charge on vout in hold
     if main["probe_step"] <= 0:
@@ -344,6 +392,26 @@ def fit(main, dummy, v_th, vdd, channels):
     notes.append(f"dummy step residual {worst / c_hold * 1e3:.3g} mV on the later pulses, "
                  f"{np.abs(predicted - rest)[~later].max() / c_hold * 1e3:.3g} mV on the first, which the fit left out")
 
+    # Untied mid. hld is low in the main run, so the middle-node switch never closes and what
+    # mid does after the pair opens reaches vout through c_mid_vout. The IP's tie to vcopy
+    # undoes it before the held sample, so we take it out of both vout steps here and let the
+    # model's restore put the net charge back.
+    share = c_mid_vout / c_hold
+    released = main["released"] - share * (main["mid_released"] - main["mid_open"])
+    held = main["held"] - share * (main["mid_held"] - main["mid_open"])
+    notes.append(f"untied mid moved vout by {share * np.abs(main['mid_held'] - main['mid_open']).max() * 1e3:.3g} mV "
+                 f"at most in the main run")
+
+    # mid's own steps: the pair's charge at the opening, then its junction to the main p-well
+    (mid_offset, mid_slope), worst = least_squares([1.0, vin], main["mid_released"] - main["mid_open"], "mid opening")
+    result["mid_offset"], result["mid_slope"] = mid_offset, mid_slope
+    notes.append(f"mid opening residual {worst * 1e3:.3g} mV")
+    junction = junction_charge(main["mid_released"], vin)
+    (mid_release, mid_well), worst = least_squares([1.0, -junction], main["mid_held"] - main["mid_released"],
+                                                   "mid p-well step")
+    result["mid_release"], result["mid_well"] = mid_release, mid_well
+    notes.append(f"mid p-well step residual {worst * 1e3:.3g} mV")
+
     # main switch at the sampling instant, equations 1 and 4 with the split fraction f, less
     # the step that rel_dummy's fall leaves:
     # c_hold (vout - vin - v_rel_dummy) = -f c_channel (g_main - vin - v_th) - c_ov_main (vin + v_th)
@@ -351,13 +419,13 @@ def fit(main, dummy, v_th, vdd, channels):
     overdrive = beta1 * (vdd + vin) - vin - v_th
     (f, c_ov_main), worst = least_squares(
         [-c_channel * overdrive / c_hold, -(vin + v_th) / c_hold],
-        main["released"] - vin - main["rel_dummy_step"], "main step")
+        released - vin - main["rel_dummy_step"], "main step")
     result["f"], result["c_ov_main"] = f, c_ov_main
     notes.append(f"main step residual {worst * 1e3:.3g} mV")
 
     # main p-well from vin to vss: its junction to vout and the constant feedthrough of rel_main
-    junction = junction_charge(main["released"], vin)
-    (release, well), worst = least_squares([1.0, -junction / c_hold], main["held"] - main["released"],
+    junction = junction_charge(released, vin)
+    (release, well), worst = least_squares([1.0, -junction / c_hold], held - released,
                                            "main p-well step")
     result["v_release"], result["c_well_main"] = release, well
     notes.append(f"main p-well step residual {worst * 1e3:.3g} mV")
@@ -387,9 +455,10 @@ def fit(main, dummy, v_th, vdd, channels):
     return {name: float(result[name]) for name in PARAMETERS}, notes
 
 
-def fit_records(main_raw, dummy_raw, threshold_raw, vdd):
+def fit_records(main_raw, dummy_raw, threshold_raw, vdd, netlist):
     v_th = read_threshold(read_raw(threshold_raw))
-    return fit(read_main(read_raw(main_raw), v_th), read_dummy(read_raw(dummy_raw)), v_th, vdd, drawn_channels())
+    return fit(read_main(read_raw(main_raw), v_th), read_dummy(read_raw(dummy_raw)), v_th, vdd, drawn_channels(),
+               mid_to_vout(netlist))
 
 
 def main(argv=None):
@@ -398,10 +467,11 @@ def main(argv=None):
     parser.add_argument("dummy_raw")
     parser.add_argument("threshold_raw")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--netlist", required=True)
     arguments = parser.parse_args(argv)
     try:
         parameters, notes = fit_records(arguments.main_raw, arguments.dummy_raw, arguments.threshold_raw,
-                                       arguments.vdd)
+                                       arguments.vdd, arguments.netlist)
     except MeasurementError as error:
         print(f"fit.py: error: {error}", file=sys.stderr)
         return 1

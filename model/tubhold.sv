@@ -19,10 +19,10 @@ module tubhold #(
     parameter real g_leak = 5.15117e-11,    // S, leakage growth with vout
     parameter real c_vin = 3.05636e-15,     // F, vin to vout coupling in hold
     // switches
-    parameter real c_channel = 1.74821e-14, // F, drawn W L Cox of the main switch
+    parameter real c_channel = 1.74821e-14, // F, drawn W L Cox of the inner device of the main pair
     parameter real c_dummy = 8.74106e-15,   // F, drawn W L Cox of the dummy
     parameter real v_th = 0.705197,         // V, threshold with the body at the source
-    parameter real f = 0.826301,            // share of the main channel charge that lands on vout
+    parameter real f = 0.826301,            // share of the inner channel charge that lands on vout
     parameter real c_ov_main = 4.7575e-15,  // F, main gate to vout, overlap and wiring
     parameter real c_ov_dummy = 6.25451e-15, // F, dummy gate to vout, both overlaps and wiring
     parameter real q_hold_edges = -5.07819e-15, // C, hld and hld_b edges onto vout
@@ -42,6 +42,12 @@ module tubhold #(
     parameter real c_well_dummy = 4.55182e-15, // F, dummy p-well junction to vout at zero bias
     parameter real v_release = 0.000815092, // V, step of the main p-well release at vin = 0
     parameter real v_rel_dummy = -0.000133601, // V, step left by rel_dummy's fall before the sample
+    // middle node of the pair, untied until hld ties it to vcopy
+    parameter real c_mid_vout = 2.0274e-15, // F, mid to vout, extracted
+    parameter real mid_offset = -0.03, // V, mid's step from the opening to rel_main, at vin = 0
+    parameter real mid_slope = -0.0136,     // that step's change per volt of vin
+    parameter real mid_release = 0.0,       // V, mid's step at the main p-well release, at vin = 0
+    parameter real mid_well = 0.0,          // mid's p-well junction at zero bias, per farad on mid
     parameter real grading = 0.8,           // junction grading, the kit's gate-edge mjswgs
     parameter real potential = 0.95578,     // V, junction potential, the kit's pbswgs
     // time steps of the model
@@ -69,7 +75,7 @@ module tubhold #(
                    * ($pow(1.0 + high / potential, 1.0 - grading) - $pow(1.0 + low / potential, 1.0 - grading));
     endfunction
 
-    real v_sampled, v_copy, g_main, g_track, rate, g_dummy, q_main, q_dummy, dummy_step, vin_last;
+    real v_sampled, v_copy, v_mid, g_main, g_track, rate, g_dummy, q_main, q_dummy, dummy_step, vin_last;
     real started, last, previous, overdrive, fraction;
     integer count;
     logic sampled, released, dummy_on;
@@ -77,6 +83,7 @@ module tubhold #(
     initial begin
         vout = 0.0;
         v_copy = 0.0;
+        v_mid = 0.0;
         vin_last = 0.0;
         sampled = 0;
         released = 0;
@@ -123,11 +130,13 @@ module tubhold #(
         end
     end
 
-    // sampling instant, equations 1 and 4 with the split fraction f, and rel_dummy's step
+    // sampling instant, equations 1 and 4 with the split fraction f, and rel_dummy's step;
+    // mid takes the rest of the pair's charge and passes its share on to vout
     task automatic open_switch;
         v_sampled = vout;
         q_main = f * c_channel * (g_track - v_sampled - v_th) + c_ov_main * (v_sampled + v_th);
-        vout = vout - q_main / c_hold + v_rel_dummy;
+        v_mid = v_sampled + mid_offset + mid_slope * v_sampled;
+        vout = vout - q_main / c_hold + v_rel_dummy + c_mid_vout * (v_mid - v_sampled) / c_hold;
         v_copy = vin + copy_offset + copy_slope * vin;
         sampled = 1;
     endtask
@@ -154,6 +163,9 @@ module tubhold #(
         if (rel_main === 1'b1 && sampled && !released) begin
             released = 1;
             vout = vout - c_well_main * junction(vout - v_sampled, vout) / c_hold + v_release;
+            previous = v_mid;
+            v_mid = v_mid - mid_well * junction(v_mid - v_sampled, v_mid) + mid_release;
+            vout = vout + c_mid_vout * (v_mid - previous) / c_hold;
         end
 
         // dummy on, equations 2 and 5: vcopy shares with the bottom plate, then the dummy's
@@ -166,6 +178,11 @@ module tubhold #(
                       + c_well_dummy * junction(vout - v_copy, vout) + q_hold_edges;
             dummy_step = q_dummy / c_hold;
             vout = vout + dummy_step;
+
+            // The middle-node switch closes with the dummy, and restoring mid to vcopy
+            // moves vout back through c_mid_vout.
+            vout = vout + c_mid_vout * (v_copy - v_mid) / c_hold;
+            v_mid = v_copy;
         end
 
         // dummy off gives its charge back

@@ -6,7 +6,7 @@ import sys
 
 from tubhold import MeasurementError, datasheet, figures
 from tubhold.generator import generator, pair_budgets
-from tubhold.probes import device_table
+from tubhold.probes import coupling, device_table
 from tubhold.raw import read_raw
 from tubhold.stress import stress
 from tubhold.terms import EDITS, table, terms
@@ -73,6 +73,8 @@ def _parser():
         command = commands.add_parser(name)
         command.add_argument("raw")
         command.add_argument("--periods", type=_periods, required=True, help="edge numbers, from 0")
+    command.add_argument("--hold-cap", type=_positive, help="C_H and its load, F: adds the hold-node leakage")
+    command.add_argument("--netlist", help="the deck that the run simulated: adds the core's vin to vout capacitance")
 
     command = commands.add_parser("startup")
     command.add_argument("raw")
@@ -162,7 +164,12 @@ def measure(arguments):
     if arguments.figure == "settling":
         return figures.settling(record, arguments.periods)
     if arguments.figure == "droop":
-        return figures.droop(record, arguments.periods)
+        result = figures.droop(record, arguments.periods, arguments.hold_cap)
+        if arguments.netlist:
+            farads, count = coupling(arguments.netlist, "core", "vin", "vout")
+            result.figures.append(("vin_vout_ff", farads * 1e15))
+            result.notes.append(f"vin to vout in core: {count} capacitors in {arguments.netlist}")
+        return result
     if arguments.figure == "startup":
         return figures.startup(record, arguments.tolerance_mv, arguments.min_after)
     devices = device_table(arguments.netlist, arguments.instance)

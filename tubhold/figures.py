@@ -186,7 +186,11 @@ def settling(record, periods):
     return result
 
 
-def droop(record, periods):
+# leakage window of the droop bench, after vin's step and the middle node's restore
+LEAK_START = 30e-9
+
+
+def droop(record, periods, hold_cap=None):
     falling = edges(record, "clk_src", rising=False)
     starts = chosen_edges(record, falling, periods, "falling")
     early = value_at(record, "vout", starts + HOLD_DELAY)
@@ -201,6 +205,14 @@ def droop(record, periods):
     result.notes.append(
         f"worst after falling edge {periods[worst]} at {starts[worst]:.6g} s, held {early[worst]:.4f} V"
     )
+
+    # hold-node leakage, from vout's slope once vin's step has passed
+    if hold_cap is not None:
+        if not hold_cap > 0:
+            raise MeasurementError(f"the hold capacitance must be positive, not {hold_cap} F")
+        settled = value_at(record, "vout", starts + LEAK_START)
+        currents = np.abs(late - settled) * hold_cap / (DROOP_END - LEAK_START)
+        result.figures.append(("leakage_na", float(currents.max() * 1e9)))
     return result
 
 

@@ -1,5 +1,7 @@
-"""Device table of the stress bench, from the netlist that the run simulated."""
+"""Device table of the stress bench, and wiring capacitance between two nets, from the netlist that
+the run simulated."""
 
+import re
 from pathlib import Path
 
 from tubhold import MeasurementError
@@ -28,6 +30,7 @@ class Subcircuit:
         self.ports = ports
         self.source = source
         self.elements = []
+        self.capacitors = []
 
 
 def _logical_lines(path, text):
@@ -145,6 +148,8 @@ def read_netlist(path, library, globals_, top, seen=None):
         elif current is not None:
             if keyword[0] in "xm":
                 current.elements.append((where, tokens))
+            elif keyword[0] == "c":
+                current.capacitors.append((where, tokens))
         elif keyword[0] == "x":
             top.elements.append((where, tokens))
     if current is not None:
@@ -242,3 +247,40 @@ def device_table(deck, instance):
             raise MeasurementError(f"{model} contains no 1.8 V MOSFET")
         return rows
     raise MeasurementError(f"{deck}: no instance {instance} at the top level")
+
+
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[afpnumkgt])?[a-z]*$")
+SCALE = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text, where):
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise MeasurementError(f"{where}: {text!r} is not a number")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def coupling(deck, cell, first, second):
+    """(farads, count) of the plain capacitors between two nets of one subcircuit of the deck.
+
+    The subcircuit must carry wiring capacitance at all, so that a schematic never reads as a
+    coupling of zero.
+    """
+    library = {}
+    read_netlist(deck, library, set(), Subcircuit("", [], str(deck)))
+    cell, first, second = cell.lower(), first.lower(), second.lower()
+    if cell not in library:
+        raise MeasurementError(f"{deck}: no subcircuit {cell}")
+    subcircuit = library[cell]
+    if not subcircuit.capacitors:
+        raise MeasurementError(f"{subcircuit.source}: {cell} carries no wiring capacitance, so it is not an extraction")
+    total, count = 0.0, 0
+    for where, tokens in subcircuit.capacitors:
+        fields = _positional(tokens)
+        if len(fields) < 4:
+            raise MeasurementError(f"{where}: capacitor {fields[0]} needs two nodes and a value")
+        if {fields[1], fields[2]} == {first, second}:
+            total += spice_number(fields[3], where)
+            count += 1
+    return total, count

@@ -45,11 +45,11 @@ vsrc vin_src 0 pwl(0 0.9
 * known charge for the hold capacitance: 10 fC into vout in the first hold, 120 to 130 ns
 iprobe 0 vout pwl(0 0 120n 0 120.1n 1u 130n 1u 130.1n 0)
 
-.save v(clk_src) v(vin_src) v(vout) v(rel_main) v(xcore.g_main) v(xcore.vcopy)
+.save v(clk_src) v(vin_src) v(vout) v(rel_main) v(xcore.g_main) v(xcore.vcopy) v(xcore.mid)
 .tran 0.5n 2150n
 
 .control
 run
-write main.raw v(clk_src) v(vin_src) v(vout) v(rel_main) v(xcore.g_main) v(xcore.vcopy)
+write main.raw v(clk_src) v(vin_src) v(vout) v(rel_main) v(xcore.g_main) v(xcore.vcopy) v(xcore.mid)
 .endc
 .end
