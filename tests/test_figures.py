@@ -226,3 +226,27 @@ def test_startup_needs_an_enable_edge(tmp_path):
     del columns["en_src"]
     with pytest.raises(MeasurementError, match="en_src"):
         figures.startup(record(tmp_path, columns), 20, 5)
+
+
+# hold leakage, from the slope between 30 and 108 ns of hold
+
+
+@pytest.mark.parametrize("slopes", [(2e4, -6e4), (-6e4, 2e4)])
+def test_leakage_takes_the_steepest_hold(tmp_path, slopes):
+    columns = synthetic.bench([0.1, 1.7, 0.1], slopes=[1e6, slopes[0], slopes[1]])
+    result = figures.droop(record(tmp_path, columns), [1, 2], hold_cap=1e-12)
+    # 60 kV/s on 1 pF is 60 nA; the unused first hold's 1 MV/s would read 1000 nA
+    assert figure(result, "leakage_na") == pytest.approx(60.0, rel=1e-6)
+    doubled = figures.droop(record(tmp_path, columns), [1, 2], hold_cap=2e-12)
+    assert figure(doubled, "leakage_na") == pytest.approx(120.0, rel=1e-6)
+
+
+def test_leakage_needs_a_positive_cap(tmp_path):
+    columns = synthetic.bench([0.1, 1.7])
+    with pytest.raises(MeasurementError, match="must be positive"):
+        figures.droop(record(tmp_path, columns), [1], hold_cap=0.0)
+
+
+def test_droop_without_cap_has_no_leakage(tmp_path):
+    columns = synthetic.bench([0.1, 1.7])
+    assert "leakage_na" not in dict(figures.droop(record(tmp_path, columns), [1]).figures)

@@ -111,3 +111,70 @@ def test_no_edges_left(tmp_path):
         generator(bench_record, VDD, skip=5)
     with pytest.raises(MeasurementError, match="must be positive"):
         generator(bench_record, 0.0, skip=1)
+
+
+# the pair's budgets: Ron from a test current in track, and mid against vcopy in hold
+
+from tubhold.generator import pair_budgets  # noqa: E402
+
+CURRENT = 100e-6
+RESISTANCES = [500.0, 210.0, 230.0, 220.0]
+MID_OFFSETS = [0.05, 0.001, -0.003, 0.002]
+
+
+def pair_columns(resistances=RESISTANCES, offsets=MID_OFFSETS):
+    columns = columns_of(EDGES)
+    time = columns["time"]
+    # vin stands 1 mV above vout throughout, and the current's drop comes on top in its window
+    drop = np.full_like(time, 1e-3)
+    mid = columns["xdut.xcore.vcopy"].copy()
+    for period, (resistance, offset) in enumerate(zip(resistances, offsets)):
+        edge = synthetic.falling(period)
+        window = np.interp(time, [edge - 50e-9, edge - 49.8e-9, edge - 28.2e-9, edge - 28e-9], [0, 1, 1, 0])
+        drop += CURRENT * resistance * window
+        mid += offset * ((time >= edge) & (time < synthetic.rising(period + 1)))
+    columns["vin"] = columns["vout"] + drop
+    columns["xdut.xcore.mid"] = mid
+    return columns
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pair_known_answer(tmp_path, reverse):
+    resistances = [RESISTANCES[0]] + (RESISTANCES[1:][::-1] if reverse else RESISTANCES[1:])
+    offsets = [MID_OFFSETS[0]] + (MID_OFFSETS[1:][::-1] if reverse else MID_OFFSETS[1:])
+    values = dict(pair_budgets(record(tmp_path, pair_columns(resistances, offsets)), 1, CURRENT, 1e-12).figures)
+    # levels 0.1, 1.7 and 0.9 V after the warm-up
+    assert values["ron_low_ohm"] == pytest.approx(resistances[1], rel=1e-6)
+    assert values["ron_high_ohm"] == pytest.approx(resistances[2], rel=1e-6)
+    assert values["ron_term_ps"] == pytest.approx(20.0, rel=1e-6)
+    assert values["mid_offset_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_pair_figures_scale_with_current_and_cap(tmp_path):
+    bench_record = record(tmp_path, pair_columns())
+    values = dict(pair_budgets(bench_record, 1, 2 * CURRENT, 2e-12).figures)
+    assert values["ron_low_ohm"] == pytest.approx(105.0, rel=1e-6)
+    assert values["ron_term_ps"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_pair_without_current_step_fails(tmp_path):
+    columns = pair_columns()
+    columns["vin"] = columns["vout"] + 1e-3
+    with pytest.raises(MeasurementError, match="does not grow with the test current"):
+        pair_budgets(record(tmp_path, columns), 1, CURRENT, 1e-12)
+
+
+@pytest.mark.parametrize("name", ["vin", "xdut.xcore.mid"])
+def test_pair_missing_vector(tmp_path, name):
+    columns = pair_columns()
+    del columns[name]
+    with pytest.raises(MeasurementError, match=f"'{name}' is not in the file"):
+        pair_budgets(record(tmp_path, columns), 1, CURRENT, 1e-12)
+
+
+def test_pair_bad_arguments(tmp_path):
+    bench_record = record(tmp_path, pair_columns())
+    with pytest.raises(MeasurementError, match="test current must be positive"):
+        pair_budgets(bench_record, 1, 0.0, 1e-12)
+    with pytest.raises(MeasurementError, match="hold capacitance must be positive"):
+        pair_budgets(bench_record, 1, CURRENT, -1e-12)
