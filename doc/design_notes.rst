@@ -343,6 +343,107 @@ about 1.2 fF by themselves, and a vss shield between them needs strips more than
 The row stays on the pending list with three recorded attempts, the best 3.0 fF drawn
 (3.8 to 4.9 mV).
 
+4. The series pair, adopted after a third review of the plan, which took the Ron budget from the
+   THD row (250 ohm at slow_cold) instead of the old 60 ohm. The outer device (vin to mid) and
+   the inner device (mid to vout) are 8 um each, a 2 um switch gated by g_dummy in the dummy's
+   p-well ties mid to vcopy in hold, and the dummy is 4 um. The row runs vout, mid, vin, mid,
+   vout and so on, so no vin strip faces vout. Droop on the extracted core is now 0.16 mV at
+   fast_hot and the core's vin-to-vout capacitance 0.062 fF (``signoff sim signoff/tubhold.toml
+   droop --corner fast_hot``, 2026-12-25). The row is met and off the pending list.
+
+Drawing the pair without vin facing vout
+----------------------------------------
+
+The first drawing of the pair's row extracted with 0.159 fF from vin to vout against the
+0.1 fF budget. Copies of Magic's flat GDS with single shapes cut away (so that a piece of vin
+became a net of its own) and extracted again with the same Magic script split it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece
+     - To vout
+     - Fix
+   * - vin's met1 bar under the row, 0.53 um below the ends of the vout strips
+     - about 0.075 fF
+     - the mid strips run down to a met1 bar of their own under the whole row, and vin crosses it on met2 to its bar further down
+   * - the leftmost vin strip's met2 crossing, against vout's pin 0.9 um and later 3.5 um away
+     - 0.050 fF, then 0.015 fF
+     - vout's pin moved 3 um left of the row, and the vdd metal of the ring taken up between them as a shield
+   * - the main p-well switch's vin strip, facing the row's last vout strip across 1 um
+     - 0.055 fF, then 0.025 fF
+     - a mid stub between them, and the well switch moved 2.4 um from the row
+   * - each vin strip of the row itself, through its neighbours
+     - 0.0094 fF each
+     - none; four strips give 0.038 fF
+
+Magic couples met2 to met2 over several um, which is why a pin 3.5 um away still counted.
+The drawn core now carries 0.062 fF (``make layout``, the extracted netlist). Raising the rows
+by 0.35 um in taller p-well holes made room for the two bars under the pair. A narrower row
+(6 um devices) once left C_H's top-plate exit beyond the vout bar, which the layout script
+refuses, and the wider well-switch gap made it fit.
+
+Constant pedestal of the pair
+-----------------------------
+
+With the pair at 8 um each and a 4 um dummy, the extracted pedestal variation was 0.11 mV at
+fast_hot but the constant was -9.2 mV against its 8 mV budget (``signoff sim ... pedestal
+--corner fast_hot``, extracted core, on each of the trials below). The dummy is held to half
+the inner device by the junction rule, so the widths were tried first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Constant at fast_hot
+     - Variation at fast_hot
+     - Ron at slow_cold
+   * - outer 8 um, inner 8 um, dummy 4 um
+     - -9.2 mV
+     - 0.11 mV
+     - 218 ohm
+   * - outer 8 um, inner 6 um, dummy 3 um
+     - -8.0 mV
+     - 0.08 mV
+     - about 254 ohm, scaled from the 6 um pair (not run)
+   * - outer 8 um, inner 6 um, dummy 4 um (junctions unbalanced)
+     - -4.4 mV
+     - 1.73 mV
+     -
+   * - outer 10 um, inner 6 um, dummy 3 um
+     - -8.5 mV
+     - 0.07 mV
+     -
+   * - outer 6 um, inner 6 um, dummy 3 um
+     - -7.5 mV
+     - 0.10 mV
+     - 285 to 291 ohm
+   * - outer and inner 8 um, dummy 4 um, 0.41 pF on mid
+     - -4.7 mV
+     - 0.09 mV
+     - 215 to 220 ohm
+
+A wider outer device made the constant worse, so the charge that the pair leaves on mid was
+reaching vout through the inner device while it still conducted, mid being only about 20 fF.
+A capacitor on mid keeps that charge there until the tie restores mid from vcopy. Added to the
+extracted netlist by hand, 50 fF moved the 6 um pair from -7.5 to -6.3 mV and 200 fF to -4.7 mV;
+on the 8 um pair 200 fF gave -6.0 mV and 400 fF -4.6 mV. Two MIM units (0.41 pF) now sit beside
+C_H with their bottom plate on mid. The extra finger on the dummy shows the junction rule at
+work: 8 gate edges on vout against the inner device's 6 left 1.7 mV of variation.
+
+Sampling-instant spread at slow_cold
+------------------------------------
+
+The spread is 51 ps at slow_cold with the pair (pedestal bench, extracted core, 2026-12-25),
+against its 20 ps budget. g_main first sags by 50 mV over about 1.4 ns after the clk edge,
+which starts 26 ps earlier at vin = 1.7 V than at 0.1 V (1413 against 1439 ps), and then falls
+as a ramp, which takes 25 ps less from that point to the crossing at the top of the range.
+The ramp's slope at the crossing is 6.1 V/ns at 0.1 V, 6.5 V/ns at 0.3 V and 6.9 V/ns from
+0.5 V up, so the pull-down leaving saturation near the low inputs' turn-off level accounts for
+about 7 ps of it, at the bottom of the range. The rest is spread evenly over the range. At
+fast_hot the slope runs from 9.1 V/ns at 0.1 V to 12.3 V/ns above 1.1 V, where the saturation
+effect is the larger part. The spread stays on the pending list.
+
 Operating point at slow_cold
 ----------------------------
 

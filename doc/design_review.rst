@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The numbers in the cases are the reviewers' hand estimates from the kit's model cards, not simulations. Cases C1 to C3 come from a second reading of the plan and the specification, also with no simulation; C2 and C3 were then run in the benches named in their rows, and C1 by the flow and the routed macro's own configuration. Rows R1 to R5 and G come from a review of the plan for the drawn core, the routed clock macro and the model fit; R1 was measured with a probe deck before it was fixed, and each is now covered by the run named in its row. Rows D1 to D6 come from a review of a proposed change for the droop row, a series main switch with its middle node held on vcopy in hold, by a reviewer who had the specification, the plan and the proposal with its schematic trial; the numbers are from single-device and small-circuit probe decks of the kit's models at ss, -40 C, 1.62 V, tt and ff, 85 C, 1.98 V. The change was not adopted. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
+The plan in tubhold architecture was reviewed before any circuit was designed, by reviewers who had only the tubhold specification and the plan. Each finding came with a worked case that fails, and the plan was changed for all of them with no limit eased. The numbers in the cases are the reviewers' hand estimates from the kit's model cards, not simulations. Cases C1 to C3 come from a second reading of the plan and the specification, also with no simulation; C2 and C3 were then run in the benches named in their rows, and C1 by the flow and the routed macro's own configuration. Rows R1 to R5 and G come from a review of the plan for the drawn core, the routed clock macro and the model fit; R1 was measured with a probe deck before it was fixed, and each is now covered by the run named in its row. Rows D1 to D6 come from a review of a proposed change for the droop row, a series main switch with its middle node held on vcopy in hold, by a reviewer who had the specification, the plan and the proposal with its schematic trial; the numbers are from single-device and small-circuit probe decks of the kit's models at ss, -40 C, 1.62 V, tt and ff, 85 C, 1.98 V. The change was not adopted then. Rows S1 to S5 come from a third review, of the same pair sized against a Ron budget taken from the THD row (250 ohm at slow_cold) and of the plan for device stress, by a reviewer who had the specification, the changed plan and the landed tree, with hand estimates and no simulation; the pair was adopted with the fixes in those rows. The benches named below run at tt, slow_cold and fast_hot under the sign-off command unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - C2. A droop bench that steps vin before the 8 ns reference hides vin-to-vout coupling (1 fF moves vout by 1.6 mV for a full-scale step)
      - serious
      - The droop bench holds vin at the sampled level and steps it to the other end of the range 10 ns after the falling clk edge, in both directions. The row then sees coupling and leakage together.
-     - droop. On the extracted core it sees 3.0 fF from vin to vout and misses (3.8 to 4.9 mV, CI's run on this tree), on the pending list. The series switch that would isolate vout was reviewed and not adopted (D1 to D6).
+     - droop, which also prints the core's vin-to-vout capacitance from the netlist that it simulated, held to 0.1 fF by the project row ``hold_isolation``. With the single switch it saw 3.0 fF and missed (3.8 to 4.9 mV); with the series pair (S1 to S5) the core carries 0.062 fF and droop is 0.16 mV at fast_hot (``signoff sim signoff/tubhold.toml droop --corner fast_hot``, extracted core, 2026-12-25).
    * - C3. The p-well forward bias was checked only at 1.98 V, where it cannot appear (at 1.62 V with vin = 1.7 V it is +0.08 V), and startup raised en at 90% of vdd, against the operating rule at slow_cold
      - moderate
      - stress also runs at 1.62 V, and the project row ``pwell_forward`` fails a forward bias above 0.3 V at both supplies. startup ramps vdd in 1 us and raises en at 1.05 us, after vdd has reached its final value.
@@ -86,7 +86,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - R1. A disable released the wells while the channel still conducted: en falling in mid-track put 2.27 V from the main switch's gate to its body and drew about 0.9 mA from vin (tt, 1.98 V, vin at 1.7 V), and in mid-hold drained vcopy by 180 mV
      - serious
      - Each release waits for the delayed feedback of its own phase (keep_main, keep_dummy in clock_phases), so a disable keeps a clk edge's order, and the dummy's bottom-plate pull-down is clocked by rel_dummy.
-     - stress, which drops en in mid-track with vin at 1.7 V and in mid-hold with vcopy at 1.7 V and prints ``disable_source_ua`` (236 uA at tt, 1.98 V, extracted core and routed macro, CI's run on this tree; on the schematic the 221 uA of a disable equalled an ordinary sampling edge's, design notes) and ``disable_vcopy_drop_mv`` (28 mV, the same run).
+     - stress, which drops en in mid-track with vin at 1.7 V and in mid-hold with vcopy at 1.7 V and prints ``disable_source_ua`` (236 uA at tt, 1.98 V, extracted core and routed macro, CI's run on this tree; on the schematic the 221 uA of a disable equalled an ordinary sampling edge's, design notes) and ``disable_vcopy_drop_mv`` (28 mV, the same run). Closed: on the landed single switch a disable in mid-track pulled on vin exactly as a normal sampling edge does, 23.6 mV at tt and 1.98 V, measured both ways.
    * - R2. The kit's Verilog models of the delay, NAND, AND and inverter cells have no delay, so in Icarus the chain is 0 ns, the gap check fails on the correct logic and the feedback fault changes nothing
      - serious
      - The logic bench compiles with -gspecify, annotates the SDF that OpenSTA writes for the routed macro at the slow and the fast corner, and takes each gap limit from the four delay cells' annotated delays in that SDF.
@@ -131,3 +131,23 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
      - minor
      - Not adopted with the change. Any later isolation of vout must split the droop row between coupling and leakage from measured figures.
      - droop, whose bench with vin kept at the level gives 0.04 mV or less (``make droop-levels``, extracted core).
+   * - S1. The model's main block run holds hld low, so g_dummy never ties mid to vcopy. When rel_main pulls the main p-well to vss, mid falls through its junction (0.53 V at 1.7 V) and the inner device carries 0.75 mV of it onto vout, which the IP's tie would undo, so the fitted step is about 0.7 mV too steep
+     - serious
+     - The main block run saves v(mid), the fit takes mid's excursion after the inner device opens times the extracted mid-to-vout capacitance out of the step, and model/tubhold.sv carries the middle node and its restore charge as terms of their own.
+     - model (model_agreement and the project row model_variation at every corner, extracted core).
+   * - S2. vout - vcopy is the copy error plus the copy loss (37 to 46 mV at 1.7 V), so mid could not sit within 20 mV of vout as the plan first asked
+     - moderate
+     - mid must be within 2 mV of vcopy by the held sample, and the offset's cost and the restore charge are counted in the slope balance and in epsilon.
+     - pedestal, which prints ``mid_offset_mv`` (0.003 mV or less at every corner, ``signoff sim signoff/tubhold.toml pedestal``, extracted core, 2026-12-25).
+   * - S3. Only part of the proposed width range works: two 5 um devices are 272 to 308 ohm at slow_cold, and at 10 um the constant pedestal scales to -7.5 to -9.6 mV against the 8 mV budget
+     - moderate
+     - Start at 6 to 8 um, the junction rule setting the dummy's width. On the extracted core 8 um devices with a 4 um dummy gave -9.2 mV at fast_hot, and a 0.41 pF capacitor on mid brought it to -4.7 mV (design notes, Constant pedestal of the pair).
+     - pedestal at three corners (constant and variation), which also prints the pair's Ron at 0.1 and 1.7 V (``ron_low_ohm``, ``ron_high_ohm``): 215 and 220 ohm at slow_cold (the same runs).
+   * - S4. The relaxed Ron spends a delay budget that is already overdrawn: a 61 ps spread at slow_cold plus about 27 ps of Ron term is near 89 ps against 45 ps, though THD is still estimated near -69 dB there
+     - moderate
+     - The pair is sized against the THD budget of -66 dB at slow_cold, and the spread's cause is read so that it can be brought to its own 20 ps.
+     - thd at three corners, and pedestal, which prints ``ron_term_ps``, ``sample_spread_ps`` and their sum ``delay_ps`` (57 ps at slow_cold, 45 ps at tt, 40 ps at fast_hot, the same runs; on the pending list). The spread's cause at slow_cold is in the design notes.
+   * - S5. The clock cures leave cells over 2.1 V: the keep gates take the falling feedback on B, the input buffers and AND gates fall under no cure, and long inverter chains would switch about 1 pF a period
+     - moderate
+     - The input-order rule for every nand2, buf_2 and and2_4 for the buffers and gates, and inverter chains sized to the 0.5 ns gap at fast_hot.
+     - stress, with the worst pair printed per block, and the clock macro's gap rows. Not built yet: the stress row stays on the pending list.
