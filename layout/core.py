@@ -737,7 +737,8 @@ def draw_switches(drawing, x, y):
 
     The three switches are rows of one 1 um finger, each in its own hole of one deep
     n-well (main, dummy, copy from the left), and C_H sits above them with its exits
-    facing down onto vout. The middle-node switch shares the dummy's well-switch row.
+    facing down onto vout. The middle-node switch shares the dummy's well-switch row, and the
+    middle-node cap sits beside C_H.
     """
     # sizes, from cells/switch_pair.sp and the copy switch of cells/bootstrap_dummy.sp
     FINGER = 1.0
@@ -746,8 +747,8 @@ def draw_switches(drawing, x, y):
     WELL_SWITCH = 1.0
     HOLD_UNITS = 5
     MID_UNITS = 2
-    # The output bar sits 0.7 above the poly bar of its row rather than 0.3: the main row's
-    # bar is twice the dummy's length, and what it couples to g_main lands on vout unmatched.
+    # The output bar sits 0.7 above the poly bar of its row rather than 0.3: the pair's row is
+    # four times the dummy's length, and what its bar couples to g_main lands on vout unmatched.
     OUTPUT_GAP = 0.7
 
     # The pair's row runs vout, mid, vin, mid, vout ... vout, so every vin strip faces mid and
@@ -765,7 +766,7 @@ def draw_switches(drawing, x, y):
     # wells, the n-well ring 4.5 inside the box on both sides
     pitch = STRIP + DEVICES["nfet_01v8"][0]
     inset = 0.6
-    # The pair's well switch sits 2.0 from the row, with a shield between, because its vin
+    # The pair's well switch sits 2.4 from the row, with a shield between, because its vin
     # strip would face the row's last vout strip.
     def spacing(nets):
         return 2.4 if "mid" in nets else 1.0
@@ -882,13 +883,13 @@ def draw_switches(drawing, x, y):
     line = pin("vcopy", tie.center().x - 0.13, out.top, 0.26)
     box(drawing, "met2", line.left, out.bottom, copy["output"].right, out.top)
 
-    # middle node, on met3 across the pair's row and the dummy's, to its switch's strip
+    # middle node, on met3 across the pair's row and the dummy's to its switch's strip, and on
+    # to its cap below
     mids = [strip["met1"] for strip in main["strips"] + dummy["well"]["strips"] if strip["net"] == "mid"]
     for met1 in mids:
         centre = met1.center().x
         via_stack(drawing, db.DBox(centre - 0.165, met1.bottom, centre + 0.165, met1.top), "met1", "met3")
     middle = mids[0].center().y
-    box(drawing, "met3", mids[0].center().x - 0.165, middle - 0.25, mids[-1].center().x + 0.165, middle + 0.25)
 
     # hold cap above, its top plate dropped onto vout and its plates on vss
     hold_cap = mim_array_below(drawing, x, out.top + 0.5, HOLD_UNITS, 1)
@@ -906,8 +907,7 @@ def draw_switches(drawing, x, y):
         outline.bottom + 0.5)
 
     # middle-node cap beside C_H, its ring merged with C_H's on vss. Its bottom plate is mid,
-    # reached by the middle node's met3 bar, and a met4 bar across its door puts the top plate
-    # on the ring.
+    # on the middle node's met3 bar, and a met4 bar across its door puts the top plate on the ring.
     mid_cap = mim_array_below(drawing, outline.right, out.top + 0.5, MID_UNITS, 1, dummy=2.0)
     mid_plate, mid_sheet = mid_cap["bottom"], mid_cap["top"]
     box(drawing, "met3", mids[0].center().x - 0.165, middle - 0.25, mid_plate.right, middle + 0.25)
