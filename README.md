@@ -2,10 +2,12 @@
 
 tubhold is a rail-to-rail bootstrapped track-and-hold in SKY130 at 1.8 V. It is the sampling
 front end of a 10-bit SAR ADC at 5 MS/s in a wearable ECG and PPG chip, and it samples the
-input onto a 1 pF MIM capacitor through a thin-oxide NMOS whose gate is lifted to VDD + vin
-while tracking. A half-width dummy on the hold node is driven by a second bootstrap generator
-whose input is a copy of the sampled voltage, so the dummy takes back the main switch's
-channel charge and gate feedthrough at every input level. This is the clock-boost,
+input onto a 1 pF MIM capacitor through a series pair of thin-oxide NMOS whose common gate is
+lifted to VDD + vin while tracking. In hold the pair's middle node is tied to the sampled
+copy, so the input, which keeps moving while the SAR converts, has no path into the hold node
+through the switch's own coupling. A half-width dummy on the hold node is driven by a second
+bootstrap generator whose input is that copy, so the dummy takes back the pair's channel
+charge and gate feedthrough at every input level. This is the clock-boost,
 input-tracking switch with its dummy of Tanno et al., "Low-Voltage, Low-Distortion and
 Rail-to-Rail CMOS Sample and Hold Circuit" (section 2), carried to a 2.1 V device rule with
 switched p-wells.
@@ -17,9 +19,9 @@ switched p-wells.
             +--------------+                            ^ vin               | copy gate     v
                |  |  hld, hld_b, rel_main    +-----------------+            |   +------------------------+       +-----------------+
                |  +------------------------->| bootstrap_dummy |<-----------+   | switch_pair            | vout  | comparator_pair |
-               |                            |  copy cap C_C   |--------------->|  main switch vin->vout |------>|  (bench load)   |
-               |      rel_main, rel_dummy   |  boost cap C_B2 | g_dummy, vcopy |  dummy W/2 on vout     |       +-----------------+
-               +--------------------------->+-----------------+                |  hold cap C_H          |
+               |                            |  copy cap C_C   |--------------->|  pair vin->mid->vout   |------>|  (bench load)   |
+               |      rel_main, rel_dummy   |  boost cap C_B2 | g_dummy, vcopy |  mid on vcopy in hold  |       +-----------------+
+               +--------------------------->+-----------------+                |  dummy on vout, C_H    |
                                                     ^ vin                      +------------------------+
 ```
 
@@ -27,10 +29,10 @@ The core, drawn by `layout/core.py` and extracted (`make layout`, then `make pic
 
 ![core layout](doc/core.png)
 
-From the left: the main generator with C_B1 (15 units) above it, the switch block (main
-switch, half-width dummy and copy switch in one deep n-well, C_H above), and the dummy
-generator with C_C (30 units) and C_B2 (20 units). The met1 channel along the bottom joins
-the blocks and carries the ports.
+From the left: the main generator with C_B1 (15 units) above it, the switch block (the main
+pair's row, the half-width dummy with the middle-node switch, and the copy switch in one deep
+n-well, with C_H and the middle-node cap above), and the dummy generator with C_C (30 units)
+and C_B2 (20 units). The met1 channel along the bottom joins the blocks and carries the ports.
 
 ## Results
 
@@ -140,13 +142,14 @@ configuration, and every bench of `signoff/tubhold.toml` simulates both drawn ce
 extracted. `signoff/tubhold.toml` also holds the behavioural model's bench (`model`, which
 fits the model from block runs of the extracted core and compares its pedestal with the
 transistors' at each corner), the logic bench (`logic`, the RTL and the model in Icarus with
-the routed macro's delays), the flow (`flow`) and two more planted faults: C_C shrunk
-tenfold, aimed at the model's own pedestal variation, and the NAND feedback taken before the
+the routed macro's delays), the flow (`flow`) and three more planted faults: the middle node
+tied to vss in hold, as a textbook T-switch does, aimed at the pedestal variation; C_C shrunk
+tenfold, aimed at the model's own pedestal variation; and the NAND feedback taken before the
 delay cells, aimed at the logic bench.
 
 The benches simulate Magic's extraction of the core with one correction. For a transistor
 whose source and drain are one net (the dummy), Magic gives one finger a source junction as
-large as the whole vout diffusion of the main switch and the dummy together, and the other
+large as the whole vout diffusion of the main pair and the dummy together, and the other
 fingers none. `layout/extracted.py` gives each such finger's source the junction of its own
 drain, as the symmetric row draws it, and changes nothing else; both configurations name the
 result as the core's `extracted` netlist, which signoff checks against the schematic and
@@ -208,13 +211,15 @@ time. A bench can be run alone while designing, for example
 At the falling clk edge trk_b rises and pulls g_bi, the gate of the bottom-plate input device
 of the main generator, to ground. The bottom plate is then cut from vin before anything moves.
 One delay cell later smp_b turns on the 5 V g_main pull-down, and g_main falls as a ramp,
-dragging the floating boost capacitor down with it. The main switch and the copy switch open
-together (the sampling instant, 1.70 ns after the clk edge at tt in the pedestal bench of the
+dragging the floating boost capacitor down with it. Both devices of the main pair and the copy
+switch open together (the sampling instant, 1.70 ns after the clk edge at tt in the pedestal bench of the
 CI run named under Results, extracted core). After the non-overlap
 gap rel_main returns the main and copy p-wells to vss, and hld lifts the dummy's p-well to
-vcopy and its gate to VDD + vcopy. At the rising clk edge the order is reversed: the dummy is
-released first, then the main generator boosts g_main to VDD + vin and the main p-well follows
-vin.
+vcopy and its gate to VDD + vcopy. The same gate turns on the middle-node switch, which ties
+the pair's middle node (with its 0.41 pF cap) to vcopy, so a step on vin during the hold
+reaches only nodes that C_C holds. At the rising clk edge the order is reversed: the dummy and
+the middle node are released first, then the main generator boosts g_main to VDD + vin and the
+main p-well follows vin.
 
 ## Folder layout
 
