@@ -17,7 +17,7 @@ dummy, whatever order the cells raise them in.
 Operation
 ---------
 
-While the main switch conducts, vout follows vin through the track time constant ``tau``
+While the main pair conducts, vout follows vin through the track time constant ``tau``
 (steps of ``t_track``, 50 ps). When trk falls, g_main holds its track level
 beta1 (VDD + vin) for ``t_fall`` and then falls as a ramp whose slope grows with the level at
 which it will cross vin + V_TH:
@@ -26,21 +26,30 @@ which it will cross vin + V_TH:
 
    \frac{dg_{main}}{dt} = -(S_0 + S_1 (v_{in} + V_{TH}))
 
-The model steps this fall every ``t_edge`` (2 ps), and the switch opens where g_main crosses
+The model steps this fall every ``t_edge`` (2 ps), and the pair opens where g_main crosses
 vin + V_TH. The sample is vout at that instant, found between the last two steps, so a low
 input, whose crossing comes on the slower part of the fall, is sampled later than a high one,
 as in the circuit. We then write the paper's channel charge (the reference paper, Tanno et al.,
 "Low-Voltage, Low-Distortion and Rail-to-Rail CMOS Sample and Hold Circuit", section 2,
-equation 1) with the measured split fraction f in place of its half, its feedthrough
-(equation 4) as the overlap below the turn-off level, and the step that rel_dummy's fall has
-left on vout while the switch still conducted:
+equation 1) for the inner device with the measured split fraction f in place of its half, its
+feedthrough (equation 4) as the overlap below the turn-off level, and the step that rel_dummy's
+fall has left on vout while the pair still conducted:
 
 .. math::
 
    \Delta v_{out} = -\frac{f\,C_{ch}(g_{track} - v_{s} - V_{TH}) + C_{ov,main}(v_{s} + V_{TH})}{C_{hold}} + V_{rel,dummy}
 
-The copy is left at ``vcopy = vin + copy_offset + copy_slope vin``. When rel_main rises the main
-p-well goes from vin to vss. Its junction to vout follows the gate-edge grading of the kit's
+The copy is left at ``vcopy = vin + copy_offset + copy_slope vin``.
+
+The pair's middle node starts at the sample and takes the rest of the pair's charge. Every
+later move of mid reaches vout through ``c_mid_vout``, the extracted mid-to-vout capacitance
+(2.03 fF, mostly the facing mid and vout strips of the row):
+
+.. math::
+
+   v_{mid} = v_{s} + M_0 + M_1 v_{s}, \qquad \Delta v_{out} = \frac{C_{mid,vout}\,\Delta v_{mid}}{C_{hold}}
+
+When rel_main rises the main p-well goes from vin to vss. Its junction to vout follows the gate-edge grading of the kit's
 nfet_01v8 cards at L = 0.15 um (m = 0.8, phi = 0.956 V), and the release edge adds its own
 feedthrough:
 
@@ -49,17 +58,31 @@ feedthrough:
    \Delta v_{out} = -\frac{C_{well,main}\,J(v_{out} - v_{in}, v_{out})}{C_{hold}} + V_{release},
    \qquad J(a, b) = \frac{\phi}{1-m}\left[(1 + b/\phi)^{1-m} - (1 + a/\phi)^{1-m}\right]
 
-When hld rises the dummy generator's bottom plate shares vcopy, the dummy's gate goes to
+mid falls with the same well through its own junction, ``mid_well`` per farad on mid, and the
+edge's feedthrough ``mid_release``:
+
+.. math::
+
+   \Delta v_{mid} = -k_{mid}\,J(v_{mid} - v_{in}, v_{mid}) + V_{mid,release}
+
+When hld rises the dummy generator's bottom plate shares vcopy, and so does mid, which the
+middle-node switch ties to vcopy with the same gate. The dummy's gate goes to
 beta2 (VDD + vcopy), and the dummy (both ends on vout) takes its whole channel charge from vout
 (equation 2), with its overlaps (equation 5), its p-well going from vss to vcopy, and the
 constant charge of the hld and hld_b edges:
 
 .. math::
 
-   v_{copy} \leftarrow (1-\epsilon)\,v_{copy} - V_{loss}, \qquad g_{dummy} = \beta_2 (V_{DD} + v_{copy})
+   v_{copy} \leftarrow (1-\epsilon)\,v_{copy} - V_{loss} + s_{mid}(v_{mid} - v_{copy}),
+   \qquad g_{dummy} = \beta_2 (V_{DD} + v_{copy})
 
    \Delta v_{out} = \frac{C_{dummy}(g_{dummy} - v_{out} - V_{TH}) + C_{ov,dummy}\,g_{dummy}
    + C_{well,dummy}\,J(v_{out} - v_{copy}, v_{out}) + Q_{hld}}{C_{hold}}
+
+mid then moves to vcopy, and that restore is one more move through ``c_mid_vout``. Taken
+together, mid leaves ``c_mid_vout (vcopy - v_s)`` on vout, a few uV, because vcopy sits within
+the copy error of the sample. The fit still needs the terms one by one, because the main run
+leaves mid untied.
 
 In hold, vout leaks by ``i_leak + g_leak vout`` and follows a change of vin through
 ``c_vin``. When hld falls the dummy gives its step back, and the next track takes over.
@@ -69,9 +92,14 @@ Fit
 
 model/fit.py takes the parameters from three block runs at one corner. None of them is the
 pedestal that the model is compared with. The channels are not fitted: c_channel and c_dummy
-are the drawn W L of xmain and xdummy in cells/switch_pair.sp times the kit's oxide (epsrox
-3.9, toxe 4.148 nm, the same in every nfet_01v8 card at every corner). Every other relation is
-linear in its parameters and fitted by least squares.
+are the drawn W L of xinner and xdummy in cells/switch_pair.sp times the kit's oxide (epsrox
+3.9, toxe 4.148 nm, the same in every nfet_01v8 card at every corner). c_channel is the inner
+device alone, because the outer device's charge reaches vout only through mid, which the mid
+terms carry; the fit still requires xouter in the cell. f is then near 1, since vout also takes
+some of the outer device's charge while the inner one still conducts. c_mid_vout is read from
+the C lines between mid and vout in the core of the netlist that the runs simulated
+(SIGNOFF_NETLIST), and a netlist without one is an error. Every other relation is linear in its
+parameters and fitted by least squares.
 
 .. list-table::
    :header-rows: 1
@@ -92,14 +120,23 @@ linear in its parameters and fitted by least squares.
        v_rel_dummy (the step at 0.9 V less the last period's), the p-well step across
        rel_main, g_main's crossing of vin + V_TH (its time and slope, so t_fall, slew and
        slew_gain), the copy at 8 ns, the leakage from 10 to 45 ns, the vin coupling at the vin
-       move 50 ns into each hold, tau from the log of the track error, and c_hold from 10 fC
-       put on vout in the first hold
+       move 50 ns into each hold, tau from the log of the track error, c_hold from 10 fC
+       put on vout in the first hold, and mid's steps (mid_offset and mid_slope from the
+       crossing to rel_main, mid_well and mid_release across it)
    * - benches/model/dummy.sp
      - kit buffers timed as clock_phases at tt (as benches/core_alone.sp); rel_main rises 3 ns
        before three hld pulses in each hold, with rel_dummy high between them
-     - epsilon and the copy loss (vcopy across each pulse), beta2 (g_dummy against vcopy), and
-       the dummy step, which gives c_ov_dummy, c_well_dummy and q_hold_edges once the channel
-       and V_TH are known
+     - epsilon, the copy loss and mid_share (vcopy across each pulse, against mid before it),
+       beta2 (g_dummy against vcopy), and the dummy step less mid's restore, which gives
+       c_ov_dummy, c_well_dummy and q_hold_edges once the channel and V_TH are known
+
+The main run holds hld low, so the middle-node switch never closes there and mid is left
+where the pair's charge and the main p-well put it (30 to 70 mV below vin at tt). That is
+90 uV on vout at most, which the IP's tie would undo. The fit therefore subtracts
+``c_mid_vout / c_hold`` times mid's move since g_main crossed vin + V_TH from both vout steps
+of the main run, and fits mid's own steps from v(xcore.mid). In the dummy run the first pulse
+of each hold meets mid at that level and the later pulses meet it near vcopy. This is why
+mid_share can be told apart from epsilon.
 
 What is assumed:
 
@@ -107,15 +144,17 @@ What is assumed:
   p-well follows its switch's source while the channel forms. The extrapolated threshold is
   taken as the level at which the channel charge starts.
 - The dummy's channel is W L Cox. With the channel fixed, a free vout term added to the dummy
-  step came out at 0.08 fF beside the 8.74 fF channel (the tt dummy run of ``signoff sim
-  signoff/tubhold.toml model --corner tt``, 2026-12-25, read by a script that was not kept),
-  so the drawn channel agrees with the run.
+  step came out at 0.08 fF beside the 8.74 fF channel of the single-switch core's dummy (the
+  tt dummy run of ``signoff sim signoff/tubhold.toml model --corner tt``, 2026-12-25, read by a
+  script that was not kept). It has not been repeated for the pair's 4 um dummy.
 - The dummy step cannot separate the dummy's overlap from the charge of the hld and hld_b
   edges by anything but the slope of g_dummy with vcopy, so c_ov_dummy holds every coupling
   that follows g_dummy (the bottom plate's p-well included) and q_hold_edges every constant
   one.
 - The main step is linear in vin, so it has exactly two coefficients, f and c_ov_main.
   rel_dummy's step is measured apart for that reason.
+- mid couples to vout only through the extracted capacitance. The off inner device adds no
+  coupling of its own, and its gate is held at vss.
 - Each p-well junction is one junction on the gate-edge law. The area law (mjs 0.44) and a
   linear part came out negative beside it.
 
@@ -141,27 +180,27 @@ routed clock_phases macro, extracted). The defaults of model/tubhold.sv are the 
    * - c_hold
      - fF
      - C_H with vout's wiring and the comparator load
-     - 1124.4
-     - 1258.7
-     - 991.8
+     - 1117.6
+     - 1251.8
+     - 985.7
    * - tau
      - ns
      - track time constant, g_main's rise included
-     - 1.43
-     - 1.73
-     - 1.21
+     - 1.45
+     - 1.68
+     - 1.24
    * - c_channel
      - fF
-     - main switch, drawn W L Cox
-     - 17.48
-     - 17.48
-     - 17.48
+     - inner device, drawn W L Cox
+     - 9.99
+     - 9.99
+     - 9.99
    * - c_dummy
      - fF
      - dummy, drawn W L Cox
-     - 8.74
-     - 8.74
-     - 8.74
+     - 4.99
+     - 4.99
+     - 4.99
    * - v_th
      - V
      - threshold of the device alone (threshold run)
@@ -170,127 +209,165 @@ routed clock_phases macro, extracted). The defaults of model/tubhold.sv are the 
      - 0.654
    * - f
      -
-     - share of the main channel charge on vout
-     - 0.826
-     - 0.797
-     - 0.830
+     - share of the inner channel charge on vout
+     - 0.996
+     - 0.910
+     - 1.060
    * - c_ov_main
      - fF
      - main gate to vout
-     - 4.76
-     - 4.52
-     - 4.93
+     - 2.75
+     - 2.66
+     - 2.72
    * - c_ov_dummy
      - fF
      - dummy gate to vout
-     - 6.25
-     - 5.34
-     - 6.32
+     - 3.78
+     - 3.24
+     - 3.81
    * - q_hold_edges
      - fC
      - hld and hld_b edges onto vout
-     - -5.08
-     - -3.18
-     - -5.69
+     - -3.13
+     - -1.99
+     - -3.46
    * - v_rel_dummy
      - mV
      - step left by rel_dummy's fall
-     - -0.134
-     - -0.081
-     - -0.149
+     - -0.171
+     - -0.099
+     - -0.216
    * - beta1
      -
      - g_main over (vdd + vin)
-     - 0.9739
-     - 0.9771
-     - 0.9696
+     - 0.9730
+     - 0.9764
+     - 0.9685
    * - beta2
      -
      - g_dummy over (vdd + vcopy)
-     - 0.9886
-     - 0.9894
-     - 0.9872
+     - 0.9884
+     - 0.9891
+     - 0.9870
    * - copy_offset
      - mV
      - vcopy less vin at vin = 0
-     - -3.06
-     - -1.98
-     - -4.31
+     - -3.04
+     - -1.99
+     - -4.26
    * - copy_slope
      -
      - vcopy less vin per volt
-     - -0.00089
-     - -0.00083
-     - -0.00092
+     - -0.00087
+     - -0.00082
+     - -0.00091
    * - epsilon
      -
      - share of vcopy lost at hld
-     - 0.0211
      - 0.0195
-     - 0.0233
+     - 0.0179
+     - 0.0215
    * - copy_loss
      - mV
      - constant part of that loss
-     - 5.67
-     - 4.66
-     - 6.76
+     - 4.64
+     - 3.89
+     - 5.42
    * - c_well_main
      - fF
      - main p-well junction, zero bias
-     - 6.67
-     - 7.44
-     - 5.68
+     - 4.40
+     - 4.88
+     - 3.79
    * - c_well_dummy
      - fF
      - dummy p-well junction, zero bias
-     - 4.55
-     - 6.69
-     - 3.45
+     - 2.72
+     - 4.01
+     - 2.07
    * - v_release
      - mV
      - rel_main feedthrough
-     - 0.82
-     - 0.74
-     - 0.87
+     - 0.49
+     - 0.44
+     - 0.52
    * - t_fall
      - ns
      - clk edge to the start of g_main's ramp
-     - 1.551
-     - 2.623
+     - 1.552
+     - 2.625
      - 1.170
    * - slew
      - V/ns
      - g_main's slope at a crossing level of 0 V
-     - 6.87
-     - 4.75
-     - 8.54
+     - 6.80
+     - 4.62
+     - 8.55
    * - slew_gain
      - 1/ns
      - its growth per volt of crossing level
-     - 0.943
-     - 0.527
-     - 1.579
+     - 0.853
+     - 0.523
+     - 1.389
    * - c_vin
      - fF
      - vin to vout in hold
-     - 3.06
-     - 3.04
-     - 3.05
+     - 0.092
+     - 0.090
+     - 0.093
+   * - c_mid_vout
+     - fF
+     - mid to vout, extracted (C_mid,vout)
+     - 2.027
+     - 2.027
+     - 2.027
+   * - mid_offset
+     - mV
+     - mid's step from the crossing to rel_main at vin = 0 (M_0)
+     - -10.61
+     - -9.75
+     - -11.86
+   * - mid_slope
+     -
+     - that step per volt of vin (M_1)
+     - -0.0137
+     - -0.0121
+     - -0.0156
+   * - mid_well
+     -
+     - mid's p-well junction per farad on mid, zero bias (k_mid)
+     - 0.0160
+     - 0.0160
+     - 0.0155
+   * - mid_release
+     - mV
+     - rel_main feedthrough onto mid (V_mid,release)
+     - 1.87
+     - 1.72
+     - 1.99
+   * - mid_share
+     -
+     - share of mid's distance from vcopy that vcopy takes at the tie (s_mid)
+     - 0.0661
+     - 0.0664
+     - 0.0661
    * - i_leak, g_leak
      - nA, nS
      - hold leakage
-     - -0.04, 0.05
-     - -0.02, 0.05
-     - -0.03, 0.02
+     - -0.03, 0.06
+     - -0.01, 0.05
+     - -0.03, 0.04
 
 beta1 here is g_main over (vdd + vin), the generator's own ratio. The boost-ratio row of
 signoff/core.toml reads (g_main - vin) / vdd, which is lower (0.952 at tt). q_hold_edges is a
 charge into vout, negative where the falling hld_b outweighs the rising hld. The leakage is
 below what the runs resolve (its residual is 0.1 to 0.3 nA).
 
-The residuals of the same runs, at tt, slow_cold and fast_hot: main step 0.114, 0.079 and
-0.110 mV, main p-well step 0.041, 0.054 and 0.033 mV, dummy step on the first pulse 0.088,
-0.076 and 0.102 mV, and the opening instant 7.8, 9.6 and 3.7 ps.
+The residuals of the same runs, at tt, slow_cold and fast_hot: main step 0.139, 0.093 and
+0.151 mV, main p-well step 0.011, 0.019 and 0.006 mV, dummy step on the first pulse 0.056,
+0.047 and 0.062 mV, copy loss 0.076, 0.062 and 0.108 mV, and the opening instant 5.6, 12.5 and
+2.3 ps. The untied mid had moved vout by 0.091, 0.075 and 0.111 mV at most in the main run
+before the fit took it out.
 
 Agreement
 ---------
@@ -310,20 +387,26 @@ and clock_phases as its cells, so every run simulates the routed macro as extrac
      - model variation (limit 0.8 mV)
      - transistor variation
    * - tt
-     - 0.071 mV at 0.1 V
-     - -0.035 to +0.071 mV
-     - 0.193 mV
-     - 0.155 mV
+     - 0.139 mV at 0.9 V
+     - -0.139 to +0.127 mV
+     - 0.224 mV
+     - 0.169 mV
    * - slow_cold
-     - 0.031 mV at 1.7 V
-     - -0.025 to +0.031 mV
-     - 0.240 mV
-     - 0.239 mV
+     - 0.071 mV at 0.1 V
+     - -0.059 to +0.071 mV
+     - 0.120 mV
+     - 0.107 mV
    * - fast_hot
-     - 0.079 mV at 0.3 V
-     - +0.015 to +0.079 mV
-     - 0.296 mV
-     - 0.307 mV
+     - 0.160 mV at 0.1 V
+     - -0.116 to +0.160 mV
+     - 0.194 mV
+     - 0.093 mV
+
+The difference has the same shape at every corner: the model is above the transistors at the
+ends of the range and below them in the middle. The model's pedestal is a smooth bow. At tt
+the transistors' pedestal has a step of about 0.06 mV between 0.9 and 1.1 V, and the main run's
+step before rel_main has one of about 0.1 mV at the same place, which the two linear terms of
+the main step cannot follow. The main step is also the largest residual of the fit.
 
 The main run and the pedestal run share the macro, so the sample, rel_dummy's step and hld come
 in the same order and at the same delays in both. In the tt pedestal deck of that bench, run
@@ -331,11 +414,12 @@ again by hand with the phases saved, g_main crossed vin + V_TH 1.66 to 1.70 ns a
 falling clk edge, hld rose 3.26 ns after it (65 ps before rel_main), and vout had settled to
 within 2 uV by 5 ns, well before the held sample at 8 ns.
 
-The copy-cap fault (tests/faults/copy_cap.patch, C_C from 30 units to 3) was run once on a
-patched clone outside the repository, built with ``make layout`` and the routed macro of
-``make flow``, ``signoff sim signoff/tubhold.toml model --corner tt`` on 2026-12-25: epsilon
-went from 0.021 to 0.168 and the copy loss from 5.7 to 35.0 mV, and the model's variation from
-0.19 to 3.50 mV, over the 0.8 mV of row model_variation. The agreement went to 0.50 mV.
+The copy-cap fault (tests/faults/copy_cap.patch, C_C from 30 units to 3) was run once with the
+pair on a patched copy outside the repository, built with ``make layout`` and the routed macro
+of ``make flow``, ``signoff sim signoff/tubhold.toml model --corner tt`` on 2026-12-25. epsilon
+went from 0.020 to 0.106, the copy loss from 4.6 to 20.2 mV and mid_share from 0.066 to 0.381,
+and the model's variation from 0.22 to 2.04 mV, over the 0.8 mV of row model_variation. The
+agreement went to 0.24 mV.
 
 Long records
 ------------
@@ -348,7 +432,7 @@ steps vin every 10 ps for 5 ns after each falling clk edge, where the switch ope
 50 ps elsewhere.
 
 ``make model-spectrum`` writes build/model/spectrum.csv (bin, frequency_hz, level_dbc) and gives
-a THD of -75.82 dB at 1.6 Vpp.
+a THD of -76.76 dB at 1.6 Vpp.
 
 ``make model-thd-amplitude`` writes build/model/thd_amplitude.csv:
 
@@ -365,14 +449,14 @@ a THD of -75.82 dB at 1.6 Vpp.
      - 1.4
      - 1.6
    * - THD, dB
-     - -94.37
-     - -88.33
-     - -84.76
-     - -82.19
-     - -80.17
-     - -78.51
-     - -77.09
-     - -75.82
+     - -95.06
+     - -89.06
+     - -85.55
+     - -83.04
+     - -81.06
+     - -79.43
+     - -78.02
+     - -76.76
 
 ``make model-thd-frequency`` writes build/model/thd_frequency.csv, at 1.6 Vpp:
 
@@ -393,22 +477,23 @@ a THD of -75.82 dB at 1.6 Vpp.
      - 2.417
      - 2.485
    * - THD, dB
-     - -79.61
-     - -79.56
-     - -79.37
-     - -79.09
-     - -78.71
-     - -78.27
-     - -77.78
-     - -77.27
-     - -76.73
-     - -76.20
-     - -75.82
-     - -75.68
+     - -81.43
+     - -81.36
+     - -81.10
+     - -80.72
+     - -80.22
+     - -79.67
+     - -79.05
+     - -78.44
+     - -77.80
+     - -77.19
+     - -76.76
+     - -76.59
 
 At low frequency the THD is the static bow of the model's pedestal. It then falls by 4 dB
-towards Nyquist, because the sampling instant moves with vin. The transistor thd bench gives
--77.6 dB at tt (extracted core, 64 samples at 2.42 MHz, CI run of 2026-12-25), so the model is
-1.8 dB worse at the near-Nyquist tone. The two records differ in length and bin, and the model's
-fall is a straight ramp, whose sampling spread over 0.1 to 1.7 V is 27 ps at tt against 39 ps
-for the crossing in the main run. The difference has not been traced further.
+towards Nyquist, because the sampling instant moves with vin. The transistor thd bench gave
+-77.6 dB at tt (extracted core, 64 samples at 2.42 MHz, CI run of 2026-12-25, not rerun with
+these model records), so the model is 0.8 dB worse at the near-Nyquist tone. The two records
+differ in length and bin, and the model's fall is a straight ramp, whose sampling spread over
+0.1 to 1.7 V is 26 ps at tt against 37 ps for the crossing in the main run. The difference has
+not been traced further.

@@ -40,7 +40,7 @@ FIGURES = {
     "v_release": ("v_release_mv", 1e3), "v_rel_dummy": ("v_rel_dummy_mv", 1e3), "t_fall": ("t_fall_ns", 1.0),
     "slew": ("slew_v_per_ns", 1.0), "slew_gain": ("slew_gain_per_ns", 1.0),
     "c_mid_vout": ("c_mid_vout_ff", 1e15), "mid_offset": ("mid_offset_mv", 1e3), "mid_slope": ("mid_slope", 1.0),
-    "mid_release": ("mid_release_mv", 1e3), "mid_well": ("mid_well", 1.0),
+    "mid_release": ("mid_release_mv", 1e3), "mid_well": ("mid_well", 1.0), "mid_share": ("mid_share", 1.0),
 }
 
 

@@ -65,14 +65,14 @@ PULSES = 3
 
 MAIN_VECTORS = ("clk_src", "vin_src", "vout", "rel_main", "xcore.g_main", "xcore.vcopy", "xcore.mid")
 THRESHOLD_VECTORS = ("gate", "i(vd)")
-DUMMY_VECTORS = ("trk_src", "hld_src", "vin_src", "vout", "xcore.g_dummy", "xcore.vcopy")
+DUMMY_VECTORS = ("trk_src", "hld_src", "vin_src", "vout", "xcore.g_dummy", "xcore.vcopy", "xcore.mid")
 
 # every parameter of the model that the fit sets, in the order printed
 PARAMETERS = (
     "c_hold", "tau", "i_leak", "g_leak", "c_vin", "c_channel", "c_dummy", "v_th", "f", "c_ov_main",
     "c_ov_dummy", "q_hold_edges", "beta1", "beta2", "copy_offset", "copy_slope", "epsilon", "copy_loss",
     "c_well_main", "c_well_dummy", "v_release", "v_rel_dummy", "t_fall", "slew", "slew_gain",
-    "c_mid_vout", "mid_offset", "mid_slope", "mid_release", "mid_well",
+    "c_mid_vout", "mid_offset", "mid_slope", "mid_release", "mid_well", "mid_share",
 )
 
 # a capacitor line of the flat netlist: name, two nodes, value with an optional SPICE scale
@@ -113,7 +113,7 @@ def mid_to_vout(path):
             inside = True
         elif inside and words[:1] == [".ends"]:
             inside = False
-        if not (inside and line[:1] in "cC"):
+        if not (inside and words and words[0][0] in "cC"):
             continue
         match = CAPACITOR.match(line.strip())
         if not match:
@@ -294,7 +294,7 @@ def _settling(record, rising):
 
 
 def read_dummy(record):
-    """Rows (pulse, vin, vout before, step, vcopy before, vcopy after, g_dummy) of the dummy run."""
+    """Rows (pulse, vin, vout before, step, vcopy before, vcopy after, g_dummy, mid before) of the dummy run."""
     _check(record, DUMMY_VECTORS)
     samples = edges(record, "trk_src", rising=False)
     pulses = edges(record, "hld_src", rising=True)
@@ -312,7 +312,7 @@ def read_dummy(record):
             vout = value_at(record, "vout", [before, after])
             copy = value_at(record, "xcore.vcopy", [before, after])
             rows.append((index, vin, vout[0], vout[1] - vout[0], copy[0], copy[1],
-                         value_at(record, "xcore.g_dummy", [after])[0]))
+                         value_at(record, "xcore.g_dummy", [after])[0], value_at(record, "xcore.mid", [before])[0]))
     if len(rows) < 4 * PULSES:
         raise MeasurementError(f"{record.path}: {len(rows) // PULSES} sampled levels, need 4 or more")
     return np.array(rows)
@@ -366,10 +366,13 @@ def fit(main, dummy, v_th, vdd, channels, c_mid_vout):
     result["copy_offset"], result["copy_slope"] = offset, slope
     notes.append(f"copy residual {worst * 1e3:.3g} mV")
 
-    # dummy run: each pulse shares vcopy with the emptied bottom plate
-    pulse, _, vout_before, step, copy_before, copy_after, gate = dummy.T
-    (keep, loss), worst = least_squares([copy_before, -1.0], copy_after, "copy loss")
-    result["epsilon"], result["copy_loss"] = 1 - keep, loss
+    # Dummy run: each pulse shares vcopy with the emptied bottom plate and, through the
+    # middle-node switch, with mid. The first pulse of a hold meets mid where the pair's charge
+    # and the main p-well left it, the later ones near vcopy.
+    pulse, _, vout_before, step, copy_before, copy_after, gate, mid_before = dummy.T
+    (keep, loss, mid_share), worst = least_squares([copy_before, -1.0, mid_before - copy_before], copy_after,
+                                                   "copy loss")
+    result["epsilon"], result["copy_loss"], result["mid_share"] = 1 - keep, loss, mid_share
     notes.append(f"copy loss residual {worst * 1e3:.3g} mV")
 
     (beta2,), worst = least_squares([vdd + copy_after], gate, "beta2")
@@ -378,13 +381,15 @@ def fit(main, dummy, v_th, vdd, channels, c_mid_vout):
 
     # Dummy step, equations 2 and 5 with the dummy's p-well junction and the hld edges:
     # c_hold step = c_dummy (g_dummy - vout - v_th) + c_ov_dummy g_dummy + c_well_dummy J + q_hold_edges
-    # with g_dummy = beta2 (vdd + vcopy). The channel and the threshold are known, so the rest is
-    # linear in three coefficients. The first pulse of each hold is left out, so the fit sees only
-    # the lowered copies of the later pulses.
+    #   + c_mid_vout (vcopy - mid)
+    # with g_dummy = beta2 (vdd + vcopy), the last term being mid's restore. The channel, the
+    # threshold and c_mid_vout are known, so the rest is linear in three coefficients. The first
+    # pulse of each hold is left out, so the fit sees only the lowered copies of the later pulses.
     later = pulse > 0
     gate_model = beta2 * (vdd + copy_after)
     junction = junction_charge(vout_before, copy_after)
-    rest = c_hold * step - c_dummy * (gate_model - vout_before - v_th)
+    rest = (c_hold * step - c_dummy * (gate_model - vout_before - v_th)
+            - c_mid_vout * (copy_after - mid_before))
     (c_ov_dummy, c_well_dummy, q_edges), worst = least_squares(
         [gate_model[later], junction[later], 1.0], rest[later], "dummy step")
     result["c_ov_dummy"], result["c_well_dummy"], result["q_hold_edges"] = c_ov_dummy, c_well_dummy, q_edges

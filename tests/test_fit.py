@@ -21,6 +21,8 @@ KNOWN = {
     "q_hold_edges": -3e-15, "beta1": 0.97, "beta2": 0.985, "copy_offset": -3e-3, "copy_slope": -1e-3,
     "epsilon": 0.025, "copy_loss": 5e-3, "c_well_main": 7e-15, "c_well_dummy": 5e-15,
     "v_release": 0.8e-3, "v_rel_dummy": -0.15e-3, "t_fall": 1.5, "slew": 7.0, "slew_gain": 0.9,
+    "c_mid_vout": 2e-15, "mid_offset": -12e-3, "mid_slope": -15e-3, "mid_release": 2e-3, "mid_well": 0.02,
+    "mid_share": 0.07,
 }
 
 
@@ -33,11 +35,21 @@ def synthetic(known=KNOWN):
     released = vin + p["v_rel_dummy"] - (p["f"] * p["c_channel"] * (gate - vin - p["v_th"])
                                         + p["c_ov_main"] * (vin + p["v_th"])) / hold
     held = released - p["c_well_main"] * fit.junction_charge(released, vin) / hold + p["v_release"]
+
+    # untied mid, as in the main run: its moves after the opening reach vout
+    mid_open = vin + 2e-3
+    mid_released = mid_open + p["mid_offset"] + p["mid_slope"] * vin
+    mid_held = mid_released - p["mid_well"] * fit.junction_charge(mid_released, vin) + p["mid_release"]
+    share = p["c_mid_vout"] / hold
+
     rate = p["slew"] + p["slew_gain"] * (vin + p["v_th"])
     copy = vin + p["copy_offset"] + p["copy_slope"] * vin
     steps = np.array([-0.8, 0.2, 0.2, -0.6, 0.4])
     main = {
-        "vin": vin, "gate": gate, "released": released, "held": held, "copy": copy,
+        "vin": vin, "gate": gate, "copy": copy,
+        "released": released + share * (mid_released - mid_open),
+        "held": held + share * (mid_held - mid_open),
+        "mid_open": mid_open, "mid_released": mid_released, "mid_held": mid_held,
         "leak_level": held, "leak_slope": -(p["i_leak"] + p["g_leak"] * held) / hold,
         "step_vin": steps, "step_vout": p["c_vin"] / hold * steps,
         "probe_step": fit.PROBE_CHARGE / hold, "settling": np.full(8, 1e9 / p["tau"]),
@@ -46,22 +58,24 @@ def synthetic(known=KNOWN):
     }
 
     rows = []
-    for level, vout, sampled in zip(vin, held, copy):
+    for level, vout, sampled, mid in zip(vin, held, copy, mid_held):
         before = sampled
         for pulse in range(fit.PULSES):
-            # later pulses meet a lower copy and a vout a little off the first
+            # later pulses meet a lower copy, a vout a little off the first and mid near vcopy
             vout_before = vout - 3e-3 * pulse
-            after = (1 - p["epsilon"]) * before - p["copy_loss"]
+            after = (1 - p["epsilon"]) * before - p["copy_loss"] + p["mid_share"] * (mid - before)
             gate_dummy = p["beta2"] * (VDD + after)
             step = (p["c_dummy"] * (gate_dummy - vout_before - p["v_th"]) + p["c_ov_dummy"] * gate_dummy
-                    + p["c_well_dummy"] * fit.junction_charge(vout_before, after) + p["q_hold_edges"]) / hold
-            rows.append((pulse, level, vout_before, step, before, after, gate_dummy))
+                    + p["c_well_dummy"] * fit.junction_charge(vout_before, after) + p["q_hold_edges"]
+                    + p["c_mid_vout"] * (after - mid)) / hold
+            rows.append((pulse, level, vout_before, step, before, after, gate_dummy, mid))
             before = after - 8e-3
+            mid = after - 6e-3 - 1e-3 * pulse
     return main, np.array(rows)
 
 
 def run_fit(main, dummy, known=KNOWN, vdd=VDD):
-    return fit.fit(main, dummy, known["v_th"], vdd, (known["c_channel"], known["c_dummy"]))
+    return fit.fit(main, dummy, known["v_th"], vdd, (known["c_channel"], known["c_dummy"]), known["c_mid_vout"])
 
 
 def test_every_parameter_comes_back():
@@ -74,11 +88,49 @@ def test_every_parameter_comes_back():
 
 @pytest.mark.parametrize("name, factor", [("f", 2.0), ("epsilon", 2.0), ("beta2", 0.98), ("c_well_dummy", -1.0),
                                           ("q_hold_edges", -1.0), ("v_rel_dummy", -1.0), ("slew_gain", 2.0),
-                                          ("t_fall", 0.5), ("c_ov_dummy", 2.0)])
+                                          ("t_fall", 0.5), ("c_ov_dummy", 2.0), ("mid_slope", -1.0),
+                                          ("mid_offset", 2.0), ("mid_well", 2.0), ("mid_release", -1.0),
+                                          ("mid_share", 2.0), ("c_mid_vout", 2.0)])
 def test_a_changed_parameter_is_seen(name, factor):
     known = dict(KNOWN, **{name: KNOWN[name] * factor})
     parameters, _ = run_fit(*synthetic(known), known)
     assert parameters[name] == pytest.approx(known[name], rel=1e-6)
+
+
+def main_step(parameters, vin):
+    """vout less vin before rel_main, with mid tied, from the model's equation."""
+    p = parameters
+    overdrive = p["beta1"] * (VDD + vin) - vin - p["v_th"]
+    return p["v_rel_dummy"] - (p["f"] * p["c_channel"] * overdrive + p["c_ov_main"] * (vin + p["v_th"])) / p["c_hold"]
+
+
+def test_the_untied_mid_is_taken_out_of_the_main_step():
+    # mid moves 10 to 40 mV after the opening, 20 to 70 uV on vout through 2 fF; a fit that takes
+    # out half of it, or adds it, leaves a main step off by half of that or more
+    main, dummy = synthetic()
+    vin = main["vin"]
+    parameters, _ = run_fit(main, dummy)
+    assert main_step(parameters, vin) == pytest.approx(main_step(KNOWN, vin), abs=1e-9)
+    for scale in (0.5, 2.0):
+        wrong, _ = run_fit(main, dummy, dict(KNOWN, c_mid_vout=scale * KNOWN["c_mid_vout"]))
+        assert np.abs(main_step(wrong, vin) - main_step(KNOWN, vin)).max() > 8e-6
+    mirrored = dict(main, mid_released=2 * main["mid_open"] - main["mid_released"])
+    wrong, _ = run_fit(mirrored, dummy)
+    assert np.abs(main_step(wrong, vin) - main_step(KNOWN, vin)).max() > 16e-6
+
+
+def test_the_restore_is_taken_out_of_the_dummy_step():
+    main, dummy = synthetic()
+    swapped = dummy.copy()
+    swapped[:, 7] = 2 * swapped[:, 5] - swapped[:, 7]
+    parameters, _ = run_fit(main, swapped)
+    assert abs(parameters["mid_share"] - KNOWN["mid_share"]) > 0.5 * KNOWN["mid_share"]
+
+
+@pytest.mark.parametrize("c_mid_vout", [0.0, -2e-15, float("nan")])
+def test_a_mid_to_vout_that_is_not_positive_fails(c_mid_vout):
+    with pytest.raises(MeasurementError, match="mid to vout"):
+        fit.fit(*synthetic(), KNOWN["v_th"], VDD, (18e-15, 9e-15), c_mid_vout)
 
 
 def test_a_wrong_threshold_leaves_a_residual():
@@ -117,13 +169,13 @@ def test_a_single_level_cannot_separate_the_main_step():
 @pytest.mark.parametrize("channels", [(-18e-15, 9e-15), (18e-15, 0.0)])
 def test_a_channel_that_is_not_positive_fails(channels):
     with pytest.raises(MeasurementError, match="channel"):
-        fit.fit(*synthetic(), KNOWN["v_th"], VDD, channels)
+        fit.fit(*synthetic(), KNOWN["v_th"], VDD, channels, KNOWN["c_mid_vout"])
 
 
 @pytest.mark.parametrize("v_th", [0.0, 2.0, float("nan")])
 def test_a_threshold_outside_the_supply_fails(v_th):
     with pytest.raises(MeasurementError, match="threshold"):
-        fit.fit(*synthetic(), v_th, VDD, (18e-15, 9e-15))
+        fit.fit(*synthetic(), v_th, VDD, (18e-15, 9e-15), KNOWN["c_mid_vout"])
 
 
 def test_a_gate_that_rises_fails():
@@ -145,11 +197,12 @@ def test_bad_supply_fails():
         run_fit(*synthetic(), vdd=float("nan"))
 
 
-def test_record_without_rel_main_fails():
+@pytest.mark.parametrize("left_out", ["rel_main", "xcore.mid"])
+def test_main_record_without_a_vector_fails(left_out):
     time = np.linspace(0, 1e-6, 11)
-    names = ["time", "v(clk_src)", "v(vin_src)", "v(vout)", "v(xcore.g_main)", "v(xcore.vcopy)"]
-    record = Record("main.raw", "tran", names, np.column_stack([time] + [time * 0] * 5))
-    with pytest.raises(MeasurementError, match="rel_main"):
+    names = ["time"] + [f"v({name})" for name in fit.MAIN_VECTORS if name != left_out]
+    record = Record("main.raw", "tran", names, np.column_stack([time] + [time * 0] * (len(names) - 1)))
+    with pytest.raises(MeasurementError, match=left_out):
         fit.read_main(record, 0.6)
 
 
@@ -159,8 +212,10 @@ def test_dummy_record_with_a_missing_pulse_fails():
     trk = np.where((time % 300e-9) < 90e-9, VDD, 0.0)
     hld = np.where(((time % 300e-9) > 105e-9) & ((time % 300e-9) < 130e-9), VDD, 0.0)
     zeros = np.zeros_like(time)
-    names = ["time", "v(trk_src)", "v(hld_src)", "v(vin_src)", "v(vout)", "v(xcore.g_dummy)", "v(xcore.vcopy)"]
-    record = Record("dummy.raw", "tran", names, np.column_stack([time, trk, hld, zeros + 0.9, zeros, zeros, zeros]))
+    names = ["time", "v(trk_src)", "v(hld_src)", "v(vin_src)", "v(vout)", "v(xcore.g_dummy)", "v(xcore.vcopy)",
+             "v(xcore.mid)"]
+    record = Record("dummy.raw", "tran", names,
+                    np.column_stack([time, trk, hld, zeros + 0.9, zeros, zeros, zeros, zeros]))
     with pytest.raises(MeasurementError, match="expected 3"):
         fit.read_dummy(record)
 
@@ -189,20 +244,62 @@ def test_threshold_of_a_dead_device_fails():
 
 
 def test_drawn_channels_from_the_switch_pair(tmp_path):
-    main, dummy = fit.drawn_channels()
-    assert main == pytest.approx(2 * dummy)
-    assert main == pytest.approx(14e-6 * 0.15e-6 * fit.OXIDE)
+    inner, dummy = fit.drawn_channels()
+    assert inner == pytest.approx(2 * dummy)
+    assert inner == pytest.approx(8e-6 * 0.15e-6 * fit.OXIDE)
     cell = tmp_path / "switch_pair.sp"
-    cell.write_text("xmain vin g vout pw sky130_fd_pr__nfet_01v8 w=14 l=0.15\n")
+    pair = ("xouter vin g mid pw sky130_fd_pr__nfet_01v8 w=8 l=0.15\n"
+            "xinner mid g vout pw sky130_fd_pr__nfet_01v8 w=6 l=0.15\n")
+    cell.write_text(pair + "xdummy vout gd vout pwd sky130_fd_pr__nfet_01v8 w=3 l=0.15\n")
+    assert fit.drawn_channels(cell) == pytest.approx((6e-6 * 0.15e-6 * fit.OXIDE, 3e-6 * 0.15e-6 * fit.OXIDE))
+    cell.write_text(pair)
     with pytest.raises(MeasurementError, match="xdummy"):
+        fit.drawn_channels(cell)
+    cell.write_text("xmain vin g vout pw sky130_fd_pr__nfet_01v8 w=14 l=0.15\n"
+                    "xdummy vout gd vout pwd sky130_fd_pr__nfet_01v8 w=7 l=0.15\n")
+    with pytest.raises(MeasurementError, match="xouter"):
         fit.drawn_channels(cell)
     with pytest.raises(MeasurementError, match="cannot read"):
         fit.drawn_channels(tmp_path / "none.sp")
 
 
+CORE = """* core
+.subckt core vin vout mid vss
+X1 mid g vout pw sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Cw70 mid vin 3.32e-15
+{lines}
+.ends
+.subckt other mid vout
+C9 mid vout 1p
+.ends
+"""
+
+
+@pytest.mark.parametrize("lines, expected", [("Cw71 mid vout 2.0274e-15", 2.0274e-15),
+                                             ("Cw71 vout mid 2f\nCw72 MID VOUT 0.5e-15", 2.5e-15)])
+def test_mid_to_vout_from_the_netlist(tmp_path, lines, expected):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE.format(lines=lines))
+    assert fit.mid_to_vout(netlist) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("lines, message", [("", "no capacitor"), ("Cw71 mid vout", "cannot read"),
+                                            ("Cw71 mid vout 2x", "unknown scale"),
+                                            ("Cw71 mid vout -2e-15", "not a positive")])
+def test_a_missing_or_garbled_mid_to_vout_fails(tmp_path, lines, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE.format(lines=lines))
+    with pytest.raises(MeasurementError, match=message):
+        fit.mid_to_vout(netlist)
+    with pytest.raises(MeasurementError, match="cannot read"):
+        fit.mid_to_vout(tmp_path / "none.spice")
+
+
 def test_missing_raw_file_fails(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE.format(lines="Cw71 mid vout 2e-15"))
     assert fit.main([str(tmp_path / "main.raw"), str(tmp_path / "dummy.raw"), str(tmp_path / "threshold.raw"),
-                     "--vdd", "1.8"]) == 1
+                     "--vdd", "1.8", "--netlist", str(netlist)]) == 1
     assert "no such file" in capsys.readouterr().err
 
 

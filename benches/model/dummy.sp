@@ -3,7 +3,8 @@
 * benches/core_alone.sp). Each hold then carries three hld pulses of 25 ns with 45 ns
 * between them, where rel_dummy empties the bottom plate and pulls the dummy p-well to vss
 * as a track phase would. Every pulse shares vcopy with the bottom plate again, so the
-* later pulses see a lower vcopy against the same vout.
+* later pulses see a lower vcopy against the same vout. Every pulse also ties mid to vcopy,
+* the first one from where the pair and the main p-well left it.
 .include ../../cells/comparator_pair.sp
 .include ../../cells/wells.sp
 
@@ -44,11 +45,11 @@ vsrc vin_src 0 pwl(0 0.9
 + 1190n 0.5 1191n 0.7  1490n 0.7 1491n 0.9  1790n 0.9 1791n 1.1
 + 2090n 1.1 2091n 1.3  2390n 1.3 2391n 1.5  2690n 1.5 2691n 1.7)
 
-.save v(trk_src) v(hld_src) v(vin_src) v(vout) v(xcore.g_dummy) v(xcore.vcopy)
+.save v(trk_src) v(hld_src) v(vin_src) v(vout) v(xcore.g_dummy) v(xcore.vcopy) v(xcore.mid)
 .tran 0.5n 2980n
 
 .control
 run
-write dummy.raw v(trk_src) v(hld_src) v(vin_src) v(vout) v(xcore.g_dummy) v(xcore.vcopy)
+write dummy.raw v(trk_src) v(hld_src) v(vin_src) v(vout) v(xcore.g_dummy) v(xcore.vcopy) v(xcore.mid)
 .endc
 .end

@@ -1,7 +1,8 @@
-* tubhold model fit: the main switch alone, the dummy generator held idle
+* tubhold model fit: the main pair alone, the dummy generator held idle
 * clock_phases drives the main side and rel_dummy as in cells/tubhold.sp. The core's hld is
-* tied to vss and hld_b to vdd, so g_dummy stays low: what lands on vout is the main switch's
-* own charge and feedthrough, rel_dummy's fall, then the main p-well's step.
+* tied to vss and hld_b to vdd, so g_dummy stays low: what lands on vout is the main pair's
+* own charge and feedthrough, rel_dummy's fall, then the main p-well's step. The middle-node
+* switch stays open too, so mid is saved for the fit to take its moves out of vout.
 .include ../../cells/comparator_pair.sp
 .include ../../cells/wells.sp
 
