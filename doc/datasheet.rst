@@ -3,14 +3,17 @@ tubhold datasheet
 
 tubhold is a rail-to-rail track-and-hold in SKY130 at 1.8 V, the sampling front end of a
 10-bit SAR ADC at 5 MS/s. It samples vin onto a 1 pF MIM hold capacitor (C_H) through a
-14 um thin-oxide NMOS whose gate is boosted to VDD + vin while tracking, so the switch's
-on-resistance does not follow the signal. A half-width dummy on the hold node is driven by a
-second bootstrap generator whose input is a copy of the sample held on its own capacitor
-(C_C). The dummy's gate then swings by the same VDD + vin as the main gate, and the dummy takes
-back the main switch's channel charge and gate feedthrough at every input level. This is the
-clock-boost, input-tracking switch with its dummy of Tanno et al., "Low-Voltage,
-Low-Distortion and Rail-to-Rail CMOS Sample and Hold Circuit" (section 2), carried to a 2.1 V
-device rule with switched p-wells.
+series pair of 8 um thin-oxide NMOS devices (outer from vin to the middle node mid, inner from
+mid to vout) whose shared gate is boosted to VDD + vin while tracking, so the switch's
+on-resistance does not follow the signal. A half-width dummy (4 um, half the inner device) on
+the hold node is driven by a second bootstrap generator whose input is a copy of the sample
+held on its own capacitor (C_C). The dummy's gate then swings by the same VDD + vin as the main
+gate, and the dummy takes back the pair's channel charge and gate feedthrough at every input
+level. The same dummy gate closes a 2 um switch that ties mid to the copy in hold, and mid
+carries 0.41 pF of its own. A vin step in hold then meets only held nodes and reaches vout
+through about 0.06 fF of drawn capacitance. This is the clock-boost, input-tracking switch
+with its dummy of Tanno et al., "Low-Voltage, Low-Distortion and Rail-to-Rail CMOS Sample and
+Hold Circuit" (section 2), carried to a 2.1 V device rule with switched p-wells.
 
 Block diagram
 -------------
@@ -23,9 +26,9 @@ Block diagram
                +--------------+                            ^ vin               | copy gate     v
                   |  |  hld, hld_b, rel_main    +-----------------+            |   +------------------------+       +-----------------+
                   |  +------------------------->| bootstrap_dummy |<-----------+   | switch_pair            | vout  | comparator_pair |
-                  |                            |  copy cap C_C   |--------------->|  main switch vin->vout |------>|  (bench load)   |
+                  |                            |  copy cap C_C   |--------------->|  main pair vin->vout   |------>|  (bench load)   |
                   |      rel_main, rel_dummy   |  boost cap C_B2 | g_dummy, vcopy |  dummy W/2 on vout     |       +-----------------+
-                  +--------------------------->+-----------------+                |  hold cap C_H          |
+                  +--------------------------->+-----------------+                |  C_H, mid cap and tie  |
                                                        ^ vin                      +------------------------+
 
 clock_phases makes the non-overlapping phases from clk with kit standard cells. The core
@@ -35,8 +38,13 @@ clock_phases makes the non-overlapping phases from clk with kit standard cells. 
    :width: 100%
 
 From the left are the main generator with its boost capacitor C_B1 above it, the switch block
-(main switch, dummy and copy switch in one deep n-well, C_H above) and the dummy generator
-with C_C and its boost capacitor C_B2.
+and the dummy generator with C_C and its boost capacitor C_B2. The switch block holds three
+rows of 1 um fingers, each in its own hole of one deep n-well: the main pair, the dummy and
+the copy switch. The pair's row runs vout, mid, vin, mid, vout and so on, so every vin strip
+faces mid and none faces vout. The middle-node tie sits in the dummy's hole beside the
+dummy's well switches. C_H (five units) stands above the rows and the middle-node cap (two
+units) beside it on the right, in one merged dummy ring. The picture is drawn by
+``make picture`` from the built GDS (2026-12-25).
 
 clock_phases is placed and routed by the stock OpenROAD flow from ``rtl/clock_phases.sv``
 (``make flow``), with the 30 kit cells of ``cells/clock_phases.sp`` kept as they are, on a die of
@@ -198,14 +206,17 @@ gives the project's own p-well rows.
 
 The pedestal against the input at the three corners comes from ``signoff sim
 signoff/tubhold.toml pedestal --corner CORNER``, run once per corner by ``make plots`` on
-2026-12-25 (extracted core and routed macro). Its variations equal those of the CI run above.
+2026-12-25 (extracted core and routed macro). It gives variations of 0.159, 0.127 and
+0.093 mV and constant pedestals of -2.97, -1.47 and -4.69 mV at tt, slow_cold and fast_hot.
 
 .. image:: pedestal.png
 
 The held-sample spectrum of the thd bench at tt (extracted, 64 samples, the CI run's stimulus
 run again by ``make plots``) stands beside the model's 1024-sample spectrum at bin 495 of 1024
 (2.417 MHz, ``make model-spectrum``). 2.421875 MHz is bin 496 of 1024, which repeats every 64
-samples, so the model's record uses the next odd bin.
+samples, so the model's record uses the next odd bin. The plot is still that of the earlier
+single 14 um switch, because the model's record was not rerun for the pair. The thd bench of
+``make plots`` on the pair (2026-12-25, extracted) gives -76.7 dB at tt.
 
 .. image:: spectrum.png
 
@@ -324,12 +335,14 @@ What the technique buys
 ``make compare`` runs three circuits side by side in one ngspice run at tt, with the pedestal
 bench's nine levels and its held-sample rule. Each has its own 100 ohm source, clkbuf_2
 drivers and comparator_pair load. The first is tubhold. The second is the same extracted core
-with hld at vss and hld_b at vdd, so the dummy never boosts and the main switch's own charge
-stays on vout. The third is a plain CMOS transmission gate (``cells/transmission_gate.sp``,
-schematic) on the same five-unit MIM hold capacitor, driven by trk and trk_b of its own
-clock_phases. Its NMOS is the 14 um main switch, and its 62 um PMOS makes the on-resistance
-57 ohm at both ends of the range (``gate_ron`` in the same configuration). In the middle of the
-range both devices are near threshold and the on-resistance peaks at 410 ohm.
+with hld at vss and hld_b at vdd, so the dummy never boosts and the pair's own charge stays on
+vout. Note that g_dummy also gates the middle-node tie, so in this circuit mid is never tied to
+vcopy and floats through the hold. The third is a plain CMOS transmission gate
+(``cells/transmission_gate.sp``, schematic) on the same five-unit MIM hold capacitor, driven by
+trk and trk_b of its own clock_phases. Its NMOS is 14 um wide, as the earlier single main
+switch was, and its 62 um PMOS makes the on-resistance 57 ohm at both ends of the range
+(``gate_ron`` in the same configuration). In the middle of the range both devices are near
+threshold and the on-resistance peaks at 410 ohm.
 
 .. image:: compare.png
 
@@ -341,12 +354,12 @@ range both devices are near threshold and the on-resistance peaks at 410 ohm.
      - Mean pedestal
      - View
    * - tubhold
-     - 0.199 mV
-     - -2.23 mV
+     - 0.136 mV
+     - -3.00 mV
      - extracted core
    * - tubhold, hld held low
-     - 12.11 mV
-     - -23.16 mV
+     - 7.52 mV
+     - -15.38 mV
      - extracted core
    * - transmission gate
      - 52.17 mV
@@ -354,12 +367,14 @@ range both devices are near threshold and the on-resistance peaks at 410 ohm.
      - schematic gate
 
 The run is ``make compare`` on 2026-12-25 (``build/compare/compare.csv``), with the routed
-clock macro as extracted driving all three. tubhold shows 0.199 mV here, against 0.155 mV in
-its own pedestal bench at reltol 1e-4 and 0.181 mV at 1e-5 (design notes, reltol): the figure
-moves by a few hundredths of a millivolt with the time steps, which the three circuits share
-in this run. The difference was not traced further.
+clock macro as extracted driving all three. tubhold shows 0.136 mV here, against 0.159 mV in
+its own pedestal bench at tt (``make plots``) and 0.129 mV at reltol 1e-5. The pedestal bench
+also draws 100 uA from vout early in each track to measure the pair's Ron, which this deck
+leaves out. Both differences are of the size by which the figure moves with the time step
+(0.093 to 0.111 mV at fast_hot as the maximum step goes from 0.5 to 0.125 ns), so they were not
+traced further. The design notes (reltol) give both checks.
 
-Without the dummy the boosted switch pulls vout down by 17 to 29 mV, about 7.6 mV more for
+Without the dummy the boosted pair pulls vout down by 11.5 to 19.0 mV, about 4.7 mV more for
 each volt of input. The transmission gate's pedestal bends where its PMOS takes over, because the PMOS
 channel charge grows with the input while the NMOS charge shrinks.
 
@@ -370,8 +385,8 @@ At the start of track vin must lift the bottom plate of C_B1 (and through it the
 g_main) and the main and copy p-wells to the input, and top up C_C, which lost part of its
 copy in hold. ``make kickback`` integrates the current of the 100 ohm source over 40 ns from
 the 50% point of the rising clk edge. It takes the second period at each level, so vout
-already sits at the level and the charge is the IP's own. Almost all of it
-arrives within 10 ns. The 40 ns after the window hold under 0.05 fC at every level.
+already sits at the level and the charge is the IP's own. About 99% of it arrives within
+10 ns, and the 40 ns after the window hold under 0.05 fC at every level.
 
 .. list-table::
    :header-rows: 1
@@ -383,26 +398,27 @@ arrives within 10 ns. The 40 ns after the window hold under 0.05 fC at every lev
      - 1.3 V
      - 1.7 V
    * - Charge drawn from vin
-     - 157 fC
-     - 317 fC
-     - 471 fC
-     - 639 fC
-     - 867 fC
+     - 168 fC
+     - 335 fC
+     - 497 fC
+     - 672 fC
+     - 907 fC
 
 These come from ``make kickback`` on 2026-12-25 at tt (extracted core and routed macro,
 ``build/datasheet/kickback.csv`` holds all nine levels). The driver of vin must deliver up to
-0.87 pC at every rising clk edge and settle within the track phase.
+0.91 pC at every rising clk edge and settle within the track phase.
 
 Energy per sample
 -----------------
 
 ``make energy`` integrates the supply current of the IP over each of ten periods with the THD
-bench's 1.6 Vpp sine at tt. A sample costs 3.15 pJ on average, 2.86 to 3.54 pJ depending on
-where the sine is. The same record gives a mean power of 15.74 uW, and the power bench in the
-same command gives 15.74 uW as well (3.15 pJ at 5 MHz). The comparator's bias and the input
-source are not counted. Run on 2026-12-25, extracted core and routed macro. With the kit's
-cell SPICE in place of the routed macro the same run gave 2.55 pJ, because the drawn cells
-carry the junctions and wiring that the kit's SPICE leaves out.
+bench's 1.6 Vpp sine at tt. A sample costs 3.17 pJ on average, 2.87 to 3.57 pJ depending on
+where the sine is. The same record gives a mean power of 15.86 uW, and the power bench in the
+same command gives 15.86 uW as well (3.17 pJ at 5 MHz). The comparator's bias and the input
+source are not counted. Run on 2026-12-25, extracted core and routed macro. On the earlier
+single switch, with the kit's cell SPICE in place of the routed macro, the same run gave
+2.55 pJ, because the drawn cells carry the junctions and wiring that the kit's SPICE leaves
+out. That comparison was not repeated for the pair.
 
 Noise
 -----
@@ -410,9 +426,10 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
 on a held sample is an estimate. ``make noise`` runs ``.noise`` on the switch pair's schematic
 in track, with its gates held by sources at the levels of a running IP (g_main at
-vin + 0.95 vdd, the dummy off), the 100 ohm source and the comparator load. The output noise on
-vout is integrated from 1 kHz to 1 THz, and the sample keeps what vout carries when the switch
-opens.
+vin + 0.95 vdd, the dummy and the middle-node tie off), the 100 ohm source and the comparator
+load. mid has no source, because in track it follows vin through the outer device. The output
+noise on vout is integrated from 1 kHz to 1 THz, and the sample keeps what vout carries when
+the switch opens.
 
 .. list-table::
    :header-rows: 1
@@ -422,29 +439,32 @@ opens.
      - vin 0.9 V
      - vin 1.7 V
    * - tt
-     - 60.9 uV rms
-     - 60.3 uV rms
-     - 60.4 uV rms
+     - 58.6 uV rms
+     - 58.0 uV rms
+     - 58.1 uV rms
    * - slow_cold
-     - 50.1 uV rms
-     - 49.8 uV rms
-     - 49.9 uV rms
+     - 48.0 uV rms
+     - 47.7 uV rms
+     - 47.8 uV rms
    * - fast_hot
-     - 71.6 uV rms
-     - 70.9 uV rms
-     - 71.0 uV rms
+     - 69.6 uV rms
+     - 68.8 uV rms
+     - 68.9 uV rms
 
-These are from ``make noise`` on 2026-12-25 (schematic switch pair). At tt 60.3 uV is kT/C for
-1.14 pF, C_H with the junctions and the comparator input on vout. Against the 0.45 mV rms of
-10-bit quantisation noise this adds 1.3% at fast_hot.
+These are from ``make noise`` on 2026-12-25 (schematic switch pair). At tt 58.0 uV is kT/C for
+1.23 pF, where the single 14 um switch gave 60.3 uV (1.14 pF). The pair leaves less junction on
+vout than the single switch did, so the lower figure does not come from vout's own capacitance,
+and its cause was not traced. Against the 0.45 mV rms of 10-bit quantisation noise the estimate
+adds 1.2% at fast_hot.
 
-In the operating point the main switch (21.3 mS), the main p-well's tracking switch and the
-dummy p-well's release conduct. The dummy, the dummy p-well's tie and the main p-well's
-release are off, below 2e-13 S. The run holds g_dummy from a 0 V source instead of the dummy
-generator, because the kit gives the fully-on ``nfet_g5v0d10v5`` pull-down that holds g_dummy
-low in track a negative thermal noise. That pull-down reaches vout only through the dummy's
-few fF of gate overlap on 1.1 pF. Above 100 GHz the spectrum levels off near 5 pV/sqrt(Hz),
-and the last decade of the band holds 2% of the noise power.
+In the operating point the outer and inner devices (12.1 mS each at tt), the main p-well's
+tracking switch and the dummy p-well's release conduct. The dummy, the middle-node tie, the
+dummy p-well's tie and the main p-well's release are off, below 3e-13 S at tt and 3e-11 S at
+fast_hot. The run holds g_dummy from a 0 V source instead of the dummy generator, because the
+kit gives the fully-on ``nfet_g5v0d10v5`` pull-down that holds g_dummy low in track a negative
+thermal noise. That pull-down reaches vout only through the gate overlap of the dummy, and
+of the tie on mid, a few fF against 1.1 pF. Above 100 GHz the spectrum levels off near
+5 pV/sqrt(Hz), and the last decade of the band holds 1.5 to 1.7% of the noise power at tt.
 
 Droop against the held level
 ----------------------------
@@ -465,18 +485,20 @@ levels up to 0.9 V, 0.1 V above).
      - Change, vin stepped from 1.7 V to 0.1 V
    * - tt
      - -0.013 mV
-     - 4.30 mV
-     - -4.29 mV
+     - 0.103 mV
+     - -0.105 mV
    * - slow_cold
      - -0.009 mV
-     - 3.82 mV
-     - -3.79 mV
+     - 0.090 mV
+     - -0.091 mV
    * - fast_hot
-     - -0.038 mV
-     - 4.89 mV
-     - -4.90 mV
+     - -0.030 mV
+     - 0.127 mV
+     - -0.142 mV
 
-With vin kept, the hold node loses at most 0.04 mV (fast_hot), far inside the specification's
-0.4 mV. With vin stepped the change follows the step, 2.7 mV per volt at tt, through the
-3.0 fF that the drawn main switch puts between vin and vout. These are from
-``make droop-levels`` on 2026-12-25 (extracted core and routed macro), and the plot shows tt.
+With vin kept, the hold node loses at most 0.03 mV (fast_hot), far inside the specification's
+0.4 mV. With vin stepped the change follows the step, about 0.065 mV per volt at tt. The drawn
+core puts 0.062 fF between vin and vout, which carries about 0.094 mV of a 1.6 V step on
+1.06 pF, so most of the change comes that way. The single 14 um switch gave 4.3 mV here through its
+3.0 fF. These are from ``make droop-levels`` on 2026-12-25 (extracted core and routed macro),
+and the plot shows tt.

@@ -503,47 +503,54 @@ Crossings
 ---------
 
 ``make crossings`` runs the clock_phases bench, core_alone and pedestal at four corners beyond
-the sign-off three (benches/crossings/crossings.toml, extracted core and routed clock macro
-extracted, reltol 1e-4, run on 2026-12-25):
+the sign-off three (benches/crossings/crossings.toml, extracted core with the series pair and
+routed clock macro extracted, reltol 1e-4, run on 2026-12-25). beta1 is core_alone's:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - pedestal variation
+     - constant pedestal
      - beta1
      - gap at the falling and rising clk edge
    * - ss, -40 C, 1.98 V
-     - 0.240 mV
-     - 0.960
+     - 0.140 mV
+     - -3.25 mV
+     - 0.959
      - 2.86 and 1.99 ns
    * - ff, 85 C, 1.62 V
-     - 0.253 mV
-     - 0.944
+     - 0.148 mV
+     - -2.55 mV
+     - 0.942
      - 3.21 and 2.37 ns
    * - ss, -40 C, 1.62 V, MIM and resistors low
-     - 0.077 mV
-     - 0.945
+     - 0.124 mV
+     - -1.74 mV
+     - 0.944
      - 5.22 and 3.84 ns
    * - ff, 85 C, 1.98 V, MIM and resistors high
-     - 0.183 mV
-     - 0.959
+     - 0.130 mV
+     - -3.96 mV
+     - 0.957
      - 2.21 and 1.58 ns
 
-No block stops working, en_ok is 1 at every corner and every pedestal is within the row.
-beta1 is under the plan's 0.95 at ss, -40 C, 1.62 V with the MIM low (0.945) and at ff,
-85 C, 1.62 V (0.944), and is on the pending list. With the clock schematic in place of the
-routed macro the same run had given 0.063 to 0.246 mV of variation and gaps of 1.67 to
-3.78 ns. A first run of the same configuration on the core's schematic, before it named the
-extracted netlist, gave 0.66 to 1.05 mV: the schematic has none of the wiring that the
-pedestal now balances, so it is no longer the view of any row.
+No block stops working, en_ok is 1 at every corner and every pedestal is within the row. The
+single 14 um switch had given 0.077 to 0.253 mV of variation at the same corners, and the gaps
+are unchanged, since the clock macro is the same. beta1 is still under the plan's 0.95 at
+ss, -40 C, 1.62 V with the MIM low (0.944) and at ff, 85 C, 1.62 V (0.942), and is on the
+pending list. With the clock schematic in place of the routed macro an earlier run of the single
+switch had given 0.063 to 0.246 mV of variation and gaps of 1.67 to 3.78 ns. A first run of the
+same configuration on the core's schematic, before it named the extracted netlist, gave 0.66 to
+1.05 mV: the schematic has none of the wiring that the pedestal now balances, so it is no longer
+the view of any row.
 
 reltol
 ------
 
 ``make reltol-check`` runs the pedestal bench at reltol 1e-5 at the three corners, against
-1e-4 in every other run (extracted core and routed clock macro, 2026-12-25; the 1e-4 column is
-``signoff sim signoff/tubhold.toml pedestal`` of the same day):
+1e-4 in every other run (extracted core with the series pair and routed clock macro,
+2026-12-25). The 1e-4 column is the pedestal runs of ``make plots`` of the same day:
 
 .. list-table::
    :header-rows: 1
@@ -551,19 +558,52 @@ reltol
    * - corner
      - variation at 1e-4
      - variation at 1e-5
+     - constant at 1e-4
+     - constant at 1e-5
    * - tt
-     - 0.155 mV
-     - 0.181 mV
+     - 0.159 mV
+     - 0.129 mV
+     - -2.97 mV
+     - -2.99 mV
    * - slow_cold
-     - 0.239 mV
-     - 0.249 mV
+     - 0.127 mV
+     - 0.088 mV
+     - -1.47 mV
+     - -1.49 mV
    * - fast_hot
-     - 0.307 mV
-     - 0.344 mV
+     - 0.093 mV
+     - 0.085 mV
+     - -4.69 mV
+     - -4.70 mV
 
-The figure moves by up to 0.037 mV with the time step, against 0.013 mV with the clock
-schematic (0.129, 0.171 and 0.451 mV at 1e-4 against 0.139, 0.174 and 0.464 mV at 1e-5),
-and stays well inside the 0.8 mV row.
+The variation falls by up to 0.039 mV at 1e-5 (slow_cold), against a rise of up to 0.037 mV on
+the single switch, and the constant moves by 0.02 mV at most. Both stay well inside the 0.8 mV
+row.
+
+The deck sets no maximum time step, so ngspice takes the smaller of the print step and a
+fiftieth of the run, 0.5 ns here. Copies of the fast_hot run with ``.tran 0.5n 1920n 0 TMAX``
+(``signoff sim signoff/tubhold.toml pedestal --corner fast_hot`` on a scratch copy of the tree,
+2026-12-25) gave these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - variation
+     - constant
+   * - 0.5 ns (the default)
+     - 0.093 mV
+     - -4.691 mV
+   * - 0.25 ns
+     - 0.104 mV
+     - -4.688 mV
+   * - 0.125 ns
+     - 0.111 mV
+     - -4.687 mV
+
+An explicit 0.5 ns reproduced the default run to every printed digit. The variation rises by
+0.017 mV as the step goes to a quarter and the constant by 0.004 mV, so figures a few hundredths
+of a millivolt apart are within the bench's own numerical spread.
 
 Late hld widens the clock block's own skew
 ------------------------------------------
