@@ -72,8 +72,9 @@ xcb19 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb20 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * top-plate precharge and gate drive, n-wells on top
-* 2 um each: g_dummy drives the 7 um dummy, half of g_main's gate load, so half the
-* main generator's 4 um gate drive; the precharge refills a smaller cap than the main one
+* 2 um each: g_dummy drives the 4 um dummy and the 2 um middle-node tie, well under half of
+* g_main's gate load, so half the main generator's 4 um gate drive; the precharge refills a
+* smaller cap than the main one
 xmpc vdd g_dummy top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgd g_dummy gp top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

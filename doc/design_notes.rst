@@ -301,6 +301,51 @@ so more of the channel charge leaves through the 100 ohm side. The same cause se
 sampling-instant spread; both are on the pending list. The sampling instant itself can't be
 taken out by a netlist edit and has no row here.
 
+With the series pair and its 0.41 pF middle-node cap the same target gives (``make
+pedestal-terms``, extracted core, 2026-12-25, the edits run one at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - variation
+     - constant
+     - term
+   * - full
+     - 0.093 mV
+     - -4.69 mV
+     -
+   * - no dummy
+     - 6.68 mV
+     - -18.52 mV
+     - +6.66 mV
+   * - dummy p-well kept at vss
+     - 4.72 mV
+     - -7.35 mV
+     - +4.71 mV
+   * - main p-well kept at vin in hold
+     - 3.76 mV
+     - -2.56 mV
+     - -3.78 mV
+   * - C_C ten times larger
+     - 0.40 mV
+     - -3.96 mV
+     - -0.31 mV
+   * - no wiring from g_main or g_dummy to vout
+     - 0.20 mV
+     - -4.46 mV
+     - -0.21 mV
+   * - no wiring capacitance at all
+     - 0.78 mV
+     - -2.24 mV
+     - -0.79 mV
+
+The junction steps are smaller than with the single switch, because the pair and the dummy
+put 1.5 um2 on vout against 2.4 um2, and they still cancel in pairs. The edits were written
+for the single switch: the gate-wiring edit leaves g_main to mid (1.00 fF) and g_dummy to mid
+(0.21 fF) in place, and no edit takes out the middle-node tie or its cap, so those terms are
+not split out here.
+
 Drawn switch couples vin into the hold node
 -------------------------------------------
 
