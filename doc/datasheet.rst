@@ -214,9 +214,8 @@ signoff/tubhold.toml pedestal --corner CORNER``, run once per corner by ``make p
 The held-sample spectrum of the thd bench at tt (extracted, 64 samples, the CI run's stimulus
 run again by ``make plots``) stands beside the model's 1024-sample spectrum at bin 495 of 1024
 (2.417 MHz, ``make model-spectrum``). 2.421875 MHz is bin 496 of 1024, which repeats every 64
-samples, so the model's record uses the next odd bin. The plot is still that of the earlier
-single 14 um switch, because the model's record was not rerun for the pair. The thd bench of
-``make plots`` on the pair (2026-12-25, extracted) gives -76.7 dB at tt.
+samples, so the model's record uses the next odd bin. The thd bench of ``make plots``
+(2026-12-25, extracted) gives -76.7 dB at tt, and the model's record -76.8 dB.
 
 .. image:: spectrum.png
 
@@ -274,10 +273,11 @@ equations and every parameter. The main ones, from the model bench of the CI run
 
 The records too long for CI run on the model at its tt fit (``make model-spectrum``,
 ``make model-thd-amplitude``, ``make model-thd-frequency``, 2026-12-25). At 1.6 Vpp and
-2.417 MHz the model gives -75.8 dB over 1024 samples, against -75.9 dB for the transistors
-over 64 samples at 2.422 MHz. Its THD falls from -79.6 dB at 0.10 MHz to -75.7 dB at
-2.49 MHz, because the sampling instant moves with the input (the model's g_main ramp crosses
-vin + V_TH later for low inputs), and rises from -94.4 dB at 0.2 Vpp to -75.8 dB at 1.6 Vpp.
+2.417 MHz the model gives -76.8 dB over 1024 samples, against -76.7 dB for the transistors
+over 64 samples at 2.422 MHz (``make plots``, extracted). Its THD falls from -81.4 dB at
+0.10 MHz to -76.6 dB at 2.49 MHz, because the sampling instant moves with the input (the
+model's g_main ramp crosses vin + V_TH later for low inputs), and rises from -95.1 dB at
+0.2 Vpp to -76.8 dB at 1.6 Vpp.
 
 .. image:: thd_sweeps.png
 
