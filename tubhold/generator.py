@@ -42,16 +42,22 @@ def _delays(record, starts, skip):
     return np.array(delays)
 
 
-def generator(record, vdd, skip):
-    if not vdd > 0:
-        raise MeasurementError(f"vdd must be positive, not {vdd} V")
+def _sampled_edges(record, skip):
+    """Falling clk_src edges with a held sample in the record, after skipping the first."""
     falling = edges(record, "clk_src", rising=False)
     count = len(held_times(record, falling, skip))
     if not count:
         raise MeasurementError(
             f"{record.path}: no falling clk_src edge with 8 ns of record after it, after skipping {skip}"
         )
-    starts = np.asarray(falling[skip:skip + count])
+    return np.asarray(falling[skip:skip + count])
+
+
+def generator(record, vdd, skip):
+    if not vdd > 0:
+        raise MeasurementError(f"vdd must be positive, not {vdd} V")
+    starts = _sampled_edges(record, skip)
+    count = len(starts)
 
     # boost ratio while tracking, as Vgs / VDD (the stricter reading, below g_main / (vdd + vin))
     lead = starts - TRACK_LEAD
@@ -110,13 +116,7 @@ def pair_budgets(record, skip, current, hold_cap):
         raise MeasurementError(f"the test current must be positive, not {current} A")
     if not hold_cap > 0:
         raise MeasurementError(f"the hold capacitance must be positive, not {hold_cap} F")
-    falling = edges(record, "clk_src", rising=False)
-    count = len(held_times(record, falling, skip))
-    if not count:
-        raise MeasurementError(
-            f"{record.path}: no falling clk_src edge with 8 ns of record after it, after skipping {skip}"
-        )
-    starts = np.asarray(falling[skip:skip + count])
+    starts = _sampled_edges(record, skip)
 
     def across(times):
         return value_at(record, PIN, times) - value_at(record, "vout", times)
