@@ -1,28 +1,29 @@
 * tubhold stress testbench: ramp, enable changes, full-scale steps, sine and a 10 us hold
 .include harness.inc
 
-* vdd ramps in 1 us with the input present and en low
-vsup vdd_ip 0 pwl(0 0 1u {vdd})
+* vin comes up in 200 ns with vdd at 0, as in the startup bench, then vdd ramps in 1 us from
+* 400 ns with the input present and en low
+vsup vdd_ip 0 pwl(0 0 400n 0 1.4u {vdd})
 
-* clock stops low for 10 us after the falling edge at 3700 ns
+* clock stops low for 10 us after the falling edge at 4100 ns
 vclkrun clk_run 0 pulse(0 {vdd} 10n 200p 200p 89.8n 200n)
-bclk clk_src 0 v = v(clk_run)*(u(3705n-time)+u(time-13805n))
+bclk clk_src 0 v = v(clk_run)*(u(4105n-time)+u(time-14205n))
 
 * en up in mid-track, down in mid-hold with vcopy at 1.7 V, up in mid-hold, down in
 * mid-track with vin at 1.7 V, up in mid-hold
 * The mid-hold drop comes 25 ns into the hold, so that its first 20 ns end before vin steps.
-ven en_src 0 pwl(0 0 1050n 0 1050.2n {vdd} 1525n {vdd} 1525.2n 0 1750n 0 1750.2n {vdd}
-+ 2250n {vdd} 2250.2n 0 2350n 0 2350.2n {vdd})
+ven en_src 0 pwl(0 0 1450n 0 1450.2n {vdd} 1925n {vdd} 1925.2n 0 2150n 0 2150.2n {vdd}
++ 2650n {vdd} 2650.2n 0 2750n 0 2750.2n {vdd})
 
 * full-scale steps, two clock periods of the thd sine around its steepest slope,
 * then 1.7 V held while vin sits at 0.1 V
-vstep vstep 0 pwl(0 1.7 1150n 1.7 1151n 0.1 1350n 0.1 1351n 1.7 1550n 1.7 1551n 0.1
-+ 1750n 0.1 1751n 1.7 1950n 1.7 1951n 0.1 2150n 0.1 2151n 1.7 2350n 1.7 2351n 0.1
-+ 2550n 0.1 2551n 1.7 2750n 1.7 2751n 0.1 2950n 0.1 2951n 1.7)
-vtail vtail 0 pwl(0 1.7 3750n 1.7 3751n 0.1)
-bsrc vin_src 0 v = time < 3150n ? v(vstep) : (time < 3550n ? 0.9+0.8*sin(2*pi*2.421875e6*(time-3350n)) : v(vtail))
+vstep vstep 0 pwl(0 0 200n 1.7 1550n 1.7 1551n 0.1 1750n 0.1 1751n 1.7 1950n 1.7 1951n 0.1
++ 2150n 0.1 2151n 1.7 2350n 1.7 2351n 0.1 2550n 0.1 2551n 1.7 2750n 1.7 2751n 0.1
++ 2950n 0.1 2951n 1.7 3150n 1.7 3151n 0.1 3350n 0.1 3351n 1.7)
+vtail vtail 0 pwl(0 1.7 4150n 1.7 4151n 0.1)
+bsrc vin_src 0 v = time < 3550n ? v(vstep) : (time < 3950n ? 0.9+0.8*sin(2*pi*2.421875e6*(time-3750n)) : v(vtail))
 
-.tran 0.5n 14110n
+.tran 0.5n 14510n
 
 .control
 run

@@ -516,6 +516,29 @@ by the solver's own path, so the margin of 0.05 V rests on it, as the spread abo
 well clamp that holds every p-well at the deep n-well with no supply would make the figure
 well defined, and is not built.
 
+Floating p-wells at vdd = 0
+---------------------------
+
+With the series pair the start-up row failed in CI at slow_cold: 0.50 V of forward bias on
+the copy switch's p-well at t = 0 (``signoff run`` in a fresh clone, 2026-12-25, extracted
+core). The operating point there again came only from ngspice's transient fallback, and the
+wells, g_main and the bottom plates floated at whatever level its path ended (pw_copy
+0.50 V, pw_main 0.41 V, pw_dummy -0.11 V, g_main 0.36 V). ``abstol=1e-16`` gave the same
+0.504 V, so it is not the current tolerance, and ``.ic`` of 0 V on the five well nets was
+ignored by the fallback (0.20 V). On silicon these nodes are set by junction leakage. A
+floating p-well takes the reverse current of its n+ diffusions on vin and returns it through
+its own junction to the deep n-well, which is 10 to 40 times larger, so it settles a few mV
+above vss.
+
+The startup and stress benches now begin with every node of the IP at 0 V, bring vin up to
+1.7 V in 200 ns while vdd is still 0, and start the 1 us supply ramp at 400 ns, with every
+later event moved by the same two clock periods. The operating point converges by gmin
+stepping alone. vin's rise couples the floating wells up through their junctions and gate
+overlaps, by 0.20 V on pw_copy at slow_cold and tt and 0.19 V at fast_hot, where leakage
+then takes it back to vss before vdd rises (``signoff sim signoff/tubhold.toml startup``,
+extracted core, 2026-12-25). That is the start-up row's figure now, a real coupling rather
+than the solver's path, with 0.1 V to spare. A faster vin edge couples the same charge.
+
 vout on met3 shorted to the hold capacitor's plate
 --------------------------------------------------
 
