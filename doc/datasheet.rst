@@ -129,56 +129,56 @@ from the behavioural model fitted in the same run at each corner.
      - Status
    * - Function error
      - 20 mV max
-     - 2.24 mV
-     - 1.09 mV
-     - 3.31 mV
+     - 3.10 mV
+     - 1.57 mV
+     - 4.77 mV
      - extracted
      - met
    * - THD, 1.6 Vpp at 2.42 MHz, 64 samples
      - -62 dB max
-     - -75.9 dB
-     - -76.8 dB
-     - -73.9 dB
+     - -76.7 dB
+     - -74.4 dB
+     - -78.8 dB
      - extracted
      - met
    * - Pedestal variation, 0.1 to 1.7 V
      - 0.8 mV max
-     - 0.155 mV
-     - 0.239 mV
-     - 0.307 mV
+     - 0.159 mV
+     - 0.127 mV
+     - 0.093 mV
      - extracted
      - met
    * - Pedestal mismatch sigma, 30 samples
      - 0.3 mV max
-     - 0.0886 mV
+     - 0.102 mV
      -
      -
      - extracted
      - met
    * - Settling error 80 ns after a full-scale step
      - 0.8 mV max
-     - 0.0002 mV
-     - 0.00006 mV
+     - 0.0001 mV
+     - 0.00008 mV
      - 0.0083 mV
      - extracted
      - met
    * - Droop over 100 ns of hold, full-scale vin step in hold
      - 0.4 mV max
-     - 4.30 mV
-     - 3.82 mV
-     - 4.91 mV
+     - 0.117 mV
+     - 0.099 mV
+     - 0.156 mV
      - extracted
-     - not met
+     - met
    * - Largest 1.8 V device pair at 1.98 V
      - 2.1 V max
      - 2.47 V
-     - 2.49 V
-     - 2.44 V
+     - 2.48 V
+     - 2.43 V
      - extracted
      - not met
    * - Power
      - 60 uW max
-     - 15.7 uW
+     - 15.9 uW
      -
      -
      - extracted
@@ -192,15 +192,16 @@ from the behavioural model fitted in the same run at each corner.
      - met
    * - Model pedestal against the transistors
      - 0.2 mV max
+     - 0.139 mV
      - 0.071 mV
-     - 0.031 mV
-     - 0.079 mV
+     - 0.161 mV
      - model and extracted
      - met
 
-THD at the stretch limit of -70 dB is met at tt. The droop misses because the drawn main
-switch couples vin to vout by 3.0 fF, and the stress row waits for a new turn-off order in the
-generators and for the clock cells. Both are on the pending list with their causes. The clock
+THD at the stretch limit of -70 dB is met at tt. The droop is met because the series pair
+leaves 0.062 fF from vin to vout in the drawn core (the single switch had 3.0 fF), which the
+project row hold_isolation holds to 0.1 fF. The stress row waits for a new turn-off order in
+the generators and for the clock cells, and is on the pending list with its causes. The clock
 logic's bench, its reset test and the flow are in their own section below, and the README
 gives the project's own p-well rows.
 
@@ -226,7 +227,7 @@ Behavioural model
 come from ``rtl/clock_phases.sv`` and whose pedestal follows the charge equations of Tanno et
 al. (section 2), with the split fraction, boost ratios, copy loss, p-well junctions and
 feedthrough measured on the extracted core. ``model/fit.py`` takes its parameters at each
-corner from block runs of the extracted core (the main switch alone with the dummy idle, the
+corner from block runs of the extracted core (the main pair alone with the dummy idle, the
 dummy fired three times in each hold, and the switch device alone for its threshold), never
 from the pedestal that it is compared with. The model's page (doc/model.rst) gives its
 equations and every parameter. The main ones, from the model bench of the CI run:
@@ -238,38 +239,49 @@ equations and every parameter. The main ones, from the model bench of the CI run
      - tt
      - slow_cold
      - fast_hot
-   * - split fraction f
-     - 0.826
-     - 0.797
-     - 0.830
+   * - split fraction f (of the inner device's charge)
+     - 0.996
+     - 0.910
+     - 1.060
    * - beta1, g_main / (VDD + vin)
-     - 0.974
-     - 0.977
-     - 0.970
+     - 0.973
+     - 0.976
+     - 0.969
    * - beta2, g_dummy / (VDD + vcopy)
-     - 0.989
+     - 0.988
      - 0.989
      - 0.987
    * - epsilon, and the constant copy loss
-     - 2.11%, 5.7 mV
-     - 1.95%, 4.7 mV
-     - 2.33%, 6.8 mV
+     - 1.95%, 4.6 mV
+     - 1.79%, 3.9 mV
+     - 2.15%, 5.4 mV
    * - threshold V_TH
      - 0.705 V
      - 0.773 V
      - 0.654 V
    * - vin to vout in hold
-     - 3.06 fF
-     - 3.04 fF
-     - 3.05 fF
+     - 0.092 fF
+     - 0.090 fF
+     - 0.093 fF
+   * - mid to vout, extracted
+     - 2.03 fF
+     - 2.03 fF
+     - 2.03 fF
+   * - mid's step from the opening to rel_main, at vin = 0
+     - -10.6 mV
+     - -9.7 mV
+     - -11.9 mV
    * - agreement with the transistors
+     - 0.139 mV
      - 0.071 mV
-     - 0.031 mV
-     - 0.079 mV
+     - 0.161 mV
    * - model's own pedestal variation
-     - 0.193 mV
-     - 0.240 mV
-     - 0.296 mV
+     - 0.224 mV
+     - 0.120 mV
+     - 0.194 mV
+
+f is near 1 because vout also takes part of the outer device's charge through mid, which the
+model counts against the inner device alone.
 
 The records too long for CI run on the model at its tt fit (``make model-spectrum``,
 ``make model-thd-amplitude``, ``make model-thd-frequency``, 2026-12-25). At 1.6 Vpp and

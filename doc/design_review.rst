@@ -78,7 +78,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - C2. A droop bench that steps vin before the 8 ns reference hides vin-to-vout coupling (1 fF moves vout by 1.6 mV for a full-scale step)
      - serious
      - The droop bench holds vin at the sampled level and steps it to the other end of the range 10 ns after the falling clk edge, in both directions. The row then sees coupling and leakage together.
-     - droop, which also prints the core's vin-to-vout capacitance from the netlist that it simulated, held to 0.1 fF by the project row ``hold_isolation``. With the single switch it saw 3.0 fF and missed (3.8 to 4.9 mV); with the series pair (S1 to S5) the core carries 0.062 fF and droop is 0.16 mV at fast_hot (``signoff sim signoff/tubhold.toml droop --corner fast_hot``, extracted core, 2026-12-25).
+     - droop, which also prints the core's vin-to-vout capacitance from the netlist that it simulated, held to 0.1 fF by the project row ``hold_isolation``. With the single switch it saw 3.0 fF and missed (3.8 to 4.9 mV); with the series pair (S1 to S5) the core carries 0.062 fF and droop is 0.10 to 0.16 mV (extracted core, CI run of 2026-12-25).
    * - C3. The p-well forward bias was checked only at 1.98 V, where it cannot appear (at 1.62 V with vin = 1.7 V it is +0.08 V), and startup raised en at 90% of vdd, against the operating rule at slow_cold
      - moderate
      - stress also runs at 1.62 V, and the project row ``pwell_forward`` fails a forward bias above 0.3 V at both supplies. startup ramps vdd in 1 us and raises en at 1.05 us, after vdd has reached its final value.
@@ -134,11 +134,11 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
    * - S1. The model's main block run holds hld low, so g_dummy never ties mid to vcopy. When rel_main pulls the main p-well to vss, mid falls through its junction (0.53 V at 1.7 V) and the inner device carries 0.75 mV of it onto vout, which the IP's tie would undo, so the fitted step is about 0.7 mV too steep
      - serious
      - The main block run saves v(mid), the fit takes mid's excursion after the inner device opens times the extracted mid-to-vout capacitance out of the step, and model/tubhold.sv carries the middle node and its restore charge as terms of their own.
-     - model (model_agreement and the project row model_variation at every corner, extracted core).
+     - model (model_agreement and the project row model_variation at every corner, extracted core): 0.139, 0.071 and 0.161 mV of agreement at tt, slow_cold and fast_hot (CI run of 2026-12-25). With the 0.41 pF middle-node cap the untied mid moved vout by 0.11 mV at most in the main block run, not the 0.75 mV estimated, because the cap holds mid's fall at the p-well release to about 16 mV.
    * - S2. vout - vcopy is the copy error plus the copy loss (37 to 46 mV at 1.7 V), so mid could not sit within 20 mV of vout as the plan first asked
      - moderate
      - mid must be within 2 mV of vcopy by the held sample, and the offset's cost and the restore charge are counted in the slope balance and in epsilon.
-     - pedestal, which prints ``mid_offset_mv`` (0.003 mV or less at every corner, ``signoff sim signoff/tubhold.toml pedestal``, extracted core, 2026-12-25).
+     - pedestal, which prints ``mid_offset_mv`` (0.003 mV or less at every corner, extracted core, CI run of 2026-12-25).
    * - S3. Only part of the proposed width range works: two 5 um devices are 272 to 308 ohm at slow_cold, and at 10 um the constant pedestal scales to -7.5 to -9.6 mV against the 8 mV budget
      - moderate
      - Start at 6 to 8 um, the junction rule setting the dummy's width. On the extracted core 8 um devices with a 4 um dummy gave -9.2 mV at fast_hot, and a 0.41 pF capacitor on mid brought it to -4.7 mV (design notes, Constant pedestal of the pair).

@@ -43,7 +43,7 @@ estimates of `cells/wells.sp` and the wire estimates between the two blocks in
 `cells/tubhold.sp`. The model rows come from the behavioural model (`model/tubhold.sv`) fitted
 in the same run, the logic rows from Icarus with the routed macro's SDF, and the flow rows
 from the stock flow. Everything was made by `.ci/run` on a fresh clone of this tree on
-2026-12-25 (`signoff run` of every configuration; the whole of `.ci/run` took 562 s). signoff prints "met on the
+2026-12-25 (`signoff run` of every configuration; the whole of `.ci/run` took 615 s). signoff prints "met on the
 schematic" for the transistor rows because the bench's clock driver (sky130_fd_sc_hd__clkbuf_2)
 and the comparator load are simulated from SPICE; every block of the IP is simulated as
 extracted. A row marked pending is on `signoff/pending` with its reason. The datasheet,
@@ -51,21 +51,22 @@ extracted. A row marked pending is on `signoff/pending` with its reason. The dat
 
 | Row | Limit | tt | slow_cold | fast_hot | View | Status |
 |---|---|---|---|---|---|---|
-| Function error (tt alone) | 20 mV max | 2.24 mV |  |  | extracted | met |
-| Function error | 20 mV max | 2.24 mV | 1.09 mV | 3.31 mV | extracted | met |
-| THD, 1.6 Vpp near Nyquist | -62 dB max | -75.9 dB | -76.8 dB | -73.9 dB | extracted | met |
-| THD, stretch (tt) | -70 dB max | -75.9 dB |  |  | extracted | met (stretch, gates nothing) |
-| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.155 mV | 0.239 mV | 0.307 mV | extracted | met |
-| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.0886 mV |  |  | extracted | met |
-| Settling error 80 ns after a full-scale step | 0.8 mV max | 0.0002 mV | 6e-05 mV | 0.0083 mV | extracted | met |
-| Droop over 100 ns of hold, full-scale vin step in hold | 0.4 mV max | 4.30 mV | 3.82 mV | 4.91 mV | extracted | pending |
-| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.47 V | 2.49 V | 2.44 V | extracted | pending |
-| Power (tt) | 60 uW max | 15.7 uW |  |  | extracted | met |
+| Function error (tt alone) | 20 mV max | 3.10 mV |  |  | extracted | met |
+| Function error | 20 mV max | 3.10 mV | 1.57 mV | 4.77 mV | extracted | met |
+| THD, 1.6 Vpp near Nyquist | -62 dB max | -76.7 dB | -74.4 dB | -78.8 dB | extracted | met |
+| THD, stretch (tt) | -70 dB max | -76.7 dB |  |  | extracted | met (stretch, gates nothing) |
+| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.159 mV | 0.127 mV | 0.093 mV | extracted | met |
+| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.102 mV |  |  | extracted | met |
+| Settling error 80 ns after a full-scale step | 0.8 mV max | 0.0001 mV | 8e-05 mV | 0.0083 mV | extracted | met |
+| Droop over 100 ns of hold, full-scale vin step in hold | 0.4 mV max | 0.117 mV | 0.099 mV | 0.156 mV | extracted | met |
+| Hold isolation, vin to vout of the core (project row) | 0.1 fF max | 0.062 fF | 0.062 fF | 0.062 fF | extracted | met |
+| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.47 V | 2.48 V | 2.43 V | extracted | pending |
+| Power (tt) | 60 uW max | 15.9 uW |  |  | extracted | met |
 | Start-up | 2 cycles max | 1 | 1 | 1 | extracted | met |
-| P-well forward bias, stress at 1.62 and 1.98 V (project row) | 0.3 V max | 0.084 V | 0.258 V | 0.081 V | extracted | met |
-| P-well forward bias, start-up (project row) | 0.3 V max | 0.084 V | 0.254 V | 0.079 V | extracted | met |
-| Model against extracted pedestal | 0.2 mV max | 0.071 mV | 0.031 mV | 0.079 mV | model and extracted | met |
-| Model's own pedestal variation (project row) | 0.8 mV max | 0.193 mV | 0.240 mV | 0.296 mV | model | met |
+| P-well forward bias, stress at 1.62 and 1.98 V (project row) | 0.3 V max | 0.203 V | 0.202 V | 0.191 V | extracted | met |
+| P-well forward bias, start-up (project row) | 0.3 V max | 0.203 V | 0.202 V | 0.191 V | extracted | met |
+| Model against extracted pedestal | 0.2 mV max | 0.139 mV | 0.071 mV | 0.161 mV | model and extracted | met |
+| Model's own pedestal variation (project row) | 0.8 mV max | 0.224 mV | 0.120 mV | 0.194 mV | model | met |
 | Logic bench failures | 0 | 0 |  |  | model, routed delays | met |
 | Reset test unknowns | 0 | 0 |  |  | RTL, routed delays | met |
 | Flow routing violations | 0 | 0 |  |  | routed | met |
@@ -78,24 +79,22 @@ process corner, and their figures stand in the tt column.
 
 `signoff run signoff/core.toml` in the same CI run judges the drawn core alone: both DRC
 decks and LVS pass, its own row, beta1 of 0.95 or more at slow_cold on the core_alone bench,
-is met at 0.957, and the main p-well tap fault fails LVS as it must. It signs off (SIGNOFF
+is met at 0.956, and the main p-well tap fault fails LVS as it must. It signs off (SIGNOFF
 PASS). `signoff run signoff/clock_phases.toml` judges the routed clock macro alone: both DRC
 decks and LVS against `cells/clock_phases.sp` pass, and its own rows, the non-overlap gap of
 0.5 ns or more, are met with 3.00, 5.27 and 2.21 ns at the falling clk edge and 2.17, 3.81 and
 1.58 ns at the rising edge (tt, slow_cold, fast_hot). It signs off too. In
-`signoff/tubhold.toml` the three planted faults (the dummy at full width, C_C shrunk
-tenfold, the NAND feedback taken before the delay cells) each fail their row, and the
-configuration ends SIGNOFF OPEN, every miss being on the pending list.
+`signoff/tubhold.toml` the four planted faults (the dummy at the inner device's width, the
+middle node tied to vss in hold, C_C shrunk tenfold, the NAND feedback taken before the delay
+cells) each fail their row, and the configuration ends SIGNOFF OPEN, every miss being on the
+pending list.
 
-Two rows miss. Droop: the drawn main switch couples vin to vout by 3.0 fF (in the extracted
-netlist), and the droop bench steps vin full scale in the hold. A single switch can't be drawn
-with the 0.26 fF that the row needs, and the series switch that would isolate vout was
-reviewed and not adopted, because its pedestal slope moves by about 3 mV over the corners
-(doc/design_review.rst, D1 to D6). Stress: the precharge PMOS of bootstrap_main, the copy
-switch and the kit cells of clock_phases exceed 2.1 V (worst per block at slow_cold and
-1.98 V: bootstrap_main 2.49 V, clock_phases 2.36 V, bootstrap_dummy 2.31 V, switch_pair
-2.05 V); it waits for its own work on the generators' turn-off order and the clock cells. The
-design notes give each cause and the attempts.
+One row misses. Stress: the precharge PMOS of bootstrap_main, the copy switch and the kit
+cells of clock_phases exceed 2.1 V (worst per block at slow_cold and 1.98 V: bootstrap_main
+2.48 V, clock_phases 2.36 V, bootstrap_dummy 2.30 V, switch_pair 2.04 V); it waits for its own
+work on the generators' turn-off order and the clock cells. The design notes give each cause
+and the attempts. Droop, which the single switch missed by its 3.0 fF from vin to vout, is met
+with the series pair, whose core carries 0.062 fF.
 
 Figures of the plan's budgets that are not locked rows are printed by the benches, unlocked,
 in the same run (extracted core, routed macro). Where two benches print a figure, both are
@@ -103,16 +102,23 @@ given (pedestal with DC levels / thd with the sine).
 
 | Figure | Budget | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| boost ratio beta1, lowest Vgs / VDD | 0.95 or more at slow_cold | 0.952 / 0.954 | 0.956 / 0.957 | 0.946 / 0.949 |
-| copy loss epsilon, largest share | 2% or less | 9.5% / 9.5% | 7.7% / 9.3% | 9.2% / 9.1% |
-| copy error at the clock edge (thd) | 5 mV or less | 7.6 mV | 8.9 mV | 6.4 mV |
-| sampling-instant spread | 20 ps or less | 43 / 43 ps | 61 / 63 ps | 36 / 35 ps |
-| pedestal variation | 0.5 mV or less | 0.155 mV | 0.239 mV | 0.307 mV |
-| pedestals at 0.1, 0.9, 1.7 V agree within | 0.4 mV | 0.12 mV | 0.24 mV | 0.31 mV |
-| constant pedestal | 8 mV or less | -2.2 mV | -1.0 mV | -3.2 mV |
+| boost ratio beta1, lowest Vgs / VDD | 0.95 or more at slow_cold | 0.951 / 0.953 | 0.955 / 0.955 | 0.944 / 0.948 |
+| main pair Ron at 0.1 and 1.7 V (pedestal) | 250 ohm or less at slow_cold, flat within 10% | 210 and 213 ohm | 215 and 220 ohm | 200 and 203 ohm |
+| signal-dependent delay, spread plus Ron term (pedestal) | 45 ps or less | 45.4 ps | 57.0 ps | 39.7 ps |
+| sampling-instant spread | 20 ps or less | 41 / 39 ps | 51 / 57 ps | 36 / 35 ps |
+| copy loss epsilon, largest share | 2% or less | 10.3% / 10.3% | 8.3% / 9.9% | 10.0% / 9.9% |
+| copy error at the clock edge (thd) | 5 mV or less | 5.0 mV | 5.9 mV | 4.2 mV |
+| mid against vcopy at the held sample (pedestal) | 2 mV or less | 0.0001 mV | 0.003 mV | 0.001 mV |
+| hold-node leakage (droop) | 1 nA or less at fast_hot | 0.14 nA | 0.09 nA | 0.39 nA |
+| pedestal variation | 0.5 mV or less | 0.159 mV | 0.127 mV | 0.093 mV |
+| pedestals at 0.1, 0.9, 1.7 V agree within | 0.4 mV | 0.15 mV | 0.10 mV | 0.09 mV |
+| constant pedestal | 8 mV or less | -3.0 mV | -1.5 mV | -4.7 mV |
+| switch_pair's worst device pair at 1.98 V (stress) | 2.0 V or less | 2.04 V | 2.04 V | 2.04 V |
 
-The copy loss is a constant 4.7 to 6.8 mV plus 1.9 to 2.3% of the input (the model bench's
-fit in the same run), so its largest share falls at the 0.1 V level. Every budget over its
+The copy loss is a constant 3.9 to 5.4 mV plus 1.8 to 2.2% of the input (the model bench's
+fit in the same run), so its largest share falls at the 0.1 V level. The Ron term is the
+pair's Ron spread times 1.06 pF, and the leakage is the slope of vout from 30 to 108 ns of the
+droop bench's hold times the same 1.06 pF. Every budget over its
 bound is on the pending list with its cause. The crossings of the ranges (`make crossings`),
 the reltol check (`make reltol-check`) and the pedestal terms at fast_hot
 (`make pedestal-terms`) were run outside CI; their figures and commands are in the design
@@ -129,7 +135,9 @@ There are three configurations:
   core and judges the specification's rows. The locked limits are
   `signoff/tubhold.limits.toml`, an equal copy of the locked file. The project adds its own
   rows (p-well forward bias against the deep n-well, at most 0.3 V, in the stress bench at
-  1.62 V and 1.98 V and in the startup bench), and a planted fault that widens the dummy.
+  1.62 V and 1.98 V and in the startup bench, and the hold isolation, at most 0.1 fF from vin
+  to vout in the core as the droop run's own netlist carries it), and planted faults that
+  widen the dummy and tie the pair's middle node to vss in hold.
 - `signoff/core.toml` (kind analog) judges the drawn core alone: DRC in both decks, LVS, its
   boost-ratio row on `benches/core_alone.sp`, and a planted fault that drops the main
   p-well's tap.
@@ -142,9 +150,8 @@ configuration, and every bench of `signoff/tubhold.toml` simulates both drawn ce
 extracted. `signoff/tubhold.toml` also holds the behavioural model's bench (`model`, which
 fits the model from block runs of the extracted core and compares its pedestal with the
 transistors' at each corner), the logic bench (`logic`, the RTL and the model in Icarus with
-the routed macro's delays), the flow (`flow`) and three more planted faults: the middle node
-tied to vss in hold, as a textbook T-switch does, aimed at the pedestal variation; C_C shrunk
-tenfold, aimed at the model's own pedestal variation; and the NAND feedback taken before the
+the routed macro's delays), the flow (`flow`) and two more planted faults: C_C shrunk
+tenfold, aimed at the model's own pedestal variation, and the NAND feedback taken before the
 delay cells, aimed at the logic bench.
 
 The benches simulate Magic's extraction of the core with one correction. For a transistor
