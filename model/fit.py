@@ -22,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tubhold import MeasurementError  # noqa: E402
 from tubhold.held import HOLD_DELAY, crossings, edges, value_at  # noqa: E402
+from tubhold.probes import coupling  # noqa: E402
 from tubhold.raw import read_raw  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,8 +77,6 @@ PARAMETERS = (
 )
 
 # a capacitor line of the flat netlist: name, two nodes, value with an optional SPICE scale
-CAPACITOR = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.e]+)([a-z]*)\s*$", re.IGNORECASE)
-SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def drawn_channels(path=SWITCHES):
@@ -102,29 +101,7 @@ def drawn_channels(path=SWITCHES):
 
 def mid_to_vout(path):
     """Capacitance from mid to vout in the core of a flat netlist, the sum of its C lines."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    total, found, inside = 0.0, 0, False
-    for line in lines:
-        words = line.split()
-        if words[:2] == [".subckt", "core"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            inside = False
-        if not (inside and words and words[0][0] in "cC"):
-            continue
-        match = CAPACITOR.match(line.strip())
-        if not match:
-            raise MeasurementError(f"{path}: cannot read the capacitor line '{line.strip()}'")
-        if {match.group(1).lower(), match.group(2).lower()} != {"mid", "vout"}:
-            continue
-        scale = SCALES.get(match.group(4).lower())
-        if scale is None:
-            raise MeasurementError(f"{path}: unknown scale '{match.group(4)}' in '{line.strip()}'")
-        total += float(match.group(3)) * scale
-        found += 1
+    total, found = coupling(path, "core", "mid", "vout")
     if not found:
         raise MeasurementError(f"{path}: no capacitor from mid to vout in the core")
     if not total > 0:

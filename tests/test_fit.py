@@ -283,15 +283,16 @@ def test_mid_to_vout_from_the_netlist(tmp_path, lines, expected):
     assert fit.mid_to_vout(netlist) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("lines, message", [("", "no capacitor"), ("Cw71 mid vout", "cannot read"),
-                                            ("Cw71 mid vout 2x", "unknown scale"),
+@pytest.mark.parametrize("lines, message", [("Cw70 mid vss 1f", "no capacitor"),
+                                            ("Cw71 mid vout", "needs two nodes and a value"),
+                                            ("Cw71 mid vout two", "is not a number"),
                                             ("Cw71 mid vout -2e-15", "not a positive")])
 def test_a_missing_or_garbled_mid_to_vout_fails(tmp_path, lines, message):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CORE.format(lines=lines))
     with pytest.raises(MeasurementError, match=message):
         fit.mid_to_vout(netlist)
-    with pytest.raises(MeasurementError, match="cannot read"):
+    with pytest.raises(MeasurementError, match="no such file"):
         fit.mid_to_vout(tmp_path / "none.spice")
 
 
