@@ -73,8 +73,9 @@ def _parser():
         command = commands.add_parser(name)
         command.add_argument("raw")
         command.add_argument("--periods", type=_periods, required=True, help="edge numbers, from 0")
-    command.add_argument("--hold-cap", type=_positive, help="C_H and its load, F: adds the hold-node leakage")
-    command.add_argument("--netlist", help="the deck that the run simulated: adds the core's vin to vout capacitance")
+        if name == "droop":
+            command.add_argument("--hold-cap", type=_positive, help="C_H and its load, F: adds the hold-node leakage")
+            command.add_argument("--netlist", help="the deck that the run simulated: adds the core's vin to vout capacitance")
 
     command = commands.add_parser("startup")
     command.add_argument("raw")

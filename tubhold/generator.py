@@ -4,7 +4,7 @@ import numpy as np
 
 from tubhold import MeasurementError
 from tubhold.figures import Result
-from tubhold.held import HOLD_DELAY, crossings, edges, held_times, value_at
+from tubhold.held import HOLD_DELAY, MIN_SWING, crossings, edges, held_times, value_at
 
 MAIN_GATE = "xdut.xcore.g_main"
 COPY = "xdut.xcore.vcopy"
@@ -17,7 +17,6 @@ CROSSING_WINDOW = 10e-9
 
 # A copy below 10 mV is refused, because epsilon is a ratio to it and would mean nothing.
 MIN_COPY = 0.01
-MIN_SWING = 0.1
 
 
 def _delays(record, starts, skip):
