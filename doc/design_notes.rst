@@ -428,6 +428,13 @@ by 0.35 um in taller p-well holes made room for the two bars under the pair. A n
 (6 um devices) once left C_H's top-plate exit beyond the vout bar, which the layout script
 refuses, and the wider well-switch gap made it fit.
 
+Three DRC and spacing faults came up on the way, each found by ``signoff run signoff/core.toml
+--only drc,lvs``. The vin bar, first drawn 0.2 below the mid bar, sat 0.13 from the hole's
+p-tap (met1.2), so it now sits 0.16 below the mid bar in a hole 0.35 taller. The middle-node
+cap's dummy ring, first overlapped 0.3 onto C_H's, put two rows of via3 0.16 apart (via3.2),
+so the two rings now only touch. And the vcopy pin beside the tie was narrowed to 0.26 to clear
+the met2 of the middle node's via stack on the next strip.
+
 Constant pedestal of the pair
 -----------------------------
 
