@@ -6,17 +6,31 @@ from tests.conftest import ROOT
 
 SDF = ROOT / "tests" / "cases" / "logic" / "chains.sdf"
 
+# chains.sdf: odd inverters of each chain rise in 0.12 ns and fall in 0.05 ns, even ones rise
+# in 0.09 ns and fall in 0.07 ns, and the closing AND gate takes 0.15 ns rising and 0.11 ns
+# falling from A (less from B). The track chain has 23 inverters, so its end rises after its
+# phase falls, in 12 x 0.12 + 11 x 0.07 + 0.15 ns, and falls in 12 x 0.05 + 11 x 0.09 + 0.11 ns.
+# The hold chain has 25.
 
-def test_chain_delay_is_the_sum_of_four_cells():
+
+def test_the_end_rises_through_alternate_edges_of_the_inverters():
     delays = logic.chain_delays(SDF.read_text())
-    assert delays["trk"]["rise"] == pytest.approx(1.0508 + 0.9159 + 0.8857 + 0.9502)
-    assert delays["hld"]["rise"] == pytest.approx(1.0090 + 0.8608 + 0.8559 + 0.9339)
-    assert delays["trk"]["fall"] == pytest.approx(0.8811 + 0.7783 + 0.7574 + 0.8036)
+    assert delays["trk"]["rise"] == pytest.approx(12 * 0.12 + 11 * 0.07 + 0.15)
+    assert delays["hld"]["rise"] == pytest.approx(13 * 0.12 + 12 * 0.07 + 0.15)
 
 
 def test_rise_and_fall_are_not_swapped():
     delays = logic.chain_delays(SDF.read_text())
-    assert delays["trk"]["rise"] > delays["trk"]["fall"]
+    assert delays["trk"]["fall"] == pytest.approx(12 * 0.05 + 11 * 0.09 + 0.11)
+    assert delays["hld"]["fall"] == pytest.approx(13 * 0.05 + 12 * 0.09 + 0.11)
+
+
+def test_a_gate_with_output_x_keeps_the_edge():
+    first = SDF.read_text().index("(INSTANCE xdlytrk1)")
+    text = SDF.read_text()
+    text = text[:first] + text[first:].replace("(IOPATH A Y", "(IOPATH A X", 1)
+    delays = logic.chain_delays(text)
+    assert delays["trk"]["rise"] == pytest.approx(0.12 + 11 * 0.07 + 11 * 0.12 + 0.15)
 
 
 def test_a_missing_delay_cell_fails():
@@ -26,7 +40,7 @@ def test_a_missing_delay_cell_fails():
 
 
 def test_a_delay_without_a_typical_value_fails():
-    text = SDF.read_text().replace("(1.0508:1.0508:1.0508)", "(1.0508::1.0508)")
+    text = SDF.read_text().replace("(0.0900:0.0900:0.0900)", "(0.0900::0.0900)", 1)
     with pytest.raises(logic.LogicError, match="no typical value"):
         logic.chain_delays(text)
 

@@ -11,7 +11,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
 MODEL = ROOT / "model" / "tubhold.sv"
 CORNERS = ("slow", "fast")
-CHAINS = {"trk": [f"xdlytrk{n}" for n in range(1, 5)], "hld": [f"xdlyhld{n}" for n in range(1, 5)]}
+CHAINS = {"trk": [f"xdlytrk{n}" for n in range(1, 24)] + ["xfbtrk"],
+          "hld": [f"xdlyhld{n}" for n in range(1, 26)] + ["xfbhld"]}
 # SDF header fields whose min::max triples Icarus refuses without effect on any delay
 HEADER_FIELDS = ("VOLTAGE", "PROCESS", "TEMPERATURE")
 
@@ -31,21 +32,31 @@ def _typical(triple, where):
 
 
 def chain_delays(sdf_text):
-    """Rising and falling delay of each feedback chain, the sum of its four cells' IOPATHs."""
+    """Delay of each feedback chain from its phase's edge to the rising ("rise") and falling
+    ("fall") edge at its end. An inverter (output Y) turns the edge over, so its falling delay
+    counts where its input rises; a gate with output X keeps the edge."""
     paths = {}
     for block in re.split(r"\(CELL\b", sdf_text)[1:]:
         instance = re.search(r"\(INSTANCE\s+([\w/]+)\)", block)
-        iopath = re.search(r"\(IOPATH\s+A\s+X\s+\(([^()]*)\)\s+\(([^()]*)\)\)", block)
+        iopath = re.search(r"\(IOPATH\s+A\s+([XY])\s+\(([^()]*)\)\s+\(([^()]*)\)\)", block)
         if instance and iopath:
             name = instance.group(1)
-            paths[name] = (_typical(iopath.group(1), name), _typical(iopath.group(2), name))
+            paths[name] = (iopath.group(1) == "Y",
+                           _typical(iopath.group(2), name), _typical(iopath.group(3), name))
     delays = {}
     for chain, cells in CHAINS.items():
         missing = [cell for cell in cells if cell not in paths]
         if missing:
-            raise LogicError(f"the SDF has no A to X delay for {', '.join(missing)}")
-        delays[chain] = {"rise": sum(paths[cell][0] for cell in cells),
-                         "fall": sum(paths[cell][1] for cell in cells)}
+            raise LogicError(f"the SDF has no A to X or A to Y delay for {', '.join(missing)}")
+        delays[chain] = {}
+        for start in ("rise", "fall"):
+            edge, total = start, 0.0
+            for cell in cells:
+                inverting, rise, fall = paths[cell]
+                if inverting:
+                    edge = "fall" if edge == "rise" else "rise"
+                total += rise if edge == "rise" else fall
+            delays[chain][edge] = total
     return delays
 
 

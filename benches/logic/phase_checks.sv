@@ -1,8 +1,6 @@
 // Checks on the outputs of clock_phases, counted in failures. The gap limits are the
 // delay chains' annotated delays, given by the runner from the SDF. A gap is timed from the
-// complement of the phase that ends (trk_b, hld_b), where that phase's chain starts: hld is
-// taken one inverter after hld_b, so at hld itself the gap is shorter than the chain by that
-// inverter.
+// fall of the phase that ends (trk, hld), where that phase's chain starts.
 `timescale 1ns / 1ps
 
 module phase_checks #(
@@ -26,7 +24,7 @@ module phase_checks #(
     int holds = 0;
     real trk_chain_ns = -1.0;
     real hld_chain_ns = -1.0;
-    realtime last_trk_b_rise = -1.0, last_hld_b_rise = -1.0, last_clk_rise = -1.0;
+    realtime last_trk_fall = -1.0, last_hld_fall = -1.0, last_clk_rise = -1.0;
     realtime last_en_rise = -1.0, last_en_fall = -1.0;
     bit hold_since_release = 0;
     bit track_since_release = 0;
@@ -55,8 +53,8 @@ module phase_checks #(
     always @(hld, rel_dummy) if (hld === 1'b1 && rel_dummy === 1'b1) fail("rel_dummy high while hld is high");
 
     always @(posedge clk) last_clk_rise = $realtime;
-    always @(posedge trk_b) last_trk_b_rise = $realtime;
-    always @(posedge hld_b) last_hld_b_rise = $realtime;
+    always @(negedge trk) last_trk_fall = $realtime;
+    always @(negedge hld) last_hld_fall = $realtime;
 
     always @(posedge en) begin
         last_en_rise = $realtime;
@@ -69,18 +67,18 @@ module phase_checks #(
         holds++;
         if (!track_since_release)
             fail("the first phase after a release is a hold");
-        else if ($realtime - last_trk_b_rise < trk_chain_ns)
-            fail($sformatf("gap trk_b to hld %.3f ns, under the track chain's %.3f ns",
-                           $realtime - last_trk_b_rise, trk_chain_ns));
+        else if ($realtime - last_trk_fall < trk_chain_ns)
+            fail($sformatf("gap trk to hld %.3f ns, under the track chain's %.3f ns",
+                           $realtime - last_trk_fall, trk_chain_ns));
         hold_since_release = 1;
     end
 
     always @(posedge trk) begin
         tracks++;
         if (hold_since_release) begin
-            if ($realtime - last_hld_b_rise < hld_chain_ns)
-                fail($sformatf("gap hld_b to trk %.3f ns, under the hold chain's %.3f ns",
-                               $realtime - last_hld_b_rise, hld_chain_ns));
+            if ($realtime - last_hld_fall < hld_chain_ns)
+                fail($sformatf("gap hld to trk %.3f ns, under the hold chain's %.3f ns",
+                               $realtime - last_hld_fall, hld_chain_ns));
         end else begin
             if (last_clk_rise < last_en_rise || $realtime - last_clk_rise > SETTLE)
                 fail($sformatf("first track %.3f ns after a rising clk edge that follows the release",
