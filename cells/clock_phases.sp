@@ -37,7 +37,7 @@ xnandhld trk_fb hld_gate vss vss vdd vdd hld_n sky130_fd_sc_hd__nand2_2 $ matche
 * Each chain starts at trk or hld, after the drivers, so the gap also covers the output stage.
 * The kit's delay cells have long-channel middle stages whose outputs swing past both rails at
 * a sharp input edge, so only short-channel inverters are used. trk_d1 is a tap of the track
-* chain for smp_b.
+* chain for smp_b. The chain lines are typed by cells/chains.py.
 xdlytrk1 trk vss vss vdd vdd trk_1 sky130_fd_sc_hd__inv_1
 xdlytrk2 trk_1 vss vss vdd vdd trk_2 sky130_fd_sc_hd__inv_1
 xdlytrk3 trk_2 vss vss vdd vdd trk_3 sky130_fd_sc_hd__inv_1

@@ -47,7 +47,7 @@ units) beside it on the right, in one merged dummy ring. The picture is drawn by
 ``make picture`` from the built GDS (2026-12-25).
 
 clock_phases is placed and routed by the stock OpenROAD flow from ``rtl/clock_phases.sv``
-(``make flow``), with the 30 kit cells of ``cells/clock_phases.sp`` kept as they are, on a die of
+(``make flow``), with the 91 kit cells of ``cells/clock_phases.sp`` kept as they are, on a die of
 60 um by 60 um:
 
 .. image:: clock_phases.png

@@ -56,6 +56,7 @@ module clock_phases (
     sky130_fd_sc_hd__nand2_2 xnandhld (.A(trk_fb), .B(hld_gate), .Y(hld_n));
 
     // feedback delays, from the driven outputs; trk_d1 is a tap of the track chain for smp_b
+    // (chain lines typed by cells/chains.py)
     sky130_fd_sc_hd__inv_1 xdlytrk1 (.A(trk), .Y(trk_1));
     sky130_fd_sc_hd__inv_1 xdlytrk2 (.A(trk_1), .Y(trk_2));
     sky130_fd_sc_hd__inv_1 xdlytrk3 (.A(trk_2), .Y(trk_3));

@@ -151,8 +151,8 @@ extracted. `signoff/tubhold.toml` also holds the behavioural model's bench (`mod
 fits the model from block runs of the extracted core and compares its pedestal with the
 transistors' at each corner), the logic bench (`logic`, the RTL and the model in Icarus with
 the routed macro's delays), the flow (`flow`) and two more planted faults: C_C shrunk
-tenfold, aimed at the model's own pedestal variation, and the NAND feedback taken before the
-delay cells, aimed at the logic bench.
+tenfold, aimed at the model's own pedestal variation, and the NAND feedback taken from the
+first inverter of each delay chain, aimed at the logic bench.
 
 The benches simulate Magic's extraction of the core with one correction. For a transistor
 whose source and drain are one net (the dummy), Magic gives one finger a source junction as
@@ -235,7 +235,7 @@ main p-well follows vin.
 | rtl/ | `clock_phases.sv`, the clock logic as the kit cells that `cells/clock_phases.sp` instantiates |
 | flow/ | the stock flow's settings, SDC and hooks, `flow.py` that runs it, and `label.py` that labels the routed GDS's ports |
 | model/ | `tubhold.sv`, the real-number model, `fit.py` that takes its parameters from block runs, `bench.py` (the model bench) and `records.py` (the long records) |
-| cells/ | one hand-written SPICE subcircuit a block; `core.sp` joins the three drawn blocks, `tubhold.sp` is the top level with its wire estimates, `wells.sp` the p-well junction estimates |
+| cells/ | one hand-written SPICE subcircuit a block, except the inverter chains of `clock_phases.sp` (and of `rtl/clock_phases.sv`), which `chains.py` types; `core.sp` joins the three drawn blocks, `tubhold.sp` is the top level with its wire estimates, `wells.sp` the p-well junction estimates |
 | layout/ | `core.py` draws the core, `wells.py` holds `cells/wells.sp` to its p-wells, `extracted.py` mends Magic's netlist, `magic.toml` names the core for `signoff extract`, `picture.py` draws the layout pictures |
 | benches/ | ngspice testbenches, one a figure, sharing `harness.inc`; `core_alone.sp` drives the core alone; `model/` the model's block runs, `logic/` the SystemVerilog logic bench and reset test; `crossings/`, `compare/` and `datasheet/` the configurations of runs outside CI |
 | tubhold/ | Python measurement code run as `python3 -m tubhold FIGURE FILE` after each bench |
@@ -246,6 +246,6 @@ main p-well follows vin.
 ## Notes on the kit and tools
 
 - The kit's `pw2dn` parasitic diode stops ngspice's transient, so the p-well junction estimates carry the kit's junction parameters in two parts: the zero-bias capacitance as a plain capacitor that follows the corner, and the conduction on a level-1 diode (see the design notes).
-- `sky130_fd_sc_hd__dlygate4sd3_1` fails ngspice's model check at ss, so the delay cells are `clkdlybuf4s50_1`.
+- `sky130_fd_sc_hd__dlygate4sd3_1` fails ngspice's model check at ss, and the middle stages of `clkdlybuf4s50_1` swing past both rails at a sharp input edge, so the delay chains of clock_phases are `inv_1` stages.
 - Besides `signoff`, ngspice, Magic and netgen, the project needs the stock OpenROAD flow in `$FLOW_HOME` (with openroad, yosys and klayout) for `make flow`, and Icarus Verilog (`iverilog`, `vvp`) for the model and the logic bench; `.ci/run` stops with a message when one is missing. The flow's own `make lvs` is not used: LVS of both drawn cells goes through Magic and netgen in signoff.
 - The kit's Verilog cell models carry no delay unless compiled without `FUNCTIONAL` and with `-gspecify`, so the logic bench annotates the routed macro's SDF; the model's own runs use the plain functional models, where the clock cells switch at the clk edge itself.
