@@ -105,4 +105,4 @@ def test_the_rtl_and_the_schematic_have_the_same_cells():
             cell = next(word for word in words if word.startswith("sky130_fd_sc_hd__"))
             schematic[words[0]] = cell
     assert rtl == schematic
-    assert len(rtl) == 30
+    assert len(rtl) == 91
