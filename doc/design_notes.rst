@@ -125,7 +125,8 @@ between two series PMOS (a_651_413) floats when both are off and is lifted above
 clock edge, which puts 2.41 V across one of its PMOS at 1.98 V. With the cell as Magic
 extracts it from the kit's layout (``signoff extract``), which adds the junctions and wiring
 that the kit's SPICE lacks, the same node still reaches 2.29 V in a private copy of the run.
-The release flip-flop needs another cell or a latch of gates. The delay cells show the same
+The release flip-flop needs another cell or a latch of gates (both were later replaced, see
+Cells against the pair limit). The delay cells show the same
 effect, 2.36 V with the kit's SPICE and 2.32 V extracted (tt, 1.98 V).
 
 On the extracted core the row is 2.48, 2.50 and 2.45 V at tt, slow_cold and fast_hot (CI's run
@@ -694,8 +695,8 @@ Delay cell rejected at ss
 -------------------------
 
 ``sky130_fd_sc_hd__dlygate4sd3_1`` stops every ss run with a fatal model check on its 0.42 um /
-0.5 um hvt PMOS ("Dsub is negative"). clock_phases uses ``clkdlybuf4s50_1`` in the feedback
-paths.
+0.5 um hvt PMOS ("Dsub is negative"). clock_phases first used ``clkdlybuf4s50_1`` in the
+feedback paths, and now uses inv_1 chains (Cells against the pair limit, below).
 
 Run time
 --------
@@ -794,7 +795,7 @@ list. It is now called overdrive.
 Clock logic and the stock flow
 ------------------------------
 
-rtl/clock_phases.sv instantiates the same 30 kit cells as cells/clock_phases.sp, and
+rtl/clock_phases.sv instantiates the same 91 kit cells as cells/clock_phases.sp, and
 ``make flow`` (flow/flow.py) places and routes exactly that netlist with the stock OpenROAD
 flow on sky130hd. Every instance and net is dont_touch, port buffering, tie repair, antenna
 repair and the incremental repairs are switched off, the clocks are taken away before the
@@ -817,25 +818,82 @@ falling run or an opening of the hold side at a rising clk edge.
    * - violations (routing, antenna, KLayout DRC)
      - 0
    * - setup slack, worst of slow and fast
-     - 0.433 ns (slow: rising clk, hld chain, trk, one delay cell, smp)
+     - 1.569 ns
    * - hold slack, worst of slow and fast
-     - 0.367 ns (fast: release removal)
+     - 0.358 ns
 
-(``signoff sim signoff/tubhold.toml flow --corner tt``, 2026-12-25, routed macro.)
+(``make flow`` on this tree, 2026-12-25, routed macro.)
 
 Cells against the pair limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The cells stay those of the schematic. The survey of drawn kit cells at 1.98 V ("Notes on
-signoff, ngspice and the kits", section ngspice) puts the block's worst pairs in the delay cells (clkdlybuf4s50_1, 2.36 V
-alone), the release flip-flop (dfrtp_1, 2.29 V) and the cross-coupled NAND pair (2.21 to
-2.26 V), and the kit has no delay cell, flip-flop or latch within 2.1 V. Swapping the input
-buffers and the AND gates (clkbuf_1, buf_1 and and2_1, 2.14 to 2.17 V) for buf_2 or and2_4
-would cost nothing else, but would leave the block's figure where those three groups set it.
-The only delay elements within the limit are inverters, and a chain of them as long as four
-clkdlybuf4s50_1 at slow_cold takes about 60 inv_1 for each phase, which changes the block's
-area, power and timing. That choice belongs to the stress work, with the flip-flop and the
-NAND pair, and is not made here.
+The first macro used the kit's delay cells, a dfrtp_1 release flip-flop and and2_1 gates, and
+its worst pair was 2.36 V at slow_cold and 1.98 V. The survey of drawn kit cells ("Notes on
+signoff, ngspice and the kits", section ngspice) put the block's worst pairs in the delay
+cells (clkdlybuf4s50_1, 2.36 V), the flip-flop (2.29 V) and the cross-coupled NAND pair
+(2.21 to 2.26 V). The block was then rebuilt in four recorded attempts, each run through the
+stress bench on the routed macro as extracted with the extracted core (slow_cold, 1.98 V)
+and through the macro's gap bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - A: inv_1 chains of 16 stages from trk and hld in place of the delay cells, buf_2 and
+       and2_4 for the input buffers and AND gates, NAND inputs ordered so that the lower
+       input never falls while the upper one is low
+     - gap at the rising clk edge 0.43 ns at tt and 0.36 ns at fast_hot (schematic), under
+       the 0.5 ns row
+   * - B: chains of 24 (track) and 32 (hold) stages
+     - gaps at the falling edge 1.32, 2.20, 1.05 ns and at the rising edge 0.86, 1.43,
+       0.71 ns at tt, slow_cold and fast_hot (schematic); the flip-flop still in place
+   * - C: chains of 24 and 28 stages, the flip-flop replaced by a master and slave pair of
+       nand2 latches, nand2 keep gates
+     - clock_phases 2.269 V: the master latch's series node kicked to -0.28 V (2.27 V), the
+       master set gate 2.23 V, the slave set and the master clear 2.22 V, the NAND inside
+       both phase AND gates 2.20 to 2.21 V, plain inverters 2.10 to 2.11 V; the logic bench
+       failed at the fast SDF corner with runt phases at a disable
+   * - D: master latch with a nand3 set gate that takes its own master_n, slave cleared by
+       en, chains of 23 and 25 stages from the driven phases with an and2_4 at each end, a
+       stop chain of 16 stages from run_n into nand3 keep gates
+     - clock_phases 2.215 V (below); logic bench and reset test clean at both SDF corners;
+       gap rows met (extracted macro: 1.467 and 1.269 ns at fast_hot, the smallest)
+
+The block keeps attempt D. Its worst pair per cell (run of this tree, ``signoff sim
+signoff/tubhold.toml stress --corner slow_cold --at vdd=1.98``, extracted core and routed
+macro, 2026-12-25, read per cell from the run's own waveforms and flat netlist):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Worst pair
+   * - the NAND inside the phase AND gates (xgatehld, xgatetrk)
+     - 2.215 and 2.205 V, drain to source of the upper NMOS at a disable
+   * - slave latch (xslave, xslaveset)
+     - 2.187 and 2.184 V
+   * - master latch (xmaster, xmasterclr)
+     - 2.129 V
+   * - the AND gates at the chain ends (xfbhld, xfbtrk)
+     - 2.119 and 2.106 V
+   * - the inv_1 of the three chains
+     - 2.088 to 2.119 V, 47 of the 64 over 2.1 V
+   * - input buffers, output drivers, keep and release gates, smp_b gate
+     - 2.07 to 2.10 V
+
+The NAND and latch figures come from the mode changes. run falls at a disable whatever the
+phase of clk, so in the AND gates it sometimes falls on the lower input while the upper is
+low, and the slave is set and cleared asynchronously. Only a fixed relation between en and
+clk would remove those events, and en is asynchronous at the port. The inverters decide the
+block's figure whatever is done there. A kit inv_1 at slow_cold and 1.98 V carries its input
+edge through its gate-drain capacitance, and its output swings 0.06 to 0.13 V past a rail
+before the device catches it, so an inverter driving one inverter lands at 2.10 to 2.12 V.
+Heavier loads would slow each output and reduce the swing, at a cost in power and area; that
+was not tried. Every delay element and latch of the kit tried here (the delay cells, the
+flip-flop, latches of nand2 and nand3, inv_1 chains) exceeds 2.1 V in this block at slow_cold
+and 1.98 V, so the block is taken as out of reach of the row with the kit's standard cells.
+That is recorded in the pending list with the figure above.
 
 Routed macro against the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
