@@ -85,8 +85,8 @@ decks and LVS against `cells/clock_phases.sp` pass, and its own rows, the non-ov
 0.5 ns or more, are met with 3.00, 5.27 and 2.21 ns at the falling clk edge and 2.17, 3.81 and
 1.58 ns at the rising edge (tt, slow_cold, fast_hot). It signs off too. In
 `signoff/tubhold.toml` the four planted faults (the dummy at the inner device's width, the
-middle node tied to vss in hold, C_C shrunk tenfold, the NAND feedback taken before the delay
-cells) each fail their row, and the configuration ends SIGNOFF OPEN, every miss being on the
+middle node tied to vss in hold, C_C shrunk tenfold, the NAND feedback taken from the first
+inverter of each delay chain) each fail their row, and the configuration ends SIGNOFF OPEN, every miss being on the
 pending list.
 
 One row misses. Stress: the precharge PMOS of bootstrap_main, the copy switch and the kit
