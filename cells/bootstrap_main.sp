@@ -19,13 +19,13 @@ xcb14 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb15 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * top-plate precharge, n-well on top; 2 um refills the cap in well under the 110 ns hold
-xmpc vdd g_main top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpc vdd g_main top top sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * gate drive, top plate to g_main, n-well on top
 * While g_main is pulled down it drags top, and the floating bottom plate, down with it.
 * 4 um, up from the first 2 um, in the attempt that took the generators' worst pair to
 * 2.33 V (device stress attempts in the design notes).
-xmgd g_main gp top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgd g_main gp top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate-drive PMOS control
 * In hold gp sits at vdd. While tracking it follows the bottom plate, so the PMOS sees exactly vdd.
@@ -46,7 +46,7 @@ xmgpk gp smp bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * xmgb, 1 um: g_bi carries only xmbi's gate. xmgbd, 3 um: takes g_bi low ahead of g_main;
 * at 6 um its gate kicked g_bi to -0.45 V (device stress attempts in the design notes).
 xmbi vin g_bi bot bot sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmgb g_bi gp top top sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xmgb g_bi trk_b g_main top sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xmgbd g_bi trk_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
 
 * bottom-plate kick-start, ties bot to vin while g_main rises and lets go before it falls
@@ -54,8 +54,8 @@ xmgbd g_bi trk_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd
 * track, so bot is not lifted before the gate drive starts, and trk is early at its end.
 * It passes only up to vdd - Vth, so xmbi finishes the job at the top of the range.
 * 2 um each: at 1 um it had 2.36 V gate to body (device stress attempts, design notes).
-xmbk1 vin trk kick bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbk2 kick smp bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbk1 vin smp kick bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbk2 kick trk bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bottom-plate pull-down, after the gap (and while disabled)
 * 1 um, about 700 ohm (tt): empties the 3.1 pF plate in a few ns of the 110 ns hold
@@ -67,4 +67,5 @@ xmbn bot rel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * enough for a sampling-instant spread near 18 ps at tt on the schematic; 4 um gave 37 ps
 * (design notes). The extracted core gives 35 ps at tt, over its budget (signoff/pending).
 xmpd g_main smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5.0 as=5.0 pd=21 ps=21
+xmgu vdd trk g_main vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.0 as=2.0 pd=9 ps=9
 .ends bootstrap_main
