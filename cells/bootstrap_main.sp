@@ -19,20 +19,20 @@ xcb14 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb15 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * top-plate precharge, n-well on top; 2 um refills the cap in well under the 110 ns hold
-xmpc vdd g_main top top sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmpc vdd g_main top top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 
 * gate drive, top plate to g_main, n-well on top
 * While g_main is pulled down it drags top, and the floating bottom plate, down with it.
 * 4 um, up from the first 2 um, in the attempt that took the generators' worst pair to
 * 2.33 V (device stress attempts in the design notes).
-xmgd g_main gp top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgd g_main gp top top sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.0 as=4.0 pd=17 ps=17
 
 * gate-drive PMOS control
 * In hold gp sits at vdd. While tracking it follows the bottom plate, so the PMOS sees exactly vdd.
 * 2 um PMOS, about twice the NMOS side below, as it carries about half the current per um
 xmgpp gp smp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 um: gp carries only the gates of xmgd and xmgb
-xmgpn gp g_main bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgpn gp g_bi bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * kick-start, pulls gp to the empty bottom plate before g_main has risen; 1 um as xmgpn
 xmgpk gp smp bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -67,5 +67,4 @@ xmbn bot rel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * enough for a sampling-instant spread near 18 ps at tt on the schematic; 4 um gave 37 ps
 * (design notes). The extracted core gives 35 ps at tt, over its budget (signoff/pending).
 xmpd g_main smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5.0 as=5.0 pd=21 ps=21
-xmgu vdd trk g_main vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.0 as=2.0 pd=9 ps=9
 .ends bootstrap_main
