@@ -486,16 +486,16 @@ def hv_pmos_well(drawing, x, y, width, nets):
 def draw_main_generator(drawing, x, y):
     """bootstrap_main: its devices in one row above the floor, the boost cap above them."""
     finger = 1.0
-    precharge_fingers = 2       # xmpc
-    drive_fingers = 4           # xmgd
-    control_p_fingers = 2       # xmgpp
-    control_n_fingers = 1       # xmgpn
-    kick_gp_fingers = 1         # xmgpk
+    precharge_fingers = 2       # xmpc, 5 V
+    drive_fingers = 4           # xmgd, 5 V
+    control_p_fingers = 1       # xmgpp
+    control_s_fingers = 2       # xmgps
+    gp_stack_fingers = 1        # xmgpk, xmgpt
     input_fingers = 4           # xmbi
     kick_fingers = 2            # xmbk1, xmbk2
-    bottom_pull_fingers = 1     # xmbn
+    bottom_pull_fingers = 2     # xmbn
     gbi_p_fingers = 1           # xmgb, 5 V
-    gbi_pull_fingers = 3        # xmgbd, 5 V
+    gbi_pull_fingers = 1        # xmgbd, 5 V
     gate_pull_fingers = 10      # xmpd, 5 V
     cap_rows, cap_columns = 5, 3    # C_B1, 15 units
 
@@ -531,17 +531,26 @@ def draw_main_generator(drawing, x, y):
 
     base = y + 4.2
 
-    # xmgpp, n-well on vdd
+    # xmgpp and xmgps, one n-well on vdd
     control_p = pmos_well(drawing, x + 2.34, base, finger, alternate("vdd", "gp", control_p_fingers))
+    control_s = finger_row(drawing, control_p["gate"].right + 0.45, base, "pfet_01v8", finger,
+                           alternate("gp", "vdd", control_s_fingers))
+    p_well = put(drawing, "nwell", db.DBox(control_p["box"].left, control_p["box"].bottom,
+                                           control_s["diff"].right + 0.3, control_p["box"].top))
+    control_p["box"] = bound([control_p["box"], control_s["box"], p_well])
     drawn.append(control_p["box"])
     vdd_low = join_strips(drawing, control_p, "vdd", "below")
-    box(drawing, "met1", control_p["tap"].left, vdd_low.bottom, vdd_low.left, vdd_low.top)
+    box(drawing, "met1", control_p["tap"].left, vdd_low.bottom,
+        join_strips(drawing, control_s, "vdd", "below").right, vdd_low.top)
     box(drawing, "met1", control_p["tap"].left, vdd_low.bottom, control_p["tap"].right, control_p["tap"].bottom)
     gp_high_e = join_strips(drawing, control_p, "gp", "above")
+    box(drawing, "met1", gp_high_e.left, gp_high_e.bottom,
+        join_strips(drawing, control_s, "gp", "above").right, gp_high_e.top)
     via(control_p["gate"])
+    via(control_s["gate"])
 
     # xmbn and a substrate tap, in the gap to the deep n-well
-    tap_left = control_p["diff"].right + 1.1
+    tap_left = control_s["diff"].right + 1.1
     b_tap = tap(drawing, db.DBox(tap_left, base - 0.6, tap_left + TAP, base + finger), "p")
     bottom_pull = finger_row(drawing, b_tap.right + 0.9, base, "nfet_01v8", finger,
                              alternate("vss", "bot", bottom_pull_fingers), gate_side="left")
@@ -551,22 +560,22 @@ def draw_main_generator(drawing, x, y):
     via(bottom_pull["gate"])
 
     # thin NMOS on the bottom plate, one p-well in a deep n-well
-    dnwell_left = control_p["box"].right + 4.5
+    dnwell_left = control_p["box"].right + 4.95
     hole_left = dnwell_left + 1.03
     rows = []
     for nets in [alternate("vin", "bot", input_fingers), alternate("vin", "kick", kick_fingers),
-                 alternate("kick", "bot", kick_fingers), alternate("gp", "bot", kick_gp_fingers),
-                 alternate("bot", "gp", control_n_fingers)]:
+                 alternate("kick", "bot", kick_fingers), alternate("bot", "gpk", gp_stack_fingers),
+                 alternate("gpk", "gp", gp_stack_fingers)]:
         left = hole_left + 1.3 if not rows else rows[-1]["gate"].right + 0.45
         rows.append(finger_row(drawing, left, base, "nfet_01v8", finger, nets))
-    source, kick_in, kick_out, kick_gp, control_n = rows
+    source, kick_in, kick_out, gp_lower, gp_upper = rows
     wells = isolated_wells(drawing, dnwell_left, base - 1.6 - 1.03,
-                           [control_n["gate"].right + 0.55 - hole_left], 3.8, ["bot_main"])
+                           [gp_upper["gate"].right + 0.55 - hole_left], 3.8, ["bot_main"])
     drawn.append(grow(wells["dnwell"], 0.4))
     bot_tap = wells["taps"][0]
     ring_bottom, ring_top = wells["ring"][0], wells["ring"][1]
 
-    for row in (source, kick_gp, control_n):
+    for row in (source, gp_lower):
         low = join_strips(drawing, row, "bot", "below")
         for strip in row["strips"]:
             if strip["net"] == "bot":
@@ -577,9 +586,10 @@ def draw_main_generator(drawing, x, y):
     kick_low = join_strips(drawing, kick_in, "kick", "below")
     box(drawing, "met1", kick_low.left, kick_low.bottom,
         join_strips(drawing, kick_out, "kick", "below").right, kick_low.top)
-    gp_high_a = join_strips(drawing, kick_gp, "gp", "above")
-    box(drawing, "met1", gp_high_a.left, gp_high_a.bottom,
-        join_strips(drawing, control_n, "gp", "above").right, gp_high_a.top)
+    gp_high_a = join_strips(drawing, gp_upper, "gp", "above")
+    gpk_low = join_strips(drawing, gp_lower, "gpk", "below")
+    box(drawing, "met1", gpk_low.left, gpk_low.bottom,
+        join_strips(drawing, gp_upper, "gpk", "below").right, gpk_low.top)
     for row in rows:
         via(row["gate"])
 
@@ -594,7 +604,9 @@ def draw_main_generator(drawing, x, y):
     box(drawing, "met2", centre_x(drain["met1"]) - wire / 2, bot_tap.bottom, jog.right, bot_tap.top)
 
     # xmgb, 5 V, n-well on top
-    gbi_p = hv_pmos_well(drawing, wells["dnwell"].right + 4.5 + 0.4 + TAP + 0.7, base, finger,
+    # 2.2 further right than the well spacing needs, so that its tap's riser clears the cap's
+    # top-plate exit
+    gbi_p = hv_pmos_well(drawing, wells["dnwell"].right + 4.5 + 0.4 + TAP + 0.7 + 2.2, base, finger,
                          alternate("top", "g_bi", gbi_p_fingers))
     drawn.append(gbi_p["box"])
     top_low_d = join_strips(drawing, gbi_p, "top", "below")
@@ -604,14 +616,15 @@ def draw_main_generator(drawing, x, y):
     gbi_high_d = box(drawing, "met1", gbi_high_d.left - 0.5, gbi_high_d.bottom, gbi_high_d.right, gbi_high_d.top)
     via(gbi_p["gate"])
 
-    # xmpc and xmgd, one n-well on top
-    precharge = pmos_well(drawing, gbi_p["well"].right + 2.0 + 0.3 + TAP + 0.7, base, finger,
-                          alternate("top", "vdd", precharge_fingers))
-    drive = finger_row(drawing, precharge["gate"].right + 0.3, base, "pfet_01v8", finger,
+    # xmpc and xmgd, 5 V, one n-well on top
+    precharge = hv_pmos_well(drawing, gbi_p["well"].right + 2.0 + 0.4 + TAP + 0.7, base, finger,
+                             alternate("top", "vdd", precharge_fingers))
+    drive = finger_row(drawing, precharge["gate"].right + 0.6, base, "pfet_g5v0d10v5", finger,
                        alternate("top", "g_main", drive_fingers))
-    c_well = put(drawing, "nwell", db.DBox(precharge["box"].left, precharge["box"].bottom,
-                                           drive["diff"].right + 0.3, precharge["box"].top))
-    drawn += [precharge["box"], drive["box"], c_well]
+    c_well = put(drawing, "nwell", db.DBox(precharge["well"].left, precharge["well"].bottom,
+                                           drive["diff"].right + 0.4, precharge["well"].top))
+    c_marker = put(drawing, "hvi", bound([precharge["box"], drive["box"], c_well]))
+    drawn += [precharge["box"], drive["box"], c_well, c_marker]
     top_low_c = join_strips(drawing, precharge, "top", "below")
     box(drawing, "met1", precharge["tap"].left, top_low_c.bottom,
         join_strips(drawing, drive, "top", "below").right, top_low_c.top)
@@ -631,7 +644,10 @@ def draw_main_generator(drawing, x, y):
     f_tap = tap(drawing, db.DBox(tap_left, base - 0.6, tap_left + TAP, base + finger), "p", thick=True)
     gbi_pull = finger_row(drawing, f_tap.right + 0.6, base, "nfet_g5v0d10v5", finger,
                           alternate("vss", "g_bi", gbi_pull_fingers))
-    drawn.append(put(drawing, "hvi", bound([gate_pull["box"], gbi_pull["box"], grow(f_tap, 0.3)])))
+    f_marker = put(drawing, "hvi", bound([gate_pull["box"], gbi_pull["box"], grow(f_tap, 0.3)]))
+    drawn.append(f_marker)
+    put(drawing, "hvi", db.DBox(c_marker.left, min(c_marker.bottom, f_marker.bottom), f_marker.right,
+                                max(c_marker.top, f_marker.top)))
     vss_low_f = join_strips(drawing, gate_pull, "vss", "below")
     box(drawing, "met1", vss_low_f.left, vss_low_f.bottom,
         join_strips(drawing, gbi_pull, "vss", "below").right, vss_low_f.top)
@@ -656,14 +672,13 @@ def draw_main_generator(drawing, x, y):
 
     # (x, where the riser starts); y marks a pin, which is its own riser
     risers = {
-        "smp": [(centre_x(control_p["gate"]), y), (centre_x(kick_out["gate"]), kick_out["gate"].bottom),
-                (centre_x(kick_gp["gate"]), kick_gp["gate"].bottom)],
-        "gp": [(strip_x(control_p, 1), gp_high_e.bottom), (strip_x(kick_gp, 0), gp_high_a.bottom),
+        "smp": [(centre_x(kick_out["gate"]), y), (centre_x(gp_upper["gate"]), gp_upper["gate"].bottom)],
+        "gp": [(strip_x(control_p, 1), gp_high_e.bottom), (strip_x(gp_upper, 1), gp_high_a.bottom),
                (centre_x(gbi_p["gate"]), gbi_p["gate"].bottom), (centre_x(drive["gate"]), drive["gate"].bottom)],
         "g_bi": [(centre_x(source["gate"]), source["gate"].bottom), (gbi_high_d.left + wire / 2, gbi_high_d.bottom),
                  (strip_x(gbi_pull, 1), gbi_high_f.bottom)],
-        "g_main": [(centre_x(control_n["gate"]), control_n["gate"].bottom), (gm_centre, y)],
-        "bot": [(strip_x(control_n, 0), base + 0.3)],
+        "g_main": [(gm_centre, y)],
+        "bot": [(strip_x(gp_lower, 0), base + 0.3)],
         "top": [(centre_x(gbi_p["tap"]), gbi_p["tap"].bottom), (centre_x(precharge["tap"]), precharge["tap"].bottom)],
     }
     buses = {}
@@ -678,7 +693,7 @@ def draw_main_generator(drawing, x, y):
     for bar, (centre, _) in [(gp_high_e, risers["gp"][0]), (gp_high_a, risers["gp"][1]),
                              (gbi_high_d, risers["g_bi"][1]), (gbi_high_f, risers["g_bi"][2])]:
         on_bar(bar, centre)
-    on_strip(control_n["strips"][0], base + 0.5)
+    on_strip(gp_lower["strips"][0], base + 0.5)
     for well_tap in (gbi_p["tap"], precharge["tap"]):
         via(db.DBox(well_tap.left, well_tap.bottom, well_tap.right, well_tap.bottom + 0.5))
 
@@ -689,8 +704,8 @@ def draw_main_generator(drawing, x, y):
     top_stack = db.DBox(top_exit.left, level["top"], top_exit.right, level["top"] + 0.6)
     box(drawing, "met4", top_exit.left, top_stack.bottom, top_exit.right, top_exit.top)
     via_stack(drawing, top_stack, "met1", "met4")
-    box(drawing, "met1", buses["top"].left, level["top"], max(buses["top"].right, top_stack.right),
-        level["top"] + wire)
+    box(drawing, "met1", min(buses["top"].left, top_stack.left), level["top"],
+        max(buses["top"].right, top_stack.right), level["top"] + wire)
     bottom_stack = db.DBox(bottom_exit.left, level["bot"], bottom_exit.right, level["bot"] + 0.6)
     box(drawing, "met3", bottom_exit.left, bottom_stack.bottom, bottom_exit.right, bottom_exit.top)
     via_stack(drawing, bottom_stack, "met1", "met3")
@@ -708,13 +723,16 @@ def draw_main_generator(drawing, x, y):
         box(drawing, "met3", stack.left, stack.bottom, stack.right, ring_low + 0.3)
 
     # pins
-    pin("smp", centre_x(control_p["gate"]), buses["smp"].top)
-    pin("rel_main", centre_x(bottom_pull["gate"]), bottom_pull["gate"].top)
+    pin("smp", centre_x(kick_out["gate"]), buses["smp"].top)
+    pin("trk", centre_x(control_p["gate"]), control_p["gate"].top)
+    pin("smp", centre_x(control_s["gate"]), control_s["gate"].top)
+    pin("smp_b", centre_x(bottom_pull["gate"]), bottom_pull["gate"].top)
     pin("vin", strip_x(source, 0), vin_high.top)
     on_bar(vin_high, strip_x(source, 0), pin_width)
     pin("trk", centre_x(kick_in["gate"]), kick_in["gate"].top)
+    pin("trk", centre_x(gp_lower["gate"]), gp_lower["gate"].top)
     pin("bot_main", centre_x(middle["met1"]), middle["met1"].center().y + wire / 2)
-    vdd_centre = kick_gp["diff"].left + 0.7
+    vdd_centre = gp_upper["diff"].left + 0.7
     pin("vdd", vdd_centre, ring_bottom.top, 1.0)
     via(db.DBox(vdd_centre - 0.5, ring_bottom.bottom, vdd_centre + 0.5, ring_bottom.top))
     pin("g_main", gm_centre, buses["g_main"].top)
