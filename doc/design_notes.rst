@@ -45,7 +45,8 @@ private exploration deck with ideal phase sources, which was not kept. The fix h
 input device has its own gate g_bi, with almost no load, pulled down by trk_b. The g_main
 pull-down is clocked by smp_b, which rises one delay cell later. The bottom-plate pull-down is
 clocked by rel_main, after the non-overlap gap. The bottom plate is then floating when g_main
-falls and follows the top plate down.
+falls and follows the top plate down. The pull-down later moved to smp_b, once g_bi falls
+ahead of it, because the floating plate went below vss (Device stress at 1.98 V, still open).
 
 A weak g_main pull-down
 -----------------------
@@ -133,6 +134,73 @@ On the extracted core the row is 2.48, 2.50 and 2.45 V at tt, slow_cold and fast
 on this tree), the worst in each case the same precharge PMOS, drain to gate; the worst pair of
 clock_phases there is 2.41 V, in the release flip-flop at tt and in a delay cell at slow_cold. No attempt was spent on it while
 drawing.
+
+The generator was then reworked at slow_cold, where the landed circuit gave 2.56 V on the
+schematic and 2.48 V extracted, both on the precharge PMOS at the start of a track. Each row
+below is one attempt with the worst pair of bootstrap_main that it left. The figures come from
+``signoff sim signoff/tubhold.toml stress --corner slow_cold --schematic --at vdd=1.98 -j 1``
+(schematic, slow_cold, 1.98 V, 2026-12-25), except the last three rows, which drop
+``--schematic`` and so run the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst pair in bootstrap_main after it
+   * - landed circuit
+     - 2.56 V, xmpc gate to source at 4.01 us, the top plate lifted ahead of g_main at track start
+   * - xmpc (2 um) and xmgd (8 um) as 5 V devices, xmgpn gated by g_bi, xmgb fed from g_main
+       and gated by trk_b, kick-start gates swapped
+     - 2.46 V, xmgpn drain to gate at 1.81 us, g_bi kicked to -0.48 V by trk_b's fall while gp
+       sits at vdd
+   * - landed circuit with only xmpc and xmgd as 5 V devices
+     - 2.49 V, xmgpp drain to source at 14.50 us, gp dragged to -0.5 V with the bottom plate as
+       g_main falls at hold start
+   * - and gp's pull-up on trk, with an NMOS pull-up of g_main on trk (xmgu)
+     - 2.20 V, but 2.78 V in switch_pair and bootstrap_dummy at 14.50 us: between trk's fall and
+       smp's the pull-up fought xmgpk and pumped the floating bot to 1.0 V, and g_main to 2.78 V
+       with vin at 0.1 V
+   * - gp pulled up on trk and pulled to bot through a stack on smp and trk (2 um each), xmgpn
+       and xmgu removed
+     - 2.22 V, xmgpk drain to body at 1.70 us, g_main's fall kicks the floating bottom plate to
+       -0.28 V through the top plate
+   * - bottom-plate pull-down on smp_b (2 um), xmgbd 2 um
+     - 2.14 V, xmbi drain to gate at 1.70 us, g_bi kicked to 2.2 V (vin at 0.1 V) by the rises
+       of gp and trk_b
+   * - xmgd 4 um
+     - 2.16 V, xmgpk drain to gate at 3.01 us, gp kicked above vdd by trk's rise at track start;
+       switch_pair from 2.15 to 2.08 V
+   * - xmgbd 1 um, a second pull-up of gp on smp (xmgps, 1 um)
+     - 2.11 V, xmbi drain to gate at 1.70 us
+   * - stack 1 um each, xmgps left out
+     - 2.16 V, xmgpk drain to gate at 2.21 us
+   * - stack 1 um each, xmgpp 1 um, xmgps 2 um
+     - 2.09 V, xmbi drain to gate at 14.50 us
+   * - the same, drawn (extracted, slow_cold)
+     - 2.095 V, xmbi drain to gate at 1.70 us; xmgps 2.08 V, xmgpk 2.07 V, xmgpp 2.04 V
+   * - the same (extracted, tt)
+     - 2.088 V, xmbi drain to gate at 14.50 us; xmgps 2.05 V
+   * - the same (extracted, fast_hot)
+     - 2.075 V, xmbi drain to gate at 14.50 us; xmgps 2.03 V
+
+The drawn circuit keeps the last set. Three changes carry it. The precharge PMOS and the gate
+drive are 5 V devices, because at track start the bottom plate must move with vin while g_main
+is still being lifted, and every attempt with 1.8 V devices there (table above) left 2.4 V or
+more across them. gp is pulled up while trk or smp is low and pulled to the bottom plate through
+a stack that conducts only while both are high. Since trk falls first at hold start, gp is
+at vdd and the gate drive is off before smp_b lets g_main fall, so g_main no longer drags the
+top plate down. The bottom-plate pull-down now runs on smp_b, which rises after g_bi has cut
+the plate from vin, so it draws nothing from vin and holds bot at vss while g_main falls. On
+the floating plate that edge alone had put -0.28 V on bot, coupled through the top plate.
+The rel port of bootstrap_main is left without a device.
+
+What remains is the size of a few edge kicks. Every node on gp's side of the generator sits
+at vdd in hold and every node on the bottom plate's side at vss, so a 1.8 V device between them
+has 1.98 V in steady state, and the 50 to 70 mV that the clock lines ring below vss at their
+edges (trk, smp) lifts it to about 2.05 V. g_bi is pushed about 0.16 V above the top plate at
+hold start by the rise of gp through xmgb's gate and by trk_b through xmgbd's, which gives the
+worst pair, xmbi from vin at 0.1 V to g_bi. A capacitor on g_bi (a 5 V or MIM one, since g_bi
+reaches vdd + vin) would damp it at the cost of a slower g_bi at track start. It was not tried.
 
 Well levels set by gmin
 -----------------------
