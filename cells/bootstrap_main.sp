@@ -35,6 +35,9 @@ xmgd g_main gp top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.0 as=2.0 pd=9
 * small; xmgpp, 1 um, lifts gp in the 0.5 ns between trk and smp_b at hold start.
 xmgpp gp trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgps gp smp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold of gp at the bottom plate while tracking, on g_bi so that it lets go at trk_b
+* 5 V, in the substrate: gp sits at vdd in hold while trk_b's fall kicks g_bi to -0.2 V
+xmgpn gp g_bi bot vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * stack to the bottom plate, 1 um each: gp carries only the gates of xmgd and xmgb
 xmgpk gp smp gpk bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgpt gpk trk bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,6 +69,11 @@ xmbk2 kick smp bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * g_main's edge through the top plate. 2 um is about 350 ohm (tt); its saturated current
 * moves the 3.1 pF plate by a few tens of mV during g_main's fall.
 xmbn bot smp_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* g_main pull-up from vdd on smp, 5 V, substrate body
+* It lifts g_main to vdd - Vth from the supply as the top plate starts to rise, so that
+* less of g_main's charge comes from the boost cap and less leaks out through xmpc.
+xmgu vdd smp g_main vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 
 * g_main pull-down, 5 V device since its drain reaches vdd + vin
 * Saturated at Vgs = vdd, so g_main falls as a current-limited ramp. Its clock smp_b
