@@ -740,7 +740,7 @@ def draw_main_generator(drawing, x, y):
 
     # pins
     pin("smp", centre_x(kick_out["gate"]), buses["smp"].top)
-    pin("trk", centre_x(control_p["gate"]), control_p["gate"].top)
+    pin("smp", centre_x(control_p["gate"]), control_p["gate"].top)
     pin("smp", centre_x(control_s["gate"]), control_s["gate"].top)
     pin("smp_b", centre_x(bottom_pull["gate"]), bottom_pull["gate"].top)
     pin("vin", strip_x(source, 0), vin_high.top)
@@ -754,7 +754,7 @@ def draw_main_generator(drawing, x, y):
     pin("g_main", gm_centre, buses["g_main"].top)
     pin("smp_b", centre_x(gate_pull["gate"]), gate_pull["gate"].top)
     pin("trk_b", centre_x(gbi_pull["gate"]), gbi_pull["gate"].top)
-    pin("smp", centre_x(lift["gate"]), lift["gate"].top)
+    pin("trk", centre_x(lift["gate"]), lift["gate"].top)
     lift_vdd = (vdd_low_u.left + vdd_low_u.right) / 2
     pin("vdd", lift_vdd, vdd_low_u.top)
     on_bar(vdd_low_u, lift_vdd, pin_width)
