@@ -35,7 +35,7 @@ xmgd g_main gp top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.0 as=2.0 pd=9
 * trk falls first at hold start, so gp is at vdd, and the gate drive off, before g_main falls.
 * xmgps holds gp at vdd from trk's rise to smp's, where 2 um keeps the kick of the trk edge
 * small; xmgpp, 1 um, lifts gp in the 0.5 ns between trk and smp_b at hold start.
-xmgpp gp smp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgpp gp trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgps gp smp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gp held at the bottom plate while tracking, which the stack below cannot do above about
 * 1.2 V. Gated by g_bi, so it lets go at trk_b, before gp rises. 5 V in the substrate, as gp

@@ -740,7 +740,7 @@ def draw_main_generator(drawing, x, y):
 
     # pins
     pin("smp", centre_x(kick_out["gate"]), buses["smp"].top)
-    pin("smp", centre_x(control_p["gate"]), control_p["gate"].top)
+    pin("trk", centre_x(control_p["gate"]), control_p["gate"].top)
     pin("smp", centre_x(control_s["gate"]), control_s["gate"].top)
     pin("smp_b", centre_x(bottom_pull["gate"]), bottom_pull["gate"].top)
     pin("vin", strip_x(source, 0), vin_high.top)
