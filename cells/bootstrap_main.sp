@@ -21,13 +21,13 @@ xcb15 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * top-plate precharge, 5 V, n-well on top
 * Its gate is g_main and its source the top plate, so every skew between them at track start
 * (top lifted ahead of g_main, 2.56 V as a 1.8 V device) falls on a thick-oxide device.
-* 2 um: beta1 was lower with 1 um (refill in hold) and with 4 um (top leaking to vdd at
-* track start).
+* 2 um: 1 um refills the cap too slowly in hold and 4 um leaks more of it to vdd at track
+* start, and either lowered beta1 (design notes).
 xmpc vdd g_main top top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 
 * gate drive, top plate to g_main, 5 V, n-well on top
-* 4 um: at 8 um its gate carried gp's rise at hold start onto g_main and g_bi (device stress
-* attempts in the design notes), and 3 um lowered beta1.
+* 4 um: at 8 um its gate carried gp's rise at hold start onto g_main and g_bi, and 3 um
+* lowered beta1 (device stress attempts in the design notes).
 xmgd g_main gp top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.0 as=2.0 pd=9 ps=9
 
 * gate-drive PMOS control
@@ -37,10 +37,6 @@ xmgd g_main gp top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.0 as=2.0 pd=9
 * small; xmgpp, 1 um, lifts gp in the 0.5 ns between trk and smp_b at hold start.
 xmgpp gp trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgps gp smp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gp held at the bottom plate while tracking, which the stack below cannot do above about
-* 1.2 V. Gated by g_bi, so it lets go at trk_b, before gp rises. 5 V in the substrate, as gp
-* sits at vdd in hold while trk_b's fall kicks g_bi to -0.2 V.
-xmgpn gp g_bi bot vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * stack to the bottom plate, 1 um each: gp carries only the gates of xmgd and xmgb
 xmgpk gp smp gpk bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgpt gpk trk bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -71,13 +67,6 @@ xmbk2 kick smp bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * It holds bot at vss while g_main falls, where the floating plate was kicked to -0.28 V by
 * g_main's edge through the top plate. 2 um is about 350 ohm (tt).
 xmbn bot smp_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* g_main pull-up from vdd on trk, 5 V, substrate body
-* It lifts g_main to vdd - Vth from the supply as the top plate starts to rise, so that
-* less of g_main's charge comes from the boost cap and less leaks out through xmpc. On smp
-* it slowed smp's rise, whose undershoot then put 2.13 V on xmgps; on trk it fights xmpd
-* for the few hundred ps until smp_b falls.
-xmgu vdd trk g_main vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 
 * g_main pull-down, 5 V device since its drain reaches vdd + vin
 * Saturated at Vgs = vdd, so g_main falls as a current-limited ramp. Its clock smp_b

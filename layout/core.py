@@ -496,8 +496,6 @@ def draw_main_generator(drawing, x, y):
     bottom_pull_fingers = 2     # xmbn
     gbi_p_fingers = 1           # xmgb, 5 V
     gbi_pull_fingers = 1        # xmgbd, 5 V
-    gp_hold_fingers = 1         # xmgpn, 5 V
-    lift_fingers = 2            # xmgu, 5 V
     gate_pull_fingers = 10      # xmpd, 5 V
     cap_rows, cap_columns = 5, 3    # C_B1, 15 units
 
@@ -606,7 +604,9 @@ def draw_main_generator(drawing, x, y):
     box(drawing, "met2", centre_x(drain["met1"]) - wire / 2, bot_tap.bottom, jog.right, bot_tap.top)
 
     # xmgb, 5 V, n-well on top
-    gbi_p = hv_pmos_well(drawing, wells["dnwell"].right + 4.5 + 0.4 + TAP + 0.7, base, finger,
+    # 2.2 further right than the well spacing needs, so that its tap's riser clears the cap's
+    # top-plate exit
+    gbi_p = hv_pmos_well(drawing, wells["dnwell"].right + 4.5 + 0.4 + TAP + 0.7 + 2.2, base, finger,
                          alternate("top", "g_bi", gbi_p_fingers))
     drawn.append(gbi_p["box"])
     top_low_d = join_strips(drawing, gbi_p, "top", "below")
@@ -644,12 +644,7 @@ def draw_main_generator(drawing, x, y):
     f_tap = tap(drawing, db.DBox(tap_left, base - 0.6, tap_left + TAP, base + finger), "p", thick=True)
     gbi_pull = finger_row(drawing, f_tap.right + 0.6, base, "nfet_g5v0d10v5", finger,
                           alternate("vss", "g_bi", gbi_pull_fingers))
-    gp_hold = finger_row(drawing, gbi_pull["gate"].right + 0.6, base, "nfet_g5v0d10v5", finger,
-                         alternate("gp", "bot", gp_hold_fingers))
-    lift = finger_row(drawing, gp_hold["gate"].right + 0.6, base, "nfet_g5v0d10v5", finger,
-                      alternate("vdd", "g_main", lift_fingers))
-    f_marker = put(drawing, "hvi", bound([gate_pull["box"], gbi_pull["box"], gp_hold["box"], lift["box"],
-                                          grow(f_tap, 0.3)]))
+    f_marker = put(drawing, "hvi", bound([gate_pull["box"], gbi_pull["box"], grow(f_tap, 0.3)]))
     drawn.append(f_marker)
     put(drawing, "hvi", db.DBox(c_marker.left, min(c_marker.bottom, f_marker.bottom), f_marker.right,
                                 max(c_marker.top, f_marker.top)))
@@ -660,12 +655,6 @@ def draw_main_generator(drawing, x, y):
     gbi_high_f = join_strips(drawing, gbi_pull, "g_bi", "above")
     via(gate_pull["gate"])
     via(gbi_pull["gate"])
-    gp_high_f = join_strips(drawing, gp_hold, "gp", "above")
-    bot_high_f = join_strips(drawing, gp_hold, "bot", "above")
-    via(gp_hold["gate"])
-    gm_high_u = join_strips(drawing, lift, "g_main", "above")
-    vdd_low_u = join_strips(drawing, lift, "vdd", "below")
-    via(lift["gate"])
 
     # g_main: xmgd and xmpd meet on the pin's column
     gm_link = db.DBox(gm_centre - pin_width / 2, gm_high_c.bottom, gm_centre + pin_width / 2, gm_high_f.top)
@@ -685,13 +674,12 @@ def draw_main_generator(drawing, x, y):
     risers = {
         "smp": [(centre_x(kick_out["gate"]), y), (centre_x(gp_upper["gate"]), gp_upper["gate"].bottom)],
         "gp": [(strip_x(control_p, 1), gp_high_e.bottom), (strip_x(gp_upper, 1), gp_high_a.bottom),
-               (centre_x(gbi_p["gate"]), gbi_p["gate"].bottom), (centre_x(drive["gate"]), drive["gate"].bottom),
-               (strip_x(gp_hold, 0), gp_high_f.bottom)],
+               (centre_x(gbi_p["gate"]), gbi_p["gate"].bottom), (centre_x(drive["gate"]), drive["gate"].bottom)],
         "g_bi": [(centre_x(source["gate"]), source["gate"].bottom), (gbi_high_d.left + wire / 2, gbi_high_d.bottom),
-                 (strip_x(gbi_pull, 1), gbi_high_f.bottom), (centre_x(gp_hold["gate"]), gp_hold["gate"].bottom)],
-        "g_main": [(gm_centre, y), (strip_x(lift, 1), gm_high_u.bottom)],
-        "bot": [(strip_x(gp_lower, 0), base + 0.3), (strip_x(gp_hold, 1), bot_high_f.bottom)],
-        "top": [(centre_x(precharge["tap"]), precharge["tap"].bottom)],
+                 (strip_x(gbi_pull, 1), gbi_high_f.bottom)],
+        "g_main": [(gm_centre, y)],
+        "bot": [(strip_x(gp_lower, 0), base + 0.3)],
+        "top": [(centre_x(gbi_p["tap"]), gbi_p["tap"].bottom), (centre_x(precharge["tap"]), precharge["tap"].bottom)],
     }
     buses = {}
     for net, points in risers.items():
@@ -703,9 +691,7 @@ def draw_main_generator(drawing, x, y):
                 column(centre, start, bottom + wire)
             via(db.DBox(centre - wire / 2, bottom, centre + wire / 2, bottom + wire))
     for bar, (centre, _) in [(gp_high_e, risers["gp"][0]), (gp_high_a, risers["gp"][1]),
-                             (gbi_high_d, risers["g_bi"][1]), (gbi_high_f, risers["g_bi"][2]),
-                             (gp_high_f, risers["gp"][-1]), (bot_high_f, risers["bot"][-1]),
-                             (gm_high_u, risers["g_main"][-1])]:
+                             (gbi_high_d, risers["g_bi"][1]), (gbi_high_f, risers["g_bi"][2])]:
         on_bar(bar, centre)
     on_strip(gp_lower["strips"][0], base + 0.5)
     for well_tap in (gbi_p["tap"], precharge["tap"]):
@@ -716,8 +702,6 @@ def draw_main_generator(drawing, x, y):
     drawn.append(mim["box"])
     top_exit, bottom_exit = mim["top"], mim["bottom"]
     top_stack = db.DBox(top_exit.left, level["top"], top_exit.right, level["top"] + 0.6)
-    # xmgb's well tap rises into the exit's via stack, which lies right above it
-    column(centre_x(gbi_p["tap"]), gbi_p["tap"].bottom, level["top"] + 0.3)
     box(drawing, "met4", top_exit.left, top_stack.bottom, top_exit.right, top_exit.top)
     via_stack(drawing, top_stack, "met1", "met4")
     box(drawing, "met1", min(buses["top"].left, top_stack.left), level["top"],
@@ -754,10 +738,6 @@ def draw_main_generator(drawing, x, y):
     pin("g_main", gm_centre, buses["g_main"].top)
     pin("smp_b", centre_x(gate_pull["gate"]), gate_pull["gate"].top)
     pin("trk_b", centre_x(gbi_pull["gate"]), gbi_pull["gate"].top)
-    pin("trk", centre_x(lift["gate"]), lift["gate"].top)
-    lift_vdd = (vdd_low_u.left + vdd_low_u.right) / 2
-    pin("vdd", lift_vdd, vdd_low_u.top)
-    on_bar(vdd_low_u, lift_vdd, pin_width)
     vss_centre = centre_x(f_tap)
     vss_pad = box(drawing, "met1", vss_centre - 0.5, base - 1.9, vss_centre + 0.5, base - 0.9)
     via(vss_pad)
