@@ -137,70 +137,104 @@ drawing.
 
 The generator was then reworked at slow_cold, where the landed circuit gave 2.56 V on the
 schematic and 2.48 V extracted, both on the precharge PMOS at the start of a track. Each row
-below is one attempt with the worst pair of bootstrap_main that it left. The figures come from
-``signoff sim signoff/tubhold.toml stress --corner slow_cold --schematic --at vdd=1.98 -j 1``
-(schematic, slow_cold, 1.98 V, 2026-12-25), except the last three rows, which drop
-``--schematic`` and so run the extracted core.
+below is one attempt with the worst pair of bootstrap_main that it left. The stress figures
+come from ``signoff sim signoff/tubhold.toml stress --corner slow_cold --at vdd=1.98 -j 1``,
+with ``--schematic`` where the row says schematic, and the other rows' figures from the same
+command with the bench and corner named (2026-12-25). The boost ratio is that of
+``signoff run signoff/core.toml`` (extracted, slow_cold, 1.62 V).
 
 .. list-table::
    :header-rows: 1
 
    * - Change
-     - Worst pair in bootstrap_main after it
-   * - landed circuit
+     - Result
+   * - landed circuit (schematic)
      - 2.56 V, xmpc gate to source at 4.01 us, the top plate lifted ahead of g_main at track start
    * - xmpc (2 um) and xmgd (8 um) as 5 V devices, xmgpn gated by g_bi, xmgb fed from g_main
-       and gated by trk_b, kick-start gates swapped
+       and gated by trk_b, kick-start gates swapped (schematic)
      - 2.46 V, xmgpn drain to gate at 1.81 us, g_bi kicked to -0.48 V by trk_b's fall while gp
        sits at vdd
-   * - landed circuit with only xmpc and xmgd as 5 V devices
+   * - landed circuit with only xmpc and xmgd as 5 V devices (schematic)
      - 2.49 V, xmgpp drain to source at 14.50 us, gp dragged to -0.5 V with the bottom plate as
        g_main falls at hold start
-   * - and gp's pull-up on trk, with an NMOS pull-up of g_main on trk (xmgu)
+   * - and gp's pull-up on trk, with an NMOS pull-up of g_main on trk (xmgu, schematic)
      - 2.20 V, but 2.78 V in switch_pair and bootstrap_dummy at 14.50 us: between trk's fall and
        smp's the pull-up fought xmgpk and pumped the floating bot to 1.0 V, and g_main to 2.78 V
        with vin at 0.1 V
    * - gp pulled up on trk and pulled to bot through a stack on smp and trk (2 um each), xmgpn
-       and xmgu removed
+       and xmgu removed (schematic)
      - 2.22 V, xmgpk drain to body at 1.70 us, g_main's fall kicks the floating bottom plate to
        -0.28 V through the top plate
-   * - bottom-plate pull-down on smp_b (2 um), xmgbd 2 um
+   * - bottom-plate pull-down on smp_b (2 um), xmgbd 2 um (schematic)
      - 2.14 V, xmbi drain to gate at 1.70 us, g_bi kicked to 2.2 V (vin at 0.1 V) by the rises
        of gp and trk_b
-   * - xmgd 4 um
+   * - xmgd 4 um (schematic)
      - 2.16 V, xmgpk drain to gate at 3.01 us, gp kicked above vdd by trk's rise at track start;
        switch_pair from 2.15 to 2.08 V
-   * - xmgbd 1 um, a second pull-up of gp on smp (xmgps, 1 um)
+   * - xmgbd 1 um, a second pull-up of gp on smp (xmgps, 1 um, schematic)
      - 2.11 V, xmbi drain to gate at 1.70 us
-   * - stack 1 um each, xmgps left out
+   * - stack 1 um each, xmgps left out (schematic)
      - 2.16 V, xmgpk drain to gate at 2.21 us
-   * - stack 1 um each, xmgpp 1 um, xmgps 2 um
+   * - stack 1 um each, xmgpp 1 um, xmgps 2 um (schematic)
      - 2.09 V, xmbi drain to gate at 14.50 us
-   * - the same, drawn (extracted, slow_cold)
-     - 2.095 V, xmbi drain to gate at 1.70 us; xmgps 2.08 V, xmgpk 2.07 V, xmgpp 2.04 V
-   * - the same (extracted, tt)
-     - 2.088 V, xmbi drain to gate at 14.50 us; xmgps 2.05 V
-   * - the same (extracted, fast_hot)
-     - 2.075 V, xmbi drain to gate at 14.50 us; xmgps 2.03 V
+   * - the same, drawn (extracted), the set that the core keeps
+     - 2.095, 2.088 and 2.075 V at slow_cold, tt and fast_hot, each on xmbi, drain to gate at
+       hold start; boost ratio 0.9504; thd -68.1 dB with a 90 ps sampling spread (slow_cold);
+       pedestal variation 0.42 mV (fast_hot); settling error 0.0001 mV and function error
+       4.39 mV (tt)
+   * - gp held at bot while tracking by a 5 V NMOS in the substrate gated by g_bi (xmgpn)
+       (schematic)
+     - 2.07 V, xmgpk drain to body at 3.21 us; thd -71.1 dB with a 50 ps spread (schematic,
+       slow_cold)
+   * - the same, drawn (extracted)
+     - boost ratio 0.948, under the 0.95 row; 0.9455 with xmpc 1 um, 0.9437 with xmpc 4 um,
+       0.9474 with xmgd 3 um
+   * - and xmgu from vdd on smp (2 um, extracted)
+     - boost ratio 0.957, but 2.13 V, xmgps gate to source at 3.01 us, as smp's slower rise
+       undershoots to -0.14 V; thd -68.1 dB with an 89 ps spread
+   * - xmgu on trk, gp pulled up on smp alone (extracted)
+     - 2.42 V, xmgps drain to source at 14.50 us, gp dragged below vss at hold start
+   * - xmgu on trk, gp pulled up on trk and smp (extracted)
+     - 2.083, 2.059 and 2.052 V at slow_cold, tt and fast_hot; boost ratio 0.958; thd -70.9 dB
+       with a 90 ps spread; but pedestal variation 1.32 mV at fast_hot, over the 0.8 mV row
 
-The drawn circuit keeps the last set. Three changes carry it. The precharge PMOS and the gate
-drive are 5 V devices, because at track start the bottom plate must move with vin while g_main
-is still being lifted, and every attempt with 1.8 V devices there (table above) left 2.4 V or
-more across them. gp is pulled up while trk or smp is low and pulled to the bottom plate through
-a stack that conducts only while both are high. Since trk falls first at hold start, gp is
-at vdd and the gate drive is off before smp_b lets g_main fall, so g_main no longer drags the
-top plate down. The bottom-plate pull-down now runs on smp_b, which rises after g_bi has cut
-the plate from vin, so it draws nothing from vin and holds bot at vss while g_main falls. On
-the floating plate that edge alone had put -0.28 V on bot, coupled through the top plate.
-The rel port of bootstrap_main is left without a device.
+The core keeps the first drawn set. It is the only drawn set that kept bootstrap_main within
+2.1 V with every other row that was run still met. Three
+changes carry it. The precharge PMOS and the gate drive are 5 V devices, because at track
+start the bottom plate must move with vin while g_main is still being lifted, and every attempt
+with 1.8 V devices there (first table) left 2.4 V or more across them. gp is pulled up while
+trk or smp is low and pulled to the bottom plate through a stack that conducts only while both
+are high. Since trk falls first at hold start, gp is at vdd before smp_b lets g_main fall, and
+the gate drive is off below vin of about 1 V, so g_main no longer drags the top plate below
+vdd. The bottom-plate pull-down now runs on smp_b, which rises after g_bi has cut the plate
+from vin, so it draws nothing from vin and holds bot at vss while g_main falls. On the
+floating plate that edge alone had put -0.28 V on bot, coupled through the top plate. The rel
+port of bootstrap_main is left without a device. On the extracted core at 1.98 V the other
+blocks' worst pairs are 2.27, 2.26 and 2.24 V in bootstrap_dummy and 2.06, 2.06 and 2.05 V
+in switch_pair (slow_cold, tt, fast_hot), against 2.30 and 2.03 V for the landed circuit at
+slow_cold.
 
-What remains is the size of a few edge kicks. Every node on gp's side of the generator sits
-at vdd in hold and every node on the bottom plate's side at vss, so a 1.8 V device between them
-has 1.98 V in steady state, and the 50 to 70 mV that the clock lines ring below vss at their
-edges (trk, smp) lifts it to about 2.05 V. g_bi is pushed about 0.16 V above the top plate at
-hold start by the rise of gp through xmgb's gate and by trk_b through xmgbd's, which gives the
-worst pair, xmbi from vin at 0.1 V to g_bi. A capacitor on g_bi (a 5 V or MIM one, since g_bi
-reaches vdd + vin) would damp it at the cost of a slower g_bi at track start. It was not tried.
+Every node on gp's side of the generator sits at vdd in hold and every node on the bottom
+plate's side at vss, so a 1.8 V device between them has 1.98 V in steady state, and the 30 to
+100 mV that the clock lines ring below vss at their edges (trk, smp) lifts it to 2.03 to
+2.08 V. g_bi is pushed about 0.16 V above the top plate at hold start by the rise of gp through
+xmgb's gate and by trk_b through xmgbd's, which gives the worst pair, xmbi from vin at 0.1 V to
+g_bi. A capacitor on g_bi (a 5 V or MIM one, since g_bi reaches vdd + vin) would damp it at the
+cost of a slower g_bi at track start. It was not tried.
+
+The kept set costs some linearity. At slow_cold thd is -68.1 dB against -74.4 dB for the
+landed circuit, and the sampling spread with the sine 90 ps against 57 ps. Two things make
+g_main's fall depend on vin. Between trk's fall and smp_b's rise gp is already at vdd, which
+turns the gate drive off at low inputs but not above about 1 V, where the top plate stays more
+than a threshold above gp. At high inputs xmgb then stays on against xmgbd, which drains the
+top plate and g_main before the sample, while at low inputs the rise of gp lifts the floating
+g_main through xmgd's gate. In the thd run of the last attempt in the table the first was
+about 0.15 V and the second about 0.04 V, and g_main also fell faster at high inputs. The stack holds gp only up to about vdd - Vth, so above about 1.2 V gp is left
+floating while tracking, and a 5 V hold on g_bi (xmgpn) brought thd back to -70.9 dB, but not
+the spread. With that hold the boost ratio fell below its row until xmgu lifted g_main from
+vdd, and with xmgu the fast_hot pedestal variation rose to 1.32 mV. Its cause was not
+traced. The dummy is balanced against the main pair at the old boost, and rebalancing it was
+not tried.
 
 Well levels set by gmin
 -----------------------
