@@ -152,8 +152,8 @@ command with the bench and corner named (2026-12-25). The boost ratio is that of
      - 2.56 V, xmpc gate to source at 4.01 us, the top plate lifted ahead of g_main at track start
    * - xmpc (2 um) and xmgd (8 um) as 5 V devices, xmgpn gated by g_bi, xmgb fed from g_main
        and gated by trk_b, kick-start gates swapped (schematic)
-     - 2.46 V, xmgpn drain to gate at 1.81 us, g_bi kicked to -0.48 V by trk_b's fall while gp
-       sits at vdd
+     - 2.46 V, xmgpn drain to gate at 1.81 us, g_bi kicked to about -0.4 V by trk_b's fall while
+       gp sits at vdd
    * - landed circuit with only xmpc and xmgd as 5 V devices (schematic)
      - 2.49 V, xmgpp drain to source at 14.50 us, gp dragged to -0.5 V with the bottom plate as
        g_main falls at hold start
@@ -187,13 +187,13 @@ command with the bench and corner named (2026-12-25). The boost ratio is that of
      - 2.07 V, xmgpk drain to body at 3.21 us; thd -71.1 dB with a 50 ps spread (schematic,
        slow_cold)
    * - the same, drawn (extracted)
-     - boost ratio 0.948, under the 0.95 row; 0.9455 with xmpc 1 um, 0.9437 with xmpc 4 um,
-       0.9474 with xmgd 3 um
+     - boost ratio 0.948, under the 0.95 row; 0.9437 with xmpc 4 um, and with xmgpn at 0.5 um
+       0.9455 with xmpc 1 um and 0.9474 with xmgd 3 um
    * - and xmgu from vdd on smp (2 um, extracted)
      - boost ratio 0.957, but 2.13 V, xmgps gate to source at 3.01 us, as smp's slower rise
        undershoots to -0.14 V; thd -68.1 dB with an 89 ps spread
    * - xmgu on trk, gp pulled up on smp alone (extracted)
-     - 2.42 V, xmgps drain to source at 14.50 us, gp dragged below vss at hold start
+     - 2.42 V, gp's pull-ups drain to source at 14.50 us, gp dragged below vss at hold start
    * - xmgu on trk, gp pulled up on trk and smp (extracted)
      - 2.083, 2.059 and 2.052 V at slow_cold, tt and fast_hot; boost ratio 0.958; thd -70.9 dB
        with a 90 ps spread; but pedestal variation 1.32 mV at fast_hot, over the 0.8 mV row
