@@ -180,8 +180,9 @@ command with the bench and corner named (2026-12-25). The boost ratio is that of
    * - the same, drawn (extracted), the set that the core keeps
      - 2.095, 2.088 and 2.075 V at slow_cold, tt and fast_hot, each on xmbi, drain to gate at
        hold start; boost ratio 0.9504; thd -68.1 dB with a 90 ps sampling spread (slow_cold);
-       pedestal variation 0.42 mV (fast_hot); settling error 0.0001 mV and function error
-       4.39 mV (tt)
+       pedestal variation 0.42 mV (fast_hot) and 0.31 mV (tt); thd -74.9 dB with a 38 ps
+       spread, settling error 0.0001 mV and function error 4.39 mV (tt); at 1.62 V 1.81 V in
+       bootstrap_main, and start-up in 1 cycle (slow_cold)
    * - gp held at bot while tracking by a 5 V NMOS in the substrate gated by g_bi (xmgpn)
        (schematic)
      - 2.07 V, xmgpk drain to body at 3.21 us; thd -71.1 dB with a 50 ps spread (schematic,
@@ -223,7 +224,9 @@ g_bi. A capacitor on g_bi (a 5 V or MIM one, since g_bi reaches vdd + vin) would
 cost of a slower g_bi at track start. It was not tried.
 
 The kept set costs some linearity. At slow_cold thd is -68.1 dB against -74.4 dB for the
-landed circuit, and the sampling spread with the sine 90 ps against 57 ps. Two things make
+landed circuit, and the sampling spread with the sine 90 ps against 57 ps. At tt the cost is
+small (-74.9 against -76.7 dB, 38 against 39 ps), and the pedestal variation is 0.31 and
+0.42 mV at tt and fast_hot against 0.16 and 0.09 mV. Two things make
 g_main's fall depend on vin. Between trk's fall and smp_b's rise gp is already at vdd, which
 turns the gate drive off at low inputs but not above about 1 V, where the top plate stays more
 than a threshold above gp. At high inputs xmgb then stays on against xmgbd, which drains the
