@@ -1,15 +1,17 @@
 * bootstrap_dummy: copy of the sample, and the boosted gate drive of the dummy
-.subckt bootstrap_dummy vin g_main hld hld_b rel_main rel_dummy g_dummy vcopy pw_copy bot vdd vss
+.subckt bootstrap_dummy vin g_main smp_b hld hld_b rel_main rel_dummy g_dummy vcopy pw_copy bot vdd vss
 
 * copy switch, a scaled main switch in its own switched p-well
 * 8 um: its channel charge lands on C_C, so a wider switch moves vcopy more in hold. With
 * 16 um on 6.2 pF the extracted pedestal variation at fast_hot was 1.09 mV, against 0.76 mV
 * with 8 um (design notes, pedestal of the first extracted core).
-xcopy vin g_main vcopy pw_copy sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy vin g_copy vcopy pw_copy sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * well switches, 1 um (about 700 ohm at tt) on the well's deep n-well junction (near
 * 21 fF, cells/wells.sp estimate) and the copy switch's junctions: tens of ps
-xmcwt vin g_main pw_copy pw_copy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcwt vin g_copy pw_copy pw_copy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcr g_main vss g_copy g_main sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.3 as=0.3 pd=2 ps=2
+xmcpd g_copy smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 
 * copy cap, 30 units (6.2 pF). The extracted core lost 3% of vcopy in hold with 15 units
 * (C_B2's bottom plate, the dummy's p-well and their wiring), and the dummy's charge, which
