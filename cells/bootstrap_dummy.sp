@@ -73,12 +73,13 @@ xcb18 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb19 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb20 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* top-plate precharge and gate drive, n-wells on top
-* 2 um each: g_dummy drives the 4 um dummy and the 2 um middle-node tie, well under half of
-* g_main's gate load, so half the main generator's 4 um gate drive; the precharge refills a
-* smaller cap than the main one
-xmpc vdd g_dummy top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgd g_dummy gp top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* top-plate precharge and gate drive, 5 V PMOS with n-wells on top
+* Both sit between top and g_dummy, which skew by more than vdd at each hld edge (g_dummy is
+* kicked below vss by its pull-down as top rises), so neither can be a 1.8 V device.
+* xmgd 4 um at l = 0.5 drives g_dummy's 4 um dummy, 2 um middle-node tie and 2 um xmbi;
+* xmpc 2 um refills top over the 90 ns track.
+xmpc vdd g_dummy top top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
+xmgd g_dummy gp top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.0 as=2.0 pd=9 ps=9
 
 * gate-drive PMOS control, clocked by hld
 * 1 um each: gp carries only the 2 um gate of xmgd
@@ -91,6 +92,10 @@ xmgpk gp hld bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * in a few ns of the track phase
 * xmbn waits for rel_dummy, after g_dummy is low. On hld_b it pulled bot down while xmbi
 * was still on and drained vcopy, by 58 mV in a disable in mid-hold (stress, tt).
+* kick-start, ties bot to vcopy from the hld edge on, so that g_dummy's rise, drawn from
+* top while xmbi is still off, can't drag the floating bot below vss. 2 um as xmbi; it
+* passes only up to vdd - Vth, and xmbi takes bot the rest of the way.
+xmbk vcopy hld bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbi vcopy g_dummy bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbn bot rel_dummy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
