@@ -10,8 +10,16 @@ xcopy vin g_copy vcopy pw_copy sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.3
 * 21 fF, cells/wells.sp estimate) and the copy switch's junctions: tens of ps
 xmcwt vin g_copy pw_copy pw_copy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcr g_main vss g_copy g_main sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.3 as=0.3 pd=2 ps=2
-xmcpd g_copy smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
+
+* copy switch gate, g_main through a limiter
+* g_copy rises more slowly than g_main, so vcopy keeps up on C_C at track start. On g_main the
+* copy switch saw 2.30 V there (extracted, slow_cold). xmcr is a 5 V PMOS with its n-well on
+* g_main and its gate on vss, at the least width: its channel and g_copy's wiring are charged
+* from C_B1 in every track, and each fF costs beta1 about 0.0005 at slow_cold. The 1 um
+* pull-down on smp_b takes g_copy low with g_main at the sampling instant.
+xmcr itself until g_main is near |Vth|.
+xmcr g_main vss g_copy g_main sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
+xmcpd g_copy smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * copy cap, 30 units (6.2 pF). The extracted core lost 3% of vcopy in hold with 15 units
 * (C_B2's bottom plate, the dummy's p-well and their wiring), and the dummy's charge, which
@@ -82,7 +90,7 @@ xmpc vdd g_dummy top top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd
 xmgd g_dummy gp top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.0 as=2.0 pd=9 ps=9
 
 * gate-drive PMOS control, clocked by hld
-* 1 um each: gp carries only the 2 um gate of xmgd
+* 1 um each: gp carries only the gate of xmgd
 xmgpp gp hld vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgpn gp g_dummy bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgpk gp hld bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -166,14 +166,15 @@ def label(drawing, layer, text, area):
 
 # MOSFET finger row
 
-def finger_row(drawing, x, y, device, width, nets, end_width=STRIP, gate_side="right"):
+def finger_row(drawing, x, y, device, width, nets, end_width=STRIP, gate_side="right", length=None):
     """Fingers of one device with shared strips; nets names every strip, left to right.
 
     (x, y) is the lower-left corner of the diffusion. The gates run up to one poly bar
     with a single contact beside the row. Returns the strips (net, diff, met1), the
     gate contact's met1, the diffusion and the bounding box of everything drawn.
     """
-    length, thick, implant = DEVICES[device]
+    shortest, thick, implant = DEVICES[device]
+    length = shortest if length is None else length
     fingers = len(nets) - 1
     if fingers < 1:
         raise ValueError("a row needs two strips or more")
@@ -470,9 +471,9 @@ def channel(drawing, blocks, y, ports):
 
 # main bootstrap generator
 
-def hv_pmos_well(drawing, x, y, width, nets):
+def hv_pmos_well(drawing, x, y, width, nets, length=None):
     """pfet_g5v0d10v5 row in an n-well of its own with its n-tap left, all under one hvi."""
-    row = finger_row(drawing, x, y, "pfet_g5v0d10v5", width, nets)
+    row = finger_row(drawing, x, y, "pfet_g5v0d10v5", width, nets, length=length)
     diff = row["diff"]
     area = db.DBox(diff.left - 0.7 - TAP, diff.bottom, diff.left - 0.7, diff.top)
     row["tap"] = tap(drawing, area, "n", thick=True)
@@ -760,7 +761,7 @@ def draw_switches(drawing, x, y):
     plan = [
         (pair, "g_main", ["vin", "pw_main"], "rel_main"),
         (["vout"] * (DUMMY_FINGERS + 1), "g_dummy", ["vcopy", "mid", "vcopy", "pw_dummy"], "rel_dummy"),
-        (alternate("vcopy", "vin", COPY_FINGERS), "g_main", ["vin", "pw_copy"], "rel_main"),
+        (alternate("vcopy", "vin", COPY_FINGERS), "g_copy", ["vin", "pw_copy"], "rel_main"),
     ]
 
     # wells, the n-well ring 4.5 inside the box on both sides
@@ -936,18 +937,23 @@ def draw_switches(drawing, x, y):
 # dummy bootstrap generator
 
 def draw_dummy_generator(drawing, x, y):
-    """Bootstrap generator of the dummy: copy cap, boost cap and their devices, no copy switch."""
+    """Bootstrap generator of the dummy: copy cap, boost cap and their devices, and the copy
+    switch's gate drive, but not the copy switch itself."""
     # MIM units and total widths (um) from the schematic
     COPY_UNITS = 30
     BOOST_UNITS = 20
     PRECHARGE = 2.0
-    DRIVE = 2.0
+    DRIVE = 4.0
     CONTROL_UP = 1.0
     CONTROL_DOWN = 1.0
     KICK = 1.0
+    BOTTOM_KICK = 2.0
     INPUT = 2.0
     RELEASE = 1.0
     PULL_DOWN = 2.0
+    COPY_PULL_DOWN = 1.0
+    LIMITER_WIDTH = 0.42
+    LIMITER_LENGTH = 2.0
     FINGER = 1.0
 
     def fingers(width):
@@ -1010,7 +1016,7 @@ def draw_dummy_generator(drawing, x, y):
     if input_row[-1] != "bot_dummy":
         input_row.reverse()
     input_row += alternate("bot_dummy", "vcopy", fingers(INPUT))[1:]
-    kick_row = alternate("gp", "bot_dummy", fingers(KICK))
+    kick_row = alternate("gp", "bot_dummy", fingers(KICK)) + alternate("bot_dummy", "vcopy", fingers(BOTTOM_KICK))[1:]
     first_copy = input_row.index("vcopy")
     copy_offset = STRIP / 2 + first_copy * (STRIP + DEVICES["nfet_01v8"][0])
     input_width = len(input_row) * STRIP + (len(input_row) - 1) * DEVICES["nfet_01v8"][0]
@@ -1035,7 +1041,7 @@ def draw_dummy_generator(drawing, x, y):
     rise("hld", kick["gate"].center().x, via1(kick["gate"]).bottom)
 
     # vcopy: one met2 line from the pin to the copy cap's exit
-    copy_strips = strips(gate_row, "vcopy")
+    copy_strips = strips(gate_row, "vcopy") + strips(kick, "vcopy")
     exit_area = db.DBox(min(copy["top"].left, copy_strips[0].left - 0.2), array_bottom - 2.2,
                         max(copy["top"].right, copy_strips[-1].right + 0.2), array_bottom - 0.8)
     via_stack(drawing, exit_area, "met2", "met4")
@@ -1075,6 +1081,44 @@ def draw_dummy_generator(drawing, x, y):
     via1(pull["gate"])
     pin("hld_b", pull["gate"].center().x, pull["gate"].top)
 
+    # copy switch gate drive at the block's left edge, next to the copy switch, so that g_copy
+    # and g_main run no further than they must: the long limiter PMOS in an n-well of its
+    # own on g_main, and the pull-down on smp_b with its substrate tap
+    limiter = hv_pmos_well(drawing, x + 2.5, row_y, LIMITER_WIDTH, ["g_main", "g_copy"], length=LIMITER_LENGTH)
+    # The narrow strips hold one contact each, so their li and met1 are drawn past the
+    # diffusion to reach the minimum areas and enclosures.
+    for strip in limiter["strips"]:
+        area = strip["met1"]
+        put(drawing, "li", db.DBox(area.left + 0.045, area.bottom - 0.13, area.right - 0.045, area.top + 0.13))
+        strip["met1"] = box(drawing, "met1", area.left, area.bottom - 0.13, area.right, area.top + 0.13)
+    strap(limiter, "g_main", limiter["tap"])
+    main_strip, copy_strip = strips(limiter, "g_main")[0], strips(limiter, "g_copy")[0]
+    via1(main_strip)
+    pin("g_main_link", main_strip.center().x, main_strip.top)
+    via1(copy_strip)
+    pin("g_copy", copy_strip.center().x, copy_strip.top)
+
+    copy_pull = finger_row(drawing, limiter["box"].right + 2.0, row_y, "nfet_g5v0d10v5", FINGER,
+                           alternate("vss", "g_copy", fingers(COPY_PULL_DOWN)), gate_side="left")
+    copy_diff = copy_pull["diff"]
+    copy_tap = tap(drawing, db.DBox(copy_diff.right + 0.7, copy_diff.bottom, copy_diff.right + 1.3,
+                                    copy_diff.top + 0.4), "p")
+    put(drawing, "hvi", bound([copy_pull["box"], grow(copy_tap, 0.3)]))
+    strap(copy_pull, "vss", copy_tap)
+    via_stack(drawing, db.DBox(copy_tap.left, copy_tap.top - 0.5, copy_tap.right, copy_tap.top), "met1", "met2")
+    pin("vss", copy_tap.center().x, copy_tap.top, 0.6)
+    for met1 in strips(copy_pull, "g_copy"):
+        via1(met1)
+        pin("g_copy", met1.center().x, met1.top)
+    via1(copy_pull["gate"])
+    pin("smp_b", copy_pull["gate"].center().x, copy_pull["gate"].top)
+
+    limiter_gate = limiter["gate"]
+    gate_tab = box(drawing, "met1", limiter_gate.left, limiter_gate.bottom, limiter_gate.right + 0.7,
+                   limiter_gate.top)
+    via1(db.DBox(gate_tab.right - 0.32, gate_tab.bottom, gate_tab.right, gate_tab.top))
+    pin("vss", gate_tab.right - 0.16, gate_tab.top)
+
     # vss from the tap up to the copy cap's plate and both dummy rings
     ground_x = pull_tap.center().x
     via_stack(drawing, db.DBox(ground_x - 0.5, pull_tap.top - 0.5, ground_x + 0.5, pull_tap.top), "met1", "met2")
@@ -1104,11 +1148,12 @@ def draw_dummy_generator(drawing, x, y):
     # PMOS on the boosted top plate, one n-well on top
     precharge_row = alternate("top", "vdd", fingers(PRECHARGE))
     drive_row = alternate("top", "g_dummy", fingers(DRIVE))
-    precharge_left = max(deep.right + 4.5 + 1.34, release["box"].right + 1.5 + 1.34)
-    precharge = pmos_well(drawing, precharge_left, row_y, FINGER, precharge_row)
-    drive = finger_row(drawing, precharge["diff"].right + 1.3, row_y, "pfet_01v8", FINGER, drive_row)
-    put(drawing, "nwell", db.DBox(precharge["tap"].left - 0.3, row_y - 0.3,
-                                  drive["diff"].right + 0.3, row_y + FINGER + 0.3))
+    precharge_left = max(deep.right + 4.5 + 1.44, release["box"].right + 1.5 + 1.44)
+    precharge = hv_pmos_well(drawing, precharge_left, row_y, FINGER, precharge_row)
+    drive = finger_row(drawing, precharge["diff"].right + 1.3, row_y, "pfet_g5v0d10v5", FINGER, drive_row)
+    top_well = put(drawing, "nwell", db.DBox(precharge["tap"].left - 0.4, row_y - 0.4,
+                                             drive["diff"].right + 0.4, row_y + FINGER + 0.4))
+    put(drawing, "hvi", bound([precharge["box"], drive["box"], top_well]))
     top_tap = precharge["tap"]
     strap(precharge, "top", top_tap)
     strap(drive, "top", top_tap)
@@ -1130,7 +1175,7 @@ def draw_dummy_generator(drawing, x, y):
 
     # gp pull-up, n-well on vdd
     control_row = alternate("vdd", "gp", fingers(CONTROL_UP))
-    control_left = drive["diff"].right + 0.52 + 1.6 + 1.34
+    control_left = drive["diff"].right + 0.52 + 2.4 + 1.34
     control = pmos_well(drawing, control_left, row_y, FINGER, control_row, end_width=0.4)
     control_tap = control["tap"]
     strap(control, "vdd", control_tap)
@@ -1179,6 +1224,19 @@ def core():
         block = draw(drawing, x, 0.0)
         blocks.append(block)
         x = block["box"].right + BLOCK_GAP
+
+    # g_copy joins the copy switch to its limiter, and the limiter reaches the main pair's gate
+    # pin, on met3 along the blocks' floor rather than on channel tracks, because every fF on
+    # them is charged from C_B1 and lowers beta1
+    limiter_main = blocks[2]["pins"].pop("g_main_link")
+    links = [([pin for block in blocks for pin in block["pins"].pop("g_copy", [])], 0.3),
+             (limiter_main + [max(blocks[1]["pins"]["g_main"], key=lambda pin: pin.left)], 1.2)]
+    for joined, bottom in links:
+        link = box(drawing, "met3", min(pin.left for pin in joined), bottom,
+                   max(pin.right for pin in joined), bottom + 0.5)
+        for pin in joined:
+            via_stack(drawing, db.DBox(pin.left, link.bottom, pin.right, link.top), "met2", "met3")
+
     channel(drawing, blocks, 0.0, PORTS)
     return drawing
 
