@@ -17,7 +17,6 @@ xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * g_main and its gate on vss, at the least width: its channel and g_copy's wiring are charged
 * from C_B1 in every track, and each fF costs beta1 about 0.0005 at slow_cold. The 1 um
 * pull-down on smp_b takes g_copy low with g_main at the sampling instant.
-xmcr itself until g_main is near |Vth|.
 xmcr g_main vss g_copy g_main sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
 xmcpd g_copy smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
