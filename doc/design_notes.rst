@@ -113,6 +113,25 @@ started, and each row after it is one recorded attempt, with the worst pair it l
      - 2.41 V (flip-flop); 2.36 V in the generators, kick-start gate to body
    * - g_main pull-down back to 10 um, gate drive 4 um, kick-start 2 um, g_bi pull-down 3 um
      - 2.42 V, precharge PMOS gate to source at track start
+   * - dummy generator and copy path, from here on at slow_cold and 1.98 V: the landed tree,
+       extracted (``signoff sim signoff/tubhold.toml stress --corner slow_cold``)
+     - 2.30 V in bootstrap_dummy, copy switch gate to source 3.9 ns after a rising clk edge
+       (1813.9 ns), vcopy at 0.1 V lagging on C_C while g_main rose to 3.6 V
+   * - copy switch and its well switch on g_copy, fed from g_main through a long 5 V PMOS and
+       pulled down by smp_b; the dummy's precharge and gate-drive PMOS as 5 V devices; a
+       bottom-plate kick-start on hld (schematic, same command with ``--schematic``)
+     - 2.24 V in bootstrap_dummy, gp control NMOS (xmgpn) drain to gate 1.5 ns after a falling
+       clk edge (2301.6 ns): hld's rise lifts gp above vdd while hld_b's fall pulls g_dummy
+       below vss; the copy switch at 2.02 V
+   * - the same devices put into a copy of the landed run's extracted netlist, rerun with
+       ngspice alone
+     - 2.14 V, xmgpn gate to source at a hold start (3502.3 ns); copy switch under 1.95 V
+   * - as above, with xmgpn, xmgpk and xmgpp also 5 V devices (netlist copy)
+     - 2.03 V, the copy well's pull-down (xmcwh) gate to source as rel_main overshoots vdd
+       (1926.1 ns), the same overshoot that puts switch_pair's well pull-down at 2.03 V
+   * - the first change drawn: limiter 0.42 um x 2 um and g_copy on met3 along the blocks'
+       floor, so that beta1 stays at 0.952 (extracted)
+     - 2.12 V, xmgpn gate to source at a hold start (4102.3 ns); copy switch under 1.97 V
 
 The circuit keeps the last set, which holds the sampling spread near 18 ps and the stress at
 1.62 V under 2.1 V. Two causes remain. The precharge PMOS has g_main on its gate and the top

@@ -1084,7 +1084,11 @@ def draw_dummy_generator(drawing, x, y):
     # copy switch gate drive at the block's left edge, next to the copy switch, so that g_copy
     # and g_main run no further than they must: the long limiter PMOS in an n-well of its
     # own on g_main, and the pull-down on smp_b with its substrate tap
-    limiter = hv_pmos_well(drawing, x + 2.5, row_y, LIMITER_WIDTH, ["g_main", "g_copy"], length=LIMITER_LENGTH)
+    # A small copy cap (the planted C_C fault) brings the pull-down's tap within reach, and
+    # the group then moves left into the gap between the blocks.
+    limiter_left = min(x + 2.5, pull_tap.left - 11.0)
+    limiter = hv_pmos_well(drawing, limiter_left, row_y, LIMITER_WIDTH, ["g_main", "g_copy"],
+                           length=LIMITER_LENGTH)
     # The narrow strips hold one contact each, so their li and met1 are drawn past the
     # diffusion to reach the minimum areas and enclosures.
     for strip in limiter["strips"]:
