@@ -88,11 +88,13 @@ xcb20 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmpc vdd g_dummy top top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 xmgd g_dummy gp top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.0 as=2.0 pd=9 ps=9
 
-* gate-drive PMOS control, clocked by hld
-* 1 um each: gp carries only the gate of xmgd
-xmgpp gp hld vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgpn gp g_dummy bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgpk gp hld bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate-drive PMOS control, clocked by hld, 5 V devices
+* gp swings a full vdd against g_dummy and bot in every period, and hld's rise lifts it above
+* vdd while hld_b's fall pulls g_dummy below vss, so as 1.8 V devices these three reached
+* 2.12 V at a hold start (extracted, slow_cold). 1 um each: gp carries only the gate of xmgd.
+xmgpp gp hld vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xmgpn gp g_dummy bot bot sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xmgpk gp hld bot bot sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * bottom plate, from vcopy in hold
 * xmbi 2 um, about 350 ohm (tt), near 0.7 ns on the 2.1 pF plate; xmbn 1 um empties it

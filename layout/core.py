@@ -1011,18 +1011,22 @@ def draw_dummy_generator(drawing, x, y):
     boost = mim_array_below(drawing, copy["dummy"].right, array_bottom,
                     boost_rows, boost_columns, door=0)
 
-    # isolated p-well on bot_dummy, placed so that xmbi's vcopy strip sits under the copy cap's exit
-    input_row = alternate("gp", "bot_dummy", fingers(CONTROL_DOWN))
-    if input_row[-1] != "bot_dummy":
-        input_row.reverse()
-    input_row += alternate("bot_dummy", "vcopy", fingers(INPUT))[1:]
-    kick_row = alternate("gp", "bot_dummy", fingers(KICK)) + alternate("bot_dummy", "vcopy", fingers(BOTTOM_KICK))[1:]
+    # isolated p-well on bot_dummy, placed so that xmbi's vcopy strip sits under the copy cap's
+    # exit: xmbi and xmbk thin, then gp's two pull-downs as 5 V rows
+    def row_width(nets, device):
+        return len(nets) * STRIP + (len(nets) - 1) * DEVICES[device][0]
+
+    input_row = alternate("bot_dummy", "vcopy", fingers(INPUT))
+    kick_row = alternate("bot_dummy", "vcopy", fingers(BOTTOM_KICK))
+    control_down_row = alternate("gp", "bot_dummy", fingers(CONTROL_DOWN))
+    control_kick_row = alternate("gp", "bot_dummy", fingers(KICK))
     first_copy = input_row.index("vcopy")
     copy_offset = STRIP / 2 + first_copy * (STRIP + DEVICES["nfet_01v8"][0])
-    input_width = len(input_row) * STRIP + (len(input_row) - 1) * DEVICES["nfet_01v8"][0]
-    kick_width = len(kick_row) * STRIP + (len(kick_row) - 1) * DEVICES["nfet_01v8"][0]
-    # bot_dummy's column, both rows with their gate contacts, and a margin
-    hole_width = 1.6 + input_width + 1.3 + kick_width + 0.52 + 0.6
+    # bot_dummy's column, the rows with their gate contacts, and a margin; the 5 V diffusion
+    # keeps 1.2 from the ring
+    hole_width = (1.6 + row_width(input_row, "nfet_01v8") + 1.3 + row_width(kick_row, "nfet_01v8") + 1.6
+                  + row_width(control_down_row, "nfet_g5v0d10v5") + 1.3
+                  + row_width(control_kick_row, "nfet_g5v0d10v5") + 0.52 + 1.2)
     input_left = snap(copy["top"].center().x - copy_offset)
     hole_left = input_left - 1.6
     wells = isolated_wells(drawing, hole_left - 1.03, deep_bottom, [hole_width], hole_height, ["bot_dummy"])
@@ -1031,7 +1035,12 @@ def draw_dummy_generator(drawing, x, y):
 
     gate_row = finger_row(drawing, input_left, row_y, "nfet_01v8", FINGER, input_row)
     kick = finger_row(drawing, gate_row["diff"].right + 1.3, row_y, "nfet_01v8", FINGER, kick_row)
-    for row in (gate_row, kick):
+    control_down = finger_row(drawing, kick["diff"].right + 1.6, row_y, "nfet_g5v0d10v5", FINGER,
+                              control_down_row)
+    control_kick = finger_row(drawing, control_down["diff"].right + 1.3, row_y, "nfet_g5v0d10v5", FINGER,
+                              control_kick_row)
+    put(drawing, "hvi", bound([control_down["box"], control_kick["box"]]))
+    for row in (gate_row, kick, control_down, control_kick):
         for met1 in strips(row, "bot_dummy"):
             box(drawing, "met1", met1.left, well_tap.bottom, met1.right, met1.top)
         for met1 in strips(row, "gp"):
@@ -1039,6 +1048,8 @@ def draw_dummy_generator(drawing, x, y):
             rise("gp", met1.center().x, met1.center().y)
     rise("g_dummy", gate_row["gate"].center().x, via1(gate_row["gate"]).bottom)
     rise("hld", kick["gate"].center().x, via1(kick["gate"]).bottom)
+    rise("g_dummy", control_down["gate"].center().x, via1(control_down["gate"]).bottom)
+    rise("hld", control_kick["gate"].center().x, via1(control_kick["gate"]).bottom)
 
     # vcopy: one met2 line from the pin to the copy cap's exit
     copy_strips = strips(gate_row, "vcopy") + strips(kick, "vcopy")
@@ -1178,9 +1189,9 @@ def draw_dummy_generator(drawing, x, y):
     box(drawing, "met4", top_tap.left, array_bottom - 2.0, boost["top"].right, array_bottom - 1.0)
 
     # gp pull-up, n-well on vdd
-    control_row = alternate("vdd", "gp", fingers(CONTROL_UP))
+    control_row = alternate("gp", "vdd", fingers(CONTROL_UP))
     control_left = drive["diff"].right + 0.52 + 2.4 + 1.34
-    control = pmos_well(drawing, control_left, row_y, FINGER, control_row, end_width=0.4)
+    control = hv_pmos_well(drawing, control_left, row_y, FINGER, control_row)
     control_tap = control["tap"]
     strap(control, "vdd", control_tap)
     via_stack(drawing, db.DBox(control_tap.left, control_tap.bottom, control_tap.right, control_tap.bottom + 0.4),
