@@ -132,6 +132,11 @@ started, and each row after it is one recorded attempt, with the worst pair it l
    * - the first change drawn: limiter 0.42 um x 2 um and g_copy on met3 along the blocks'
        floor, so that beta1 stays at 0.952 (extracted)
      - 2.12 V, xmgpn gate to source at a hold start (4102.3 ns); copy switch under 1.97 V
+   * - gp's control devices (xmgpp, xmgpn, xmgpk) as 5 V devices, drawn, with gp's pull-downs
+       in 5 V rows of the bottom plate's p-well (extracted)
+     - 2.03 V, xmcwh gate to body as rel_main overshoots to 2.03 V (3810.8 ns), then the dummy's
+       bottom-plate pull-down (xmbn) at 2.01 V as rel_dummy does the same; the kick-start at
+       1.99 V
 
 The circuit keeps the last set, which holds the sampling spread near 18 ps and the stress at
 1.62 V under 2.1 V. Two causes remain. The precharge PMOS has g_main on its gate and the top
