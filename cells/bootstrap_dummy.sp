@@ -8,8 +8,10 @@
 xcopy vin g_copy vcopy pw_copy sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * well switches, 1 um (about 700 ohm at tt) on the well's deep n-well junction (near
 * 21 fF, cells/wells.sp estimate) and the copy switch's junctions: tens of ps
+* xmcwh is a 5 V device: rel_main overshoots vdd by about 50 mV at its rise (2.03 V, extracted
+* core and routed clock macro, slow_cold), over the 2.0 V device budget.
 xmcwt vin g_copy pw_copy pw_copy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * copy switch gate, g_main through a limiter
 * g_copy rises more slowly than g_main, so vcopy keeps up on C_C at track start. On g_main the
@@ -100,13 +102,14 @@ xmgpk gp hld bot bot sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6
 * xmbi 2 um, about 350 ohm (tt), near 0.7 ns on the 2.1 pF plate; xmbn 1 um empties it
 * in a few ns of the track phase
 * xmbn waits for rel_dummy, after g_dummy is low. On hld_b it pulled bot down while xmbi
-* was still on and drained vcopy, by 58 mV in a disable in mid-hold (stress, tt).
+* was still on and drained vcopy, by 58 mV in a disable in mid-hold (stress, tt). It is a 5 V
+* device because rel_dummy overshoots vdd as rel_main does.
 * kick-start, ties bot to vcopy from the hld edge on, so that g_dummy's rise, drawn from
 * top while xmbi is still off, can't drag the floating bot below vss. 2 um as xmbi; it
 * passes only up to vdd - Vth, and xmbi takes bot the rest of the way.
 xmbk vcopy hld bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbi vcopy g_dummy bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbn bot rel_dummy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn bot rel_dummy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * g_dummy pull-down, 5 V device
 * 2 um: a fifth of the main pull-down for half its load, as g_dummy's fall sets no

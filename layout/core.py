@@ -857,7 +857,9 @@ def draw_switches(drawing, x, y):
 
         well_pin = pin(well_nets[-1], well["diff"].right, hole_tap.top)
         drop(db.DBox(well_pin.left, hole_tap.bottom, well_pin.right, hole_tap.top))
-        pull_down = finger_row(drawing, well_pin.center().x - STRIP / 2, floor + 1.2, "nfet_01v8",
+        # the copy well's pull-down is a 5 V device (cells/bootstrap_dummy.sp, xmcwh)
+        pull_device = "nfet_g5v0d10v5" if well_nets[-1] == "pw_copy" else "nfet_01v8"
+        pull_down = finger_row(drawing, well_pin.center().x - STRIP / 2, floor + 1.2, pull_device,
                                WELL_SWITCH, [well_nets[-1], "vss"])
         drop(pull_down["strips"][0]["met1"])
         source = pull_down["strips"][1]["met1"]
@@ -1147,7 +1149,8 @@ def draw_dummy_generator(drawing, x, y):
     release_row = alternate("vss", "bot_dummy", fingers(RELEASE))
     release_left = deep.right + 0.4 + 1.2
     release_tap = tap(drawing, db.DBox(release_left, row_y, release_left + 0.6, row_y + FINGER + 0.4), "p")
-    release = finger_row(drawing, release_tap.right + 0.7, row_y, "nfet_01v8", FINGER, release_row)
+    release = finger_row(drawing, release_tap.right + 0.7, row_y, "nfet_g5v0d10v5", FINGER, release_row)
+    put(drawing, "hvi", bound([release["box"], grow(release_tap, 0.3)]))
     strap(release, "vss", release_tap)
     release_x = release_tap.center().x
     via_stack(drawing, db.DBox(release_x - 0.5, release_tap.top - 0.5, release_x + 0.5, release_tap.top),
