@@ -137,6 +137,9 @@ started, and each row after it is one recorded attempt, with the worst pair it l
      - 2.03 V, xmcwh gate to body as rel_main overshoots to 2.03 V (3810.8 ns), then the dummy's
        bottom-plate pull-down (xmbn) at 2.01 V as rel_dummy does the same; the kick-start at
        1.99 V
+   * - xmcwh and xmbn as 5 V devices, drawn (extracted)
+     - 1.99 V in bootstrap_dummy, the kick-start (xmbk) drain to gate as hld falls with vcopy at
+       1.7 V (1810.8 ns); switch_pair 2.03 V, its well pull-down on the same rel_main overshoot
 
 The circuit keeps the last set, which holds the sampling spread near 18 ps and the stress at
 1.62 V under 2.1 V. Two causes remain. The precharge PMOS has g_main on its gate and the top
