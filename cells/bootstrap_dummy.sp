@@ -17,10 +17,13 @@ xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=
 * g_copy rises more slowly than g_main, so vcopy keeps up on C_C at track start. On g_main the
 * copy switch saw 2.30 V there (extracted, slow_cold). xmcr is a 5 V PMOS with its n-well on
 * g_main and its gate on vss, at the least width: its channel and g_copy's wiring are charged
-* from C_B1 in every track, and each fF costs beta1 about 0.0005 at slow_cold. The 1 um
-* pull-down on smp_b takes g_copy low with g_main at the sampling instant.
+* from C_B1 in every track, and each fF costs beta1 about 0.0005 at slow_cold. The pull-down
+* on smp_b sets how g_copy falls at the sampling instant, and with it how the copy switch's
+* charge splits between vin and C_C: in a copy of the extracted fast_hot pedestal run 1, 2
+* and 4 um gave 0.22, 0.16 and 0.13 mV of pedestal variation (0.10 mV on g_main). 3 um keeps
+* beta1 at 0.950 (signoff/core.toml), where 4 um left 0.9502.
 xmcr g_main vss g_copy g_main sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
-xmcpd g_copy smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xmcpd g_copy smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.6 as=0.6 pd=5.2 ps=5.2
 
 * copy cap, 30 units (6.2 pF). The extracted core lost 3% of vcopy in hold with 15 units
 * (C_B2's bottom plate, the dummy's p-well and their wiring), and the dummy's charge, which
@@ -104,10 +107,6 @@ xmgpk gp hld bot bot sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6
 * xmbn waits for rel_dummy, after g_dummy is low. On hld_b it pulled bot down while xmbi
 * was still on and drained vcopy, by 58 mV in a disable in mid-hold (stress, tt). It is a 5 V
 * device because rel_dummy overshoots vdd as rel_main does.
-* kick-start, ties bot to vcopy from the hld edge on, so that g_dummy's rise, drawn from
-* top while xmbi is still off, can't drag the floating bot below vss. 2 um as xmbi; it
-* passes only up to vdd - Vth, and xmbi takes bot the rest of the way.
-xmbk vcopy hld bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbi vcopy g_dummy bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbn bot rel_dummy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 

@@ -949,11 +949,10 @@ def draw_dummy_generator(drawing, x, y):
     CONTROL_UP = 1.0
     CONTROL_DOWN = 1.0
     KICK = 1.0
-    BOTTOM_KICK = 2.0
     INPUT = 2.0
     RELEASE = 1.0
     PULL_DOWN = 2.0
-    COPY_PULL_DOWN = 1.0
+    COPY_PULL_DOWN = 3.0
     LIMITER_WIDTH = 0.42
     LIMITER_LENGTH = 2.0
     FINGER = 1.0
@@ -1014,19 +1013,18 @@ def draw_dummy_generator(drawing, x, y):
                     boost_rows, boost_columns, door=0)
 
     # isolated p-well on bot_dummy, placed so that xmbi's vcopy strip sits under the copy cap's
-    # exit: xmbi and xmbk thin, then gp's two pull-downs as 5 V rows
+    # exit: xmbi thin, then gp's two pull-downs as 5 V rows
     def row_width(nets, device):
         return len(nets) * STRIP + (len(nets) - 1) * DEVICES[device][0]
 
     input_row = alternate("bot_dummy", "vcopy", fingers(INPUT))
-    kick_row = alternate("bot_dummy", "vcopy", fingers(BOTTOM_KICK))
     control_down_row = alternate("gp", "bot_dummy", fingers(CONTROL_DOWN))
     control_kick_row = alternate("gp", "bot_dummy", fingers(KICK))
     first_copy = input_row.index("vcopy")
     copy_offset = STRIP / 2 + first_copy * (STRIP + DEVICES["nfet_01v8"][0])
     # bot_dummy's column, the rows with their gate contacts, and a margin; the 5 V diffusion
     # keeps 1.2 from the ring
-    hole_width = (1.6 + row_width(input_row, "nfet_01v8") + 1.3 + row_width(kick_row, "nfet_01v8") + 1.6
+    hole_width = (1.6 + row_width(input_row, "nfet_01v8") + 1.6
                   + row_width(control_down_row, "nfet_g5v0d10v5") + 1.3
                   + row_width(control_kick_row, "nfet_g5v0d10v5") + 0.52 + 1.2)
     input_left = snap(copy["top"].center().x - copy_offset)
@@ -1036,25 +1034,23 @@ def draw_dummy_generator(drawing, x, y):
     deep = wells["dnwell"]
 
     gate_row = finger_row(drawing, input_left, row_y, "nfet_01v8", FINGER, input_row)
-    kick = finger_row(drawing, gate_row["diff"].right + 1.3, row_y, "nfet_01v8", FINGER, kick_row)
-    control_down = finger_row(drawing, kick["diff"].right + 1.6, row_y, "nfet_g5v0d10v5", FINGER,
+    control_down = finger_row(drawing, gate_row["diff"].right + 1.6, row_y, "nfet_g5v0d10v5", FINGER,
                               control_down_row)
     control_kick = finger_row(drawing, control_down["diff"].right + 1.3, row_y, "nfet_g5v0d10v5", FINGER,
                               control_kick_row)
     put(drawing, "hvi", bound([control_down["box"], control_kick["box"]]))
-    for row in (gate_row, kick, control_down, control_kick):
+    for row in (gate_row, control_down, control_kick):
         for met1 in strips(row, "bot_dummy"):
             box(drawing, "met1", met1.left, well_tap.bottom, met1.right, met1.top)
         for met1 in strips(row, "gp"):
             via1(met1)
             rise("gp", met1.center().x, met1.center().y)
     rise("g_dummy", gate_row["gate"].center().x, via1(gate_row["gate"]).bottom)
-    rise("hld", kick["gate"].center().x, via1(kick["gate"]).bottom)
     rise("g_dummy", control_down["gate"].center().x, via1(control_down["gate"]).bottom)
     rise("hld", control_kick["gate"].center().x, via1(control_kick["gate"]).bottom)
 
     # vcopy: one met2 line from the pin to the copy cap's exit
-    copy_strips = strips(gate_row, "vcopy") + strips(kick, "vcopy")
+    copy_strips = strips(gate_row, "vcopy")
     exit_area = db.DBox(min(copy["top"].left, copy_strips[0].left - 0.2), array_bottom - 2.2,
                         max(copy["top"].right, copy_strips[-1].right + 0.2), array_bottom - 0.8)
     via_stack(drawing, exit_area, "met2", "met4")
@@ -1099,7 +1095,7 @@ def draw_dummy_generator(drawing, x, y):
     # own on g_main, and the pull-down on smp_b with its substrate tap
     # A small copy cap (the planted C_C fault) brings the pull-down's tap within reach, and
     # the group then moves left into the gap between the blocks.
-    limiter_left = min(x + 2.5, pull_tap.left - 11.0)
+    limiter_left = min(x + 2.5, pull_tap.left - 13.5)
     limiter = hv_pmos_well(drawing, limiter_left, row_y, LIMITER_WIDTH, ["g_main", "g_copy"],
                            length=LIMITER_LENGTH)
     # The narrow strips hold one contact each, so their li and met1 are drawn past the
