@@ -140,6 +140,12 @@ started, and each row after it is one recorded attempt, with the worst pair it l
    * - xmcwh and xmbn as 5 V devices, drawn (extracted)
      - 1.99 V in bootstrap_dummy, the kick-start (xmbk) drain to gate as hld falls with vcopy at
        1.7 V (1810.8 ns); switch_pair 2.03 V, its well pull-down on the same rel_main overshoot
+   * - the same at tt and fast_hot (extracted)
+     - 1.98 and 1.97 V in bootstrap_dummy; but the fast_hot pedestal variation had grown from
+       0.10 to 0.70 mV (Kick-start of the dummy's bottom plate, below)
+   * - kick-start dropped, copy gate pull-down from 1 to 3 um (extracted)
+     - 1.99 V in bootstrap_dummy at slow_cold, xmbi drain to gate as g_dummy falls with vcopy at
+       1.7 V (3010.8 ns); pedestal variation 0.099 mV at fast_hot
 
 The circuit keeps the last set, which holds the sampling spread near 18 ps and the stress at
 1.62 V under 2.1 V. Two causes remain. The precharge PMOS has g_main on its gate and the top
@@ -160,6 +166,35 @@ On the extracted core the row is 2.48, 2.50 and 2.45 V at tt, slow_cold and fast
 on this tree), the worst in each case the same precharge PMOS, drain to gate; the worst pair of
 clock_phases there is 2.41 V, in the release flip-flop at tt and in a delay cell at slow_cold. No attempt was spent on it while
 drawing.
+
+Copy switch gate and beta1
+--------------------------
+
+The copy switch saw g_main rise to 3.6 V while vcopy still lagged on C_C, 2.30 V from gate to
+source at slow_cold. It now has a gate of its own, g_copy, fed from g_main through a 5 V PMOS of
+0.42 um x 2 um with its gate on vss, so g_copy rises more slowly and vcopy keeps up. Everything
+on g_copy is charged from C_B1 in every track, as g_main's own load is. The first drawing put
+g_copy on a channel track and the limiter's g_main on the channel's g_main track, which added
+about 15 fF and took beta1 at slow_cold from 0.956 to 0.939 (signoff/core.toml, against 0.95).
+With the limiter at the least width, the limiter at the left edge of the dummy generator and
+both of its nets on met3 along the blocks' floor, beta1 is 0.952 with a 1 um pull-down on g_copy
+and 0.950 with the 3 um one that the pedestal needs (next note). In a copy of the core_alone
+run, each fF of g_copy or g_main wiring costs beta1 about 0.0005.
+
+Kick-start of the dummy's bottom plate
+--------------------------------------
+
+A kick-start NMOS on hld (xmbk) tied the dummy's bottom plate to vcopy from the hold edge on,
+so that g_dummy's rise could not pull the floating plate below vss. With it the fast_hot
+pedestal variation went from 0.10 to 0.70 mV (extracted, ``signoff sim
+signoff/tubhold.toml pedestal --corner fast_hot``), with a pedestal that fell steadily with the
+input. The plate rose before g_dummy did, while the precharge PMOS, whose gate is g_dummy, still
+held the top plate at vdd, so C_B2 gave back to vdd a charge that grows with vcopy, and beta2
+fell with the input. Runs of copies of that netlist gave 0.22 mV without xmbk, and 0.16 and
+0.13 mV with the g_copy pull-down widened from 1 to 2 and 4 um, whose fall sets how the copy
+switch's charge splits. xmbk is gone. The plate's undershoot, which it was meant to stop, now
+meets only 5 V devices and xmbi, which stays under 2.0 V. With a 3 um pull-down the drawn core
+gives 0.099 mV at fast_hot, the same as before the copy switch had a gate of its own.
 
 Well levels set by gmin
 -----------------------
