@@ -90,8 +90,8 @@ xcb20 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * kicked below vss by its pull-down as top rises), so neither can be a 1.8 V device.
 * xmgd 4 um at l = 0.5 drives g_dummy's 4 um dummy, 2 um middle-node tie and 2 um xmbi;
 * xmpc 2 um refills top over the 90 ns track.
-xmpc vdd g_dummy top top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
-xmgd g_dummy gp top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.0 as=2.0 pd=9 ps=9
+xmpc vdd g_dummy top top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.3 as=0.6 pd=2.6 ps=5.2
+xmgd g_dummy gp top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=0.6 as=0.9 pd=5.2 ps=7.8
 
 * gate-drive PMOS control, clocked by hld, 5 V devices
 * gp swings a full vdd against g_dummy and bot in every period, and hld's rise lifts it above
@@ -103,7 +103,7 @@ xmgpk gp hld bot bot sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6
 
 * bottom plate, from vcopy in hold
 * xmbi 2 um, about 350 ohm (tt), near 0.7 ns on the 2.1 pF plate; xmbn 1 um empties it
-* in a few ns of the track phase
+* early in the track phase
 * xmbn waits for rel_dummy, after g_dummy is low. On hld_b it pulled bot down while xmbi
 * was still on and drained vcopy, by 58 mV in a disable in mid-hold (stress, tt). It is a 5 V
 * device because rel_dummy overshoots vdd as rel_main does.
