@@ -145,7 +145,8 @@ started, and each row after it is one recorded attempt, with the worst pair it l
        0.10 to 0.70 mV (Kick-start of the dummy's bottom plate, below)
    * - kick-start dropped, copy gate pull-down from 1 to 3 um (extracted)
      - 1.99 V in bootstrap_dummy at slow_cold, xmbi drain to gate as g_dummy falls with vcopy at
-       1.7 V (3010.8 ns); pedestal variation 0.099 mV at fast_hot
+       1.7 V (3010.8 ns), 1.98 V at tt and 1.98 V at fast_hot, the same pair; switch_pair 2.03 V;
+       pedestal variation 0.099 mV at fast_hot
 
 The circuit keeps the last set, which holds the sampling spread near 18 ps and the stress at
 1.62 V under 2.1 V. Two causes remain. The precharge PMOS has g_main on its gate and the top
