@@ -168,6 +168,15 @@ on this tree), the worst in each case the same precharge PMOS, drain to gate; th
 clock_phases there is 2.41 V, in the release flip-flop at tt and in a delay cell at slow_cold. No attempt was spent on it while
 drawing.
 
+The dummy generator keeps the last of its rows. Its worst pair at 1.98 V is 1.986, 1.981 and
+1.975 V at slow_cold, tt and fast_hot, each time xmbi from vcopy to g_dummy as g_dummy falls
+with vcopy at 1.7 V (extracted core and routed clock macro). Every device between the boosted
+nodes and the rails there is now a 5 V device: the precharge and gate-drive PMOS, gp's three
+control devices, the copy switch's limiter and pull-down, and the pull-downs of the copy well
+and the bottom plate. The last two moved because rel_main and rel_dummy overshoot vdd by about
+50 mV at their rise, which put 2.03 and 2.01 V on them. switch_pair's well pull-downs sit on
+the same nets and stay at 2.03 V.
+
 Copy switch gate and beta1
 --------------------------
 
@@ -177,8 +186,8 @@ source at slow_cold. It now has a gate of its own, g_copy, fed from g_main throu
 on g_copy is charged from C_B1 in every track, as g_main's own load is. The first drawing put
 g_copy on a channel track and the limiter's g_main on the channel's g_main track, which added
 about 15 fF and took beta1 at slow_cold from 0.956 to 0.939 (signoff/core.toml, against 0.95).
-With the limiter at the least width, the limiter at the left edge of the dummy generator and
-both of its nets on met3 along the blocks' floor, beta1 is 0.952 with a 1 um pull-down on g_copy
+With the limiter at the least width and at the left edge of the dummy generator, and both of
+its nets on met3 along the blocks' floor, beta1 is 0.952 with a 1 um pull-down on g_copy
 and 0.950 with the 3 um one that the pedestal needs (next note). In a copy of the core_alone
 run, each fF of g_copy or g_main wiring costs beta1 about 0.0005.
 
