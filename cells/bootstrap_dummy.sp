@@ -96,8 +96,11 @@ xmgd g_dummy gp top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=0.6 as=0.9 pd=
 * gate-drive PMOS control, clocked by hld, 5 V devices
 * gp swings a full vdd against g_dummy and bot in every period, and hld's rise lifts it above
 * vdd while hld_b's fall pulls g_dummy below vss, so as 1.8 V devices these three reached
-* 2.12 V at a hold start (extracted, slow_cold). 1 um each: gp carries only the gate of xmgd.
-xmgpp gp hld vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+* 2.12 V at a hold start (extracted, slow_cold). 1 um for the NMOS: gp carries only the gate
+* of xmgd. xmgpp is 2 um because it alone holds gp at vdd, and so xmgd off, while tracking; at
+* ss and -40 C with 1.62 V of Vgs a 1 um 5 V PMOS left gp so loosely held that the thd bench's
+* operating point failed.
+xmgpp gp hld vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.3 as=0.6 pd=2.6 ps=5.2
 xmgpn gp g_dummy bot bot sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xmgpk gp hld bot bot sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 

@@ -946,7 +946,7 @@ def draw_dummy_generator(drawing, x, y):
     BOOST_UNITS = 20
     PRECHARGE = 2.0
     DRIVE = 4.0
-    CONTROL_UP = 1.0
+    CONTROL_UP = 2.0
     CONTROL_DOWN = 1.0
     KICK = 1.0
     INPUT = 2.0
@@ -1188,7 +1188,7 @@ def draw_dummy_generator(drawing, x, y):
     box(drawing, "met4", top_tap.left, array_bottom - 2.0, boost["top"].right, array_bottom - 1.0)
 
     # gp pull-up, n-well on vdd
-    control_row = alternate("gp", "vdd", fingers(CONTROL_UP))
+    control_row = alternate("vdd", "gp", fingers(CONTROL_UP))
     control_left = drive["diff"].right + 0.52 + 2.4 + 1.34
     control = hv_pmos_well(drawing, control_left, row_y, FINGER, control_row)
     control_tap = control["tap"]
