@@ -206,6 +206,16 @@ switch's charge splits. xmbk is gone. The plate's undershoot, which it was meant
 meets only 5 V devices and xmbi, which stays under 2.0 V. With a 3 um pull-down the drawn core
 gives 0.099 mV at fast_hot, the same as before the copy switch had a gate of its own.
 
+A weak gp pull-up stopped the thd bench at slow_cold
+----------------------------------------------------
+
+With gp's pull-up as a 1 um 5 V PMOS the thd bench at slow_cold stopped before its transient:
+gmin stepping, source stepping and the transient fallback all failed, with gp the first node
+to run away (``signoff sim signoff/tubhold.toml thd --corner slow_cold``, extracted core). At
+ss and -40 C the 5 V PMOS, with 1.62 V of Vgs, holds gp only loosely, and gp alone keeps the
+5 V gate-drive PMOS off while tracking. At 2 um the same bench finds its operating point
+through the transient fallback, as the landed tree does.
+
 Well levels set by gmin
 -----------------------
 
