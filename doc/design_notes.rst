@@ -147,6 +147,8 @@ started, and each row after it is one recorded attempt, with the worst pair it l
      - 1.99 V in bootstrap_dummy at slow_cold, xmbi drain to gate as g_dummy falls with vcopy at
        1.7 V (3010.8 ns), 1.98 V at tt and 1.98 V at fast_hot, the same pair; switch_pair 2.03 V;
        pedestal variation 0.099 mV at fast_hot
+   * - gp pull-up (xmgpp) from 1 to 2 um, for the thd bench's operating point (extracted)
+     - 1.98 V in bootstrap_dummy at slow_cold, the same xmbi pair (3010.8 ns)
 
 The circuit keeps the last set, which holds the sampling spread near 18 ps and the stress at
 1.62 V under 2.1 V. Two causes remain. The precharge PMOS has g_main on its gate and the top
@@ -190,6 +192,14 @@ With the limiter at the least width and at the left edge of the dummy generator,
 its nets on met3 along the blocks' floor, beta1 is 0.952 with a 1 um pull-down on g_copy
 and 0.950 with the 3 um one that the pedestal needs (next note). In a copy of the core_alone
 run, each fF of g_copy or g_main wiring costs beta1 about 0.0005.
+
+The thd bench at slow_cold gives -71.8 dB with the limiter, against -75.0 dB for the landed tree
+in a run of the same bench and day (``signoff sim signoff/tubhold.toml thd --corner
+slow_cold``, extracted). Its sampling-instant spread went from 49 to 88 ps, with the earliest
+and latest edges swapped, while the copy error stayed at 5.9 mV. We expect that g_copy, which
+the limiter still ties to g_main while g_main falls, now shapes g_main's fall by an amount
+that follows the input. No run has split this out yet. A limiter whose gate is on smp_b
+rather than vss would let go of g_main as the fall starts, and is the next thing to try.
 
 Kick-start of the dummy's bottom plate
 --------------------------------------
