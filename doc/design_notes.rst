@@ -148,7 +148,8 @@ started, and each row after it is one recorded attempt, with the worst pair it l
        1.7 V (3010.8 ns), 1.98 V at tt and 1.98 V at fast_hot, the same pair; switch_pair 2.03 V;
        pedestal variation 0.099 mV at fast_hot
    * - gp pull-up (xmgpp) from 1 to 2 um, for the thd bench's operating point (extracted)
-     - 1.98 V in bootstrap_dummy at slow_cold, the same xmbi pair (3010.8 ns)
+     - 1.984, 1.981 and 1.975 V in bootstrap_dummy at slow_cold, tt and fast_hot, each time xmbi
+       from vcopy to g_dummy as g_dummy falls with vcopy at 1.7 V; switch_pair 2.03 V
 
 The circuit keeps the last set, which holds the sampling spread near 18 ps and the stress at
 1.62 V under 2.1 V. Two causes remain. The precharge PMOS has g_main on its gate and the top
@@ -170,9 +171,12 @@ on this tree), the worst in each case the same precharge PMOS, drain to gate; th
 clock_phases there is 2.41 V, in the release flip-flop at tt and in a delay cell at slow_cold. No attempt was spent on it while
 drawing.
 
-The dummy generator keeps the last of its rows. Its worst pair at 1.98 V is 1.986, 1.981 and
+The dummy generator keeps the last of its rows. Its worst pair at 1.98 V is 1.984, 1.981 and
 1.975 V at slow_cold, tt and fast_hot, each time xmbi from vcopy to g_dummy as g_dummy falls
-with vcopy at 1.7 V (extracted core and routed clock macro). Every device between the boosted
+with vcopy at 1.7 V (extracted core and routed clock macro). With it the extracted core gives
+a pedestal variation of 0.101 mV at fast_hot, a settling error of 0.00015 mV and a function
+error of 2.97 mV at tt, and -71.8 dB of THD with a 5.9 mV copy error at slow_cold (one run of
+each bench at that corner). Every device between the boosted
 nodes and the rails there is now a 5 V device: the precharge and gate-drive PMOS, gp's three
 control devices, the copy switch's limiter and pull-down, and the pull-downs of the copy well
 and the bottom plate. The last two moved because rel_main and rel_dummy overshoot vdd by about
