@@ -1090,11 +1090,10 @@ def draw_dummy_generator(drawing, x, y):
     via1(pull["gate"])
     pin("hld_b", pull["gate"].center().x, pull["gate"].top)
 
-    # copy switch gate drive at the block's left edge, next to the copy switch, so that g_copy
-    # and g_main run no further than they must: the long limiter PMOS in an n-well of its
-    # own on g_main, and the pull-down on smp_b with its substrate tap
-    # A small copy cap (the planted C_C fault) brings the pull-down's tap within reach, and
-    # the group then moves left into the gap between the blocks.
+    # copy switch gate drive, limiter and pull-down
+    # It sits at the block's left edge, next to the copy switch, so that g_copy and g_main run
+    # no further than they must. A small copy cap (the planted C_C fault) brings the g_dummy
+    # pull-down's tap within reach, and the group then moves left into the gap between blocks.
     limiter_left = min(x + 2.5, pull_tap.left - 13.5)
     limiter = hv_pmos_well(drawing, limiter_left, row_y, LIMITER_WIDTH, ["g_main", "g_copy"],
                            length=LIMITER_LENGTH)
@@ -1240,8 +1239,8 @@ def core():
         x = block["box"].right + BLOCK_GAP
 
     # g_copy joins the copy switch to its limiter, and the limiter reaches the main pair's gate
-    # pin, on met3 along the blocks' floor rather than on channel tracks, because every fF on
-    # them is charged from C_B1 and lowers beta1
+    # pin, on met3 along the blocks' floor rather than on channel tracks. Every fF on them is
+    # charged from C_B1 and lowers beta1.
     limiter_main = blocks[2]["pins"].pop("g_main_link")
     links = [([pin for block in blocks for pin in block["pins"].pop("g_copy", [])], 0.3),
              (limiter_main + [max(blocks[1]["pins"]["g_main"], key=lambda pin: pin.left)], 1.2)]
