@@ -203,7 +203,9 @@ slow_cold``, extracted). Its sampling-instant spread went from 49 to 88 ps, with
 and latest edges swapped, while the copy error stayed at 5.9 mV. We expect that g_copy, which
 the limiter still ties to g_main while g_main falls, now shapes g_main's fall by an amount
 that follows the input. No run has split this out yet. A limiter whose gate is on smp_b
-rather than vss would let go of g_main as the fall starts, and is the next thing to try.
+rather than vss would let go of g_main as the fall starts. A copy of the thd run's netlist
+with that one change found no operating point at slow_cold, so it gave no figure, and the
+change is not made.
 
 Kick-start of the dummy's bottom plate
 --------------------------------------
