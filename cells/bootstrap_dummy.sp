@@ -1,15 +1,29 @@
 * bootstrap_dummy: copy of the sample, and the boosted gate drive of the dummy
-.subckt bootstrap_dummy vin g_main hld hld_b rel_main rel_dummy g_dummy vcopy pw_copy bot vdd vss
+.subckt bootstrap_dummy vin g_main smp_b hld hld_b rel_main rel_dummy g_dummy vcopy pw_copy bot vdd vss
 
 * copy switch, a scaled main switch in its own switched p-well
 * 8 um: its channel charge lands on C_C, so a wider switch moves vcopy more in hold. With
 * 16 um on 6.2 pF the extracted pedestal variation at fast_hot was 1.09 mV, against 0.76 mV
 * with 8 um (design notes, pedestal of the first extracted core).
-xcopy vin g_main vcopy pw_copy sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy vin g_copy vcopy pw_copy sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * well switches, 1 um (about 700 ohm at tt) on the well's deep n-well junction (near
 * 21 fF, cells/wells.sp estimate) and the copy switch's junctions: tens of ps
-xmcwt vin g_main pw_copy pw_copy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xmcwh is a 5 V device: rel_main overshoots vdd by about 50 mV at its rise (2.03 V, extracted
+* core and routed clock macro, slow_cold), over the 2.0 V device budget.
+xmcwt vin g_copy pw_copy pw_copy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+
+* copy switch gate, g_main through a limiter
+* g_copy rises more slowly than g_main, so vcopy keeps up on C_C at track start. On g_main the
+* copy switch saw 2.30 V there (extracted, slow_cold). xmcr is a 5 V PMOS with its n-well on
+* g_main and its gate on vss, at the least width: its channel and g_copy's wiring are charged
+* from C_B1 in every track, and each fF costs beta1 about 0.0005 at slow_cold. The pull-down
+* on smp_b sets how g_copy falls at the sampling instant, and with it how the copy switch's
+* charge splits between vin and C_C: in a copy of the extracted fast_hot pedestal run 1, 2
+* and 4 um gave 0.22, 0.16 and 0.13 mV of pedestal variation (0.10 mV on g_main). 3 um keeps
+* beta1 at 0.950 (signoff/core.toml), where 4 um left 0.9502.
+xmcr g_main vss g_copy g_main sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
+xmcpd g_copy smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.6 as=0.6 pd=5.2 ps=5.2
 
 * copy cap, 30 units (6.2 pF). The extracted core lost 3% of vcopy in hold with 15 units
 * (C_B2's bottom plate, the dummy's p-well and their wiring), and the dummy's charge, which
@@ -71,26 +85,33 @@ xcb18 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb19 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb20 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* top-plate precharge and gate drive, n-wells on top
-* 2 um each: g_dummy drives the 4 um dummy and the 2 um middle-node tie, well under half of
-* g_main's gate load, so half the main generator's 4 um gate drive; the precharge refills a
-* smaller cap than the main one
-xmpc vdd g_dummy top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgd g_dummy gp top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* top-plate precharge and gate drive, 5 V PMOS with n-wells on top
+* Both sit between top and g_dummy, which skew by more than vdd at each hld edge (g_dummy is
+* kicked below vss by its pull-down as top rises), so neither can be a 1.8 V device.
+* xmgd 4 um at l = 0.5 drives g_dummy's 4 um dummy, 2 um middle-node tie and 2 um xmbi;
+* xmpc 2 um refills top over the 90 ns track.
+xmpc vdd g_dummy top top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.3 as=0.6 pd=2.6 ps=5.2
+xmgd g_dummy gp top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=0.6 as=0.9 pd=5.2 ps=7.8
 
-* gate-drive PMOS control, clocked by hld
-* 1 um each: gp carries only the 2 um gate of xmgd
-xmgpp gp hld vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgpn gp g_dummy bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgpk gp hld bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate-drive PMOS control, clocked by hld, 5 V devices
+* gp swings a full vdd against g_dummy and bot in every period, and hld's rise lifts it above
+* vdd while hld_b's fall pulls g_dummy below vss, so as 1.8 V devices these three reached
+* 2.12 V at a hold start (extracted, slow_cold). 1 um for the NMOS: gp carries only the gate
+* of xmgd. xmgpp is 2 um because it alone holds gp at vdd, and so xmgd off, while tracking; at
+* ss and -40 C with 1.62 V of Vgs a 1 um 5 V PMOS left gp so loosely held that the thd bench's
+* operating point failed.
+xmgpp gp hld vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.3 as=0.6 pd=2.6 ps=5.2
+xmgpn gp g_dummy bot bot sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xmgpk gp hld bot bot sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * bottom plate, from vcopy in hold
 * xmbi 2 um, about 350 ohm (tt), near 0.7 ns on the 2.1 pF plate; xmbn 1 um empties it
-* in a few ns of the track phase
+* early in the track phase
 * xmbn waits for rel_dummy, after g_dummy is low. On hld_b it pulled bot down while xmbi
-* was still on and drained vcopy, by 58 mV in a disable in mid-hold (stress, tt).
+* was still on and drained vcopy, by 58 mV in a disable in mid-hold (stress, tt). It is a 5 V
+* device because rel_dummy overshoots vdd as rel_main does.
 xmbi vcopy g_dummy bot bot sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbn bot rel_dummy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn bot rel_dummy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * g_dummy pull-down, 5 V device
 * 2 um: a fifth of the main pull-down for half its load, as g_dummy's fall sets no

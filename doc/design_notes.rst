@@ -114,6 +114,43 @@ started, and each row after it is one recorded attempt, with the worst pair it l
      - 2.41 V (flip-flop); 2.36 V in the generators, kick-start gate to body
    * - g_main pull-down back to 10 um, gate drive 4 um, kick-start 2 um, g_bi pull-down 3 um
      - 2.42 V, precharge PMOS gate to source at track start
+   * - dummy generator and copy path, from here on at slow_cold and 1.98 V: the landed tree,
+       extracted (``signoff sim signoff/tubhold.toml stress --corner slow_cold``)
+     - 2.30 V in bootstrap_dummy, copy switch gate to source 3.9 ns after a rising clk edge
+       (1813.9 ns), vcopy at 0.1 V lagging on C_C while g_main rose to 3.6 V
+   * - copy switch and its well switch on g_copy, fed from g_main through a long 5 V PMOS and
+       pulled down by smp_b; the dummy's precharge and gate-drive PMOS as 5 V devices; a
+       bottom-plate kick-start on hld (schematic, same command with ``--schematic``)
+     - 2.24 V in bootstrap_dummy, gp control NMOS (xmgpn) drain to gate 1.5 ns after a falling
+       clk edge (2301.6 ns): hld's rise lifts gp above vdd while hld_b's fall pulls g_dummy
+       below vss; the copy switch at 2.02 V
+   * - the same devices put into a copy of the landed run's extracted netlist, rerun with
+       ngspice alone
+     - 2.14 V, xmgpn gate to source at a hold start (3502.3 ns); copy switch under 1.95 V
+   * - as above, with xmgpn, xmgpk and xmgpp also 5 V devices (netlist copy)
+     - 2.03 V, the copy well's pull-down (xmcwh) gate to source as rel_main overshoots vdd
+       (1926.1 ns), the same overshoot that puts switch_pair's well pull-down at 2.03 V
+   * - the first change drawn: limiter 0.42 um x 2 um and g_copy on met3 along the blocks'
+       floor, so that beta1 stays at 0.952 (extracted)
+     - 2.12 V, xmgpn gate to source at a hold start (4102.3 ns); copy switch under 1.97 V
+   * - gp's control devices (xmgpp, xmgpn, xmgpk) as 5 V devices, drawn, with gp's pull-downs
+       in 5 V rows of the bottom plate's p-well (extracted)
+     - 2.03 V, xmcwh gate to body as rel_main overshoots to 2.03 V (3810.8 ns), then the dummy's
+       bottom-plate pull-down (xmbn) at 2.01 V as rel_dummy does the same; the kick-start at
+       1.99 V
+   * - xmcwh and xmbn as 5 V devices, drawn (extracted)
+     - 1.99 V in bootstrap_dummy, the kick-start (xmbk) drain to gate as hld falls with vcopy at
+       1.7 V (1810.8 ns); switch_pair 2.03 V, its well pull-down on the same rel_main overshoot
+   * - the same at tt and fast_hot (extracted)
+     - 1.98 and 1.97 V in bootstrap_dummy; but the fast_hot pedestal variation had grown from
+       0.10 to 0.70 mV (Kick-start of the dummy's bottom plate, below)
+   * - kick-start dropped, copy gate pull-down from 1 to 3 um (extracted)
+     - 1.99 V in bootstrap_dummy at slow_cold, xmbi drain to gate as g_dummy falls with vcopy at
+       1.7 V (3010.8 ns), 1.98 V at tt and 1.98 V at fast_hot, the same pair; switch_pair 2.03 V;
+       pedestal variation 0.099 mV at fast_hot
+   * - gp pull-up (xmgpp) from 1 to 2 um, for the thd bench's operating point (extracted)
+     - 1.984, 1.981 and 1.975 V in bootstrap_dummy at slow_cold, tt and fast_hot, each time xmbi
+       from vcopy to g_dummy as g_dummy falls with vcopy at 1.7 V; switch_pair 2.03 V
 
 The circuit keeps the last set, which holds the sampling spread near 18 ps and the stress at
 1.62 V under 2.1 V. Two causes remain. The precharge PMOS has g_main on its gate and the top
@@ -238,6 +275,67 @@ the spread. With that hold the boost ratio fell below its row until xmgu lifted 
 vdd, and with xmgu the fast_hot pedestal variation rose to 1.32 mV. Its cause was not
 traced. The dummy is balanced against the main pair at the old boost, and rebalancing it was
 not tried.
+
+The dummy generator keeps the last of its rows. Its worst pair at 1.98 V is 1.984, 1.981 and
+1.975 V at slow_cold, tt and fast_hot, each time xmbi from vcopy to g_dummy as g_dummy falls
+with vcopy at 1.7 V (extracted core and routed clock macro). With it the extracted core gives
+a pedestal variation of 0.101 mV at fast_hot, a settling error of 0.00015 mV and a function
+error of 2.97 mV at tt, and -71.8 dB of THD with a 5.9 mV copy error at slow_cold (one run of
+each bench at that corner). Every device between the boosted
+nodes and the rails there is now a 5 V device: the precharge and gate-drive PMOS, gp's three
+control devices, the copy switch's limiter and pull-down, and the pull-downs of the copy well
+and the bottom plate. The last two moved because rel_main and rel_dummy overshoot vdd by about
+50 mV at their rise, which put 2.03 and 2.01 V on them. switch_pair's well pull-downs sit on
+the same nets and stay at 2.03 V.
+
+Copy switch gate and beta1
+--------------------------
+
+The copy switch saw g_main rise to 3.6 V while vcopy still lagged on C_C, 2.30 V from gate to
+source at slow_cold. It now has a gate of its own, g_copy, fed from g_main through a 5 V PMOS of
+0.42 um x 2 um with its gate on vss, so g_copy rises more slowly and vcopy keeps up. Everything
+on g_copy is charged from C_B1 in every track, as g_main's own load is. The first drawing put
+g_copy on a channel track and the limiter's g_main on the channel's g_main track, which added
+about 15 fF and took beta1 at slow_cold from 0.956 to 0.939 (signoff/core.toml, against 0.95).
+With the limiter at the least width and at the left edge of the dummy generator, and both of
+its nets on met3 along the blocks' floor, beta1 is 0.952 with a 1 um pull-down on g_copy
+and 0.950 with the 3 um one that the pedestal needs (next note). In a copy of the core_alone
+run, each fF of g_copy or g_main wiring costs beta1 about 0.0005.
+
+The thd bench at slow_cold gives -71.8 dB with the limiter, against -75.0 dB for the landed tree
+in a run of the same bench and day (``signoff sim signoff/tubhold.toml thd --corner
+slow_cold``, extracted). Its sampling-instant spread went from 49 to 88 ps, with the earliest
+and latest edges swapped, while the copy error stayed at 5.9 mV. We expect that g_copy, which
+the limiter still ties to g_main while g_main falls, now shapes g_main's fall by an amount
+that follows the input. No run has split this out yet. A limiter whose gate is on smp_b
+rather than vss would let go of g_main as the fall starts. A copy of the thd run's netlist
+with that one change found no operating point at slow_cold, so it gave no figure, and the
+change is not made.
+
+Kick-start of the dummy's bottom plate
+--------------------------------------
+
+A kick-start NMOS on hld (xmbk) tied the dummy's bottom plate to vcopy from the hold edge on,
+so that g_dummy's rise could not pull the floating plate below vss. With it the fast_hot
+pedestal variation went from 0.10 to 0.70 mV (extracted, ``signoff sim
+signoff/tubhold.toml pedestal --corner fast_hot``), with a pedestal that fell steadily with the
+input. The plate rose before g_dummy did, while the precharge PMOS, whose gate is g_dummy, still
+held the top plate at vdd, so C_B2 gave back to vdd a charge that grows with vcopy, and beta2
+fell with the input. Runs of copies of that netlist gave 0.22 mV without xmbk, and 0.16 and
+0.13 mV with the g_copy pull-down widened from 1 to 2 and 4 um, whose fall sets how the copy
+switch's charge splits. xmbk is gone. The plate's undershoot, which it was meant to stop, now
+meets only 5 V devices and xmbi, which stays under 2.0 V. With a 3 um pull-down the drawn core
+gives 0.099 mV at fast_hot, the same as before the copy switch had a gate of its own.
+
+A weak gp pull-up stopped the thd bench at slow_cold
+----------------------------------------------------
+
+With gp's pull-up as a 1 um 5 V PMOS the thd bench at slow_cold stopped before its transient:
+gmin stepping, source stepping and the transient fallback all failed, with gp the first node
+to run away (``signoff sim signoff/tubhold.toml thd --corner slow_cold``, extracted core). At
+ss and -40 C the 5 V PMOS, with 1.62 V of Vgs, holds gp only loosely, and gp alone keeps the
+5 V gate-drive PMOS off while tracking. At 2 um the same bench finds its operating point
+through the transient fallback, as the landed tree does.
 
 Well levels set by gmin
 -----------------------

@@ -166,14 +166,15 @@ def label(drawing, layer, text, area):
 
 # MOSFET finger row
 
-def finger_row(drawing, x, y, device, width, nets, end_width=STRIP, gate_side="right"):
+def finger_row(drawing, x, y, device, width, nets, end_width=STRIP, gate_side="right", length=None):
     """Fingers of one device with shared strips; nets names every strip, left to right.
 
     (x, y) is the lower-left corner of the diffusion. The gates run up to one poly bar
     with a single contact beside the row. Returns the strips (net, diff, met1), the
     gate contact's met1, the diffusion and the bounding box of everything drawn.
     """
-    length, thick, implant = DEVICES[device]
+    shortest, thick, implant = DEVICES[device]
+    length = shortest if length is None else length
     fingers = len(nets) - 1
     if fingers < 1:
         raise ValueError("a row needs two strips or more")
@@ -470,9 +471,9 @@ def channel(drawing, blocks, y, ports):
 
 # main bootstrap generator
 
-def hv_pmos_well(drawing, x, y, width, nets):
+def hv_pmos_well(drawing, x, y, width, nets, length=None):
     """pfet_g5v0d10v5 row in an n-well of its own with its n-tap left, all under one hvi."""
-    row = finger_row(drawing, x, y, "pfet_g5v0d10v5", width, nets)
+    row = finger_row(drawing, x, y, "pfet_g5v0d10v5", width, nets, length=length)
     diff = row["diff"]
     area = db.DBox(diff.left - 0.7 - TAP, diff.bottom, diff.left - 0.7, diff.top)
     row["tap"] = tap(drawing, area, "n", thick=True)
@@ -778,7 +779,7 @@ def draw_switches(drawing, x, y):
     plan = [
         (pair, "g_main", ["vin", "pw_main"], "rel_main"),
         (["vout"] * (DUMMY_FINGERS + 1), "g_dummy", ["vcopy", "mid", "vcopy", "pw_dummy"], "rel_dummy"),
-        (alternate("vcopy", "vin", COPY_FINGERS), "g_main", ["vin", "pw_copy"], "rel_main"),
+        (alternate("vcopy", "vin", COPY_FINGERS), "g_copy", ["vin", "pw_copy"], "rel_main"),
     ]
 
     # wells, the n-well ring 4.5 inside the box on both sides
@@ -874,7 +875,9 @@ def draw_switches(drawing, x, y):
 
         well_pin = pin(well_nets[-1], well["diff"].right, hole_tap.top)
         drop(db.DBox(well_pin.left, hole_tap.bottom, well_pin.right, hole_tap.top))
-        pull_down = finger_row(drawing, well_pin.center().x - STRIP / 2, floor + 1.2, "nfet_01v8",
+        # the copy well's pull-down is a 5 V device (cells/bootstrap_dummy.sp, xmcwh)
+        pull_device = "nfet_g5v0d10v5" if well_nets[-1] == "pw_copy" else "nfet_01v8"
+        pull_down = finger_row(drawing, well_pin.center().x - STRIP / 2, floor + 1.2, pull_device,
                                WELL_SWITCH, [well_nets[-1], "vss"])
         drop(pull_down["strips"][0]["met1"])
         source = pull_down["strips"][1]["met1"]
@@ -954,18 +957,22 @@ def draw_switches(drawing, x, y):
 # dummy bootstrap generator
 
 def draw_dummy_generator(drawing, x, y):
-    """Bootstrap generator of the dummy: copy cap, boost cap and their devices, no copy switch."""
+    """Bootstrap generator of the dummy: copy cap, boost cap and their devices, and the copy
+    switch's gate drive, but not the copy switch itself."""
     # MIM units and total widths (um) from the schematic
     COPY_UNITS = 30
     BOOST_UNITS = 20
     PRECHARGE = 2.0
-    DRIVE = 2.0
-    CONTROL_UP = 1.0
+    DRIVE = 4.0
+    CONTROL_UP = 2.0
     CONTROL_DOWN = 1.0
     KICK = 1.0
     INPUT = 2.0
     RELEASE = 1.0
     PULL_DOWN = 2.0
+    COPY_PULL_DOWN = 3.0
+    LIMITER_WIDTH = 0.42
+    LIMITER_LENGTH = 2.0
     FINGER = 1.0
 
     def fingers(width):
@@ -1023,18 +1030,21 @@ def draw_dummy_generator(drawing, x, y):
     boost = mim_array_below(drawing, copy["dummy"].right, array_bottom,
                     boost_rows, boost_columns, door=0)
 
-    # isolated p-well on bot_dummy, placed so that xmbi's vcopy strip sits under the copy cap's exit
-    input_row = alternate("gp", "bot_dummy", fingers(CONTROL_DOWN))
-    if input_row[-1] != "bot_dummy":
-        input_row.reverse()
-    input_row += alternate("bot_dummy", "vcopy", fingers(INPUT))[1:]
-    kick_row = alternate("gp", "bot_dummy", fingers(KICK))
+    # isolated p-well on bot_dummy, placed so that xmbi's vcopy strip sits under the copy cap's
+    # exit: xmbi thin, then gp's two pull-downs as 5 V rows
+    def row_width(nets, device):
+        return len(nets) * STRIP + (len(nets) - 1) * DEVICES[device][0]
+
+    input_row = alternate("bot_dummy", "vcopy", fingers(INPUT))
+    control_down_row = alternate("gp", "bot_dummy", fingers(CONTROL_DOWN))
+    control_kick_row = alternate("gp", "bot_dummy", fingers(KICK))
     first_copy = input_row.index("vcopy")
     copy_offset = STRIP / 2 + first_copy * (STRIP + DEVICES["nfet_01v8"][0])
-    input_width = len(input_row) * STRIP + (len(input_row) - 1) * DEVICES["nfet_01v8"][0]
-    kick_width = len(kick_row) * STRIP + (len(kick_row) - 1) * DEVICES["nfet_01v8"][0]
-    # bot_dummy's column, both rows with their gate contacts, and a margin
-    hole_width = 1.6 + input_width + 1.3 + kick_width + 0.52 + 0.6
+    # bot_dummy's column, the rows with their gate contacts, and a margin; the 5 V diffusion
+    # keeps 1.2 from the ring
+    hole_width = (1.6 + row_width(input_row, "nfet_01v8") + 1.6
+                  + row_width(control_down_row, "nfet_g5v0d10v5") + 1.3
+                  + row_width(control_kick_row, "nfet_g5v0d10v5") + 0.52 + 1.2)
     input_left = snap(copy["top"].center().x - copy_offset)
     hole_left = input_left - 1.6
     wells = isolated_wells(drawing, hole_left - 1.03, deep_bottom, [hole_width], hole_height, ["bot_dummy"])
@@ -1042,15 +1052,20 @@ def draw_dummy_generator(drawing, x, y):
     deep = wells["dnwell"]
 
     gate_row = finger_row(drawing, input_left, row_y, "nfet_01v8", FINGER, input_row)
-    kick = finger_row(drawing, gate_row["diff"].right + 1.3, row_y, "nfet_01v8", FINGER, kick_row)
-    for row in (gate_row, kick):
+    control_down = finger_row(drawing, gate_row["diff"].right + 1.6, row_y, "nfet_g5v0d10v5", FINGER,
+                              control_down_row)
+    control_kick = finger_row(drawing, control_down["diff"].right + 1.3, row_y, "nfet_g5v0d10v5", FINGER,
+                              control_kick_row)
+    put(drawing, "hvi", bound([control_down["box"], control_kick["box"]]))
+    for row in (gate_row, control_down, control_kick):
         for met1 in strips(row, "bot_dummy"):
             box(drawing, "met1", met1.left, well_tap.bottom, met1.right, met1.top)
         for met1 in strips(row, "gp"):
             via1(met1)
             rise("gp", met1.center().x, met1.center().y)
     rise("g_dummy", gate_row["gate"].center().x, via1(gate_row["gate"]).bottom)
-    rise("hld", kick["gate"].center().x, via1(kick["gate"]).bottom)
+    rise("g_dummy", control_down["gate"].center().x, via1(control_down["gate"]).bottom)
+    rise("hld", control_kick["gate"].center().x, via1(control_kick["gate"]).bottom)
 
     # vcopy: one met2 line from the pin to the copy cap's exit
     copy_strips = strips(gate_row, "vcopy")
@@ -1093,6 +1108,47 @@ def draw_dummy_generator(drawing, x, y):
     via1(pull["gate"])
     pin("hld_b", pull["gate"].center().x, pull["gate"].top)
 
+    # copy switch gate drive, limiter and pull-down
+    # It sits at the block's left edge, next to the copy switch, so that g_copy and g_main run
+    # no further than they must. A small copy cap (the planted C_C fault) brings the g_dummy
+    # pull-down's tap within reach, and the group then moves left into the gap between blocks.
+    limiter_left = min(x + 2.5, pull_tap.left - 13.5)
+    limiter = hv_pmos_well(drawing, limiter_left, row_y, LIMITER_WIDTH, ["g_main", "g_copy"],
+                           length=LIMITER_LENGTH)
+    # The narrow strips hold one contact each, so their li and met1 are drawn past the
+    # diffusion to reach the minimum areas and enclosures.
+    for strip in limiter["strips"]:
+        area = strip["met1"]
+        put(drawing, "li", db.DBox(area.left + 0.045, area.bottom - 0.13, area.right - 0.045, area.top + 0.13))
+        strip["met1"] = box(drawing, "met1", area.left, area.bottom - 0.13, area.right, area.top + 0.13)
+    strap(limiter, "g_main", limiter["tap"])
+    main_strip, copy_strip = strips(limiter, "g_main")[0], strips(limiter, "g_copy")[0]
+    via1(main_strip)
+    pin("g_main_link", main_strip.center().x, main_strip.top)
+    via1(copy_strip)
+    pin("g_copy", copy_strip.center().x, copy_strip.top)
+
+    copy_pull = finger_row(drawing, limiter["box"].right + 2.0, row_y, "nfet_g5v0d10v5", FINGER,
+                           alternate("vss", "g_copy", fingers(COPY_PULL_DOWN)), gate_side="left")
+    copy_diff = copy_pull["diff"]
+    copy_tap = tap(drawing, db.DBox(copy_diff.right + 0.7, copy_diff.bottom, copy_diff.right + 1.3,
+                                    copy_diff.top + 0.4), "p")
+    put(drawing, "hvi", bound([copy_pull["box"], grow(copy_tap, 0.3)]))
+    strap(copy_pull, "vss", copy_tap)
+    via_stack(drawing, db.DBox(copy_tap.left, copy_tap.top - 0.5, copy_tap.right, copy_tap.top), "met1", "met2")
+    pin("vss", copy_tap.center().x, copy_tap.top, 0.6)
+    for met1 in strips(copy_pull, "g_copy"):
+        via1(met1)
+        pin("g_copy", met1.center().x, met1.top)
+    via1(copy_pull["gate"])
+    pin("smp_b", copy_pull["gate"].center().x, copy_pull["gate"].top)
+
+    limiter_gate = limiter["gate"]
+    gate_tab = box(drawing, "met1", limiter_gate.left, limiter_gate.bottom, limiter_gate.right + 0.7,
+                   limiter_gate.top)
+    via1(db.DBox(gate_tab.right - 0.32, gate_tab.bottom, gate_tab.right, gate_tab.top))
+    pin("vss", gate_tab.right - 0.16, gate_tab.top)
+
     # vss from the tap up to the copy cap's plate and both dummy rings
     ground_x = pull_tap.center().x
     via_stack(drawing, db.DBox(ground_x - 0.5, pull_tap.top - 0.5, ground_x + 0.5, pull_tap.top), "met1", "met2")
@@ -1106,7 +1162,8 @@ def draw_dummy_generator(drawing, x, y):
     release_row = alternate("vss", "bot_dummy", fingers(RELEASE))
     release_left = deep.right + 0.4 + 1.2
     release_tap = tap(drawing, db.DBox(release_left, row_y, release_left + 0.6, row_y + FINGER + 0.4), "p")
-    release = finger_row(drawing, release_tap.right + 0.7, row_y, "nfet_01v8", FINGER, release_row)
+    release = finger_row(drawing, release_tap.right + 0.7, row_y, "nfet_g5v0d10v5", FINGER, release_row)
+    put(drawing, "hvi", bound([release["box"], grow(release_tap, 0.3)]))
     strap(release, "vss", release_tap)
     release_x = release_tap.center().x
     via_stack(drawing, db.DBox(release_x - 0.5, release_tap.top - 0.5, release_x + 0.5, release_tap.top),
@@ -1122,11 +1179,12 @@ def draw_dummy_generator(drawing, x, y):
     # PMOS on the boosted top plate, one n-well on top
     precharge_row = alternate("top", "vdd", fingers(PRECHARGE))
     drive_row = alternate("top", "g_dummy", fingers(DRIVE))
-    precharge_left = max(deep.right + 4.5 + 1.34, release["box"].right + 1.5 + 1.34)
-    precharge = pmos_well(drawing, precharge_left, row_y, FINGER, precharge_row)
-    drive = finger_row(drawing, precharge["diff"].right + 1.3, row_y, "pfet_01v8", FINGER, drive_row)
-    put(drawing, "nwell", db.DBox(precharge["tap"].left - 0.3, row_y - 0.3,
-                                  drive["diff"].right + 0.3, row_y + FINGER + 0.3))
+    precharge_left = max(deep.right + 4.5 + 1.44, release["box"].right + 1.5 + 1.44)
+    precharge = hv_pmos_well(drawing, precharge_left, row_y, FINGER, precharge_row)
+    drive = finger_row(drawing, precharge["diff"].right + 1.3, row_y, "pfet_g5v0d10v5", FINGER, drive_row)
+    top_well = put(drawing, "nwell", db.DBox(precharge["tap"].left - 0.4, row_y - 0.4,
+                                             drive["diff"].right + 0.4, row_y + FINGER + 0.4))
+    put(drawing, "hvi", bound([precharge["box"], drive["box"], top_well]))
     top_tap = precharge["tap"]
     strap(precharge, "top", top_tap)
     strap(drive, "top", top_tap)
@@ -1148,8 +1206,8 @@ def draw_dummy_generator(drawing, x, y):
 
     # gp pull-up, n-well on vdd
     control_row = alternate("vdd", "gp", fingers(CONTROL_UP))
-    control_left = drive["diff"].right + 0.52 + 1.6 + 1.34
-    control = pmos_well(drawing, control_left, row_y, FINGER, control_row, end_width=0.4)
+    control_left = drive["diff"].right + 0.52 + 2.4 + 1.34
+    control = hv_pmos_well(drawing, control_left, row_y, FINGER, control_row)
     control_tap = control["tap"]
     strap(control, "vdd", control_tap)
     via_stack(drawing, db.DBox(control_tap.left, control_tap.bottom, control_tap.right, control_tap.bottom + 0.4),
@@ -1197,6 +1255,19 @@ def core():
         block = draw(drawing, x, 0.0)
         blocks.append(block)
         x = block["box"].right + BLOCK_GAP
+
+    # g_copy joins the copy switch to its limiter, and the limiter reaches the main pair's gate
+    # pin, on met3 along the blocks' floor rather than on channel tracks. Every fF on them is
+    # charged from C_B1 and lowers beta1.
+    limiter_main = blocks[2]["pins"].pop("g_main_link")
+    links = [([pin for block in blocks for pin in block["pins"].pop("g_copy", [])], 0.3),
+             (limiter_main + [max(blocks[1]["pins"]["g_main"], key=lambda pin: pin.left)], 1.2)]
+    for joined, bottom in links:
+        link = box(drawing, "met3", min(pin.left for pin in joined), bottom,
+                   max(pin.right for pin in joined), bottom + 0.5)
+        for pin in joined:
+            via_stack(drawing, db.DBox(pin.left, link.bottom, pin.right, link.top), "met2", "met3")
+
     channel(drawing, blocks, 0.0, PORTS)
     return drawing
 
