@@ -105,7 +105,8 @@ xmgpn gp g_dummy bot bot sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd
 xmgpk gp hld bot bot sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * bottom plate, from vcopy in hold
-* xmbi 2 um, about 350 ohm (tt), near 0.7 ns on the 2.1 pF plate; xmbn 1 um empties it
+* xmbi 2 um, about 350 ohm (tt), near 1.4 ns on the 4.1 pF plate (0.7 ns when C_B2 was 10
+* units); xmbn 1 um empties it
 * early in the track phase
 * xmbn waits for rel_dummy, after g_dummy is low. On hld_b it pulled bot down while xmbi
 * was still on and drained vcopy, by 58 mV in a disable in mid-hold (stress, tt). It is a 5 V

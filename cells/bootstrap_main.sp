@@ -1,7 +1,9 @@
-* bootstrap_main: boosted gate drive for the main and copy switches
-.subckt bootstrap_main vin trk trk_b smp smp_b rel g_main bot vdd vss
+* bootstrap_main: boosted gate drive for the main pair and, through its limiter, the copy switch
+.subckt bootstrap_main vin trk trk_b smp smp_b g_main bot vdd vss
 
-* boost cap, 15 units of 10 um x 10 um (3.1 pF) for beta1 near 0.97 against about 100 fF on g_main
+* boost cap, 18 units of 10 um x 10 um (3.7 pF)
+* 15 units (3.1 pF) left beta1 at 0.945 at slow_cold once the precharge and gate drive were 5 V
+* devices and the copy switch had its own gate (core_alone bench); 18 units give 0.953.
 xcb1 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb2 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb3 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -17,6 +19,9 @@ xcb12 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb13 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb14 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb15 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb16 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb17 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb18 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * top-plate precharge, 5 V, n-well on top
 * Its gate is g_main and its source the top plate, so every skew between them at track start
@@ -47,7 +52,7 @@ xmgpt gpk trk bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * the generator flows out of vin through the 100 ohm source just before the sample.
 * Its drive must keep up with g_main at track start, or g_main empties the floating
 * plates and drags bot below vss. 4 um is about 170 ohm with vdd of overdrive (tt), a
-* time constant near 0.5 ns on the 3.1 pF plate.
+* time constant near 0.6 ns on the 3.7 pF plate.
 * xmgb, 1 um: g_bi carries only xmbi's gate. xmgbd, 1 um: its gate edges kick g_bi, to
 * -0.45 V at 6 um and 2.2 V at hold start at 2 um (device stress attempts in the design notes).
 xmbi vin g_bi bot bot sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -46,7 +46,7 @@ input device has its own gate g_bi, with almost no load, pulled down by trk_b. T
 pull-down is clocked by smp_b, which rises one delay cell later. The bottom-plate pull-down is
 clocked by rel_main, after the non-overlap gap. The bottom plate is then floating when g_main
 falls and follows the top plate down. The pull-down later moved to smp_b, once g_bi falls
-ahead of it, because the floating plate went below vss (Device stress at 1.98 V, still open).
+ahead of it, because the floating plate went below vss (Device stress at 1.98 V).
 
 A weak g_main pull-down
 -----------------------
@@ -84,12 +84,14 @@ to vin before g_main rises and let go before it falls. The stress attempts below
 kick-start a stack clocked by trk and smp and set g_bi's PMOS to 1 um and the gate drive to
 4 um.
 
-Device stress at 1.98 V, still open
------------------------------------
+Device stress at 1.98 V
+-----------------------
 
-The stress bench at tt and 1.98 V is still above the 2.1 V limit. The first row is where we
-started, and each row after it is one recorded attempt, with the worst pair it left
-(schematic, tt, 1.98 V).
+The first whole circuit was far above the 2.1 V limit in the stress bench at 1.98 V. The first
+row is where we started, and each row after it is one recorded attempt, with the worst pair it
+left (schematic, tt, 1.98 V, up to the row that names another corner). The core's three blocks
+are now within the limit and clock_phases is not (Both generators in one core, and Cells
+against the pair limit, below).
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +174,7 @@ on this tree), the worst in each case the same precharge PMOS, drain to gate; th
 clock_phases there is 2.41 V, in the release flip-flop at tt and in a delay cell at slow_cold. No attempt was spent on it while
 drawing.
 
-The generator was then reworked at slow_cold, where the landed circuit gave 2.56 V on the
+bootstrap_main was then reworked at slow_cold, with the dummy generator as it was, where the circuit gave 2.56 V on the
 schematic and 2.48 V extracted, both on the precharge PMOS at the start of a track. Each row
 below is one attempt with the worst pair of bootstrap_main that it left. The stress figures
 come from ``signoff sim signoff/tubhold.toml stress --corner slow_cold --at vdd=1.98 -j 1``,
@@ -276,7 +278,8 @@ vdd, and with xmgu the fast_hot pedestal variation rose to 1.32 mV. Its cause wa
 traced. The dummy is balanced against the main pair at the old boost, and rebalancing it was
 not tried.
 
-The dummy generator keeps the last of its rows. Its worst pair at 1.98 V is 1.984, 1.981 and
+bootstrap_dummy was reworked in the same way, with bootstrap_main as it was (the rows from
+the dummy generator on in the first table). It keeps the last of its rows. Its worst pair at 1.98 V is 1.984, 1.981 and
 1.975 V at slow_cold, tt and fast_hot, each time xmbi from vcopy to g_dummy as g_dummy falls
 with vcopy at 1.7 V (extracted core and routed clock macro). With it the extracted core gives
 a pedestal variation of 0.101 mV at fast_hot, a settling error of 0.00015 mV and a function
@@ -287,6 +290,58 @@ control devices, the copy switch's limiter and pull-down, and the pull-downs of 
 and the bottom plate. The last two moved because rel_main and rel_dummy overshoot vdd by about
 50 mV at their rise, which put 2.03 and 2.01 V on them. switch_pair's well pull-downs sit on
 the same nets and stay at 2.03 V.
+
+Both generators in one core
+---------------------------
+
+The two reworks above were made apart, each with the other generator as it had landed. Put
+together in one core, beta1 fell to 0.945 at slow_cold (``signoff run signoff/core.toml``),
+under the boost-ratio row of 0.95: each rework took about 0.005 from it, through the 5 V
+devices on g_main and the copy switch's own gate, which C_B1 also charges. C_B1 went from 15
+to 18 units, a sixth row of the array, which took the core's area from 32311 to 34033 um² and
+beta1 to 0.9528 (SIGNOFF PASS of signoff/core.toml on that tree). More boost lifts the top
+plate and so the main generator's worst pair, by about 7 mV.
+
+Worst pair of each block with both reworks and 18 units of C_B1 (extracted core and routed
+clock macro, 1.98 V; ``signoff sim signoff/tubhold.toml stress --corner X --at vdd=1.98 -j 1``,
+one run a corner, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - slow_cold
+     - tt
+     - fast_hot
+     - Where and when
+   * - bootstrap_main
+     - 2.099 V
+     - 2.090 V
+     - 2.078 V
+     - xmbi, vin to g_bi, drain to gate at the start of the hold
+   * - bootstrap_dummy
+     - 2.020 V
+     - 2.008 V
+     - 1.993 V
+     - the copy switch, vcopy to g_copy, drain to gate at the start of the hold
+   * - switch_pair
+     - 2.069 V
+     - 2.064 V
+     - 2.052 V
+     - a main pair finger, g_main to vin, gate to source at the start of the hold
+   * - clock_phases
+     - 2.216 V
+     - 2.206 V
+     - 2.205 V
+     - kit cells (Cells against the pair limit, below)
+
+The core's three blocks are within the specification's 2.1 V at each corner, bootstrap_main
+with 1 mV to spare at slow_cold. The plan's 2.0 V for generator devices holds only in the
+dummy at fast_hot; the pair budget is on the pending list. The p-well's worst was 0.202 V in
+the same runs. With 18 units the extracted core gave a pedestal variation of 0.250 mV at
+fast_hot (constant -5.89 mV, beta1 0.947, sample-instant spread 30.7 ps) and 0.228 mV at tt
+(constant -4.14 mV, beta1 0.951), one ``signoff sim`` of the pedestal bench at each corner;
+the same merged tree with 15 units gave 0.184 mV at fast_hot.
 
 Copy switch gate and beta1
 --------------------------
@@ -449,7 +504,8 @@ from 10 to 20 units: in netlist copies run as in the table above, 13 units moved
 variation from 1.07 to 0.98 mV with the 16 um copy switch, and 15 and 20 units moved it from
 0.61 to 0.46 and 0.42 mV with the 8 um one. More C_B1 does the opposite: beta1 from 0.942 to
 0.962 raised it from 1.07 to 1.29 mV, so C_B1 stays at 15 units and beta1 is 0.946 at
-fast_hot and 0.956 at slow_cold. The plan budgets beta1 at slow_cold, and the boost-ratio row
+fast_hot and 0.956 at slow_cold. (C_B1 later went to 18 units, once the stress rework had
+taken beta1 under its row: Both generators in one core, below.) The plan budgets beta1 at slow_cold, and the boost-ratio row
 of signoff/core.toml is held there. The extracted core now gives 0.129, 0.171 and 0.451 mV
 at tt, slow_cold and fast_hot (CI's ``signoff run signoff/tubhold.toml`` on this tree).
 

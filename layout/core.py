@@ -498,7 +498,7 @@ def draw_main_generator(drawing, x, y):
     gbi_p_fingers = 1           # xmgb, 5 V
     gbi_pull_fingers = 1        # xmgbd, 5 V
     gate_pull_fingers = 10      # xmpd, 5 V
-    cap_rows, cap_columns = 5, 3    # C_B1, 15 units
+    cap_rows, cap_columns = 6, 3    # C_B1, 18 units
 
     wire = 0.32
     pin_width = 0.4

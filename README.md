@@ -29,7 +29,7 @@ The core, drawn by `layout/core.py` and extracted (`make layout`, then `make pic
 
 ![core layout](doc/core.png)
 
-From the left: the main generator with C_B1 (15 units) above it, the switch block (the main
+From the left: the main generator with C_B1 (18 units) above it, the switch block (the main
 pair's row, the half-width dummy with the middle-node switch, and the copy switch in one deep
 n-well, with C_H and the middle-node cap above), and the dummy generator with C_C (30 units)
 and C_B2 (20 units). The met1 channel along the bottom joins the blocks and carries the ports.
