@@ -783,6 +783,22 @@ by the solver's own path, so the margin of 0.05 V rests on it, as the spread abo
 well clamp that holds every p-well at the deep n-well with no supply would make the figure
 well defined, and is not built.
 
+With both generators reworked the fallback still finished, but from a state far from any
+circuit's: in a copy of the thd run at slow_cold with ``.op`` in place of its transient, the
+fallback left vcopy at 28.5 V, xbm_gpk at 7.75 V and mid at 2.21 V with en low, where the
+same operating point at ``gmin=1e-12`` has each of them within 20 uV of 0 V. The benches at
+slow_cold then spent their first nanoseconds discharging those nodes, and the thd, pedestal
+and function benches each ran for more than 16 min (a ``.ci/run`` of that tree, stopped
+there). Cause: with en low vcopy, mid and the generators' inner nodes are held only by the
+off-state leakage of their switches, which at -40 C is near gmin. Fix: ``rshunt=1e15`` in
+every ``[spice] options`` line, 1 fS from each node to ground, 2 fA at most at 1.98 V, five
+orders under the 0.09 to 0.39 nA that the droop bench reads as hold leakage. In the same copy
+the operating point then converges by gmin stepping in 13 s, with vcopy at 5.4 mV and mid at
+4.2 mV; at ``rshunt=1e16`` it converges too, and at ``1e17`` it falls back again. With the
+change ``signoff sim signoff/tubhold.toml thd --corner slow_cold`` takes 319 s and
+``startup --corner slow_cold`` gives the same p-well forward bias as before, 0.202 V
+(2026-12-25, extracted core and routed clock macro).
+
 Floating p-wells at vdd = 0
 ---------------------------
 
