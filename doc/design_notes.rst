@@ -789,15 +789,18 @@ fallback left vcopy at 28.5 V, xbm_gpk at 7.75 V and mid at 2.21 V with en low, 
 same operating point at ``gmin=1e-12`` has each of them within 20 uV of 0 V. The benches at
 slow_cold then spent their first nanoseconds discharging those nodes, and the thd, pedestal
 and function benches each ran for more than 16 min (a ``.ci/run`` of that tree, stopped
-there). Cause: with en low vcopy, mid and the generators' inner nodes are held only by the
-off-state leakage of their switches, which at -40 C is near gmin. Fix: ``rshunt=1e15`` in
-every ``[spice] options`` line, 1 fS from each node to ground, 2 fA at most at 1.98 V, five
-orders under the 0.09 to 0.39 nA that the droop bench reads as hold leakage. In the same copy
-the operating point then converges by gmin stepping in 13 s, with vcopy at 5.4 mV and mid at
-4.2 mV; at ``rshunt=1e16`` it converges too, and at ``1e17`` it falls back again. With the
-change ``signoff sim signoff/tubhold.toml thd --corner slow_cold`` takes 319 s and
-``startup --corner slow_cold`` gives the same p-well forward bias as before, 0.202 V
-(2026-12-25, extracted core and routed clock macro).
+there). With en low, vcopy, mid and the generators' inner nodes are held only by the
+off-state leakage of their switches, which at -40 C is near gmin.
+
+Every ``[spice] options`` line now carries ``rshunt=1e14``, 10 fS from each node to ground,
+20 fA at most at 1.98 V, under 1e-4 of the 0.09 to 0.39 nA that the droop bench reads as hold
+leakage. ``rshunt=1e15`` was tried first: the thd bench then converged, but in the next CI run
+the operating points of the settling, droop and 1.98 V stress benches at slow_cold failed
+outright. With ``1e14`` the operating point of every bench of signoff/tubhold.toml at each of
+its corners (one mismatch sample), each as an ``.op`` copy of that CI run's own deck under
+signoff's start-up file, converged by Newton or gmin stepping, and none needed the transient
+fallback. ``1e16`` and ``1e17`` were tried on the thd deck alone: the first converged, the
+second fell back again.
 
 Floating p-wells at vdd = 0
 ---------------------------
