@@ -41,6 +41,9 @@ FIGURES = {
     "slew": ("slew_v_per_ns", 1.0), "slew_gain": ("slew_gain_per_ns", 1.0),
     "c_mid_vout": ("c_mid_vout_ff", 1e15), "mid_offset": ("mid_offset_mv", 1e3), "mid_slope": ("mid_slope", 1.0),
     "mid_release": ("mid_release_mv", 1e3), "mid_well": ("mid_well", 1.0), "mid_share": ("mid_share", 1.0),
+    "drift_offset": ("drift_offset_mv", 1e3), "drift_slope": ("drift_slope", 1.0),
+    "drift_step": ("drift_step_mv", 1e3), "drift_centre": ("drift_centre_v", 1.0),
+    "drift_width": ("drift_width_v", 1.0), "f_drift": ("f_drift", 1.0),
 }
 
 

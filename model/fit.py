@@ -49,6 +49,9 @@ PROBE_AFTER = 132e-9
 TRACK_LEAD = 2e-9
 OPEN_WINDOW = 10e-9
 SLOPE_SPAN = 20e-12
+# g_main's level where its fall starts: its highest in this span before the crossing, which
+# holds smp_b's kick on the gate and none of the slow drift before it
+START_SPAN = 0.5e-9
 LEAK_START = 10e-9
 LEAK_END = 45e-9
 STEP_BEFORE = 49e-9
@@ -74,6 +77,7 @@ PARAMETERS = (
     "c_ov_dummy", "q_hold_edges", "beta1", "beta2", "copy_offset", "copy_slope", "epsilon", "copy_loss",
     "c_well_main", "c_well_dummy", "v_release", "v_rel_dummy", "t_fall", "slew", "slew_gain",
     "c_mid_vout", "mid_offset", "mid_slope", "mid_release", "mid_well", "mid_share",
+    "drift_offset", "drift_slope", "drift_step", "drift_centre", "drift_width", "f_drift",
 )
 
 # a capacitor line of the flat netlist: name, two nodes, value with an optional SPICE scale
@@ -200,7 +204,7 @@ def read_main(record, v_th):
 
     # g_main's fall through vin + V_TH, timed from the clk_src edge
     gate = record.vector("xcore.g_main")
-    opened, slopes, crossed = [], [], []
+    opened, slopes, crossed, started = [], [], [], []
     for edge, level in zip(levels, vin + v_th):
         found = crossings(record.time, gate, level, rising=False)
         found = found[(found > edge) & (found < edge + OPEN_WINDOW)]
@@ -209,11 +213,14 @@ def read_main(record, v_th):
                                    f"of the edge at {edge:.6g} s")
         around = value_at(record, "xcore.g_main", [found[0] - SLOPE_SPAN, found[0] + SLOPE_SPAN])
         opened.append(found[0] - edge)
+        span = (record.time >= found[0] - START_SPAN) & (record.time <= found[0])
+        started.append(gate[span].max() if span.any() else value_at(record, "xcore.g_main", [found[0]])[0])
         crossed.append(found[0])
         slopes.append((around[0] - around[1]) / (2 * SLOPE_SPAN))
     main = {
         "vin": vin,
         "gate": value_at(record, "xcore.g_main", levels - TRACK_LEAD),
+        "gate_start": np.array(started),
         "released": value_at(record, "vout", release),
         "held": value_at(record, "vout", levels + HOLD_DELAY),
         "copy": value_at(record, "xcore.vcopy", levels + HOLD_DELAY),
@@ -244,6 +251,40 @@ def read_main(record, v_th):
 
     main["settling"] = _settling(record, rising)
     return main
+
+
+def drift(vin, offset, slope, step, centre, width):
+    """g_main's move from its track level to where its fall starts, at each vin."""
+    return offset + slope * vin - step / (1.0 + np.exp(-(vin - centre) / width))
+
+
+def fit_drift(vin, moved):
+    """(offset, slope, step, centre, width) of drift() on the points, and the largest residual.
+
+    The centre and width are searched on a grid that narrows around the best point, and the
+    rest is linear at each of them.
+    """
+    low, high = float(np.min(vin)), float(np.max(vin))
+    centres, widths = (low, high), (0.02, 0.5)
+    best = None
+    for _ in range(14):
+        for centre in np.linspace(*centres, 21):
+            for width in np.linspace(*widths, 21):
+                columns = [1.0, vin, -1.0 / (1.0 + np.exp(-(vin - centre) / width))]
+                try:
+                    coefficients, worst = least_squares(columns, moved, "g_main drift")
+                except MeasurementError:
+                    continue
+                if best is None or worst < best[0]:
+                    best = (worst, centre, width, coefficients)
+        if best is None:
+            raise MeasurementError("g_main drift: no centre and width separate the points")
+        centre_step = (centres[1] - centres[0]) / 20
+        width_step = (widths[1] - widths[0]) / 20
+        centres = (best[1] - 2 * centre_step, best[1] + 2 * centre_step)
+        widths = (max(best[2] - 2 * width_step, 1e-3), best[2] + 2 * width_step)
+    worst, centre, width, (offset, slope, step) = best
+    return (float(offset), float(slope), float(step), float(centre), float(width)), worst
 
 
 def _settling(record, rising):
@@ -338,6 +379,14 @@ def fit(main, dummy, v_th, vdd, channels, c_mid_vout):
     result["beta1"] = beta1
     notes.append(f"beta1 residual {worst * 1e3:.3g} mV")
 
+    # g_main where its fall starts: smp_b's edge and gp's rise lift the floating gate, and at the
+    # top of the range the gate drive, still on, lets the top plate and g_main down with g_bi
+    names = ("drift_offset", "drift_slope", "drift_step", "drift_centre", "drift_width")
+    values, worst = fit_drift(vin, main["gate_start"] - beta1 * (vdd + vin))
+    result.update(zip(names, values))
+    moved = drift(vin, *values)
+    notes.append(f"g_main drift residual {worst * 1e3:.3g} mV")
+
     # copy after the sample, before the dummy generator takes its share
     (offset, slope), worst = least_squares([1.0, vin], main["copy"] - vin, "copy")
     result["copy_offset"], result["copy_slope"] = offset, slope
@@ -352,9 +401,12 @@ def fit(main, dummy, v_th, vdd, channels, c_mid_vout):
     result["epsilon"], result["copy_loss"], result["mid_share"] = 1 - keep, loss, mid_share
     notes.append(f"copy loss residual {worst * 1e3:.3g} mV")
 
-    (beta2,), worst = least_squares([vdd + copy_after], gate, "beta2")
+    # The IP fires the dummy once a hold, so its boost is the first pulse's. The later pulses
+    # start from a plate that had only one hold's worth of time to refill, and boost less.
+    first = pulse == 0
+    (beta2,), worst = least_squares([vdd + copy_after[first]], gate[first], "beta2")
     result["beta2"] = beta2
-    notes.append(f"beta2 residual {worst * 1e3:.3g} mV")
+    notes.append(f"beta2 residual {worst * 1e3:.3g} mV on the first pulses")
 
     # Dummy step, equations 2 and 5 with the dummy's p-well junction and the hld edges:
     # c_hold step = c_dummy (g_dummy - vout - v_th) + c_ov_dummy g_dummy + c_well_dummy J + q_hold_edges
@@ -363,14 +415,13 @@ def fit(main, dummy, v_th, vdd, channels, c_mid_vout):
     # threshold and c_mid_vout are known, so the rest is linear in three coefficients. The first
     # pulse of each hold is left out, so the fit sees only the lowered copies of the later pulses.
     later = pulse > 0
-    gate_model = beta2 * (vdd + copy_after)
     junction = junction_charge(vout_before, copy_after)
-    rest = (c_hold * step - c_dummy * (gate_model - vout_before - v_th)
+    rest = (c_hold * step - c_dummy * (gate - vout_before - v_th)
             - c_mid_vout * (copy_after - mid_before))
     (c_ov_dummy, c_well_dummy, q_edges), worst = least_squares(
-        [gate_model[later], junction[later], 1.0], rest[later], "dummy step")
+        [gate[later], junction[later], 1.0], rest[later], "dummy step")
     result["c_ov_dummy"], result["c_well_dummy"], result["q_hold_edges"] = c_ov_dummy, c_well_dummy, q_edges
-    predicted = c_ov_dummy * gate_model + c_well_dummy * junction + q_edges
+    predicted = c_ov_dummy * gate + c_well_dummy * junction + q_edges
     notes.append(f"dummy step residual {worst / c_hold * 1e3:.3g} mV on the later pulses, "
                  f"{np.abs(predicted - rest)[~later].max() / c_hold * 1e3:.3g} mV on the first, which the fit left out")
 
@@ -395,14 +446,15 @@ def fit(main, dummy, v_th, vdd, channels, c_mid_vout):
     notes.append(f"mid p-well step residual {worst * 1e3:.3g} mV")
 
     # main switch at the sampling instant, equations 1 and 4 with the split fraction f, less
-    # the step that rel_dummy's fall leaves:
-    # c_hold (vout - vin - v_rel_dummy) = -f c_channel (g_main - vin - v_th) - c_ov_main (vin + v_th)
+    # the step that rel_dummy's fall leaves, and with the drift's own share f_drift:
+    # c_hold (vout - vin - v_rel_dummy) = -f c_channel (g_main - vin - v_th)
+    #     - f_drift c_channel drift - c_ov_main (vin + v_th)
     result["v_rel_dummy"] = main["rel_dummy_step"]
     overdrive = beta1 * (vdd + vin) - vin - v_th
-    (f, c_ov_main), worst = least_squares(
-        [-c_channel * overdrive / c_hold, -(vin + v_th) / c_hold],
+    (f, f_drift, c_ov_main), worst = least_squares(
+        [-c_channel * overdrive / c_hold, -c_channel * moved / c_hold, -(vin + v_th) / c_hold],
         released - vin - main["rel_dummy_step"], "main step")
-    result["f"], result["c_ov_main"] = f, c_ov_main
+    result["f"], result["f_drift"], result["c_ov_main"] = f, f_drift, c_ov_main
     notes.append(f"main step residual {worst * 1e3:.3g} mV")
 
     # main p-well from vin to vss: its junction to vout and the constant feedthrough of rel_main
@@ -412,14 +464,14 @@ def fit(main, dummy, v_th, vdd, channels, c_mid_vout):
     result["v_release"], result["c_well_main"] = release, well
     notes.append(f"main p-well step residual {worst * 1e3:.3g} mV")
 
-    # g_main's fall: a ramp from its track level, t_fall after the clk edge, at the slope that it
-    # has where it crosses vin + v_th; that slope grows with the crossing level
+    # g_main's fall: a ramp from its level after the drift, t_fall after the clk edge, at the
+    # slope that it has where it crosses vin + v_th; that slope grows with the crossing level
     level = vin + v_th
     (slew, gain), worst = least_squares([1.0, level], main["open_slope"] * 1e-9, "g_main slope")
     rate = slew + gain * level
     if np.any(rate <= 0):
         raise MeasurementError("g_main's fitted slope is not a fall at every level")
-    ramp = (beta1 * (vdd + vin) - level) / rate * 1e-9
+    ramp = (beta1 * (vdd + vin) + moved - level) / rate * 1e-9
     result["t_fall"] = float(np.mean(main["open_time"] - ramp) * 1e9)
     result["slew"], result["slew_gain"] = slew, gain
     model_open = result["t_fall"] * 1e-9 + ramp

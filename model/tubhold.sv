@@ -1,13 +1,13 @@
 // Real-number model of tubhold. The phases come from the clock_phases netlist, so en and the
 // gap behave as in the circuit. While the main pair conducts vout follows vin through the
-// track time constant. When trk falls g_main starts to fall, and the pair opens where g_main
-// crosses vin + V_TH, so the sampling instant moves with vin as in the circuit. The pair's
-// middle node moves with its own charge and the main p-well until hld ties it to vcopy, and
-// each move reaches vout through the extracted mid-to-vout capacitance. The pedestal is
-// built from the charge equations of the reference paper (Tanno et al., "Low-Voltage,
-// Low-Distortion and Rail-to-Rail CMOS Sample and Hold Circuit", section 2, equations 1 to 5),
-// with the split fraction, boost ratios, copy loss, p-well junctions and feedthrough measured by
-// model/fit.py on block runs of the extracted core.
+// track time constant. When trk falls g_main moves to the level where its fall starts, then
+// falls, and the pair opens where g_main crosses vin + V_TH, so the sampling instant moves with
+// vin as in the circuit. The pair's middle node moves with its own charge and the main p-well
+// until hld ties it to vcopy, and each move reaches vout through the extracted mid-to-vout
+// capacitance. The pedestal is built from the charge equations of the reference paper (Tanno
+// et al., "Low-Voltage, Low-Distortion and Rail-to-Rail CMOS Sample and Hold Circuit", section
+// 2, equations 1 to 5), with the split fraction, boost ratios, gate drift, copy loss, p-well
+// junctions and feedthrough measured by model/fit.py on block runs of the extracted core.
 //
 // The defaults are the fit at tt (doc/model.rst). The model bench sets each corner's own fit.
 
@@ -15,43 +15,51 @@
 
 module tubhold #(
     // hold node
-    parameter real c_hold = 1.11762e-12,    // F, C_H with vout's wiring and load
-    parameter real tau = 1.44772,           // ns, track time constant
-    parameter real i_leak = -3.36895e-11,   // A, hold-node leakage at vout = 0, out of vout
-    parameter real g_leak = 5.9732e-11,     // S, leakage growth with vout
-    parameter real c_vin = 9.16124e-17,     // F, vin to vout coupling in hold
+    parameter real c_hold = 1.11765e-12,    // F, C_H with vout's wiring and load
+    parameter real tau = 7.81605,           // ns, track time constant
+    parameter real i_leak = -3.40209e-11,   // A, hold-node leakage at vout = 0, out of vout
+    parameter real g_leak = 5.87117e-11,    // S, leakage growth with vout
+    parameter real c_vin = 9.20423e-17,     // F, vin to vout coupling in hold
     // switches
     parameter real c_channel = 9.98978e-15, // F, drawn W L Cox of the inner device
     parameter real c_dummy = 4.99489e-15,   // F, drawn W L Cox of the dummy
     parameter real v_th = 0.705197,         // V, threshold with the body at the source
-    parameter real f = 0.995907,            // share of the inner channel charge that lands on vout,
+    parameter real f = 1.11513,             // share of the inner channel charge that lands on vout,
                                             // near 1 as vout also takes some of the outer's
-    parameter real c_ov_main = 2.75477e-15, // F, main gate to vout, overlap and wiring
-    parameter real c_ov_dummy = 3.78245e-15, // F, dummy gate to vout, both overlaps and wiring
-    parameter real q_hold_edges = -3.12884e-15, // C, hld and hld_b edges onto vout
+    parameter real c_ov_main = 2.74598e-15, // F, main gate to vout, overlap and wiring
+    parameter real c_ov_dummy = 3.86449e-15, // F, dummy gate to vout, both overlaps and wiring
+    parameter real q_hold_edges = -3.22405e-15, // C, hld and hld_b edges onto vout
     // generators and copy
-    parameter real beta1 = 0.972959,        // g_main = beta1 (vdd + vin) while tracking
-    parameter real beta2 = 0.988367,        // g_dummy = beta2 (vdd + vcopy) in hold
-    parameter real copy_offset = -0.00304095, // V, vcopy less vin after the sample, at vin = 0
-    parameter real copy_slope = -0.000872956, // vcopy less vin, per volt of vin
-    parameter real epsilon = 0.019503,      // share of vcopy lost to the dummy generator
-    parameter real copy_loss = 0.0046382,   // V, constant part of that loss
+    parameter real beta1 = 0.973878,        // g_main = beta1 (vdd + vin) while tracking
+    parameter real beta2 = 0.985239,        // g_dummy = beta2 (vdd + vcopy) in hold
+    parameter real copy_offset = -0.00251911, // V, vcopy less vin after the sample, at vin = 0
+    parameter real copy_slope = -0.00129319, // vcopy less vin, per volt of vin
+    parameter real epsilon = 0.0207784,     // share of vcopy lost to the dummy generator
+    parameter real copy_loss = 0.00464898,  // V, constant part of that loss
     // g_main's fall
-    parameter real t_fall = 1.55239,        // ns, from trk's fall to the start of g_main's ramp
-    parameter real slew = 6.79815,          // V/ns, g_main's slope at a crossing level of 0 V
-    parameter real slew_gain = 0.853418,    // 1/ns, growth of that slope per volt of crossing level
+    parameter real t_fall = 1.59373,        // ns, from trk's fall to the start of g_main's ramp
+    parameter real slew = 11.3006,          // V/ns, g_main's slope at a crossing level of 0 V
+    parameter real slew_gain = 0.745265,    // 1/ns, growth of that slope per volt of crossing level
+    // g_main's move from its track level to where its fall starts:
+    // drift_offset + drift_slope vin - drift_step / (1 + exp(-(vin - drift_centre) / drift_width))
+    parameter real drift_offset = 0.12675,  // V
+    parameter real drift_slope = -0.019419, // V per volt of vin
+    parameter real drift_step = 0.149145,   // V, lost above drift_centre, where the gate drive stays on
+    parameter real drift_centre = 1.18579,  // V
+    parameter real drift_width = 0.218089,  // V
+    parameter real f_drift = 0.0463476,     // share of the drift's channel charge that lands on vout
     // p-wells and constant feedthrough
-    parameter real c_well_main = 4.40261e-15, // F, main p-well junction to vout at zero bias
-    parameter real c_well_dummy = 2.72002e-15, // F, dummy p-well junction to vout at zero bias
-    parameter real v_release = 0.000486125, // V, step of the main p-well release at vin = 0
-    parameter real v_rel_dummy = -0.00017091, // V, step left by rel_dummy's fall before the sample
+    parameter real c_well_main = 4.41239e-15, // F, main p-well junction to vout at zero bias
+    parameter real c_well_dummy = 2.6546e-15, // F, dummy p-well junction to vout at zero bias
+    parameter real v_release = 0.000517767, // V, step of the main p-well release at vin = 0
+    parameter real v_rel_dummy = -0.000143462, // V, step left by rel_dummy's fall before the sample
     // middle node of the pair, untied until hld ties it to vcopy
     parameter real c_mid_vout = 2.0274e-15, // F, mid to vout, extracted
-    parameter real mid_offset = -0.0106065, // V, mid's step from the opening to rel_main, at vin = 0
-    parameter real mid_slope = -0.0137111,  // that step's change per volt of vin
-    parameter real mid_release = 0.00186612, // V, mid's step at the main p-well release, at vin = 0
-    parameter real mid_well = 0.0159604,    // mid's p-well junction at zero bias, per farad on mid
-    parameter real mid_share = 0.0660977,   // share of mid's distance from vcopy that vcopy takes at the tie
+    parameter real mid_offset = -0.0111413, // V, mid's step from the opening to rel_main, at vin = 0
+    parameter real mid_slope = -0.0143627,  // that step's change per volt of vin
+    parameter real mid_release = 0.00201809, // V, mid's step at the main p-well release, at vin = 0
+    parameter real mid_well = 0.0159976,    // mid's p-well junction at zero bias, per farad on mid
+    parameter real mid_share = 0.0725966,   // share of mid's distance from vcopy that vcopy takes at the tie
     parameter real grading = 0.8,           // junction grading, the kit's gate-edge mjswgs
     parameter real potential = 0.95578,     // V, junction potential, the kit's pbswgs
     // time steps of the model
@@ -79,7 +87,7 @@ module tubhold #(
                    * ($pow(1.0 + high / potential, 1.0 - grading) - $pow(1.0 + low / potential, 1.0 - grading));
     endfunction
 
-    real v_sampled, v_copy, v_mid, mid_before, g_main, g_track, rate, g_dummy, q_main, q_dummy, dummy_step, vin_last;
+    real v_sampled, v_copy, v_mid, mid_before, g_main, g_track, g_start, rate, g_dummy, q_main, q_dummy, dummy_step, vin_last;
     real started, last, previous, overdrive, fraction;
     integer count;
     logic sampled, released, dummy_on;
@@ -112,7 +120,9 @@ module tubhold #(
 
         started = $realtime;
         g_track = beta1 * (vdd + vin);
-        g_main = g_track;
+        g_start = g_track + drift_offset + drift_slope * vin
+                  - drift_step / (1.0 + $exp(-(vin - drift_centre) / drift_width));
+        g_main = g_start;
         count = 0;
         while (!sampled && trk !== 1'b1 && count < 100000) begin
             #(t_edge);
@@ -138,7 +148,8 @@ module tubhold #(
     // mid takes the rest of the pair's charge and passes its share on to vout
     task automatic open_switch;
         v_sampled = vout;
-        q_main = f * c_channel * (g_track - v_sampled - v_th) + c_ov_main * (v_sampled + v_th);
+        q_main = f * c_channel * (g_track - v_sampled - v_th) + f_drift * c_channel * (g_start - g_track)
+                 + c_ov_main * (v_sampled + v_th);
         v_mid = v_sampled + mid_offset + mid_slope * v_sampled;
         vout = vout - q_main / c_hold + v_rel_dummy + c_mid_vout * (v_mid - v_sampled) / c_hold;
         v_copy = vin + copy_offset + copy_slope * vin;

@@ -22,17 +22,21 @@ KNOWN = {
     "epsilon": 0.025, "copy_loss": 5e-3, "c_well_main": 7e-15, "c_well_dummy": 5e-15,
     "v_release": 0.8e-3, "v_rel_dummy": -0.15e-3, "t_fall": 1.5, "slew": 7.0, "slew_gain": 0.9,
     "c_mid_vout": 2e-15, "mid_offset": -12e-3, "mid_slope": -15e-3, "mid_release": 2e-3, "mid_well": 0.02,
-    "mid_share": 0.07,
+    "mid_share": 0.07, "drift_offset": 0.12, "drift_slope": -0.02, "drift_step": 0.15, "drift_centre": 1.2,
+    "drift_width": 0.2, "f_drift": 0.5,
 }
 
 
-def synthetic(known=KNOWN):
+def synthetic(known=KNOWN, later_boost=0.0):
     """Inputs of fit.fit made with the model's own equations from the known parameters."""
     p = known
     vin = np.linspace(0.1, 1.7, 9)
     hold = p["c_hold"]
     gate = p["beta1"] * (VDD + vin)
+    moved = fit.drift(vin, p["drift_offset"], p["drift_slope"], p["drift_step"], p["drift_centre"],
+                      p["drift_width"])
     released = vin + p["v_rel_dummy"] - (p["f"] * p["c_channel"] * (gate - vin - p["v_th"])
+                                        + p["f_drift"] * p["c_channel"] * moved
                                         + p["c_ov_main"] * (vin + p["v_th"])) / hold
     held = released - p["c_well_main"] * fit.junction_charge(released, vin) / hold + p["v_release"]
 
@@ -46,7 +50,7 @@ def synthetic(known=KNOWN):
     copy = vin + p["copy_offset"] + p["copy_slope"] * vin
     steps = np.array([-0.8, 0.2, 0.2, -0.6, 0.4])
     main = {
-        "vin": vin, "gate": gate, "copy": copy,
+        "vin": vin, "gate": gate, "gate_start": gate + moved, "copy": copy,
         "released": released + share * (mid_released - mid_open),
         "held": held + share * (mid_held - mid_open),
         "mid_open": mid_open, "mid_released": mid_released, "mid_held": mid_held,
@@ -54,7 +58,7 @@ def synthetic(known=KNOWN):
         "step_vin": steps, "step_vout": p["c_vin"] / hold * steps,
         "probe_step": fit.PROBE_CHARGE / hold, "settling": np.full(8, 1e9 / p["tau"]),
         "rel_dummy_step": p["v_rel_dummy"], "open_slope": rate * 1e9,
-        "open_time": (p["t_fall"] + (gate - vin - p["v_th"]) / rate) * 1e-9,
+        "open_time": (p["t_fall"] + (gate + moved - vin - p["v_th"]) / rate) * 1e-9,
     }
 
     rows = []
@@ -64,7 +68,7 @@ def synthetic(known=KNOWN):
             # later pulses meet a lower copy, a vout a little off the first and mid near vcopy
             vout_before = vout - 3e-3 * pulse
             after = (1 - p["epsilon"]) * before - p["copy_loss"] + p["mid_share"] * (mid - before)
-            gate_dummy = p["beta2"] * (VDD + after)
+            gate_dummy = p["beta2"] * (VDD + after) - (later_boost if pulse else 0.0)
             step = (p["c_dummy"] * (gate_dummy - vout_before - p["v_th"]) + p["c_ov_dummy"] * gate_dummy
                     + p["c_well_dummy"] * fit.junction_charge(vout_before, after) + p["q_hold_edges"]
                     + p["c_mid_vout"] * (after - mid)) / hold
@@ -72,6 +76,13 @@ def synthetic(known=KNOWN):
             before = after - 8e-3
             mid = after - 6e-3 - 1e-3 * pulse
     return main, np.array(rows)
+
+
+def test_the_boost_comes_from_the_first_pulse_of_each_hold():
+    # later pulses boost 20 mV less, from a plate that had less time to refill
+    parameters, _ = run_fit(*synthetic(later_boost=0.02))
+    for name in ("beta2", "c_ov_dummy", "c_well_dummy", "q_hold_edges"):
+        assert parameters[name] == pytest.approx(KNOWN[name], rel=1e-6), name
 
 
 def run_fit(main, dummy, known=KNOWN, vdd=VDD):
@@ -90,7 +101,8 @@ def test_every_parameter_comes_back():
                                           ("q_hold_edges", -1.0), ("v_rel_dummy", -1.0), ("slew_gain", 2.0),
                                           ("t_fall", 0.5), ("c_ov_dummy", 2.0), ("mid_slope", -1.0),
                                           ("mid_offset", 2.0), ("mid_well", 2.0), ("mid_release", -1.0),
-                                          ("mid_share", 2.0), ("c_mid_vout", 2.0)])
+                                          ("mid_share", 2.0), ("c_mid_vout", 2.0), ("f_drift", -1.0),
+                                          ("drift_step", 0.5), ("drift_centre", 0.8), ("drift_width", 1.5)])
 def test_a_changed_parameter_is_seen(name, factor):
     known = dict(KNOWN, **{name: KNOWN[name] * factor})
     parameters, _ = run_fit(*synthetic(known), known)
@@ -101,7 +113,9 @@ def main_step(parameters, vin):
     """vout less vin before rel_main, with mid tied, from the model's equation."""
     p = parameters
     overdrive = p["beta1"] * (VDD + vin) - vin - p["v_th"]
-    return p["v_rel_dummy"] - (p["f"] * p["c_channel"] * overdrive + p["c_ov_main"] * (vin + p["v_th"])) / p["c_hold"]
+    moved = fit.drift(vin, p["drift_offset"], p["drift_slope"], p["drift_step"], p["drift_centre"], p["drift_width"])
+    return p["v_rel_dummy"] - (p["f"] * p["c_channel"] * overdrive + p["f_drift"] * p["c_channel"] * moved
+                               + p["c_ov_main"] * (vin + p["v_th"])) / p["c_hold"]
 
 
 def test_the_untied_mid_is_taken_out_of_the_main_step():
@@ -158,9 +172,10 @@ def test_non_finite_input_fails():
         run_fit(main, dummy)
 
 
-def test_a_single_level_cannot_separate_the_main_step():
+def test_two_levels_cannot_separate_the_gate_drift_or_the_main_step():
     main, dummy = synthetic()
-    main = {key: (value[:2] if key in ("vin", "gate", "released", "held", "copy", "open_time", "open_slope")
+    main = {key: (value[:2] if key in ("vin", "gate", "gate_start", "released", "held", "copy", "open_time",
+                                       "open_slope")
                   else value) for key, value in main.items()}
     with pytest.raises(MeasurementError, match="points"):
         run_fit(main, dummy)
