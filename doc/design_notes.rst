@@ -1064,6 +1064,31 @@ card has toxe 4.148 nm), and the constant is named q_hold_edges. With the channe
 free vout term in the dummy step came out at 0.08 fF beside the 8.74 fF channel, so the drawn
 channel agrees with the run. At slow_cold V_TH is now 0.773 V and c_ov_dummy 5.34 fF.
 
+The model missed both reworked generators
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With both generators reworked for device stress the model row missed at every corner: 0.203,
+0.298 and 0.280 mV against 0.2 mV at tt, slow_cold and fast_hot (``.ci/run`` on a fresh clone,
+2026-12-25, extracted core and routed clock macro). The fit's own residuals named two causes.
+
+The dummy's boost was fitted over all three pulses of each hold, with a residual of 21 mV at
+every corner. The first pulse boosts 8 to 21 mV above the pooled line and the later ones below
+it, since their plate had less time to refill. The IP fires the dummy once a hold, so beta2 now
+comes from the first pulses alone (residual 2 to 5 mV), and the dummy step is fitted on the
+later pulses with their measured g_dummy instead of the pooled line.
+
+g_main also no longer sits at its track level when its fall starts. Between trk's fall and
+smp_b's rise (1.47 ns at slow_cold) gp's rise and then smp_b's edge lift the floating g_main,
+while at the top of the range the gate drive stays on and g_bi's pull-down takes the top plate
+and g_main down with it. The move from the track level to the start of the fall ran from
++124 mV at 0.1 V to -43 mV at 1.7 V at tt, and from +114 to -86 mV at slow_cold, with its
+bend near 1.2 and 1.4 V. The fit now measures g_main's highest level in the 0.5 ns before the
+crossing, fits it as a line less a logistic step (residual 1.4 to 3.3 mV), starts the ramp
+from there and gives the move its own share of channel charge, f_drift. On the same CI run's
+block runs, fitted again with the new model/fit.py, the agreement is 0.152, 0.142 and
+0.173 mV, and the model's sampling spread in the main run went from 11, 8 and 15 ps to 25, 33
+and 25 ps against the transistors' 34, 65 and 28 ps.
+
 before is a SystemVerilog keyword
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

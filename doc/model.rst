@@ -18,9 +18,19 @@ Operation
 ---------
 
 While the main pair conducts, vout follows vin through the track time constant ``tau``
-(steps of ``t_track``, 50 ps). When trk falls, g_main holds its track level
-beta1 (VDD + vin) for ``t_fall`` and then falls as a ramp whose slope grows with the level at
-which it will cross vin + V_TH:
+(steps of ``t_track``, 50 ps). When trk falls, g_main leaves its track level
+g_track = beta1 (VDD + vin) for the level g_start at which its fall starts. Between trk's fall
+and smp_b's rise gp's rise and smp_b's own edge lift the floating gate, and at the top of the
+range, where gp cannot turn the gate drive off, g_bi's pull-down takes the top plate and g_main
+down with it. The move is a line less a logistic step:
+
+.. math::
+
+   g_{start} - g_{track} = D_0 + D_1 v_{in} - \frac{D_{step}}{1 + e^{-(v_{in} - v_{D})/w_{D}}}
+
+(``drift_offset``, ``drift_slope``, ``drift_step``, ``drift_centre``, ``drift_width``).
+g_main holds g_start for ``t_fall`` and then falls as a ramp whose slope grows with the level
+at which it will cross vin + V_TH:
 
 .. math::
 
@@ -33,11 +43,12 @@ as in the circuit. We then write the paper's channel charge (the reference paper
 "Low-Voltage, Low-Distortion and Rail-to-Rail CMOS Sample and Hold Circuit", section 2,
 equation 1) for the inner device with the measured split fraction f in place of its half, its
 feedthrough (equation 4) as the overlap below the turn-off level, and the step that rel_dummy's
-fall has left on vout while the pair still conducted:
+fall has left on vout while the pair still conducted. The drift's charge has its own share
+``f_drift``, because part of it leaves while the pair still conducts:
 
 .. math::
 
-   \Delta v_{out} = -\frac{f\,C_{ch}(g_{track} - v_{s} - V_{TH}) + C_{ov,main}(v_{s} + V_{TH})}{C_{hold}} + V_{rel,dummy}
+   \Delta v_{out} = -\frac{f\,C_{ch}(g_{track} - v_{s} - V_{TH}) + f_{drift}\,C_{ch}(g_{start} - g_{track}) + C_{ov,main}(v_{s} + V_{TH})}{C_{hold}} + V_{rel,dummy}
 
 The copy is left at ``vcopy = vin + copy_offset + copy_slope vin``.
 
@@ -116,7 +127,9 @@ parameters and fitted by least squares.
      - clock_phases drives the main side and rel_dummy as in the IP; the core's hld is tied to
        vss and its hld_b to vdd, so the dummy never boosts. A last period repeats 0.9 V with
        rel_dummy held at vdd.
-     - beta1 (g_main 2 ns before each edge), the main step before rel_main (f and c_ov_main),
+     - beta1 (g_main 2 ns before each edge), g_start (g_main's highest level in the 0.5 ns
+       before its crossing, so the five drift terms), the main step before rel_main (f,
+       f_drift and c_ov_main),
        v_rel_dummy (the step at 0.9 V less the last period's), the p-well step across
        rel_main, g_main's crossing of vin + V_TH (its time and slope, so t_fall, slew and
        slew_gain), the copy at 8 ns, the leakage from 10 to 45 ns, the vin coupling at the vin
@@ -127,8 +140,9 @@ parameters and fitted by least squares.
      - kit buffers timed as clock_phases at tt (as benches/core_alone.sp); rel_main rises 3 ns
        before three hld pulses in each hold, with rel_dummy high between them
      - epsilon, the copy loss and mid_share (vcopy across each pulse, against mid before it),
-       beta2 (g_dummy against vcopy), and the dummy step less mid's restore, which gives
-       c_ov_dummy, c_well_dummy and q_hold_edges once the channel and V_TH are known
+       beta2 (g_dummy against vcopy on the first pulse of each hold), and the dummy step less
+       mid's restore, with the measured g_dummy, which gives c_ov_dummy, c_well_dummy and
+       q_hold_edges once the channel and V_TH are known
 
 The main run holds hld low, so the middle-node switch never closes there and mid is left
 where the pair's charge and the main p-well put it (30 to 70 mV below vin at tt). That is
@@ -151,16 +165,18 @@ What is assumed:
   edges by anything but the slope of g_dummy with vcopy, so c_ov_dummy holds every coupling
   that follows g_dummy (the bottom plate's p-well included) and q_hold_edges every constant
   one.
-- The main step is linear in vin, so it has exactly two coefficients, f and c_ov_main.
-  rel_dummy's step is measured apart for that reason.
+- The main step has exactly three coefficients, f, f_drift and c_ov_main, over the
+  measured g_start. rel_dummy's step is measured apart for that reason.
 - mid couples to vout only through the extracted capacitance. The off inner device adds no
   coupling of its own, and its gate is held at vss.
 - Each p-well junction is one junction on the gate-edge law. The area law (mjs 0.44) and a
   linear part came out negative beside it.
 
 Each pulse of the dummy run shares vcopy with the emptied bottom plate again, so the later
-pulses see a lower vcopy against nearly the same vout. The dummy step is fitted on the second
-and third pulses only and then predicts the first, which is the one that sets a held sample.
+pulses see a lower vcopy against nearly the same vout, and their plate has had less time to
+refill, so they boost less. The dummy step is fitted on the second and third pulses only and
+then predicts the first, which is the one that sets a held sample, and beta2 comes from the
+first pulses alone.
 
 Parameters
 ----------
