@@ -55,6 +55,8 @@ xmgpt gpk trk bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * time constant near 0.6 ns on the 3.7 pF plate.
 * xmgb, 1 um: g_bi carries only xmbi's gate. xmgbd, 1 um: its gate edges kick g_bi, to
 * -0.45 V at 6 um and 2.2 V at hold start at 2 um (device stress attempts in the design notes).
+* xmgb stays 0.5 um long although it drains the top plate at high inputs before smp_b
+* rises. At 1 and 2 um g_bi followed gp's rise further at hold start, 2.12 and 2.15 V on xmbi.
 xmbi vin g_bi bot bot sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmgb g_bi gp top top sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xmgbd g_bi trk_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3

@@ -343,6 +343,59 @@ fast_hot (constant -5.89 mV, beta1 0.947, sample-instant spread 30.7 ps) and 0.2
 (constant -4.14 mV, beta1 0.951), one ``signoff sim`` of the pedestal bench at each corner;
 the same merged tree with 15 units gave 0.184 mV at fast_hot.
 
+A longer xmgb was then tried against the hump in the extracted pedestal (-2.69, -3.00 and
+-2.48 mV at 0.1, 0.9 and 1.7 V, slow_cold). Between trk's fall and smp_b's rise at hold start
+gp can rise only to vdd while the top plate sits near vin + vdd, so at high inputs xmgb stays on
+against xmgbd and drains the top plate and g_main. In the pedestal run at slow_cold of the kept
+set the top plate fell from 3.23 to 3.07 V and g_main from 3.24 to 3.15 V in that window at
+1.7 V, about 0.05 V at 1.3 V and nothing at 0.9 V or below. A channel of 2 um (about a quarter
+of the current) flattened the top of the range and improved the pedestal variation and thd at
+slow_cold, but it raised bootstrap_main's worst pair over 2.1 V at every corner. The pair is still xmbi, vin at 0.1 V to
+g_bi at hold start: the longer gate couples more of gp's rise into g_bi and holds g_bi to the
+top plate less firmly, so g_bi rose to 2.21 V, 0.17 V above the top plate (1 um long,
+slow_cold). A 1 um length, at 1 um or 0.5 um width, did not bring it back under the limit. Each row is one
+drawn size with one run of each bench: ``signoff sim signoff/tubhold.toml pedestal --corner X``,
+``signoff sim signoff/tubhold.toml stress --corner X --at vdd=1.98 -j 1``, ``signoff sim
+signoff/tubhold.toml thd --corner slow_cold`` and ``signoff sim signoff/tubhold.toml model
+--corner slow_cold`` (extracted core and routed clock macro, 2026-12-25). Where a cell holds
+three figures they are at slow_cold, tt and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - xmgb
+     - bootstrap_main worst pair
+     - Pedestal variation
+     - Other figures at slow_cold
+   * - 1 um x 0.5 um (kept)
+     - 2.099, 2.090 and 2.078 V
+     - 0.514, 0.228 and 0.250 mV
+     - thd -66.0 dB, sampling spread 79 to 87 ps, model agreement 0.298 mV
+   * - 1 um x 2 um
+     - 2.147, 2.147 and 2.135 V
+     - 0.309, 0.351 and 0.434 mV
+     - pedestal -2.67, -2.94 and -2.70 mV at 0.1, 0.9 and 1.7 V with a 70 ps spread, thd
+       -67.7 dB with a 77 ps spread, model agreement 0.314 mV, beta1 0.9515 (``signoff run
+       signoff/core.toml``, PASS)
+   * - 1 um x 1 um
+     - 2.123 V at slow_cold
+     - not run
+     -
+   * - 0.5 um x 1 um
+     - 2.116 V at slow_cold
+     - not run
+     - the drawn row also failed DRC (met1 around the contacts of the narrow strips)
+
+At 2 um the pedestal no longer
+falls at the top of the range at slow_cold, but it now falls steadily with the input at tt and
+fast_hot (-3.90 to -4.25 mV and -5.62 to -6.06 mV). We expect that the drain had offset part
+of the charge that a higher g_main injects there. The p-well stayed at 0.20 V at each corner.
+The longer row also pushed the substrate tap of the 5 V pull-downs past the right edge of the
+cap's dummy ring, which left xmbn's substrate tap joined to vss only through the substrate
+(LVS), so for the attempt its met3 tab was drawn back under the ring. xmgb stays at 1 um x
+0.5 um. Both the drain and the kick go through xmgb, so the hump needs a change that leaves
+g_bi's hold on the top plate alone, for example a gp that reaches the top plate in that window.
+
 Copy switch gate and beta1
 --------------------------
 
