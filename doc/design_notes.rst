@@ -370,12 +370,13 @@ three figures they are at slow_cold, tt and fast_hot.
    * - 1 um x 0.5 um (kept)
      - 2.099, 2.090 and 2.078 V
      - 0.514, 0.228 and 0.250 mV
-     - thd -66.0 dB, sampling spread 79 to 87 ps, model agreement 0.298 mV
+     - thd -66.0 dB, sampling spread 79 to 87 ps, model agreement 0.298 mV (the model before
+       its drift terms, below)
    * - 1 um x 2 um
      - 2.147, 2.147 and 2.135 V
      - 0.309, 0.351 and 0.434 mV
      - pedestal -2.67, -2.94 and -2.70 mV at 0.1, 0.9 and 1.7 V with a 70 ps spread, thd
-       -67.7 dB with a 77 ps spread, model agreement 0.314 mV, beta1 0.9515 (``signoff run
+       -67.7 dB with a 77 ps spread, model agreement 0.314 mV (the same model), beta1 0.9515 (``signoff run
        signoff/core.toml``, PASS)
    * - 1 um x 1 um
      - 2.123 V at slow_cold
