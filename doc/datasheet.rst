@@ -129,28 +129,28 @@ from the behavioural model fitted in the same run at each corner.
      - Status
    * - Function error
      - 20 mV max
-     - 3.10 mV
-     - 1.57 mV
-     - 4.77 mV
+     - 4.21 mV
+     - 2.98 mV
+     - 6.02 mV
      - extracted
      - met
    * - THD, 1.6 Vpp at 2.42 MHz, 64 samples
      - -62 dB max
-     - -76.7 dB
-     - -74.4 dB
-     - -78.8 dB
+     - -72.8 dB
+     - -65.6 dB
+     - -74.3 dB
      - extracted
      - met
    * - Pedestal variation, 0.1 to 1.7 V
      - 0.8 mV max
-     - 0.159 mV
-     - 0.127 mV
-     - 0.093 mV
+     - 0.228 mV
+     - 0.513 mV
+     - 0.250 mV
      - extracted
      - met
    * - Pedestal mismatch sigma, 30 samples
      - 0.3 mV max
-     - 0.102 mV
+     - 0.082 mV
      -
      -
      - extracted
@@ -158,27 +158,27 @@ from the behavioural model fitted in the same run at each corner.
    * - Settling error 80 ns after a full-scale step
      - 0.8 mV max
      - 0.0001 mV
-     - 0.00008 mV
-     - 0.0083 mV
+     - 0.0001 mV
+     - 0.0127 mV
      - extracted
      - met
    * - Droop over 100 ns of hold, full-scale vin step in hold
      - 0.4 mV max
      - 0.117 mV
-     - 0.099 mV
-     - 0.156 mV
+     - 0.090 mV
+     - 0.138 mV
      - extracted
      - met
    * - Largest 1.8 V device pair at 1.98 V
      - 2.1 V max
-     - 2.47 V
-     - 2.48 V
-     - 2.43 V
+     - 2.21 V
+     - 2.22 V
+     - 2.21 V
      - extracted
      - not met
    * - Power
      - 60 uW max
-     - 15.9 uW
+     - 16.7 uW
      -
      -
      - extracted
@@ -192,23 +192,27 @@ from the behavioural model fitted in the same run at each corner.
      - met
    * - Model pedestal against the transistors
      - 0.2 mV max
-     - 0.139 mV
-     - 0.071 mV
-     - 0.161 mV
+     - 0.152 mV
+     - 0.140 mV
+     - 0.173 mV
      - model and extracted
      - met
 
 THD at the stretch limit of -70 dB is met at tt. The droop is met because the series pair
 leaves 0.062 fF from vin to vout in the drawn core (the single switch had 3.0 fF), which the
-project row hold_isolation holds to 0.1 fF. The stress row waits for a new turn-off order in
-the generators and for the clock cells, and is on the pending list with its causes. The clock
-logic's bench, its reset test and the flow are in their own section below, and the README
-gives the project's own p-well rows.
+project row hold_isolation holds to 0.1 fF. The stress row is met by the core's three blocks
+(2.099 V at most, in bootstrap_main at slow_cold) and missed only by the kit cells of the clock
+block, 2.21 to 2.22 V, which the design notes show out of reach with the kit's standard cells;
+it is on the pending list. The generators' turn-off order, chosen for that row, costs THD at
+slow_cold, where g_main drifts before its fall at the top of the range. The clock logic's
+bench, its reset test and the flow are in their own section below, and the README gives the
+project's own p-well rows.
 
 The pedestal against the input at the three corners comes from ``signoff sim
 signoff/tubhold.toml pedestal --corner CORNER``, run once per corner by ``make plots`` on
-2026-12-25 (extracted core and routed macro). It gives variations of 0.159, 0.127 and
-0.093 mV and constant pedestals of -2.97, -1.47 and -4.69 mV at tt, slow_cold and fast_hot.
+2026-12-25 after the CI run (extracted core and routed macro). It gives variations of 0.228,
+0.513 and 0.250 mV and constant pedestals of -4.14, -2.79 and -5.89 mV at tt, slow_cold and
+fast_hot, as CI did. The bow at slow_cold is the drift of g_main before its fall.
 
 .. image:: pedestal.png
 
@@ -216,7 +220,9 @@ The held-sample spectrum of the thd bench at tt (extracted, 64 samples, the CI r
 run again by ``make plots``) stands beside the model's 1024-sample spectrum at bin 495 of 1024
 (2.417 MHz, ``make model-spectrum``). 2.421875 MHz is bin 496 of 1024, which repeats every 64
 samples, so the model's record uses the next odd bin. The thd bench of ``make plots``
-(2026-12-25, extracted) gives -76.7 dB at tt, and the model's record -76.8 dB.
+(2026-12-25, extracted) gives -72.8 dB at tt, and the model's record -76.2 dB. The model is
+3.4 dB optimistic there, as its sampling spread in the main run is 25 ps against the
+transistors' 34 ps.
 
 .. image:: spectrum.png
 
@@ -240,21 +246,29 @@ equations and every parameter. The main ones, from the model bench of the CI run
      - slow_cold
      - fast_hot
    * - split fraction f (of the inner device's charge)
-     - 0.996
-     - 0.910
-     - 1.060
+     - 1.115
+     - 0.962
+     - 1.027
    * - beta1, g_main / (VDD + vin)
-     - 0.973
+     - 0.974
      - 0.976
-     - 0.969
-   * - beta2, g_dummy / (VDD + vcopy)
-     - 0.988
-     - 0.989
-     - 0.987
+     - 0.971
+   * - g_main's drift before its fall, at 0.1 and 1.7 V
+     - +124, -43 mV
+     - +112, -85 mV
+     - +129, -14 mV
+   * - f_drift, the drift's share of channel charge on vout
+     - 0.046
+     - 0.655
+     - 0.705
+   * - beta2, g_dummy / (VDD + vcopy), first pulse
+     - 0.985
+     - 0.984
+     - 0.985
    * - epsilon, and the constant copy loss
-     - 1.95%, 4.6 mV
-     - 1.79%, 3.9 mV
-     - 2.15%, 5.4 mV
+     - 2.08%, 4.6 mV
+     - 1.92%, 3.8 mV
+     - 2.26%, 5.7 mV
    * - threshold V_TH
      - 0.705 V
      - 0.773 V
@@ -268,28 +282,29 @@ equations and every parameter. The main ones, from the model bench of the CI run
      - 2.03 fF
      - 2.03 fF
    * - mid's step from the opening to rel_main, at vin = 0
-     - -10.6 mV
-     - -9.7 mV
-     - -11.9 mV
+     - -11.1 mV
+     - -10.2 mV
+     - -12.5 mV
    * - agreement with the transistors
-     - 0.139 mV
-     - 0.071 mV
-     - 0.161 mV
+     - 0.152 mV
+     - 0.140 mV
+     - 0.173 mV
    * - model's own pedestal variation
-     - 0.224 mV
-     - 0.120 mV
-     - 0.194 mV
+     - 0.205 mV
+     - 0.569 mV
+     - 0.383 mV
 
-f is near 1 because vout also takes part of the outer device's charge through mid, which the
-model counts against the inner device alone.
+f can exceed 1 because vout also takes part of the outer device's charge through mid, which
+the model counts against the inner device alone. f_drift is small at tt and near 0.7 at the
+other two corners. It is what the fit gives, and why it differs that much was not traced.
 
 The records too long for CI run on the model at its tt fit (``make model-spectrum``,
-``make model-thd-amplitude``, ``make model-thd-frequency``, 2026-12-25). At 1.6 Vpp and
-2.417 MHz the model gives -76.8 dB over 1024 samples, against -76.7 dB for the transistors
-over 64 samples at 2.422 MHz (``make plots``, extracted). Its THD falls from -81.4 dB at
-0.10 MHz to -76.6 dB at 2.49 MHz, because the sampling instant moves with the input (the
-model's g_main ramp crosses vin + V_TH later for low inputs), and rises from -95.1 dB at
-0.2 Vpp to -76.8 dB at 1.6 Vpp.
+``make model-thd-amplitude``, ``make model-thd-frequency``, 2026-12-25, with the defaults of
+model/tubhold.sv, the tt fit of the CI run). At 1.6 Vpp and 2.417 MHz the model gives -76.2 dB
+over 1024 samples, against -72.8 dB for the transistors over 64 samples at 2.422 MHz
+(``make plots``, extracted). Its THD falls from -80.2 dB at 0.10 MHz to -76.1 dB at 2.49 MHz,
+because the sampling instant moves with the input (the model's g_main ramp crosses vin + V_TH
+later for low inputs), and rises from -93.9 dB at 0.2 Vpp to -76.2 dB at 1.6 Vpp.
 
 .. image:: thd_sweeps.png
 
@@ -313,10 +328,10 @@ bench, and ``signoff/clock_phases.toml`` passes both DRC decks and LVS against t
      - 0
      - flow bench, CI
    * - setup slack, worst of slow and fast
-     - 0.433 ns
+     - 1.569 ns
      - flow bench, CI
    * - hold slack, worst of slow and fast
-     - 0.367 ns
+     - 0.358 ns
      - flow bench, CI
    * - failed checks of the logic bench, both SDF corners
      - 0
@@ -325,10 +340,10 @@ bench, and ``signoff/clock_phases.toml`` passes both DRC decks and LVS against t
      - 0
      - logic bench, CI
    * - gap at the falling clk edge (tt, slow_cold, fast_hot)
-     - 3.00, 5.27, 2.21 ns
+     - 1.89, 3.16, 1.47 ns
      - clock_phases bench, signoff/clock_phases.toml, CI, extracted macro
    * - gap at the rising clk edge (tt, slow_cold, fast_hot)
-     - 2.17, 3.81, 1.58 ns
+     - 1.65, 2.75, 1.27 ns
      - same
    * - macro area
      - 3600 um2
@@ -366,27 +381,25 @@ threshold and the on-resistance peaks at 410 ohm.
      - Mean pedestal
      - View
    * - tubhold
-     - 0.136 mV
-     - -3.00 mV
+     - 0.223 mV
+     - -4.15 mV
      - extracted core
    * - tubhold, hld held low
-     - 7.52 mV
-     - -15.38 mV
+     - 7.54 mV
+     - -16.44 mV
      - extracted core
    * - transmission gate
-     - 52.17 mV
-     - 10.79 mV
+     - 52.13 mV
+     - 10.80 mV
      - schematic gate
 
-The run is ``make compare`` on 2026-12-25 (``build/compare/compare.csv``), with the routed
-clock macro as extracted driving all three. tubhold shows 0.136 mV here, against 0.159 mV in
-its own pedestal bench at tt (``make plots``) and 0.129 mV at reltol 1e-5. The pedestal bench
-also draws 100 uA from vout early in each track to measure the pair's Ron, which this deck
-leaves out. Both differences are of the size by which the figure moves with the time step
-(0.093 to 0.111 mV at fast_hot as the maximum step goes from 0.5 to 0.125 ns), so they were not
-traced further. The design notes (reltol) give both checks.
+The run is ``make compare`` on 2026-12-25 after the CI run of the same tree
+(``build/compare/compare.csv``), with the routed clock macro as extracted driving all three.
+tubhold shows 0.223 mV here, against 0.228 mV in its own pedestal bench at tt (CI and
+``make plots``). The pedestal bench also draws 100 uA from vout early in each track to measure
+the pair's Ron, which this deck leaves out.
 
-Without the dummy the boosted pair pulls vout down by 11.5 to 19.0 mV, about 4.7 mV more for
+Without the dummy the boosted pair pulls vout down by 12.5 to 20.0 mV, about 4.7 mV more for
 each volt of input. The transmission gate's pedestal bends where its PMOS takes over, because the PMOS
 channel charge grows with the input while the NMOS charge shrinks.
 
@@ -397,8 +410,8 @@ At the start of track vin must lift the bottom plate of C_B1 (and through it the
 g_main) and the main and copy p-wells to the input, and top up C_C, which lost part of its
 copy in hold. ``make kickback`` integrates the current of the 100 ohm source over 40 ns from
 the 50% point of the rising clk edge. It takes the second period at each level, so vout
-already sits at the level and the charge is the IP's own. About 99% of it arrives within
-10 ns, and the 40 ns after the window hold under 0.05 fC at every level.
+already sits at the level and the charge is the IP's own. In the 40 ns after the window less
+than 0.07 fC arrives at every level.
 
 .. list-table::
    :header-rows: 1
@@ -410,27 +423,28 @@ already sits at the level and the charge is the IP's own. About 99% of it arrive
      - 1.3 V
      - 1.7 V
    * - Charge drawn from vin
-     - 168 fC
-     - 335 fC
-     - 497 fC
-     - 672 fC
-     - 907 fC
+     - 207 fC
+     - 389 fC
+     - 561 fC
+     - 722 fC
+     - 882 fC
 
-These come from ``make kickback`` on 2026-12-25 at tt (extracted core and routed macro,
-``build/datasheet/kickback.csv`` holds all nine levels). The driver of vin must deliver up to
-0.91 pC at every rising clk edge and settle within the track phase.
+These come from ``make kickback`` on 2026-12-25 at tt after the CI run of the same tree
+(extracted core and routed macro, ``build/datasheet/kickback.csv`` holds all nine levels). The
+driver of vin must deliver up to 0.88 pC at every rising clk edge and settle within the track
+phase.
 
 Energy per sample
 -----------------
 
 ``make energy`` integrates the supply current of the IP over each of ten periods with the THD
-bench's 1.6 Vpp sine at tt. A sample costs 3.17 pJ on average, 2.87 to 3.57 pJ depending on
-where the sine is. The same record gives a mean power of 15.86 uW, and the power bench in the
-same command gives 15.86 uW as well (3.17 pJ at 5 MHz). The comparator's bias and the input
-source are not counted. Run on 2026-12-25, extracted core and routed macro. On the earlier
-single switch, with the kit's cell SPICE in place of the routed macro, the same run gave
-2.55 pJ, because the drawn cells carry the junctions and wiring that the kit's SPICE leaves
-out. That comparison was not repeated for the pair.
+bench's 1.6 Vpp sine at tt. A sample costs 3.35 pJ on average, 3.18 to 3.55 pJ depending on
+where the sine is. The same record gives a mean power of 16.75 uW, and the power bench in the
+same command gives 16.75 uW as well (3.35 pJ at 5 MHz). The comparator's bias and the input
+source are not counted. Run on 2026-12-25 after the CI run of the same tree, extracted core
+and routed macro. On the earlier single switch, with the kit's cell SPICE in place of the
+routed macro, the same run gave 2.55 pJ, because the drawn cells carry the junctions and
+wiring that the kit's SPICE leaves out. That comparison was not repeated for the pair.
 
 Noise
 -----

@@ -336,7 +336,11 @@ one run a corner, 2026-12-25):
      - kit cells (Cells against the pair limit, below)
 
 The core's three blocks are within the specification's 2.1 V at each corner, bootstrap_main
-with 1 mV to spare at slow_cold. The plan's 2.0 V for generator devices holds only in the
+with 1 mV to spare at slow_cold. The CI run of this tree (``.ci/run`` on a fresh clone,
+2026-12-25, with rshunt added, below) printed the same worst pairs to within 1 mV: 2.092, 2.099
+and 2.078 V in bootstrap_main, 2.008, 2.019 and 1.993 V in bootstrap_dummy, 2.064, 2.069 and
+2.052 V in switch_pair and 2.206, 2.216 and 2.205 V in clock_phases (tt, slow_cold, fast_hot),
+with the p-well at 0.204 V at most. The plan's 2.0 V for generator devices holds only in the
 dummy at fast_hot; the pair budget is on the pending list. The p-well's worst was 0.202 V in
 the same runs. With 18 units the extracted core gave a pedestal variation of 0.250 mV at
 fast_hot (constant -5.89 mV, beta1 0.947, sample-instant spread 30.7 ps) and 0.228 mV at tt
@@ -791,8 +795,8 @@ the inner device by the junction rule, so the widths were tried first:
 
 A wider outer device made the constant worse, so the charge that the pair leaves on mid was
 reaching vout through the inner device while it still conducted, mid being only about 20 fF.
-A capacitor on mid keeps that charge there until the tie restores mid from vcopy. Added to the
-extracted netlist by hand, 50 fF moved the 6 um pair from -7.5 to -6.3 mV and 200 fF to -4.7 mV;
+A capacitor on mid keeps that charge there until the tie restores mid from vcopy. Added to a copy of the
+extracted netlist, 50 fF moved the 6 um pair from -7.5 to -6.3 mV and 200 fF to -4.7 mV;
 on the 8 um pair 200 fF gave -6.0 mV and 400 fF -4.6 mV. Two MIM units (0.41 pF) now sit beside
 C_H with their bottom plate on mid. The extra finger on the dummy shows the junction rule at
 work: 8 gate edges on vout against the inner device's 6 left 1.7 mV of variation.
@@ -911,8 +915,9 @@ Crossings
 ---------
 
 ``make crossings`` runs the clock_phases bench, core_alone and pedestal at four corners beyond
-the sign-off three (benches/crossings/crossings.toml, extracted core with the series pair and
-routed clock macro extracted, reltol 1e-4, run on 2026-12-25). beta1 is core_alone's:
+the sign-off three (benches/crossings/crossings.toml, extracted core with both reworked
+generators and 18 units of C_B1, routed clock macro extracted, reltol 1e-4, run on
+2026-12-25 after the CI run of the same tree). beta1 is core_alone's:
 
 .. list-table::
    :header-rows: 1
@@ -923,31 +928,33 @@ routed clock macro extracted, reltol 1e-4, run on 2026-12-25). beta1 is core_alo
      - beta1
      - gap at the falling and rising clk edge
    * - ss, -40 C, 1.98 V
-     - 0.140 mV
-     - -3.25 mV
+     - 0.351 mV
+     - -4.28 mV
      - 0.959
-     - 2.86 and 1.99 ns
+     - 1.93 and 1.66 ns
    * - ff, 85 C, 1.62 V
-     - 0.148 mV
-     - -2.55 mV
-     - 0.942
-     - 3.21 and 2.37 ns
+     - 0.159 mV
+     - -3.95 mV
+     - 0.943
+     - 1.93 and 1.69 ns
    * - ss, -40 C, 1.62 V, MIM and resistors low
-     - 0.124 mV
-     - -1.74 mV
-     - 0.944
-     - 5.22 and 3.84 ns
+     - 0.783 mV
+     - -3.61 mV
+     - 0.942
+     - 3.16 and 2.75 ns
    * - ff, 85 C, 1.98 V, MIM and resistors high
-     - 0.130 mV
-     - -3.96 mV
-     - 0.957
-     - 2.21 and 1.58 ns
+     - 0.447 mV
+     - -4.57 mV
+     - 0.959
+     - 1.47 and 1.27 ns
 
-No block stops working, en_ok is 1 at every corner and every pedestal is within the row. The
-single 14 um switch had given 0.077 to 0.253 mV of variation at the same corners, and the gaps
-are unchanged, since the clock macro is the same. beta1 is still under the plan's 0.95 at
-ss, -40 C, 1.62 V with the MIM low (0.944) and at ff, 85 C, 1.62 V (0.942), and is on the
-pending list. With the clock schematic in place of the routed macro an earlier run of the single
+No block stops working and en_ok is 1 at every corner. Every pedestal is within the
+specification's 0.8 mV, but at ss, -40 C, 1.62 V with the MIM low only by 17 uV: that is the
+slow_cold hump of the reworked main generator (Device stress at 1.98 V) with less boost
+(sampling spread 80 ps in the same run). The tree before the generators' stress rework gave
+0.124 to 0.148 mV at the same four corners. beta1 is under the plan's 0.95 at ss, -40 C,
+1.62 V with the MIM low (0.942) and at ff, 85 C, 1.62 V (0.943), and is on the pending list.
+With the clock schematic in place of the routed macro an earlier run of the single
 switch had given 0.063 to 0.246 mV of variation and gaps of 1.67 to 3.78 ns. A first run of the
 same configuration on the core's schematic, before it named the extracted netlist, gave 0.66 to
 1.05 mV: the schematic has none of the wiring that the pedestal now balances, so it is no longer
@@ -1140,7 +1147,8 @@ bend near 1.2 and 1.4 V. The fit now measures g_main's highest level in the 0.5 
 crossing, fits it as a line less a logistic step (residual 1.4 to 3.3 mV), starts the ramp
 from there and gives the move its own share of channel charge, f_drift. On the same CI run's
 block runs, fitted again with the new model/fit.py, the agreement is 0.152, 0.142 and
-0.173 mV, and the model's sampling spread in the main run went from 11, 8 and 15 ps to 25, 33
+0.173 mV, and in the next CI run, which ran the new fit itself, 0.152, 0.140 and 0.173 mV. The
+model's sampling spread in the main run went from 11, 8 and 15 ps to 25, 33
 and 25 ps against the transistors' 34, 65 and 28 ps.
 
 before is a SystemVerilog keyword

@@ -106,8 +106,8 @@ pedestal that the model is compared with. The channels are not fitted: c_channel
 are the drawn W L of xinner and xdummy in cells/switch_pair.sp times the kit's oxide (epsrox
 3.9, toxe 4.148 nm, the same in every nfet_01v8 card at every corner). c_channel is the inner
 device alone, because the outer device's charge reaches vout only through mid, which the mid
-terms carry; the fit still requires xouter in the cell. f is then near 1, since vout also takes
-some of the outer device's charge while the inner one still conducts. c_mid_vout is read from
+terms carry; the fit still requires xouter in the cell. f is then 0.96 to 1.12, since vout
+also takes some of the outer device's charge while the inner one still conducts. c_mid_vout is read from
 the C lines between mid and vout in the core of the netlist that the runs simulated
 (SIGNOFF_NETLIST), and a netlist without one is an error. Every other relation is linear in its
 parameters and fitted by least squares.
@@ -181,8 +181,9 @@ first pulses alone.
 Parameters
 ----------
 
-Fitted by ``signoff sim signoff/tubhold.toml model --corner C`` on 2026-12-25 (extracted core,
-routed clock_phases macro, extracted). The defaults of model/tubhold.sv are the tt column.
+Fitted by the model bench in the CI run of 2026-12-25 (``signoff run signoff/tubhold.toml`` in
+``.ci/run`` on a fresh clone; extracted core, routed clock_phases macro, extracted). The
+defaults of model/tubhold.sv are the tt column.
 
 .. list-table::
    :header-rows: 1
@@ -196,15 +197,15 @@ routed clock_phases macro, extracted). The defaults of model/tubhold.sv are the 
    * - c_hold
      - fF
      - C_H with vout's wiring and the comparator load
-     - 1117.6
+     - 1117.7
      - 1251.8
      - 985.7
    * - tau
      - ns
      - track time constant, g_main's rise included
-     - 1.45
-     - 1.68
-     - 1.24
+     - 7.81
+     - 9.10
+     - 6.23
    * - c_channel
      - fF
      - inner device, drawn W L Cox
@@ -226,105 +227,141 @@ routed clock_phases macro, extracted). The defaults of model/tubhold.sv are the 
    * - f
      -
      - share of the inner channel charge on vout
-     - 0.996
-     - 0.910
-     - 1.060
+     - 1.115
+     - 0.962
+     - 1.027
    * - c_ov_main
      - fF
      - main gate to vout
      - 2.75
-     - 2.66
-     - 2.72
+     - 3.13
+     - 3.42
    * - c_ov_dummy
      - fF
      - dummy gate to vout
-     - 3.78
-     - 3.24
-     - 3.81
+     - 3.86
+     - 3.33
+     - 3.84
    * - q_hold_edges
      - fC
      - hld and hld_b edges onto vout
-     - -3.13
-     - -1.99
-     - -3.46
+     - -3.22
+     - -2.08
+     - -3.49
    * - v_rel_dummy
      - mV
      - step left by rel_dummy's fall
-     - -0.171
-     - -0.099
-     - -0.216
+     - -0.143
+     - -0.126
+     - -0.185
    * - beta1
      -
      - g_main over (vdd + vin)
-     - 0.9730
-     - 0.9764
-     - 0.9685
+     - 0.9739
+     - 0.9756
+     - 0.9705
    * - beta2
      -
      - g_dummy over (vdd + vcopy)
-     - 0.9884
-     - 0.9891
-     - 0.9870
+     - 0.9852
+     - 0.9843
+     - 0.9845
    * - copy_offset
      - mV
      - vcopy less vin at vin = 0
-     - -3.04
-     - -1.99
-     - -4.26
+     - -2.52
+     - -1.74
+     - -3.50
    * - copy_slope
      -
      - vcopy less vin per volt
-     - -0.00087
-     - -0.00082
-     - -0.00091
+     - -0.00129
+     - -0.00108
+     - -0.00148
    * - epsilon
      -
      - share of vcopy lost at hld
-     - 0.0195
-     - 0.0179
-     - 0.0215
+     - 0.0208
+     - 0.0192
+     - 0.0226
    * - copy_loss
      - mV
      - constant part of that loss
-     - 4.64
-     - 3.89
-     - 5.42
+     - 4.65
+     - 3.85
+     - 5.68
    * - c_well_main
      - fF
      - main p-well junction, zero bias
-     - 4.40
-     - 4.88
-     - 3.79
+     - 4.41
+     - 4.89
+     - 3.80
    * - c_well_dummy
      - fF
      - dummy p-well junction, zero bias
-     - 2.72
-     - 4.01
+     - 2.65
+     - 3.94
      - 2.07
    * - v_release
      - mV
      - rel_main feedthrough
-     - 0.49
-     - 0.44
      - 0.52
+     - 0.46
+     - 0.55
    * - t_fall
      - ns
      - clk edge to the start of g_main's ramp
-     - 1.552
-     - 2.625
-     - 1.170
+     - 1.594
+     - 2.710
+     - 1.244
    * - slew
      - V/ns
      - g_main's slope at a crossing level of 0 V
-     - 6.80
-     - 4.62
-     - 8.55
+     - 11.30
+     - 7.47
+     - 13.75
    * - slew_gain
      - 1/ns
      - its growth per volt of crossing level
-     - 0.853
-     - 0.523
-     - 1.389
+     - 0.745
+     - 0.162
+     - 1.662
+   * - drift_offset
+     - mV
+     - g_main's move to where its fall starts, at vin = 0
+     - 126.7
+     - 115.0
+     - 132.7
+   * - drift_slope
+     -
+     - that move's change per volt of vin
+     - -0.0188
+     - -0.0245
+     - -0.0075
+   * - drift_step
+     - mV
+     - the move lost above drift_centre, where the gate drive stays on
+     - 150.8
+     - 198.0
+     - 138.1
+   * - drift_centre
+     - V
+     - centre of that step
+     - 1.187
+     - 1.435
+     - 0.935
+   * - drift_width
+     - V
+     - width of that step
+     - 0.221
+     - 0.193
+     - 0.211
+   * - f_drift
+     -
+     - share of the move's channel charge that lands on vout
+     - 0.046
+     - 0.655
+     - 0.705
    * - c_vin
      - fF
      - vin to vout in hold
@@ -340,15 +377,15 @@ routed clock_phases macro, extracted). The defaults of model/tubhold.sv are the 
    * - mid_offset
      - mV
      - mid's step from the crossing to rel_main at vin = 0 (M_0)
-     - -10.61
-     - -9.75
-     - -11.86
+     - -11.14
+     - -10.23
+     - -12.52
    * - mid_slope
      -
      - that step per volt of vin (M_1)
-     - -0.0137
-     - -0.0121
-     - -0.0156
+     - -0.0144
+     - -0.0127
+     - -0.0163
    * - mid_well
      -
      - mid's p-well junction per farad on mid, zero bias (k_mid)
@@ -358,15 +395,15 @@ routed clock_phases macro, extracted). The defaults of model/tubhold.sv are the 
    * - mid_release
      - mV
      - rel_main feedthrough onto mid (V_mid,release)
-     - 1.87
-     - 1.72
-     - 1.99
+     - 2.02
+     - 1.83
+     - 2.18
    * - mid_share
      -
      - share of mid's distance from vcopy that vcopy takes at the tie (s_mid)
-     - 0.0661
-     - 0.0664
-     - 0.0661
+     - 0.0726
+     - 0.0726
+     - 0.0725
    * - i_leak, g_leak
      - nA, nS
      - hold leakage
@@ -379,11 +416,12 @@ signoff/core.toml reads (g_main - vin) / vdd, which is lower (0.952 at tt). q_ho
 charge into vout, negative where the falling hld_b outweighs the rising hld. The leakage is
 below what the runs resolve (its residual is 0.1 to 0.3 nA).
 
-The residuals of the same runs, at tt, slow_cold and fast_hot: main step 0.139, 0.093 and
-0.151 mV, main p-well step 0.011, 0.019 and 0.006 mV, dummy step on the first pulse 0.056,
-0.047 and 0.062 mV, copy loss 0.076, 0.062 and 0.108 mV, and the opening instant 5.6, 12.5 and
-2.3 ps. The untied mid had moved vout by 0.091, 0.075 and 0.111 mV at most in the main run
-before the fit took it out.
+The residuals of the same runs, at tt, slow_cold and fast_hot: main step 0.050, 0.050 and
+0.160 mV, main p-well step 0.013, 0.014 and 0.013 mV, dummy step on the first pulse 0.082,
+0.104 and 0.109 mV, copy loss 0.184, 0.187 and 0.179 mV, beta2 on the first pulses 3.1, 4.7
+and 2.4 mV, g_main's drift 1.4, 3.3 and 1.9 mV, and the opening instant 6.9, 17.7 and 1.8 ps.
+The untied mid had moved vout by 0.114, 0.078 and 0.094 mV at most in the main run before the
+fit took it out.
 
 Agreement
 ---------
@@ -391,8 +429,8 @@ Agreement
 The model bench runs the three block runs and the transistor pedestal (benches/model/pedestal.sp,
 the stimulus of benches/pedestal.sp and its held-sample rule) two at a time, fits, runs the
 model in Icarus at the nine levels (model/pedestal_tb.sv) and compares. It names both the core
-and clock_phases as its cells, so every run simulates the routed macro as extracted. About 60 to
-75 s of CPU per corner. Runs of 2026-12-25, ``signoff sim signoff/tubhold.toml model --corner C``:
+and clock_phases as its cells, so every run simulates the routed macro as extracted. From the
+CI run of 2026-12-25 (``signoff run signoff/tubhold.toml`` in ``.ci/run`` on a fresh clone):
 
 .. list-table::
    :header-rows: 1
@@ -403,31 +441,31 @@ and clock_phases as its cells, so every run simulates the routed macro as extrac
      - model variation (limit 0.8 mV)
      - transistor variation
    * - tt
-     - 0.139 mV at 0.9 V
-     - -0.139 to +0.127 mV
-     - 0.224 mV
-     - 0.169 mV
+     - 0.152 mV at 1.7 V
+     - +0.017 to +0.152 mV
+     - 0.205 mV
+     - 0.228 mV
    * - slow_cold
-     - 0.071 mV at 0.1 V
-     - -0.059 to +0.071 mV
-     - 0.120 mV
-     - 0.107 mV
+     - 0.140 mV at 1.7 V
+     - +0.012 to +0.140 mV
+     - 0.569 mV
+     - 0.519 mV
    * - fast_hot
-     - 0.160 mV at 0.1 V
-     - -0.116 to +0.160 mV
-     - 0.194 mV
-     - 0.093 mV
+     - 0.173 mV at 0.1 V
+     - -0.057 to +0.173 mV
+     - 0.383 mV
+     - 0.251 mV
 
-The difference has the same shape at every corner: the model is above the transistors at the
-ends of the range and below them in the middle. The model's pedestal is a smooth bow. At tt
-the transistors' pedestal has a step of about 0.06 mV between 0.9 and 1.1 V, and the main run's
-step before rel_main has one of about 0.1 mV at the same place, which the two linear terms of
-the main step cannot follow. The main step is also the largest residual of the fit.
+The model now follows the bend that g_main's drift puts into the pedestal at slow_cold, and
+sits above the transistors at almost every level and corner. The largest misses are at the
+ends of the range, where the logistic step of the drift meets its flat parts and the main step
+still leaves 0.05 to 0.16 mV. Before the drift terms and the first-pulse boost the same runs
+gave 0.203, 0.298 and 0.280 mV (design notes, The model missed both reworked generators).
 
 The main run and the pedestal run share the macro, so the sample, rel_dummy's step and hld come
-in the same order and at the same delays in both. In the tt pedestal deck of that bench, run
-again by hand with the phases saved, g_main crossed vin + V_TH 1.66 to 1.70 ns after the
-falling clk edge, hld rose 3.26 ns after it (65 ps before rel_main), and vout had settled to
+in the same order and at the same delays in both. On the tree before the generators' stress rework, in the tt
+pedestal deck of that bench run again with the phases saved, g_main crossed vin + V_TH 1.66 to
+1.70 ns after the falling clk edge, hld rose 3.26 ns after it (65 ps before rel_main), and vout had settled to
 within 2 uV by 5 ns, well before the held sample at 8 ns.
 
 The copy-cap fault (tests/faults/copy_cap.patch, C_C from 30 units to 3) was run once with the
@@ -440,7 +478,8 @@ agreement went to 0.24 mV.
 Long records
 ------------
 
-Run on the model at its tt defaults (make targets, outside CI, 2026-12-25). The near-Nyquist
+Run on the model at its tt defaults (make targets, outside CI, 2026-12-25, after the CI run
+whose tt fit the defaults are). The near-Nyquist
 tone is bin 495 of 1024 at 5 MS/s (2.4169921875 MHz), since 2.421875 MHz (bin 496) shares a
 factor of 16 with the record and repeats every 64 samples. Each record has 2 warm-up periods
 and 1024 held samples, and its THD folds harmonics 2 to 9 (tubhold/figures.py). The testbench
@@ -448,7 +487,7 @@ steps vin every 10 ps for 5 ns after each falling clk edge, where the switch ope
 50 ps elsewhere.
 
 ``make model-spectrum`` writes build/model/spectrum.csv (bin, frequency_hz, level_dbc) and gives
-a THD of -76.76 dB at 1.6 Vpp.
+a THD of -76.24 dB at 1.6 Vpp.
 
 ``make model-thd-amplitude`` writes build/model/thd_amplitude.csv:
 
@@ -465,14 +504,14 @@ a THD of -76.76 dB at 1.6 Vpp.
      - 1.4
      - 1.6
    * - THD, dB
-     - -95.06
-     - -89.06
-     - -85.55
-     - -83.04
-     - -81.06
-     - -79.43
-     - -78.02
-     - -76.76
+     - -93.92
+     - -87.86
+     - -84.39
+     - -81.97
+     - -80.12
+     - -78.62
+     - -77.35
+     - -76.24
 
 ``make model-thd-frequency`` writes build/model/thd_frequency.csv, at 1.6 Vpp:
 
@@ -493,23 +532,23 @@ a THD of -76.76 dB at 1.6 Vpp.
      - 2.417
      - 2.485
    * - THD, dB
-     - -81.43
-     - -81.36
-     - -81.10
-     - -80.72
-     - -80.22
-     - -79.67
-     - -79.05
-     - -78.44
-     - -77.80
-     - -77.19
-     - -76.76
-     - -76.59
+     - -80.17
+     - -80.12
+     - -79.91
+     - -79.61
+     - -79.20
+     - -78.74
+     - -78.22
+     - -77.70
+     - -77.15
+     - -76.62
+     - -76.24
+     - -76.10
 
 At low frequency the THD is the static bow of the model's pedestal. It then falls by 4 dB
 towards Nyquist, because the sampling instant moves with vin. The transistor thd bench gave
--77.6 dB at tt (extracted core, 64 samples at 2.42 MHz, CI run of 2026-12-25, not rerun with
-these model records), so the model is 0.8 dB worse at the near-Nyquist tone. The two records
-differ in length and bin, and the model's fall is a straight ramp, whose sampling spread over
-0.1 to 1.7 V is 26 ps at tt against 37 ps for the crossing in the main run. The difference has
-not been traced further.
+-72.8 dB at tt (extracted core, 64 samples at 2.42 MHz, CI run of 2026-12-25), so the model is
+3.4 dB better at the near-Nyquist tone. The two records differ in length and bin, and the
+model's fall is a straight ramp from its drifted start, whose sampling spread over 0.1 to
+1.7 V is 25 ps at tt against 34 ps for the crossing in the main run. The difference has not
+been traced further.

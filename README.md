@@ -43,7 +43,7 @@ estimates of `cells/wells.sp` and the wire estimates between the two blocks in
 `cells/tubhold.sp`. The model rows come from the behavioural model (`model/tubhold.sv`) fitted
 in the same run, the logic rows from Icarus with the routed macro's SDF, and the flow rows
 from the stock flow. Everything was made by `.ci/run` on a fresh clone of this tree on
-2026-12-25 (`signoff run` of every configuration; the whole of `.ci/run` took 657 s). signoff prints "met on the
+2026-12-25 (`signoff run` of every configuration; the whole of `.ci/run` took 778 s). signoff prints "met on the
 schematic" for the transistor rows because the bench's clock driver (sky130_fd_sc_hd__clkbuf_2)
 and the comparator load are simulated from SPICE; every block of the IP is simulated as
 extracted. A row marked pending is on `signoff/pending` with its reason. The datasheet,
@@ -51,27 +51,27 @@ extracted. A row marked pending is on `signoff/pending` with its reason. The dat
 
 | Row | Limit | tt | slow_cold | fast_hot | View | Status |
 |---|---|---|---|---|---|---|
-| Function error (tt alone) | 20 mV max | 3.10 mV |  |  | extracted | met |
-| Function error | 20 mV max | 3.10 mV | 1.57 mV | 4.77 mV | extracted | met |
-| THD, 1.6 Vpp near Nyquist | -62 dB max | -76.7 dB | -74.4 dB | -78.8 dB | extracted | met |
-| THD, stretch (tt) | -70 dB max | -76.7 dB |  |  | extracted | met (stretch, gates nothing) |
-| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.159 mV | 0.127 mV | 0.093 mV | extracted | met |
-| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.102 mV |  |  | extracted | met |
-| Settling error 80 ns after a full-scale step | 0.8 mV max | 0.0001 mV | 8e-05 mV | 0.0083 mV | extracted | met |
-| Droop over 100 ns of hold, full-scale vin step in hold | 0.4 mV max | 0.117 mV | 0.099 mV | 0.156 mV | extracted | met |
+| Function error (tt alone) | 20 mV max | 4.21 mV |  |  | extracted | met |
+| Function error | 20 mV max | 4.21 mV | 2.98 mV | 6.02 mV | extracted | met |
+| THD, 1.6 Vpp near Nyquist | -62 dB max | -72.8 dB | -65.6 dB | -74.3 dB | extracted | met |
+| THD, stretch (tt) | -70 dB max | -72.8 dB |  |  | extracted | met (stretch, gates nothing) |
+| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.228 mV | 0.513 mV | 0.250 mV | extracted | met |
+| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.082 mV |  |  | extracted | met |
+| Settling error 80 ns after a full-scale step | 0.8 mV max | 0.0001 mV | 0.0001 mV | 0.0127 mV | extracted | met |
+| Droop over 100 ns of hold, full-scale vin step in hold | 0.4 mV max | 0.117 mV | 0.090 mV | 0.138 mV | extracted | met |
 | Hold isolation, vin to vout of the core (project row) | 0.1 fF max | 0.062 fF | 0.062 fF | 0.062 fF | extracted | met |
-| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.47 V | 2.48 V | 2.43 V | extracted | pending |
-| Power (tt) | 60 uW max | 15.9 uW |  |  | extracted | met |
+| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.21 V | 2.22 V | 2.21 V | extracted | pending |
+| Power (tt) | 60 uW max | 16.7 uW |  |  | extracted | met |
 | Start-up | 2 cycles max | 1 | 1 | 1 | extracted | met |
-| P-well forward bias, stress at 1.62 and 1.98 V (project row) | 0.3 V max | 0.203 V | 0.202 V | 0.191 V | extracted | met |
-| P-well forward bias, start-up (project row) | 0.3 V max | 0.203 V | 0.202 V | 0.191 V | extracted | met |
-| Model against extracted pedestal | 0.2 mV max | 0.139 mV | 0.071 mV | 0.161 mV | model and extracted | met |
-| Model's own pedestal variation (project row) | 0.8 mV max | 0.224 mV | 0.120 mV | 0.194 mV | model | met |
+| P-well forward bias, stress at 1.62 and 1.98 V (project row) | 0.3 V max | 0.204 V | 0.202 V | 0.202 V | extracted | met |
+| P-well forward bias, start-up (project row) | 0.3 V max | 0.204 V | 0.202 V | 0.202 V | extracted | met |
+| Model against extracted pedestal | 0.2 mV max | 0.152 mV | 0.140 mV | 0.173 mV | model and extracted | met |
+| Model's own pedestal variation (project row) | 0.8 mV max | 0.205 mV | 0.569 mV | 0.383 mV | model | met |
 | Logic bench failures | 0 | 0 |  |  | model, routed delays | met |
 | Reset test unknowns | 0 | 0 |  |  | RTL, routed delays | met |
 | Flow routing violations | 0 | 0 |  |  | routed | met |
-| Flow setup slack, slow and fast, 5% derate | 0 ns min | 0.433 ns |  |  | routed | met |
-| Flow hold slack, slow and fast, 5% derate | 0 ns min | 0.367 ns |  |  | routed | met |
+| Flow setup slack, slow and fast, 5% derate | 0 ns min | 1.569 ns |  |  | routed | met |
+| Flow hold slack, slow and fast, 5% derate | 0 ns min | 0.358 ns |  |  | routed | met |
 
 The specification asks for the mismatch row on the schematic; it is simulated on the extracted
 core and macro, like every other transistor row. The logic and flow rows run once, at no
@@ -79,21 +79,26 @@ process corner, and their figures stand in the tt column.
 
 `signoff run signoff/core.toml` in the same CI run judges the drawn core alone: both DRC
 decks and LVS pass, its own row, beta1 of 0.95 or more at slow_cold on the core_alone bench,
-is met at 0.956, and the main p-well tap fault fails LVS as it must. It signs off (SIGNOFF
+is met at 0.953, and the main p-well tap fault fails LVS as it must. It signs off (SIGNOFF
 PASS). `signoff run signoff/clock_phases.toml` judges the routed clock macro alone: both DRC
 decks and LVS against `cells/clock_phases.sp` pass, and its own rows, the non-overlap gap of
-0.5 ns or more, are met with 3.00, 5.27 and 2.21 ns at the falling clk edge and 2.17, 3.81 and
-1.58 ns at the rising edge (tt, slow_cold, fast_hot). It signs off too. In
+0.5 ns or more, are met with 1.89, 3.16 and 1.47 ns at the falling clk edge and 1.65, 2.75 and
+1.27 ns at the rising edge (tt, slow_cold, fast_hot). It signs off too. In
 `signoff/tubhold.toml` the four planted faults (the dummy at the inner device's width, the
 middle node tied to vss in hold, C_C shrunk tenfold, the NAND feedback taken from the first
 inverter of each delay chain) each fail their row, and the configuration ends SIGNOFF OPEN, every miss being on the
 pending list.
 
-One row misses. Stress: the precharge PMOS of bootstrap_main, the copy switch and the kit
-cells of clock_phases exceed 2.1 V (worst per block at slow_cold and 1.98 V: bootstrap_main
-2.48 V, clock_phases 2.36 V, bootstrap_dummy 2.30 V, switch_pair 2.04 V); it waits for its own
-work on the generators' turn-off order and the clock cells. The design notes give each cause
-and the attempts. Droop, which the single switch missed by its 3.0 fF from vin to vout, is met
+One row misses. Stress is over 2.1 V only in the kit cells of clock_phases, 2.21, 2.22 and
+2.21 V at tt, slow_cold and fast_hot and 1.98 V, in the NAND inside the phase AND gates and in
+the release latch at a disable. Four recorded attempts (delay cells replaced by inverter
+chains, NAND inputs reordered, NAND latches in place of the flip-flop) and the analysis in the
+design notes (Cells against the pair limit) leave it out of reach with the kit's standard
+cells. The core's three blocks are within the row at every corner in the same run:
+bootstrap_main 2.078 to 2.099 V, switch_pair 2.052 to 2.069 V and bootstrap_dummy 1.993 to
+2.019 V. Their turn-off order cost linearity at slow_cold (thd -65.6 dB, against -74.4 dB
+before), because g_main drifts before its fall at the top of the range (design notes, Device
+stress at 1.98 V). Droop, which the single switch missed by its 3.0 fF from vin to vout, is met
 with the series pair, whose core carries 0.062 fF.
 
 Figures of the plan's budgets that are not locked rows are printed by the benches, unlocked,
@@ -102,20 +107,20 @@ given (pedestal with DC levels / thd with the sine).
 
 | Figure | Budget | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| boost ratio beta1, lowest Vgs / VDD | 0.95 or more at slow_cold | 0.951 / 0.953 | 0.955 / 0.955 | 0.944 / 0.948 |
-| main pair Ron at 0.1 and 1.7 V (pedestal) | 250 ohm or less at slow_cold, flat within 10% | 210 and 213 ohm | 215 and 220 ohm | 200 and 203 ohm |
-| signal-dependent delay, spread plus Ron term (pedestal) | 45 ps or less | 45.4 ps | 57.0 ps | 39.7 ps |
-| sampling-instant spread | 20 ps or less | 41 / 39 ps | 51 / 57 ps | 36 / 35 ps |
-| copy loss epsilon, largest share | 2% or less | 10.3% / 10.3% | 8.3% / 9.9% | 10.0% / 9.9% |
-| copy error at the clock edge (thd) | 5 mV or less | 5.0 mV | 5.9 mV | 4.2 mV |
-| mid against vcopy at the held sample (pedestal) | 2 mV or less | 0.0001 mV | 0.003 mV | 0.001 mV |
-| hold-node leakage (droop) | 1 nA or less at fast_hot | 0.14 nA | 0.09 nA | 0.39 nA |
-| pedestal variation | 0.5 mV or less | 0.159 mV | 0.127 mV | 0.093 mV |
-| pedestals at 0.1, 0.9, 1.7 V agree within | 0.4 mV | 0.15 mV | 0.10 mV | 0.09 mV |
-| constant pedestal | 8 mV or less | -3.0 mV | -1.5 mV | -4.7 mV |
-| switch_pair's worst device pair at 1.98 V (stress) | 2.0 V or less | 2.04 V | 2.04 V | 2.04 V |
+| boost ratio beta1, lowest Vgs / VDD | 0.95 or more at slow_cold | 0.951 / 0.953 | 0.952 / 0.953 | 0.947 / 0.950 |
+| main pair Ron at 0.1 and 1.7 V (pedestal) | 250 ohm or less at slow_cold, flat within 10% | 209 and 213 ohm | 216 and 221 ohm | 200 and 203 ohm |
+| signal-dependent delay, spread plus Ron term (pedestal) | 45 ps or less | 40.2 ps | 85.3 ps | 34.0 ps |
+| sampling-instant spread | 20 ps or less | 36 / 35 ps | 79 / 89 ps | 31 / 30 ps |
+| copy loss epsilon, largest share | 2% or less | 11.4% / 11.3% | 9.1% / 10.7% | 11.0% / 10.8% |
+| copy error at the clock edge (thd) | 5 mV or less | 4.99 mV | 5.86 mV | 4.16 mV |
+| mid against vcopy at the held sample (pedestal) | 2 mV or less | 0.0001 mV | 0.051 mV | 0.0001 mV |
+| hold-node leakage (droop) | 1 nA or less at fast_hot | 0.14 nA | 0.09 nA | 0.19 nA |
+| pedestal variation | 0.5 mV or less | 0.228 mV | 0.513 mV | 0.250 mV |
+| pedestals at 0.1, 0.9, 1.7 V agree within | 0.4 mV | 0.20 mV | 0.51 mV | 0.25 mV |
+| constant pedestal | 8 mV or less | -4.1 mV | -2.8 mV | -5.9 mV |
+| switch_pair's worst device pair at 1.98 V (stress) | 2.0 V or less | 2.06 V | 2.07 V | 2.05 V |
 
-The copy loss is a constant 3.9 to 5.4 mV plus 1.8 to 2.2% of the input (the model bench's
+The copy loss is a constant 3.8 to 5.7 mV plus 1.9 to 2.3% of the input (the model bench's
 fit in the same run), so its largest share falls at the 0.1 V level. The Ron term is the
 pair's Ron spread times 1.06 pF, and the leakage is the slope of vout from 30 to 108 ns of the
 droop bench's hold times the same 1.06 pF. Every budget over its
