@@ -44,7 +44,7 @@ the copy switch. The pair's row runs vout, mid, vin, mid, vout and so on, so eve
 faces mid and none faces vout. The middle-node tie sits in the dummy's hole beside the
 dummy's well switches. C_H (five units) stands above the rows and the middle-node cap (two
 units) beside it on the right, in one merged dummy ring. The picture is drawn by
-``make picture`` from the built GDS (2026-12-25).
+``make picture`` from the GDS built for the CI run's tree (2026-12-25).
 
 clock_phases is placed and routed by the stock OpenROAD flow from ``rtl/clock_phases.sv``
 (``make flow``), with the 91 kit cells of ``cells/clock_phases.sp`` kept as they are, on a die of
@@ -89,8 +89,8 @@ Ports
      -
 
 A sample is taken at the falling clk edge. The switch opens 1.70 ns after the 50% point of
-that edge at tt (1.29 ns at fast_hot, 2.81 ns at slow_cold), and vout is read 8 ns after it,
-once the dummy has settled.
+that edge at tt (1.33 ns at fast_hot, 2.85 ns at slow_cold; pedestal bench, CI run of
+2026-12-25), and vout is read 8 ns after it, once the dummy has settled.
 
 Operating rules
 ---------------
@@ -514,17 +514,17 @@ levels up to 0.9 V, 0.1 V above).
      - 0.103 mV
      - -0.105 mV
    * - slow_cold
-     - -0.009 mV
-     - 0.090 mV
-     - -0.091 mV
+     - 0.015 mV
+     - 0.091 mV
+     - -0.075 mV
    * - fast_hot
-     - -0.030 mV
-     - 0.127 mV
-     - -0.142 mV
+     - -0.018 mV
+     - 0.118 mV
+     - -0.123 mV
 
-With vin kept, the hold node loses at most 0.03 mV (fast_hot), far inside the specification's
-0.4 mV. With vin stepped the change follows the step, about 0.065 mV per volt at tt. The drawn
+With vin kept, the held sample moves by at most 0.018 mV (fast_hot), far inside the
+specification's 0.4 mV. With vin stepped the change follows the step, about 0.065 mV per volt at tt. The drawn
 core puts 0.062 fF between vin and vout, which carries about 0.094 mV of a 1.6 V step on
 1.06 pF, so most of the change comes that way. The single 14 um switch gave 4.3 mV here through its
-3.0 fF. These are from ``make droop-levels`` on 2026-12-25 (extracted core and routed macro),
-and the plot shows tt.
+3.0 fF. These are from ``make droop-levels`` on 2026-12-25 after the CI run of the same tree
+(extracted core and routed macro), and the plot shows tt.

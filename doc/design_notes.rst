@@ -964,8 +964,9 @@ reltol
 ------
 
 ``make reltol-check`` runs the pedestal bench at reltol 1e-5 at the three corners, against
-1e-4 in every other run (extracted core with the series pair and routed clock macro,
-2026-12-25). The 1e-4 column is the pedestal runs of ``make plots`` of the same day:
+1e-4 in every other run (extracted core with both reworked generators and routed clock macro,
+2026-12-25, after the CI run of the same tree). The 1e-4 column is that CI run's pedestal
+bench:
 
 .. list-table::
    :header-rows: 1
@@ -976,24 +977,27 @@ reltol
      - constant at 1e-4
      - constant at 1e-5
    * - tt
-     - 0.159 mV
-     - 0.129 mV
-     - -2.97 mV
-     - -2.99 mV
+     - 0.228 mV
+     - 0.232 mV
+     - -4.14 mV
+     - -4.15 mV
    * - slow_cold
-     - 0.127 mV
-     - 0.088 mV
-     - -1.47 mV
-     - -1.49 mV
+     - 0.513 mV
+     - 0.500 mV
+     - -2.79 mV
+     - -2.78 mV
    * - fast_hot
-     - 0.093 mV
-     - 0.085 mV
-     - -4.69 mV
-     - -4.70 mV
+     - 0.250 mV
+     - 0.251 mV
+     - -5.89 mV
+     - -5.91 mV
 
-The variation falls by up to 0.039 mV at 1e-5 (slow_cold), against a rise of up to 0.037 mV on
-the single switch, and the constant moves by 0.02 mV at most. Both stay well inside the 0.8 mV
-row.
+The variation moves by 0.013 mV at most (slow_cold) and the constant by 0.02 mV. On the tree
+before the generators' stress rework the same check moved the variation by up to 0.039 mV.
+The slow_cold variation stays over the plan's 0.5 mV at 1e-4 and lands on it at 1e-5, and
+both are well inside the 0.8 mV row. The sampling spread at slow_cold came out at 57 ps at
+1e-5 against 79 ps at 1e-4, so that budget figure depends on the tolerance, and was not
+traced further.
 
 The deck sets no maximum time step, so ngspice takes the smaller of the print step and a
 fiftieth of the run, 0.5 ns here. Copies of the fast_hot run with ``.tran 0.5n 1920n 0 TMAX``

@@ -124,10 +124,10 @@ The copy loss is a constant 3.8 to 5.7 mV plus 1.9 to 2.3% of the input (the mod
 fit in the same run), so its largest share falls at the 0.1 V level. The Ron term is the
 pair's Ron spread times 1.06 pF, and the leakage is the slope of vout from 30 to 108 ns of the
 droop bench's hold times the same 1.06 pF. Every budget over its
-bound is on the pending list with its cause. The crossings of the ranges (`make crossings`),
-the reltol check (`make reltol-check`) and the pedestal terms at fast_hot
-(`make pedestal-terms`) were run outside CI; their figures and commands are in the design
-notes.
+bound is on the pending list with its cause. The crossings of the ranges (`make crossings`)
+were run outside CI after the CI run of this tree. The reltol check (`make reltol-check`) and
+the pedestal terms at fast_hot (`make pedestal-terms`) were run outside CI on earlier trees
+and not repeated for this one. The figures and commands of all three are in the design notes.
 
 ## Sign-off
 
