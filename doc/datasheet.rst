@@ -477,7 +477,8 @@ the switch opens.
      - 68.8 uV rms
      - 68.9 uV rms
 
-These are from ``make noise`` on 2026-12-25 (schematic switch pair). At tt 58.0 uV is kT/C for
+These are from ``make noise`` on 2026-12-25 (schematic switch pair), run again after the CI
+run of this tree with the same figures to the printed digit. At tt 58.0 uV is kT/C for
 1.23 pF, where the single 14 um switch gave 60.3 uV (1.14 pF). The pair leaves less junction on
 vout than the single switch did, so the lower figure does not come from vout's own capacitance,
 and its cause was not traced. Against the 0.45 mV rms of 10-bit quantisation noise the estimate
