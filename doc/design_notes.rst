@@ -1138,7 +1138,7 @@ With both generators reworked for device stress the model row missed at every co
 
 The dummy's boost was fitted over all three pulses of each hold, with a residual of 21 mV at
 every corner. The first pulse boosts 8 to 21 mV above the pooled line and the later ones below
-it, since their plate had less time to refill. The IP fires the dummy once a hold, so beta2 now
+it, which was measured but not traced to its cause. The IP fires the dummy once a hold, so beta2 now
 comes from the first pulses alone (residual 2 to 5 mV), and the dummy step is fitted on the
 later pulses with their measured g_dummy instead of the pooled line.
 

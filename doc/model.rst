@@ -173,8 +173,8 @@ What is assumed:
   linear part came out negative beside it.
 
 Each pulse of the dummy run shares vcopy with the emptied bottom plate again, so the later
-pulses see a lower vcopy against nearly the same vout, and their plate has had less time to
-refill, so they boost less. The dummy step is fitted on the second and third pulses only and
+pulses see a lower vcopy against nearly the same vout, and they boost up to 20 mV less than
+the first (why was not traced). The dummy step is fitted on the second and third pulses only and
 then predicts the first, which is the one that sets a held sample, and beta2 comes from the
 first pulses alone.
 

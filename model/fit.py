@@ -213,8 +213,7 @@ def read_main(record, v_th):
                                    f"of the edge at {edge:.6g} s")
         around = value_at(record, "xcore.g_main", [found[0] - SLOPE_SPAN, found[0] + SLOPE_SPAN])
         opened.append(found[0] - edge)
-        span = (record.time >= found[0] - START_SPAN) & (record.time <= found[0])
-        started.append(gate[span].max() if span.any() else value_at(record, "xcore.g_main", [found[0]])[0])
+        started.append(start_level(record, found[0]))
         crossed.append(found[0])
         slopes.append((around[0] - around[1]) / (2 * SLOPE_SPAN))
     main = {
@@ -251,6 +250,15 @@ def read_main(record, v_th):
 
     main["settling"] = _settling(record, rising)
     return main
+
+
+def start_level(record, crossing):
+    """g_main's highest level at the record's own points in the START_SPAN before its crossing."""
+    inside = (record.time >= crossing - START_SPAN) & (record.time <= crossing)
+    if inside.sum() < 3:
+        raise MeasurementError(f"{record.path}: {inside.sum()} points in the {START_SPAN * 1e9:g} ns before "
+                               f"g_main's crossing at {crossing:.6g} s, too few to find where its fall starts")
+    return float(record.vector("xcore.g_main")[inside].max())
 
 
 def drift(vin, offset, slope, step, centre, width):
@@ -402,7 +410,7 @@ def fit(main, dummy, v_th, vdd, channels, c_mid_vout):
     notes.append(f"copy loss residual {worst * 1e3:.3g} mV")
 
     # The IP fires the dummy once a hold, so its boost is the first pulse's. The later pulses
-    # start from a plate that had only one hold's worth of time to refill, and boost less.
+    # of the dummy run boost up to 20 mV less.
     first = pulse == 0
     (beta2,), worst = least_squares([vdd + copy_after[first]], gate[first], "beta2")
     result["beta2"] = beta2

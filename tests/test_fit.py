@@ -221,6 +221,26 @@ def test_main_record_without_a_vector_fails(left_out):
         fit.read_main(record, 0.6)
 
 
+def gate_record(time, gate):
+    names = ["time"] + [f"v({name})" for name in fit.MAIN_VECTORS]
+    columns = [time] + [gate if name == "xcore.g_main" else time * 0 for name in fit.MAIN_VECTORS]
+    return Record("main.raw", "tran", names, np.column_stack(columns))
+
+
+def test_the_start_level_is_the_peak_just_before_the_crossing():
+    # a slow drift down from 3.2 V, smp_b's kick to 3.15 V 0.2 ns before the crossing, then the fall
+    time = np.array([0.0, 1.0, 1.8, 1.9, 2.0, 2.1]) * 1e-9
+    gate = np.array([3.2, 3.18, 3.12, 3.15, 2.47, 0.0])
+    assert fit.start_level(gate_record(time, gate), 2.0e-9) == pytest.approx(3.15)
+
+
+def test_a_record_too_coarse_for_the_start_level_fails():
+    time = np.array([0.0, 2.0, 4.0]) * 1e-9
+    gate = np.array([3.0, 2.0, 0.0])
+    with pytest.raises(MeasurementError, match="too few"):
+        fit.start_level(gate_record(time, gate), 2.0e-9)
+
+
 def test_dummy_record_with_a_missing_pulse_fails():
     # two samples of trk_src, but only two hld_src pulses after the second
     time = np.arange(0, 900e-9, 0.5e-9)

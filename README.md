@@ -222,7 +222,10 @@ time. A bench can be run alone while designing, for example
 
 At the falling clk edge trk_b rises and pulls g_bi, the gate of the bottom-plate input device
 of the main generator, to ground. The bottom plate is then cut from vin before anything moves.
-One delay cell later smp_b turns on the 5 V g_main pull-down, and g_main falls as a ramp,
+At high inputs the gate drive is still on in this window, so g_bi's pull-down also takes the
+boost capacitor and g_main down a little (0.09 V at 1.7 V at slow_cold, design notes). An
+inverter chain later (1.47 ns at slow_cold in a pedestal run of the extracted core) smp_b
+turns on the 5 V g_main pull-down, and g_main falls as a ramp,
 dragging the floating boost capacitor down with it. Both devices of the main pair and the copy
 switch open together (the sampling instant, 1.70 ns after the clk edge at tt in the pedestal bench of the
 CI run named under Results, extracted core). After the non-overlap
@@ -245,7 +248,7 @@ main p-well follows vin.
 | benches/ | ngspice testbenches, one a figure, sharing `harness.inc`; `core_alone.sp` drives the core alone; `model/` the model's block runs, `logic/` the SystemVerilog logic bench and reset test; `crossings/`, `compare/` and `datasheet/` the configurations of runs outside CI |
 | tubhold/ | Python measurement code run as `python3 -m tubhold FIGURE FILE` after each bench |
 | tests/ | pytest tests of the measurement code, the netlists and `layout/extracted.py`, with hand-written cases in `tests/cases/` and the planted faults in `tests/faults/` |
-| signoff/ | the two configurations, the locked limits and the pending list |
+| signoff/ | the three configurations, the locked limits and the pending list |
 | doc/ | the datasheet, the model's page, the design review table, the design notes, and the plots and layout picture (`make plots`, `make compare`, `make picture`) |
 
 ## Notes on the kit and tools
