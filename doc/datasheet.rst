@@ -155,7 +155,7 @@ from the behavioural model fitted in the same run at each corner.
      -
      - extracted
      - met
-   * - Settling error 80 ns after a full-scale step
+   * - Settling error 80 ns into the track, full-scale step in the hold before (a step ending later, inside the track, was not run)
      - 0.8 mV max
      - 0.0001 mV
      - 0.0001 mV

@@ -57,7 +57,7 @@ extracted. A row marked pending is on `signoff/pending` with its reason. The dat
 | THD, stretch (tt) | -70 dB max | -72.8 dB |  |  | extracted | met (stretch, gates nothing) |
 | Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.228 mV | 0.513 mV | 0.250 mV | extracted | met |
 | Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.082 mV |  |  | extracted | met |
-| Settling error 80 ns after a full-scale step | 0.8 mV max | 0.0001 mV | 0.0001 mV | 0.0127 mV | extracted | met |
+| Settling error 80 ns into the track, full-scale step in the hold before (a step ending later, inside the track, was not run) | 0.8 mV max | 0.0001 mV | 0.0001 mV | 0.0127 mV | extracted | met |
 | Droop over 100 ns of hold, full-scale vin step in hold | 0.4 mV max | 0.117 mV | 0.090 mV | 0.138 mV | extracted | met |
 | Hold isolation, vin to vout of the core (project row) | 0.1 fF max | 0.062 fF | 0.062 fF | 0.062 fF | extracted | met |
 | Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.21 V | 2.22 V | 2.21 V | extracted | pending |
