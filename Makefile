@@ -14,14 +14,17 @@ install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 
 # the drawn core, from its script (klayout.db lives in the kit tools' Python), a check that the
-# p-well estimates of cells/wells.sp follow it, and the netlist that the benches simulate:
-# Magic's extraction with the dummy's junctions mended
+# p-well estimates of cells/wells.sp follow it, the netlist that the benches simulate (Magic's
+# extraction with the dummy's junctions mended), and the core's schematic with that wiring as
+# estimates, which signoff/schematic.toml simulates
 layout: build/extracted/core_drawn.spice
 
-build/extracted/core_drawn.spice: build/gds/core.gds layout/extracted.py layout/magic.toml layout/wells.py $(wildcard cells/*.sp)
+build/extracted/core_drawn.spice: build/gds/core.gds layout/extracted.py layout/estimates.py layout/magic.toml layout/wells.py $(wildcard cells/*.sp)
 	$(LAYOUT_PYTHON) layout/wells.py cells/wells.sp
 	signoff extract layout/magic.toml core
 	$(PYTHON) layout/extracted.py build/extracted/core.spice $@
+	@mkdir -p build/estimates
+	$(PYTHON) layout/estimates.py $@ cells/core.sp build/estimates/core_schematic.sp
 
 build/gds/core.gds: layout/core.py
 	@test -n "$(LAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set: it must name a Python with klayout.db"; exit 1; }

@@ -1,5 +1,5 @@
 * bootstrap_dummy: copy of the sample, and the boosted gate drive of the dummy
-.subckt bootstrap_dummy vin g_main smp_b hld hld_b rel_main rel_dummy g_dummy vcopy pw_copy bot vdd vss
+.subckt bootstrap_dummy vin g_main g_copy smp_b hld hld_b rel_main rel_dummy g_dummy vcopy pw_copy bot vdd vss
 
 * copy switch, a scaled main switch in its own switched p-well
 * 8 um: its channel charge lands on C_C, so a wider switch moves vcopy more in hold. With
