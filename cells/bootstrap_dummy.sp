@@ -2,12 +2,13 @@
 .subckt bootstrap_dummy vin g_main g_copy smp_b hld hld_b rel_main rel_dummy g_dummy vcopy pw_copy bot vdd vss
 
 * copy switch, a scaled main switch in its own switched p-well
-* 8 um: its channel charge lands on C_C, so a wider switch moves vcopy more in hold. With
-* 16 um on 6.2 pF the extracted pedestal variation at fast_hot was 1.09 mV, against 0.76 mV
-* with 8 um (design notes, pedestal of the first extracted core).
-xcopy vin g_copy vcopy pw_copy sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 16 um: vcopy lags vin half as far on a fast full-scale vin edge inside a track. With 8 um
+* that lag put the copy switch over the 2.1 V device-pair limit at vdd = 1.98 V. Its channel
+* charge lands on C_C: on the first extracted core 16 um gave 1.09 mV of pedestal variation
+* at fast_hot, against 0.76 mV with 8 um (design notes).
+xcopy vin g_copy vcopy pw_copy sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * well switches, 1 um (about 700 ohm at tt) on the well's deep n-well junction (near
-* 21 fF, cells/wells.sp estimate) and the copy switch's junctions: tens of ps
+* 31 fF, cells/wells.sp estimate) and the copy switch's junctions: tens of ps
 * xmcwh is a 5 V device: rel_main overshoots vdd by about 50 mV at its rise (2.03 V, extracted
 * core and routed clock macro, slow_cold), over the 2.0 V device budget.
 xmcwt vin g_copy pw_copy pw_copy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -24,6 +25,11 @@ xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=
 * beta1 at 0.950 (signoff/core.toml), where 4 um left 0.9502.
 xmcr g_main vss g_copy g_main sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
 xmcpd g_copy smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.6 as=0.6 pd=5.2 ps=5.2
+
+* g_copy to g_main coupling, one 8 um x 8 um MIM (0.13 pF), top plate on g_main
+* It carries g_main's fast edges onto g_copy, which the limiter alone follows far too slowly.
+* In steady state both plates sit at the same voltage, so it takes no charge from C_B1.
+xcx g_main g_copy sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * copy cap, 30 units (6.2 pF). The extracted core lost 3% of vcopy in hold with 15 units
 * (C_B2's bottom plate, the dummy's p-well and their wiring), and the dummy's charge, which

@@ -1,9 +1,11 @@
 * bootstrap_main: boosted gate drive for the main pair and, through its limiter, the copy switch
 .subckt bootstrap_main vin trk trk_b smp smp_b g_main bot vdd vss
 
-* boost cap, 18 units of 10 um x 10 um (3.7 pF)
+* boost cap, 21 units of 10 um x 10 um (4.3 pF)
 * 15 units (3.1 pF) left beta1 at 0.945 at slow_cold once the precharge and gate drive were 5 V
-* devices and the copy switch had its own gate (core_alone bench); 18 units give 0.953.
+* devices and the copy switch had its own gate (core_alone bench), and 18 units gave 0.953.
+* With the 16 um copy switch, xmgd at 6 um and g_copy coupled to g_main, 18 units gave 0.947
+* and 21 units give 0.953.
 xcb1 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb2 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb3 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -22,6 +24,9 @@ xcb15 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb16 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb17 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb18 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb19 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb20 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb21 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * top-plate precharge, 5 V, n-well on top
 * Its gate is g_main and its source the top plate, so every skew between them at track start
@@ -31,9 +36,10 @@ xcb18 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmpc vdd g_main top top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 
 * gate drive, top plate to g_main, 5 V, n-well on top
-* 4 um: at 8 um its gate carried gp's rise at hold start onto g_main and g_bi, and 3 um
+* 6 um: g_main follows the top plate down on a fast falling vin edge with less lag than at
+* 4 um. At 8 um its gate carried gp's rise at hold start onto g_main and g_bi, and 3 um
 * lowered beta1 (device stress attempts in the design notes).
-xmgd g_main gp top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.0 as=2.0 pd=9 ps=9
+xmgd g_main gp top top sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.0 as=3.0 pd=13 ps=13
 
 * gate-drive PMOS control
 * gp is pulled up while trk or smp is low and pulled to the bottom plate while both are high.

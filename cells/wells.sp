@@ -13,7 +13,7 @@
 * junction capacitance, both stop ngspice with "timestep too small" (the second at
 * slow_cold during the supply ramp).
 .param area_main=57.40e-12 perim_main=33.99e-6 area_dummy=29.97e-12 perim_dummy=22.19e-6
-+ area_copy=34.15e-12 perim_copy=23.99e-6 area_bmain=46.07e-12 perim_bmain=31.85e-6
++ area_copy=50.89e-12 perim_copy=31.19e-6 area_bmain=46.07e-12 perim_bmain=31.85e-6
 + area_bdummy=44.25e-12 perim_bdummy=28.44e-6
 * area capacitance per square metre that extraction puts on each p-well
 .param cext_pw=1.2e-4

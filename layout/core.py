@@ -399,6 +399,18 @@ def mim_array(drawing, x, y, rows, columns, dummy=MIM_UNIT, door=None):
     }
 
 
+def mim_single(drawing, x, y, side):
+    """One cap_mim_m3_1 of side x side with no dummy ring, (x, y) the lower-left corner of its capm.
+
+    Returns the capm, the met3 bottom plate and the met4 top plate.
+    """
+    unit = box(drawing, "capm", x, y, x + side, y + side)
+    cuts(drawing, "via3", grow(unit, -0.14), 0.2, 0.6, 0, 0)
+    plate = put(drawing, "met3", grow(unit, 0.5))
+    sheet = put(drawing, "met4", grow(unit, -0.07))
+    return {"capm": unit, "bottom": plate, "top": sheet}
+
+
 def mim_array_below(drawing, x, y, rows, columns, dummy=MIM_UNIT, door=None):
     """mim_array turned upside down, so its door and exits face down.
 
@@ -488,7 +500,7 @@ def draw_main_generator(drawing, x, y):
     """bootstrap_main: its devices in one row above the floor, the boost cap above them."""
     finger = 1.0
     precharge_fingers = 2       # xmpc, 5 V
-    drive_fingers = 4           # xmgd, 5 V
+    drive_fingers = 6           # xmgd, 5 V
     control_p_fingers = 1       # xmgpp
     control_s_fingers = 2       # xmgps
     gp_stack_fingers = 1        # xmgpk, xmgpt
@@ -498,7 +510,7 @@ def draw_main_generator(drawing, x, y):
     gbi_p_fingers = 1           # xmgb, 5 V
     gbi_pull_fingers = 1        # xmgbd, 5 V
     gate_pull_fingers = 10      # xmpd, 5 V
-    cap_rows, cap_columns = 6, 3    # C_B1, 18 units
+    cap_rows, cap_columns = 7, 3    # C_B1, 21 units
 
     wire = 0.32
     pin_width = 0.4
@@ -713,7 +725,8 @@ def draw_main_generator(drawing, x, y):
     box(drawing, "met1", buses["bot"].left, level["bot"], bottom_stack.right, level["bot"] + wire)
 
     # vss: both substrate taps up to the cap's dummy ring
-    # The cuts land on a met3 tab below the ring, clear of the dummy capm.
+    # The cuts land on a met3 tab below the ring, clear of the dummy capm. f_tap lies past the
+    # ring's right edge, so its tab reaches back under the ring's corner.
     ring_low = mim["dummy"].bottom
     for vss_tap in (b_tap, f_tap):
         centre = centre_x(vss_tap)
@@ -721,7 +734,8 @@ def draw_main_generator(drawing, x, y):
         column(centre, vss_tap.top - 0.5, ring_low - 0.2, 0.4)
         stack = db.DBox(centre - 0.2, ring_low - 0.8, centre + 0.2, ring_low - 0.2)
         via_stack(drawing, stack, "met2", "met3")
-        box(drawing, "met3", stack.left, stack.bottom, stack.right, ring_low + 0.3)
+        box(drawing, "met3", min(stack.left, mim["dummy"].right - 1.0), stack.bottom, stack.right,
+            ring_low + 0.3)
 
     # pins
     pin("smp", centre_x(kick_out["gate"]), buses["smp"].top)
@@ -762,7 +776,7 @@ def draw_switches(drawing, x, y):
     # sizes, from cells/switch_pair.sp and the copy switch of cells/bootstrap_dummy.sp
     FINGER = 1.0
     DUMMY_FINGERS = 4
-    COPY_FINGERS = 8
+    COPY_FINGERS = 16
     WELL_SWITCH = 1.0
     HOLD_UNITS = 5
     MID_UNITS = 2
@@ -971,6 +985,7 @@ def draw_dummy_generator(drawing, x, y):
     RELEASE = 1.0
     PULL_DOWN = 2.0
     COPY_PULL_DOWN = 3.0
+    COUPLING_SIDE = 8.0
     LIMITER_WIDTH = 0.42
     LIMITER_LENGTH = 2.0
     FINGER = 1.0
@@ -1148,6 +1163,22 @@ def draw_dummy_generator(drawing, x, y):
                    limiter_gate.top)
     via1(db.DBox(gate_tab.right - 0.32, gate_tab.bottom, gate_tab.right, gate_tab.top))
     pin("vss", gate_tab.right - 0.16, gate_tab.top)
+
+    # g_copy to g_main coupling cap, over the limiter and the copy pull-down
+    # The limiter's g_copy pin runs on up into a met3 tab below the bottom plate, and its
+    # g_main pin up to a stack left of the plate, with a met4 tab to the top plate. The
+    # stack's met3 keeps 1.3 from the plate (1.2 in capm.2b, bottom plate to other met3).
+    main_x, copy_x = main_strip.center().x, copy_strip.center().x
+    plate_bottom = max(limiter["box"].top, copy_pull["box"].top, copy_tap.top) + 0.5
+    coupling = mim_single(drawing, main_x + 0.2 + 1.3 + 0.5, plate_bottom + 0.5, COUPLING_SIDE)
+    copy_tab = via_stack(drawing, db.DBox(copy_x - 0.2, plate_bottom - 0.7, copy_x + 0.2, plate_bottom + 0.01),
+                         "met2", "met3")
+    metal2(copy_x, copy_strip.top, copy_tab.top, 0.4)
+    sheet = coupling["top"]
+    main_stack = via_stack(drawing, db.DBox(main_x - 0.2, sheet.bottom, main_x + 0.2, sheet.bottom + 0.7),
+                           "met2", "met4")
+    box(drawing, "met4", main_stack.left, main_stack.bottom, sheet.left + 0.01, main_stack.top)
+    metal2(main_x, main_strip.top, main_stack.top, 0.4)
 
     # vss from the tap up to the copy cap's plate and both dummy rings
     ground_x = pull_tap.center().x
