@@ -15,16 +15,16 @@ xmcwt vin g_copy pw_copy pw_copy sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * copy switch gate, g_main through a limiter
-* g_copy rises more slowly than g_main, so vcopy keeps up on C_C at track start. On g_main the
-* copy switch saw 2.30 V there (extracted, slow_cold). xmcr is a 5 V PMOS with its n-well on
+* g_copy rises more slowly than g_main, so vcopy keeps up on C_C at track start (on g_main the
+* copy switch saw 2.30 V there, extracted, slow_cold). xmcr is a 5 V PMOS with its n-well on
 * g_main and its gate on vss, at the least width: its channel and g_copy's wiring are charged
-* from C_B1 in every track, and each fF costs beta1 about 0.0005 at slow_cold. The pull-down
-* on smp_b sets how g_copy falls at the sampling instant, and with it how the copy switch's
-* charge splits between vin and C_C: in a copy of the extracted fast_hot pedestal run 1, 2
-* and 4 um gave 0.22, 0.16 and 0.13 mV of pedestal variation (0.10 mV on g_main). 3 um keeps
-* beta1 at 0.950 (signoff/core.toml), where 4 um left 0.9502.
+* from C_B1 in every track, and each fF costs beta1 about 0.0005 at slow_cold.
 xmcr g_main vss g_copy g_main sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
-xmcpd g_copy smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.6 as=0.6 pd=5.2 ps=5.2
+* The pull-down on smp_b sets how g_copy falls at the sampling instant, and with it how the
+* copy switch's charge splits between vin and C_C. With the coupling cap below, 12 um took the
+* pedestal variation at fast_hot from 0.60 to 0.40 mV in a copy of an extracted pedestal run,
+* where 18 um gave 0.29 mV but left beta1 at 0.949.
+xmcpd g_copy smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=1.8 as=2.1 pd=15.6 ps=18.2
 
 * g_copy to g_main coupling, one 8 um x 8 um MIM (0.13 pF), top plate on g_main
 * It carries g_main's fast edges onto g_copy, which the limiter alone follows far too slowly.

@@ -1,11 +1,10 @@
 * bootstrap_main: boosted gate drive for the main pair and, through its limiter, the copy switch
 .subckt bootstrap_main vin trk trk_b smp smp_b g_main bot vdd vss
 
-* boost cap, 21 units of 10 um x 10 um (4.3 pF)
-* 15 units (3.1 pF) left beta1 at 0.945 at slow_cold once the precharge and gate drive were 5 V
-* devices and the copy switch had its own gate (core_alone bench), and 18 units gave 0.953.
-* With the 16 um copy switch, xmgd at 6 um and g_copy coupled to g_main, 18 units gave 0.947
-* and 21 units give 0.953.
+* boost cap, 24 units of 10 um x 10 um (4.9 pF)
+* beta1 must stay at 0.95 or more at slow_cold (core_alone bench). Everything on g_main and
+* g_copy is charged from it in every track: with the 16 um copy switch, its 12 um gate pull-down
+* and the 6 um gate drive, 21 units gave 0.949 and 24 units give 0.954.
 xcb1 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb2 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb3 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -27,6 +26,9 @@ xcb18 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb19 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb20 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb21 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb22 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb23 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb24 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * top-plate precharge, 5 V, n-well on top
 * Its gate is g_main and its source the top plate, so every skew between them at track start

@@ -510,7 +510,7 @@ def draw_main_generator(drawing, x, y):
     gbi_p_fingers = 1           # xmgb, 5 V
     gbi_pull_fingers = 1        # xmgbd, 5 V
     gate_pull_fingers = 10      # xmpd, 5 V
-    cap_rows, cap_columns = 7, 3    # C_B1, 21 units
+    cap_rows, cap_columns = 8, 3    # C_B1, 24 units
 
     wire = 0.32
     pin_width = 0.4
@@ -984,7 +984,7 @@ def draw_dummy_generator(drawing, x, y):
     INPUT = 2.0
     RELEASE = 1.0
     PULL_DOWN = 2.0
-    COPY_PULL_DOWN = 3.0
+    COPY_PULL_DOWN = 12.0
     COUPLING_SIDE = 8.0
     LIMITER_WIDTH = 0.42
     LIMITER_LENGTH = 2.0
@@ -1127,7 +1127,8 @@ def draw_dummy_generator(drawing, x, y):
     # It sits at the block's left edge, next to the copy switch, so that g_copy and g_main run
     # no further than they must. A small copy cap (the planted C_C fault) brings the g_dummy
     # pull-down's tap within reach, and the group then moves left into the gap between blocks.
-    limiter_left = min(x + 2.5, pull_tap.left - 13.5)
+    copy_pull_row = alternate("vss", "g_copy", fingers(COPY_PULL_DOWN))
+    limiter_left = min(x + 2.5, pull_tap.left - 9.0 - row_width(copy_pull_row, "nfet_g5v0d10v5"))
     limiter = hv_pmos_well(drawing, limiter_left, row_y, LIMITER_WIDTH, ["g_main", "g_copy"],
                            length=LIMITER_LENGTH)
     # The narrow strips hold one contact each, so their li and met1 are drawn past the
@@ -1144,7 +1145,7 @@ def draw_dummy_generator(drawing, x, y):
     pin("g_copy", copy_strip.center().x, copy_strip.top)
 
     copy_pull = finger_row(drawing, limiter["box"].right + 2.0, row_y, "nfet_g5v0d10v5", FINGER,
-                           alternate("vss", "g_copy", fingers(COPY_PULL_DOWN)), gate_side="left")
+                           copy_pull_row, gate_side="left")
     copy_diff = copy_pull["diff"]
     copy_tap = tap(drawing, db.DBox(copy_diff.right + 0.7, copy_diff.bottom, copy_diff.right + 1.3,
                                     copy_diff.top + 0.4), "p")
