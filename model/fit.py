@@ -420,18 +420,17 @@ def fit(main, dummy, v_th, vdd, channels, c_mid_vout):
     # c_hold step = c_dummy (g_dummy - vout - v_th) + c_ov_dummy g_dummy + c_well_dummy J + q_hold_edges
     #   + c_mid_vout (vcopy - mid)
     # with g_dummy = beta2 (vdd + vcopy), the last term being mid's restore. The channel, the
-    # threshold and c_mid_vout are known, so the rest is linear in three coefficients. The first
-    # pulse of each hold is left out, so the fit sees only the lowered copies of the later pulses.
-    later = pulse > 0
+    # threshold and c_mid_vout are known, so the rest is linear in three coefficients. They come
+    # from the first pulse of each hold, the one that the IP fires, and the later pulses check them.
     junction = junction_charge(vout_before, copy_after)
     rest = (c_hold * step - c_dummy * (gate - vout_before - v_th)
             - c_mid_vout * (copy_after - mid_before))
     (c_ov_dummy, c_well_dummy, q_edges), worst = least_squares(
-        [gate[later], junction[later], 1.0], rest[later], "dummy step")
+        [gate[first], junction[first], 1.0], rest[first], "dummy step")
     result["c_ov_dummy"], result["c_well_dummy"], result["q_hold_edges"] = c_ov_dummy, c_well_dummy, q_edges
     predicted = c_ov_dummy * gate + c_well_dummy * junction + q_edges
-    notes.append(f"dummy step residual {worst / c_hold * 1e3:.3g} mV on the later pulses, "
-                 f"{np.abs(predicted - rest)[~later].max() / c_hold * 1e3:.3g} mV on the first, which the fit left out")
+    notes.append(f"dummy step residual {worst / c_hold * 1e3:.3g} mV on the first pulses, "
+                 f"{np.abs(predicted - rest)[~first].max() / c_hold * 1e3:.3g} mV on the later ones, which the fit left out")
 
     # Untied mid. hld is low in the main run, so the middle-node switch never closes and what
     # mid does after the pair opens reaches vout through c_mid_vout. The IP's tie to vcopy

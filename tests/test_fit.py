@@ -1,3 +1,4 @@
+import re
 import sys
 
 import numpy as np
@@ -27,7 +28,7 @@ KNOWN = {
 }
 
 
-def synthetic(known=KNOWN, later_boost=0.0):
+def synthetic(known=KNOWN, later_boost=0.0, later_charge=0.0):
     """Inputs of fit.fit made with the model's own equations from the known parameters."""
     p = known
     vin = np.linspace(0.1, 1.7, 9)
@@ -71,7 +72,7 @@ def synthetic(known=KNOWN, later_boost=0.0):
             gate_dummy = p["beta2"] * (VDD + after) - (later_boost if pulse else 0.0)
             step = (p["c_dummy"] * (gate_dummy - vout_before - p["v_th"]) + p["c_ov_dummy"] * gate_dummy
                     + p["c_well_dummy"] * fit.junction_charge(vout_before, after) + p["q_hold_edges"]
-                    + p["c_mid_vout"] * (after - mid)) / hold
+                    + p["c_mid_vout"] * (after - mid) + (later_charge if pulse else 0.0)) / hold
             rows.append((pulse, level, vout_before, step, before, after, gate_dummy, mid))
             before = after - 8e-3
             mid = after - 6e-3 - 1e-3 * pulse
@@ -79,10 +80,20 @@ def synthetic(known=KNOWN, later_boost=0.0):
 
 
 def test_the_boost_comes_from_the_first_pulse_of_each_hold():
-    # later pulses boost 20 mV less, from a plate that had less time to refill
+    # later pulses boost 20 mV less, as in the dummy runs
     parameters, _ = run_fit(*synthetic(later_boost=0.02))
     for name in ("beta2", "c_ov_dummy", "c_well_dummy", "q_hold_edges"):
         assert parameters[name] == pytest.approx(KNOWN[name], rel=1e-6), name
+
+
+def test_the_dummy_step_comes_from_the_first_pulse_of_each_hold():
+    # later pulses carry 2 fC that the first ones do not
+    parameters, notes = run_fit(*synthetic(later_charge=2e-15))
+    for name in ("c_ov_dummy", "c_well_dummy", "q_hold_edges"):
+        assert parameters[name] == pytest.approx(KNOWN[name], rel=1e-6), name
+    residual = next(note for note in notes if note.startswith("dummy step residual"))
+    later = float(re.search(r"([-0-9.e+]+) mV on the later ones", residual).group(1))
+    assert later == pytest.approx(2e-15 / KNOWN["c_hold"] * 1e3, rel=1e-2)
 
 
 def run_fit(main, dummy, known=KNOWN, vdd=VDD):
