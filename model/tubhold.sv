@@ -15,51 +15,51 @@
 
 module tubhold #(
     // hold node
-    parameter real c_hold = 1.11765e-12,    // F, C_H with vout's wiring and load
-    parameter real tau = 7.80521,           // ns, track time constant
-    parameter real i_leak = -3.40226e-11,   // A, hold-node leakage at vout = 0, out of vout
-    parameter real g_leak = 5.88667e-11,    // S, leakage growth with vout
-    parameter real c_vin = 9.20428e-17,     // F, vin to vout coupling in hold
+    parameter real c_hold = 1.11766e-12,    // F, C_H with vout's wiring and load
+    parameter real tau = 1.3878,            // ns, track time constant
+    parameter real i_leak = -3.41861e-11,   // A, hold-node leakage at vout = 0, out of vout
+    parameter real g_leak = 5.85032e-11,    // S, leakage growth with vout
+    parameter real c_vin = 9.24463e-17,     // F, vin to vout coupling in hold
     // switches
     parameter real c_channel = 9.98978e-15, // F, drawn W L Cox of the inner device
     parameter real c_dummy = 4.99489e-15,   // F, drawn W L Cox of the dummy
     parameter real v_th = 0.705197,         // V, threshold with the body at the source
-    parameter real f = 1.11528,             // share of the inner channel charge that lands on vout,
+    parameter real f = 1.15374,             // share of the inner channel charge that lands on vout,
                                             // near 1 as vout also takes some of the outer's
-    parameter real c_ov_main = 2.74538e-15, // F, main gate to vout, overlap and wiring
-    parameter real c_ov_dummy = 3.86447e-15, // F, dummy gate to vout, both overlaps and wiring
-    parameter real q_hold_edges = -3.22401e-15, // C, hld and hld_b edges onto vout
+    parameter real c_ov_main = 2.74407e-15, // F, main gate to vout, overlap and wiring
+    parameter real c_ov_dummy = 3.83197e-15, // F, dummy gate to vout, both overlaps and wiring
+    parameter real q_hold_edges = -3.19949e-15, // C, hld and hld_b edges onto vout
     // generators and copy
-    parameter real beta1 = 0.973878,        // g_main = beta1 (vdd + vin) while tracking
-    parameter real beta2 = 0.985241,        // g_dummy = beta2 (vdd + vcopy) in hold
-    parameter real copy_offset = -0.0025191, // V, vcopy less vin after the sample, at vin = 0
-    parameter real copy_slope = -0.00129325, // vcopy less vin, per volt of vin
-    parameter real epsilon = 0.0207799,     // share of vcopy lost to the dummy generator
-    parameter real copy_loss = 0.00464765,  // V, constant part of that loss
+    parameter real beta1 = 0.974713,        // g_main = beta1 (vdd + vin) while tracking
+    parameter real beta2 = 0.985239,        // g_dummy = beta2 (vdd + vcopy) in hold
+    parameter real copy_offset = -0.00432162, // V, vcopy less vin after the sample, at vin = 0
+    parameter real copy_slope = -0.00200174, // vcopy less vin, per volt of vin
+    parameter real epsilon = 0.0207621,     // share of vcopy lost to the dummy generator
+    parameter real copy_loss = 0.00463898,  // V, constant part of that loss
     // g_main's fall
-    parameter real t_fall = 1.59367,        // ns, from trk's fall to the start of g_main's ramp
-    parameter real slew = 11.3006,          // V/ns, g_main's slope at a crossing level of 0 V
-    parameter real slew_gain = 0.745246,    // 1/ns, growth of that slope per volt of crossing level
+    parameter real t_fall = 1.62569,        // ns, from trk's fall to the start of g_main's ramp
+    parameter real slew = 11.2827,          // V/ns, g_main's slope at a crossing level of 0 V
+    parameter real slew_gain = 0.664152,    // 1/ns, growth of that slope per volt of crossing level
     // g_main's move from its track level to where its fall starts:
     // drift_offset + drift_slope vin - drift_step / (1 + exp(-(vin - drift_centre) / drift_width))
-    parameter real drift_offset = 0.126708, // V
-    parameter real drift_slope = -0.0187864, // V per volt of vin
-    parameter real drift_step = 0.150827,   // V, lost above drift_centre, where the gate drive stays on
-    parameter real drift_centre = 1.18708,  // V
-    parameter real drift_width = 0.220546,  // V
-    parameter real f_drift = 0.0455865,     // share of the drift's channel charge that lands on vout
+    parameter real drift_offset = 0.142927, // V
+    parameter real drift_slope = 0.0268765,  // V per volt of vin
+    parameter real drift_step = 0.288179,   // V, lost above drift_centre, where the gate drive stays on
+    parameter real drift_centre = 1.2681,   // V
+    parameter real drift_width = 0.369765,  // V
+    parameter real f_drift = -0.0656649,    // share of the drift's channel charge that lands on vout
     // p-wells and constant feedthrough
-    parameter real c_well_main = 4.41239e-15, // F, main p-well junction to vout at zero bias
-    parameter real c_well_dummy = 2.65465e-15, // F, dummy p-well junction to vout at zero bias
-    parameter real v_release = 0.000517767, // V, step of the main p-well release at vin = 0
-    parameter real v_rel_dummy = -0.000143462, // V, step left by rel_dummy's fall before the sample
+    parameter real c_well_main = 4.44103e-15, // F, main p-well junction to vout at zero bias
+    parameter real c_well_dummy = 2.67376e-15, // F, dummy p-well junction to vout at zero bias
+    parameter real v_release = 0.000506326, // V, step of the main p-well release at vin = 0
+    parameter real v_rel_dummy = -0.000157338, // V, step left by rel_dummy's fall before the sample
     // middle node of the pair, untied until hld ties it to vcopy
     parameter real c_mid_vout = 2.0274e-15, // F, mid to vout, extracted
-    parameter real mid_offset = -0.0111413, // V, mid's step from the opening to rel_main, at vin = 0
-    parameter real mid_slope = -0.0143627,  // that step's change per volt of vin
-    parameter real mid_release = 0.00201809, // V, mid's step at the main p-well release, at vin = 0
-    parameter real mid_well = 0.0159976,    // mid's p-well junction at zero bias, per farad on mid
-    parameter real mid_share = 0.0725618,   // share of mid's distance from vcopy that vcopy takes at the tie
+    parameter real mid_offset = -0.010983,  // V, mid's step from the opening to rel_main, at vin = 0
+    parameter real mid_slope = -0.0144012,  // that step's change per volt of vin
+    parameter real mid_release = 0.00200086, // V, mid's step at the main p-well release, at vin = 0
+    parameter real mid_well = 0.0162898,    // mid's p-well junction at zero bias, per farad on mid
+    parameter real mid_share = 0.0726342,   // share of mid's distance from vcopy that vcopy takes at the tie
     parameter real grading = 0.8,           // junction grading, the kit's gate-edge mjswgs
     parameter real potential = 0.95578,     // V, junction potential, the kit's pbswgs
     // time steps of the model
