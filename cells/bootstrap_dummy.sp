@@ -4,8 +4,7 @@
 * copy switch, a scaled main switch in its own switched p-well
 * 16 um: vcopy lags vin half as far on a fast full-scale vin edge inside a track. With 8 um
 * that lag put the copy switch over the 2.1 V device-pair limit at vdd = 1.98 V. Its channel
-* charge lands on C_C: on the first extracted core 16 um gave 1.09 mV of pedestal variation
-* at fast_hot, against 0.76 mV with 8 um (design notes).
+* charge lands on C_C, and the copy gate's pull-down below sets how much of it.
 xcopy vin g_copy vcopy pw_copy sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * well switches, 1 um (about 700 ohm at tt) on the well's deep n-well junction (near
 * 31 fF, cells/wells.sp estimate) and the copy switch's junctions: tens of ps
@@ -28,7 +27,9 @@ xmcpd g_copy smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=1.8 as=2.1
 
 * g_copy to g_main coupling, one 8 um x 8 um MIM (0.13 pF), top plate on g_main
 * It carries g_main's fast edges onto g_copy, which the limiter alone follows far too slowly.
-* In steady state both plates sit at the same voltage, so it takes no charge from C_B1.
+* 0.1 and 0.2 pF took the copy switch from 2.15 to 2.05 and 2.01 V at a falling edge inside a
+* track (schematic, tt). In steady state both plates sit at the same voltage, so it takes no
+* charge from C_B1.
 xcx g_main g_copy sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * copy cap, 30 units (6.2 pF). The extracted core lost 3% of vcopy in hold with 15 units

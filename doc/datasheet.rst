@@ -37,14 +37,15 @@ clock_phases makes the non-overlapping phases from clk with kit standard cells. 
 .. image:: core.png
    :width: 100%
 
-From the left are the main generator with its boost capacitor C_B1 above it, the switch block
-and the dummy generator with C_C and its boost capacitor C_B2. The switch block holds three
+From the left are the main generator with its boost capacitor C_B1 (24 units) above it, the
+switch block and the dummy generator, with the copy switch's gate drive and its 8 um x 8 um
+coupling cap to g_main at its left edge, then C_C and its boost capacitor C_B2. The switch block holds three
 rows of 1 um fingers, each in its own hole of one deep n-well: the main pair, the dummy and
 the copy switch. The pair's row runs vout, mid, vin, mid, vout and so on, so every vin strip
 faces mid and none faces vout. The middle-node tie sits in the dummy's hole beside the
 dummy's well switches. C_H (five units) stands above the rows and the middle-node cap (two
 units) beside it on the right, in one merged dummy ring. The picture is drawn by
-``make picture`` from the GDS built for the CI run's tree (2026-12-25).
+``make picture`` from the GDS built for the CI run's tree (2026-12-26).
 
 clock_phases is placed and routed by the stock OpenROAD flow from ``rtl/clock_phases.sv``
 (``make flow``), with the 91 kit cells of ``cells/clock_phases.sp`` kept as they are, on a die of
@@ -88,9 +89,9 @@ Ports
      - 0 V
      -
 
-A sample is taken at the falling clk edge. The switch opens 1.70 ns after the 50% point of
-that edge at tt (1.33 ns at fast_hot, 2.85 ns at slow_cold; pedestal bench, CI run of
-2026-12-25), and vout is read 8 ns after it, once the dummy has settled.
+A sample is taken at the falling clk edge. The switch opens 1.73 ns after the 50% point of
+that edge at tt (1.36 ns at fast_hot, 2.92 ns at slow_cold; pedestal bench, CI run of
+2026-12-26), and vout is read 8 ns after it, once the dummy has settled.
 
 Operating rules
 ---------------
@@ -113,7 +114,7 @@ Results
 -------
 
 The table gives the specification's rows as ``signoff run signoff/tubhold.toml`` made them in
-``.ci/run`` on a fresh clone on 2026-12-25. Transistor figures come from the extracted core
+``.ci/run`` on a fresh clone on 2026-12-26. Transistor figures come from the extracted core
 and the routed clock macro as extracted, with the p-well junction estimates; the model rows
 from the behavioural model fitted in the same run at each corner.
 
@@ -129,56 +130,63 @@ from the behavioural model fitted in the same run at each corner.
      - Status
    * - Function error
      - 20 mV max
-     - 4.21 mV
-     - 2.98 mV
-     - 6.02 mV
+     - 4.67 mV
+     - 3.28 mV
+     - 6.67 mV
      - extracted
      - met
    * - THD, 1.6 Vpp at 2.42 MHz, 64 samples
      - -62 dB max
-     - -72.8 dB
-     - -65.6 dB
-     - -74.3 dB
+     - -74.0 dB
+     - -66.2 dB
+     - -75.3 dB
      - extracted
      - met
    * - Pedestal variation, 0.1 to 1.7 V
      - 0.8 mV max
-     - 0.228 mV
-     - 0.513 mV
-     - 0.250 mV
+     - 0.380 mV
+     - 0.413 mV
+     - 0.479 mV
      - extracted
      - met
    * - Pedestal mismatch sigma, 30 samples
      - 0.3 mV max
-     - 0.082 mV
+     - 0.060 mV
      -
      -
      - extracted
      - met
    * - Settling error 80 ns into the track, full-scale step in the hold before (a step ending later, inside the track, was not run)
      - 0.8 mV max
-     - 0.0001 mV
-     - 0.0001 mV
-     - 0.0127 mV
+     - 0.0021 mV
+     - 0.0032 mV
+     - 0.0112 mV
      - extracted
      - met
    * - Droop over 100 ns of hold, full-scale vin step in hold
      - 0.4 mV max
-     - 0.117 mV
-     - 0.090 mV
-     - 0.138 mV
+     - 0.121 mV
+     - 0.094 mV
+     - 0.143 mV
      - extracted
      - met
-   * - Largest 1.8 V device pair at 1.98 V
+   * - Largest 1.8 V device pair at 1.98 V, 1 ns vin edges inside a track included
      - 2.1 V max
      - 2.21 V
-     - 2.22 V
+     - 2.21 V
      - 2.21 V
      - extracted
      - not met
+   * - The same on the core's schematic with the drawn wiring
+     - 2.1 V max
+     - 2.21 V
+     - 2.21 V
+     - 2.21 V
+     - schematic core, extracted macro
+     - not met
    * - Power
      - 60 uW max
-     - 16.7 uW
+     - 17.7 uW
      -
      -
      - extracted
@@ -192,27 +200,31 @@ from the behavioural model fitted in the same run at each corner.
      - met
    * - Model pedestal against the transistors
      - 0.2 mV max
-     - 0.152 mV
-     - 0.140 mV
-     - 0.173 mV
+     - 0.091 mV
+     - 0.075 mV
+     - 0.177 mV
      - model and extracted
      - met
 
 THD at the stretch limit of -70 dB is met at tt. The droop is met because the series pair
 leaves 0.062 fF from vin to vout in the drawn core (the single switch had 3.0 fF), which the
-project row hold_isolation holds to 0.1 fF. The stress row is met by the core's three blocks
-(2.099 V at most, in bootstrap_main at slow_cold) and missed only by the kit cells of the clock
-block, 2.21 to 2.22 V, which the design notes show out of reach with the kit's standard cells;
-it is on the pending list. The generators' turn-off order, chosen for that row, costs THD at
-slow_cold, where g_main drifts before its fall at the top of the range. The clock logic's
+project row hold_isolation holds to 0.1 fF. The stress sequence ends with 1 ns full-scale vin
+edges inside a track. The stress row is met by the core's three blocks (2.089 V at most, in
+bootstrap_main at fast_hot, extracted, and 2.076 V at most on the core's schematic with the
+drawn wiring, signoff/schematic.toml) and missed only by the kit cells of the clock block,
+2.205 to 2.215 V, which the design notes show out of reach with the kit's standard cells; it is on the
+pending list. The generators' turn-off order, chosen for that row, costs THD at slow_cold,
+where g_main drifts before its fall at the top of the range. The clock logic's
 bench, its reset test and the flow are in their own section below, and the README gives the
 project's own p-well rows.
 
 The pedestal against the input at the three corners comes from ``signoff sim
 signoff/tubhold.toml pedestal --corner CORNER``, run once per corner by ``make plots`` on
-2026-12-25 after the CI run (extracted core and routed macro). It gives variations of 0.228,
-0.513 and 0.250 mV and constant pedestals of -4.14, -2.79 and -5.89 mV at tt, slow_cold and
-fast_hot, as CI did. The bow at slow_cold is the drift of g_main before its fall.
+2026-12-26 (extracted core and routed macro). It gives variations of 0.380, 0.413 and 0.479 mV
+and constant pedestals of -4.51, -3.06 and -6.41 mV at tt, slow_cold and fast_hot, as CI did.
+The bow at slow_cold is the drift of g_main before its fall, and the slope at fast_hot is what
+the copy switch's charge and its gate's coupling cap leave (design notes, Input edges inside a
+track).
 
 .. image:: pedestal.png
 
@@ -220,9 +232,9 @@ The held-sample spectrum of the thd bench at tt (extracted, 64 samples, the CI r
 run again by ``make plots``) stands beside the model's 1024-sample spectrum at bin 495 of 1024
 (2.417 MHz, ``make model-spectrum``). 2.421875 MHz is bin 496 of 1024, which repeats every 64
 samples, so the model's record uses the next odd bin. The thd bench of ``make plots``
-(2026-12-25, extracted) gives -72.8 dB at tt, and the model's record -76.2 dB. The model is
-3.4 dB optimistic there, as its sampling spread in the main run is 25 ps against the
-transistors' 34 ps.
+(2026-12-26, extracted) gives -74.0 dB at tt, and the model's record -77.6 dB. The model is
+3.6 dB optimistic there, as its sampling spread in the main run is 24 ps against the
+transistors' 36 ps.
 
 .. image:: spectrum.png
 
@@ -246,28 +258,28 @@ equations and every parameter. The main ones, from the model bench of the CI run
      - slow_cold
      - fast_hot
    * - split fraction f (of the inner device's charge)
-     - 1.115
-     - 0.962
-     - 1.027
+     - 1.154
+     - 1.019
+     - 1.176
    * - beta1, g_main / (VDD + vin)
-     - 0.974
+     - 0.975
      - 0.976
-     - 0.971
+     - 0.972
    * - g_main's drift before its fall, at 0.1 and 1.7 V
-     - +124, -43 mV
-     - +112, -85 mV
-     - +129, -14 mV
+     - +135, -32 mV
+     - +125, -64 mV
+     - +139, -13 mV
    * - f_drift, the drift's share of channel charge on vout
-     - 0.046
-     - 0.655
-     - 0.705
+     - -0.066
+     - 0.546
+     - -0.067
    * - beta2, g_dummy / (VDD + vcopy), first pulse
      - 0.985
      - 0.984
      - 0.985
    * - epsilon, and the constant copy loss
      - 2.08%, 4.6 mV
-     - 1.92%, 3.8 mV
+     - 1.91%, 3.8 mV
      - 2.26%, 5.7 mV
    * - threshold V_TH
      - 0.705 V
@@ -275,36 +287,37 @@ equations and every parameter. The main ones, from the model bench of the CI run
      - 0.654 V
    * - vin to vout in hold
      - 0.092 fF
-     - 0.090 fF
-     - 0.093 fF
+     - 0.091 fF
+     - 0.094 fF
    * - mid to vout, extracted
      - 2.03 fF
      - 2.03 fF
      - 2.03 fF
    * - mid's step from the opening to rel_main, at vin = 0
-     - -11.1 mV
+     - -11.0 mV
      - -10.2 mV
-     - -12.5 mV
+     - -12.3 mV
    * - agreement with the transistors
-     - 0.152 mV
-     - 0.140 mV
-     - 0.173 mV
+     - 0.091 mV
+     - 0.075 mV
+     - 0.177 mV
    * - model's own pedestal variation
-     - 0.205 mV
-     - 0.569 mV
+     - 0.321 mV
+     - 0.433 mV
      - 0.383 mV
 
 f can exceed 1 because vout also takes part of the outer device's charge through mid, which
-the model counts against the inner device alone. f_drift is small at tt and near 0.7 at the
-other two corners. It is what the fit gives, and why it differs that much was not traced.
+the model counts against the inner device alone. f_drift is near zero at tt and fast_hot and
+0.55 at slow_cold. It is what the fit gives, and why it differs that much was not traced. The
+dummy step comes from the first dummy pulse of each hold, the one that the IP fires.
 
 The records too long for CI run on the model at its tt fit (``make model-spectrum``,
-``make model-thd-amplitude``, ``make model-thd-frequency``, 2026-12-25, with the defaults of
-model/tubhold.sv, the tt fit of the CI run). At 1.6 Vpp and 2.417 MHz the model gives -76.2 dB
-over 1024 samples, against -72.8 dB for the transistors over 64 samples at 2.422 MHz
-(``make plots``, extracted). Its THD falls from -80.2 dB at 0.10 MHz to -76.1 dB at 2.49 MHz,
+``make model-thd-amplitude``, ``make model-thd-frequency``, 2026-12-26, with the defaults of
+model/tubhold.sv, the tt fit of the CI run). At 1.6 Vpp and 2.417 MHz the model gives -77.6 dB
+over 1024 samples, against -74.0 dB for the transistors over 64 samples at 2.422 MHz
+(``make plots``, extracted). Its THD falls from -82.5 dB at 0.10 MHz to -77.4 dB at 2.49 MHz,
 because the sampling instant moves with the input (the model's g_main ramp crosses vin + V_TH
-later for low inputs), and rises from -93.9 dB at 0.2 Vpp to -76.2 dB at 1.6 Vpp.
+later for low inputs), and rises from -96.1 dB at 0.2 Vpp to -77.6 dB at 1.6 Vpp.
 
 .. image:: thd_sweeps.png
 
@@ -381,25 +394,25 @@ threshold and the on-resistance peaks at 410 ohm.
      - Mean pedestal
      - View
    * - tubhold
-     - 0.223 mV
-     - -4.15 mV
+     - 0.381 mV
+     - -4.51 mV
      - extracted core
    * - tubhold, hld held low
-     - 7.54 mV
-     - -16.44 mV
+     - 7.71 mV
+     - -16.78 mV
      - extracted core
    * - transmission gate
      - 52.13 mV
      - 10.80 mV
      - schematic gate
 
-The run is ``make compare`` on 2026-12-25 after the CI run of the same tree
+The run is ``make compare`` on 2026-12-26 on the tree of the CI run
 (``build/compare/compare.csv``), with the routed clock macro as extracted driving all three.
-tubhold shows 0.223 mV here, against 0.228 mV in its own pedestal bench at tt (CI and
+tubhold shows 0.381 mV here, against 0.380 mV in its own pedestal bench at tt (CI and
 ``make plots``). The pedestal bench also draws 100 uA from vout early in each track to measure
 the pair's Ron, which this deck leaves out.
 
-Without the dummy the boosted pair pulls vout down by 12.5 to 20.0 mV, about 4.7 mV more for
+Without the dummy the boosted pair pulls vout down by 12.7 to 20.4 mV, about 4.8 mV more for
 each volt of input. The transmission gate's pedestal bends where its PMOS takes over, because the PMOS
 channel charge grows with the input while the NMOS charge shrinks.
 
@@ -411,7 +424,7 @@ g_main) and the main and copy p-wells to the input, and top up C_C, which lost p
 copy in hold. ``make kickback`` integrates the current of the 100 ohm source over 40 ns from
 the 50% point of the rising clk edge. It takes the second period at each level, so vout
 already sits at the level and the charge is the IP's own. In the 40 ns after the window less
-than 0.07 fC arrives at every level.
+than 1.9 fC arrives at every level.
 
 .. list-table::
    :header-rows: 1
@@ -423,26 +436,27 @@ than 0.07 fC arrives at every level.
      - 1.3 V
      - 1.7 V
    * - Charge drawn from vin
-     - 207 fC
-     - 389 fC
-     - 561 fC
-     - 722 fC
-     - 882 fC
+     - 244 fC
+     - 443 fC
+     - 632 fC
+     - 808 fC
+     - 984 fC
 
-These come from ``make kickback`` on 2026-12-25 at tt after the CI run of the same tree
-(extracted core and routed macro, ``build/datasheet/kickback.csv`` holds all nine levels). The
-driver of vin must deliver up to 0.88 pC at every rising clk edge and settle within the track
-phase.
+These come from ``make kickback`` on 2026-12-26 at tt on the tree of the CI run (extracted
+core and routed macro, ``build/datasheet/kickback.csv`` holds all nine levels). The driver of
+vin must deliver up to 0.98 pC at every rising clk edge and settle within the track phase. The
+charge was 0.88 pC before the copy switch was widened to 16 um, coupled to g_main and C_B1 grew
+to 24 units.
 
 Energy per sample
 -----------------
 
 ``make energy`` integrates the supply current of the IP over each of ten periods with the THD
-bench's 1.6 Vpp sine at tt. A sample costs 3.35 pJ on average, 3.18 to 3.55 pJ depending on
-where the sine is. The same record gives a mean power of 16.75 uW, and the power bench in the
-same command gives 16.75 uW as well (3.35 pJ at 5 MHz). The comparator's bias and the input
-source are not counted. Run on 2026-12-25 after the CI run of the same tree, extracted core
-and routed macro. On the earlier single switch, with the kit's cell SPICE in place of the
+bench's 1.6 Vpp sine at tt. A sample costs 3.55 pJ on average, 3.38 to 3.73 pJ depending on
+where the sine is. The same record gives a mean power of 17.73 uW, and the power bench in the
+same command gives 17.73 uW as well (3.55 pJ at 5 MHz). The comparator's bias and the input
+source are not counted. Run on 2026-12-26 on the tree of the CI run, extracted core and routed
+macro. On the earlier single switch, with the kit's cell SPICE in place of the
 routed macro, the same run gave 2.55 pJ, because the drawn cells carry the junctions and
 wiring that the kit's SPICE leaves out. That comparison was not repeated for the pair.
 
@@ -477,8 +491,9 @@ the switch opens.
      - 68.8 uV rms
      - 68.9 uV rms
 
-These are from ``make noise`` on 2026-12-25 (schematic switch pair), run again after the CI
-run of this tree with the same figures to the printed digit. At tt 58.0 uV is kT/C for
+These are from ``make noise`` on 2026-12-25 (schematic switch pair), run again on 2026-12-26 on
+the tree of the CI run with the same figures to the printed digit (the switch pair did not
+change). At tt 58.0 uV is kT/C for
 1.23 pF, where the single 14 um switch gave 60.3 uV (1.14 pF). The pair leaves less junction on
 vout than the single switch did, so the lower figure does not come from vout's own capacitance,
 and its cause was not traced. Against the 0.45 mV rms of 10-bit quantisation noise the estimate
@@ -512,20 +527,20 @@ levels up to 0.9 V, 0.1 V above).
      - Change, vin stepped from 1.7 V to 0.1 V
    * - tt
      - -0.013 mV
-     - 0.103 mV
-     - -0.105 mV
+     - 0.107 mV
+     - -0.109 mV
    * - slow_cold
-     - 0.015 mV
-     - 0.091 mV
-     - -0.075 mV
+     - 0.014 mV
+     - 0.094 mV
+     - -0.081 mV
    * - fast_hot
      - -0.018 mV
-     - 0.118 mV
-     - -0.123 mV
+     - 0.123 mV
+     - -0.128 mV
 
 With vin kept, the held sample moves by at most 0.018 mV (fast_hot), far inside the
-specification's 0.4 mV. With vin stepped the change follows the step, about 0.065 mV per volt at tt. The drawn
+specification's 0.4 mV. With vin stepped the change follows the step, about 0.067 mV per volt at tt. The drawn
 core puts 0.062 fF between vin and vout, which carries about 0.094 mV of a 1.6 V step on
 1.06 pF, so most of the change comes that way. The single 14 um switch gave 4.3 mV here through its
-3.0 fF. These are from ``make droop-levels`` on 2026-12-25 after the CI run of the same tree
+3.0 fF. These are from ``make droop-levels`` on 2026-12-26 on the tree of the CI run
 (extracted core and routed macro), and the plot shows tt.

@@ -90,8 +90,8 @@ Device stress at 1.98 V
 The first whole circuit was far above the 2.1 V limit in the stress bench at 1.98 V. The first
 row is where we started, and each row after it is one recorded attempt, with the worst pair it
 left (schematic, tt, 1.98 V, up to the row that names another corner). The core's three blocks
-are now within the limit and clock_phases is not (Both generators in one core, and Cells
-against the pair limit, below).
+are now within the limit and clock_phases is not (Both generators in one core, Input edges
+inside a track, and Cells against the pair limit, below).
 
 .. list-table::
    :header-rows: 1
@@ -400,6 +400,129 @@ cap's dummy ring, which left xmbn's substrate tap joined to vss only through the
 (LVS), so for the attempt its met3 tab was drawn back under the ring. xmgb stays at 1 um x
 0.5 um. Both the drain and the kick go through xmgb, so the hump needs a change that leaves
 g_bi's hold on the top plate alone, for example a gp that reaches the top plate in that window.
+
+Input edges inside a track
+--------------------------
+
+The stress sequence stepped vin only in the hold, so no fast edge reached the copy switch or
+the main pair while they conducted. It now ends with four 1 ns full-scale edges inside a track
+at 1.98 V, up and down ending 10 ns after the rising clk edge and up and down 35 ns into the
+track, and signoff/schematic.toml runs it on the core's schematic as well as on the extracted
+core. The schematic carries the wiring that Magic extracts between the core's own nets as
+estimates (layout/estimates.py). g_copy became a port of bootstrap_dummy for that, because
+without its wiring the schematic's copy switch read up to 0.07 V low.
+
+Before any change the copy switch was over the row at every corner, at the falling edge 35 ns
+into the track, from g_copy to vin: 2.250, 2.240 and 2.257 V on the schematic and 2.246, 2.242
+and 2.239 V extracted (tt, slow_cold, fast_hot; ``signoff sim CONFIG stress --corner X --at
+vdd=1.98``, 2026-12-26). On the falling edge g_main lagged the boost cap's top plate by about
+0.14 V and g_copy lagged g_main by about 0.13 V, while vin fell. On the rising edge vcopy lagged
+vin by about 0.5 V on C_C while g_copy rose. The rising edge that ends 10 ns into the track
+stayed under 2.0 V, because g_copy was still rising through the limiter there.
+
+The limiter was not the cause. Over 1 ns g_copy follows the capacitance of its own channel,
+which sits between vin and the lagging vcopy, and the limiter's time constant is several
+nanoseconds. Any mix of the two drives trades the rising edge against the falling one, and
+the two figures summed to about 4.35 V on the schematic, so neither could go below about
+2.17 V. A wider copy switch halves vcopy's lag, which also slows vin's own edge, and a
+capacitor from g_main carries g_main's edges onto g_copy in both directions. Each row below is
+one change, with the worst pair of the copy switch at tt on a schematic copy (the core's
+estimates lumped to vss, g_copy's wiring from the extraction) in a short deck of the same edges,
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - limiter 1 um wide in place of 0.42 um (before g_copy's wiring was in the copy)
+     - 2.20 V against 2.19 V
+   * - copy switch 16 um in place of 8 um
+     - 2.15 V at the falling edge, 1.96 V at the rising one; the main pair 2.04 V
+   * - and an ideal capacitor from g_main to g_copy of 40, 100 and 200 fF, with the gate drive
+       xmgd at 6 um (worst of the three corners)
+     - 2.08, 2.05 and 2.01 V. xmgd at 8 um put the inner device at 2.15 to 2.17 V at a track
+       start, and at 4 um g_main's own lag left the copy switch about 0.015 V higher
+   * - drawn: 16 um copy switch, one 8 um x 8 um MIM from g_main to g_copy (0.13 pF), xmgd
+       6 um, C_B1 from 18 to 21 units for beta1 (extracted, whole stress sequence)
+     - 2.073, 2.081 and 2.087 V for the core's worst device; but pedestal variation 0.49, 0.33
+       and 0.62 mV (``signoff sim signoff/tubhold.toml pedestal``)
+   * - copy gate pull-down xmcpd from 3 to 12 um, C_B1 24 units (extracted)
+     - stress and pedestal below; model agreement 0.239 mV at fast_hot until the model took
+       the dummy step from the first pulse (Behavioural model)
+
+The coupling cap made g_copy fall with g_main at the sampling instant, and with the larger
+copy switch that put a slope into the pedestal at fast_hot. In copies of the extracted fast_hot
+pedestal run (0.60 mV) the variation was 0.34 mV with the cap taken out and 0.35 mV with eight
+of the copy switch's sixteen fingers taken out. A faster g_copy fall restores the balance: 6,
+12 and 18 um of pull-down gave 0.53, 0.40 and 0.29 mV there. In a copy of the core_alone run
+18 um left beta1 at 0.949, under the boost-ratio row, and the drawn 12 um left it at 0.949 with
+21 units of C_B1, so the core keeps 12 um with 24 units (beta1 0.954 at slow_cold,
+``signoff run signoff/core.toml``, SIGNOFF PASS). The core's area went from 34033 to
+40394 um².
+
+The kept set, from the clean run that ``signoff run signoff/tubhold.toml --only faults`` makes
+of every row (work tree at the commit with the model's first-pulse fit, 2026-12-26; extracted
+core and routed clock macro), at tt, slow_cold and fast_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - worst pair at 1.98 V, bootstrap_main (with the in-track edges)
+     - 2.092, 2.099, 2.078 V
+     - 2.077, 2.085, 2.089 V
+   * - worst pair at 1.98 V, bootstrap_dummy (with the in-track edges)
+     - 2.246, 2.242, 2.239 V
+     - 2.057, 2.069, 2.044 V
+   * - worst pair at 1.98 V, switch_pair (with the in-track edges)
+     - 2.082, 2.091, 2.061 V
+     - 2.076, 2.084, 2.064 V
+   * - the same on the schematic with the drawn wiring (signoff/schematic.toml), worst block
+     - 2.250, 2.240, 2.257 V
+     - 2.064, 2.076, 2.069 V
+   * - thd
+     - -72.8, -65.6, -74.3 dB
+     - -74.0, -66.2, -75.3 dB
+   * - pedestal variation
+     - 0.228, 0.513, 0.250 mV
+     - 0.380, 0.413, 0.479 mV
+   * - copy error at the clock edge (thd bench)
+     - 4.99, 5.86, 4.16 mV
+     - 0.83, 1.08, 0.66 mV
+   * - sampling-instant spread, DC levels / sine
+     - 36 / 35, 79 / 89, 31 / 30 ps
+     - 34 / 34, 78 / 96, 30 / 29 ps
+   * - model agreement
+     - 0.152, 0.140, 0.173 mV
+     - 0.091, 0.075, 0.177 mV
+   * - p-well forward bias
+     - 0.204 V at most
+     - 0.229 V at most
+   * - power (tt)
+     - 16.7 uW
+     - 17.7 uW
+
+The "before" stress figures are one run a corner of the stress bench with the in-track edges
+on the landed core (2026-12-26), and the rest come from the CI run of 2026-12-25. The wider copy
+switch puts about twice the channel charge on
+C_C at the sampling instant (the model's copy offset at tt went from -2.5 to -4.3 mV), and the
+pedestal bench reads part of it as loss of vcopy between 1.5 and 8 ns, so its largest share
+rose from 11.4% to 13.4% at tt. The share that the dummy generator takes, the slope of the loss
+that the model fits, stayed at 2.08, 1.91 and 2.26%.
+
+On the schematic with no wiring at all (the block files alone), the view in which the first
+schematic runs were made, the inner device reached 2.20 V at a track start far from the held
+sample and the outer one 2.12 V at a hold start with vin at 0.1 V (tt, 1.98 V). With the drawn
+wiring as estimates neither exceeds 2.07 V, before or after the change, at any corner. In the
+changed core without wiring the track start stays under 2.10 V, since g_main's rise now also
+charges g_copy through the coupling cap, but the hold start is still 2.12 V on the outer device
+and 2.11 V on the copy switch, and an in-track rising edge puts the inner device at 2.14 V (``signoff sim`` on a copy of
+signoff/schematic.toml with cells/core.sp as the core's schematic, tt, 2026-12-26). The hold
+start comes from g_main's drift before its fall (Device stress at 1.98 V); a gp that reaches
+the top plate in that window was not tried.
 
 Copy switch gate and beta1
 --------------------------
@@ -915,9 +1038,9 @@ Crossings
 ---------
 
 ``make crossings`` runs the clock_phases bench, core_alone and pedestal at four corners beyond
-the sign-off three (benches/crossings/crossings.toml, extracted core with both reworked
-generators and 18 units of C_B1, routed clock macro extracted, reltol 1e-4, run on
-2026-12-25 after the CI run of the same tree). beta1 is core_alone's:
+the sign-off three (benches/crossings/crossings.toml, extracted core with the 16 um copy switch
+and 24 units of C_B1, routed clock macro extracted, reltol 1e-4, run on 2026-12-26 after the
+model's first-pulse fit, outside CI). beta1 is core_alone's:
 
 .. list-table::
    :header-rows: 1
@@ -928,37 +1051,37 @@ generators and 18 units of C_B1, routed clock macro extracted, reltol 1e-4, run 
      - beta1
      - gap at the falling and rising clk edge
    * - ss, -40 C, 1.98 V
-     - 0.351 mV
-     - -4.28 mV
-     - 0.959
+     - 0.386 mV
+     - -4.63 mV
+     - 0.961
      - 1.93 and 1.66 ns
    * - ff, 85 C, 1.62 V
-     - 0.159 mV
-     - -3.95 mV
-     - 0.943
+     - 0.274 mV
+     - -4.36 mV
+     - 0.946
      - 1.93 and 1.69 ns
    * - ss, -40 C, 1.62 V, MIM and resistors low
-     - 0.783 mV
-     - -3.61 mV
-     - 0.942
+     - 0.699 mV
+     - -3.99 mV
+     - 0.944
      - 3.16 and 2.75 ns
    * - ff, 85 C, 1.98 V, MIM and resistors high
-     - 0.447 mV
-     - -4.57 mV
-     - 0.959
+     - 0.613 mV
+     - -4.87 mV
+     - 0.961
      - 1.47 and 1.27 ns
 
 No block stops working and en_ok is 1 at every corner. Every pedestal is within the
-specification's 0.8 mV, but at ss, -40 C, 1.62 V with the MIM low only by 17 uV: that is the
-slow_cold hump of the reworked main generator (Device stress at 1.98 V) with less boost
-(sampling spread 80 ps in the same run). The tree before the generators' stress rework gave
-0.124 to 0.148 mV at the same four corners. beta1 is under the plan's 0.95 at ss, -40 C,
-1.62 V with the MIM low (0.942) and at ff, 85 C, 1.62 V (0.943), and is on the pending list.
-With the clock schematic in place of the routed macro an earlier run of the single
-switch had given 0.063 to 0.246 mV of variation and gaps of 1.67 to 3.78 ns. A first run of the
-same configuration on the core's schematic, before it named the extracted netlist, gave 0.66 to
-1.05 mV: the schematic has none of the wiring that the pedestal now balances, so it is no longer
-the view of any row.
+specification's 0.8 mV. The largest, at ss, -40 C, 1.62 V with the MIM low, is the slow_cold
+hump of the reworked main generator (Device stress at 1.98 V) with less boost (sampling spread
+79 ps in the same run). With the 8 um copy switch and 18 units of C_B1 the same four corners
+gave 0.351, 0.159, 0.783 and 0.447 mV, and before the generators' stress rework 0.124 to
+0.148 mV. beta1 is under the plan's 0.95 at ss, -40 C, 1.62 V with the MIM low (0.944) and at
+ff, 85 C, 1.62 V (0.946), and is on the pending list. With the clock schematic in place of the
+routed macro an earlier run of the single switch had given 0.063 to 0.246 mV of variation and
+gaps of 1.67 to 3.78 ns. A first run of the same configuration on the core's schematic, before
+it named the extracted netlist, gave 0.66 to 1.05 mV: the schematic had none of the wiring
+that the pedestal balances.
 
 reltol
 ------
@@ -1154,6 +1277,21 @@ block runs, fitted again with the new model/fit.py, the agreement is 0.152, 0.14
 0.173 mV, and in the next CI run, which ran the new fit itself, 0.152, 0.140 and 0.173 mV. The
 model's sampling spread in the main run went from 11, 8 and 15 ps to 25, 33
 and 25 ps against the transistors' 34, 65 and 28 ps.
+
+The model missed the wider copy switch at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 16 um copy switch, the coupling cap and the 12 um copy gate pull-down (Input edges
+inside a track) the model row missed at fast_hot, 0.239 mV at 1.7 V against 0.2 mV, and met
+0.150 and 0.138 mV at tt and slow_cold (``signoff run signoff/tubhold.toml``, work tree,
+2026-12-26, extracted core). The model sat above the transistors at every corner at 1.7 V.
+Its dummy step was fitted on the second and third pulses of each hold and left 0.08 to
+0.11 mV on the first, which is the pulse that the IP fires. The dummy step is now fitted on the
+first pulses, as beta2 already was, and the later pulses are the check (0.087 to 0.092 mV off).
+Refitted from the same run's block runs the agreement is 0.091, 0.075 and 0.177 mV, and the
+model bench run again on the tree gave the same (``signoff sim signoff/tubhold.toml model``).
+The main step still leaves 0.17 mV at fast_hot, where the transistors' pedestal bends near
+1 V and the model's does not.
 
 before is a SystemVerilog keyword
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

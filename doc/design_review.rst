@@ -151,3 +151,7 @@ The plan in tubhold architecture was reviewed before any circuit was designed, b
      - moderate
      - The input-order rule for every nand2, buf_2 and and2_4 for the buffers and gates, and inverter chains sized to the 0.5 ns gap at fast_hot.
      - stress, with the worst pair printed per block, and the clock macro's gap rows. Not built yet: the stress row stays on the pending list.
+   * - E1. A 1 ns full-scale vin edge inside a track put the copy switch at 2.26 V (1.98 V)
+     - serious
+     - 16 um copy switch, a MIM from g_main to g_copy, 12 um copy gate pull-down.
+     - stress with in-track edges, extracted and schematic.

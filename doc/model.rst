@@ -106,7 +106,7 @@ pedestal that the model is compared with. The channels are not fitted: c_channel
 are the drawn W L of xinner and xdummy in cells/switch_pair.sp times the kit's oxide (epsrox
 3.9, toxe 4.148 nm, the same in every nfet_01v8 card at every corner). c_channel is the inner
 device alone, because the outer device's charge reaches vout only through mid, which the mid
-terms carry; the fit still requires xouter in the cell. f is then 0.96 to 1.12, since vout
+terms carry; the fit still requires xouter in the cell. f is then 1.02 to 1.18, since vout
 also takes some of the outer device's charge while the inner one still conducts. c_mid_vout is read from
 the C lines between mid and vout in the core of the netlist that the runs simulated
 (SIGNOFF_NETLIST), and a netlist without one is an error. Every other relation is linear in its
@@ -174,14 +174,14 @@ What is assumed:
 
 Each pulse of the dummy run shares vcopy with the emptied bottom plate again, so the later
 pulses see a lower vcopy against nearly the same vout, and they boost up to 20 mV less than
-the first (why was not traced). The dummy step is fitted on the second and third pulses only and
-then predicts the first, which is the one that sets a held sample, and beta2 comes from the
-first pulses alone.
+the first (why was not traced). The IP fires the dummy once a hold, so beta2 and the dummy
+step both come from the first pulse of each hold, and the later pulses are a check on the
+step.
 
 Parameters
 ----------
 
-Fitted by the model bench in the CI run of 2026-12-25 (``signoff run signoff/tubhold.toml`` in
+Fitted by the model bench in the CI run of 2026-12-26 (``signoff run signoff/tubhold.toml`` in
 ``.ci/run`` on a fresh clone; extracted core, routed clock_phases macro, extracted). The
 defaults of model/tubhold.sv are the tt column.
 
@@ -199,13 +199,13 @@ defaults of model/tubhold.sv are the tt column.
      - C_H with vout's wiring and the comparator load
      - 1117.7
      - 1251.8
-     - 985.7
+     - 985.6
    * - tau
      - ns
      - track time constant, g_main's rise included
-     - 7.81
-     - 9.10
-     - 6.23
+     - 1.39
+     - 1.75
+     - 1.15
    * - c_channel
      - fF
      - inner device, drawn W L Cox
@@ -227,39 +227,39 @@ defaults of model/tubhold.sv are the tt column.
    * - f
      -
      - share of the inner channel charge on vout
-     - 1.115
-     - 0.962
-     - 1.027
+     - 1.154
+     - 1.019
+     - 1.176
    * - c_ov_main
      - fF
      - main gate to vout
-     - 2.75
-     - 3.13
-     - 3.42
+     - 2.74
+     - 3.05
+     - 2.77
    * - c_ov_dummy
      - fF
      - dummy gate to vout
-     - 3.86
-     - 3.33
-     - 3.84
+     - 3.83
+     - 3.26
+     - 3.82
    * - q_hold_edges
      - fC
      - hld and hld_b edges onto vout
-     - -3.22
-     - -2.08
-     - -3.49
+     - -3.20
+     - -2.01
+     - -3.48
    * - v_rel_dummy
      - mV
      - step left by rel_dummy's fall
-     - -0.143
-     - -0.126
-     - -0.185
+     - -0.157
+     - -0.111
+     - -0.211
    * - beta1
      -
      - g_main over (vdd + vin)
-     - 0.9739
+     - 0.9747
      - 0.9756
-     - 0.9705
+     - 0.9720
    * - beta2
      -
      - g_dummy over (vdd + vcopy)
@@ -269,105 +269,105 @@ defaults of model/tubhold.sv are the tt column.
    * - copy_offset
      - mV
      - vcopy less vin at vin = 0
-     - -2.52
-     - -1.74
-     - -3.50
+     - -4.32
+     - -3.00
+     - -5.97
    * - copy_slope
      -
      - vcopy less vin per volt
-     - -0.00129
-     - -0.00108
-     - -0.00148
+     - -0.00200
+     - -0.00171
+     - -0.00221
    * - epsilon
      -
      - share of vcopy lost at hld
      - 0.0208
-     - 0.0192
+     - 0.0191
      - 0.0226
    * - copy_loss
      - mV
      - constant part of that loss
-     - 4.65
-     - 3.85
-     - 5.68
+     - 4.64
+     - 3.84
+     - 5.67
    * - c_well_main
      - fF
      - main p-well junction, zero bias
-     - 4.41
-     - 4.89
-     - 3.80
+     - 4.44
+     - 4.90
+     - 3.84
    * - c_well_dummy
      - fF
      - dummy p-well junction, zero bias
-     - 2.65
-     - 3.94
-     - 2.07
+     - 2.67
+     - 4.01
+     - 2.08
    * - v_release
      - mV
      - rel_main feedthrough
-     - 0.52
+     - 0.51
      - 0.46
-     - 0.55
+     - 0.53
    * - t_fall
      - ns
      - clk edge to the start of g_main's ramp
-     - 1.594
-     - 2.710
-     - 1.244
+     - 1.626
+     - 2.773
+     - 1.268
    * - slew
      - V/ns
      - g_main's slope at a crossing level of 0 V
-     - 11.30
-     - 7.47
-     - 13.75
+     - 11.28
+     - 7.40
+     - 13.36
    * - slew_gain
      - 1/ns
      - its growth per volt of crossing level
-     - 0.745
-     - 0.162
-     - 1.662
+     - 0.664
+     - 0.039
+     - 1.674
    * - drift_offset
      - mV
      - g_main's move to where its fall starts, at vin = 0
-     - 126.7
-     - 115.0
-     - 132.7
+     - 142.9
+     - 124.4
+     - 144.5
    * - drift_slope
      -
      - that move's change per volt of vin
-     - -0.0188
-     - -0.0245
+     - 0.0269
      - -0.0075
+     - -0.0083
    * - drift_step
      - mV
      - the move lost above drift_centre, where the gate drive stays on
-     - 150.8
-     - 198.0
-     - 138.1
+     - 288.2
+     - 221.5
+     - 159.6
    * - drift_centre
      - V
      - centre of that step
-     - 1.187
-     - 1.435
-     - 0.935
+     - 1.268
+     - 1.414
+     - 1.051
    * - drift_width
      - V
      - width of that step
-     - 0.221
-     - 0.193
-     - 0.211
+     - 0.370
+     - 0.222
+     - 0.274
    * - f_drift
      -
      - share of the move's channel charge that lands on vout
-     - 0.046
-     - 0.655
-     - 0.705
+     - -0.066
+     - 0.546
+     - -0.067
    * - c_vin
      - fF
      - vin to vout in hold
      - 0.092
-     - 0.090
-     - 0.093
+     - 0.091
+     - 0.094
    * - c_mid_vout
      - fF
      - mid to vout, extracted (C_mid,vout)
@@ -377,9 +377,9 @@ defaults of model/tubhold.sv are the tt column.
    * - mid_offset
      - mV
      - mid's step from the crossing to rel_main at vin = 0 (M_0)
-     - -11.14
-     - -10.23
-     - -12.52
+     - -10.98
+     - -10.21
+     - -12.25
    * - mid_slope
      -
      - that step per volt of vin (M_1)
@@ -389,20 +389,20 @@ defaults of model/tubhold.sv are the tt column.
    * - mid_well
      -
      - mid's p-well junction per farad on mid, zero bias (k_mid)
-     - 0.0160
-     - 0.0160
-     - 0.0155
+     - 0.0163
+     - 0.0162
+     - 0.0159
    * - mid_release
      - mV
      - rel_main feedthrough onto mid (V_mid,release)
-     - 2.02
-     - 1.83
-     - 2.18
+     - 2.00
+     - 1.85
+     - 2.12
    * - mid_share
      -
      - share of mid's distance from vcopy that vcopy takes at the tie (s_mid)
      - 0.0726
-     - 0.0726
+     - 0.0728
      - 0.0725
    * - i_leak, g_leak
      - nA, nS
@@ -412,16 +412,16 @@ defaults of model/tubhold.sv are the tt column.
      - -0.03, 0.04
 
 beta1 here is g_main over (vdd + vin), the generator's own ratio. The boost-ratio row of
-signoff/core.toml reads (g_main - vin) / vdd, which is lower (0.952 at tt). q_hold_edges is a
+signoff/core.toml reads (g_main - vin) / vdd, which is lower (0.953 at tt in the pedestal bench). q_hold_edges is a
 charge into vout, negative where the falling hld_b outweighs the rising hld. The leakage is
 below what the runs resolve (its residual is 0.1 to 0.3 nA).
 
-The residuals of the same runs, at tt, slow_cold and fast_hot: main step 0.050, 0.050 and
-0.160 mV, main p-well step 0.013, 0.014 and 0.013 mV, dummy step on the first pulse 0.082,
-0.104 and 0.109 mV, copy loss 0.184, 0.187 and 0.179 mV, beta2 on the first pulses 3.1, 4.7
-and 2.4 mV, g_main's drift 1.4, 3.3 and 1.9 mV, and the opening instant 6.9, 17.7 and 1.8 ps.
-The untied mid had moved vout by 0.114, 0.078 and 0.094 mV at most in the main run before the
-fit took it out.
+The residuals of the same runs, at tt, slow_cold and fast_hot: main step 0.048, 0.052 and
+0.174 mV, main p-well step 0.015, 0.015 and 0.018 mV, dummy step on the first pulses 0.036,
+0.050 and 0.057 mV (0.087, 0.090 and 0.092 mV on the later pulses, which the fit leaves out),
+copy loss 0.184, 0.185 and 0.179 mV, beta2 on the first pulses 3.1, 4.8 and 2.4 mV, g_main's
+drift 2.1, 3.2 and 2.7 mV, and the opening instant 7.2, 18.0 and 1.8 ps. The untied mid had
+moved vout by 0.094, 0.078 and 0.115 mV at most in the main run before the fit took it out.
 
 Agreement
 ---------
@@ -430,7 +430,7 @@ The model bench runs the three block runs and the transistor pedestal (benches/m
 the stimulus of benches/pedestal.sp and its held-sample rule) two at a time, fits, runs the
 model in Icarus at the nine levels (model/pedestal_tb.sv) and compares. It names both the core
 and clock_phases as its cells, so every run simulates the routed macro as extracted. From the
-CI run of 2026-12-25 (``signoff run signoff/tubhold.toml`` in ``.ci/run`` on a fresh clone):
+CI run of 2026-12-26 (``signoff run signoff/tubhold.toml`` in ``.ci/run`` on a fresh clone):
 
 .. list-table::
    :header-rows: 1
@@ -441,26 +441,26 @@ CI run of 2026-12-25 (``signoff run signoff/tubhold.toml`` in ``.ci/run`` on a f
      - model variation (limit 0.8 mV)
      - transistor variation
    * - tt
-     - 0.152 mV at 1.7 V
-     - +0.017 to +0.152 mV
-     - 0.205 mV
-     - 0.228 mV
+     - 0.091 mV at 1.7 V
+     - -0.034 to +0.091 mV
+     - 0.321 mV
+     - 0.381 mV
    * - slow_cold
-     - 0.140 mV at 1.7 V
-     - +0.012 to +0.140 mV
-     - 0.569 mV
-     - 0.519 mV
+     - 0.075 mV at 1.7 V
+     - -0.008 to +0.075 mV
+     - 0.433 mV
+     - 0.410 mV
    * - fast_hot
-     - 0.173 mV at 0.1 V
-     - -0.057 to +0.173 mV
+     - 0.177 mV at 1.7 V
+     - -0.118 to +0.177 mV
      - 0.383 mV
-     - 0.251 mV
+     - 0.498 mV
 
-The model now follows the bend that g_main's drift puts into the pedestal at slow_cold, and
-sits above the transistors at almost every level and corner. The largest misses are at the
-ends of the range, where the logistic step of the drift meets its flat parts and the main step
-still leaves 0.05 to 0.16 mV. Before the drift terms and the first-pulse boost the same runs
-gave 0.203, 0.298 and 0.280 mV (design notes, The model missed both reworked generators).
+The model follows the bend that g_main's drift puts into the pedestal at slow_cold. The
+largest misses are at the top of the range, and at fast_hot, where the transistors' pedestal
+bends near 1 V and the main step leaves 0.17 mV, the model's curve is flatter than theirs.
+With the dummy step fitted on the later pulses, as before, the same core gave 0.150, 0.138 and
+0.239 mV (design notes, The model missed the wider copy switch at fast_hot).
 
 The main run and the pedestal run share the macro, so the sample, rel_dummy's step and hld come
 in the same order and at the same delays in both. On the tree before the generators' stress rework, in the tt
@@ -478,8 +478,8 @@ agreement went to 0.24 mV.
 Long records
 ------------
 
-Run on the model at its tt defaults (make targets, outside CI, 2026-12-25, after the CI run
-whose tt fit the defaults are). The near-Nyquist
+Run on the model at its tt defaults (make targets, outside CI, 2026-12-26, on the tree of the
+CI run whose tt fit the defaults are). The near-Nyquist
 tone is bin 495 of 1024 at 5 MS/s (2.4169921875 MHz), since 2.421875 MHz (bin 496) shares a
 factor of 16 with the record and repeats every 64 samples. Each record has 2 warm-up periods
 and 1024 held samples, and its THD folds harmonics 2 to 9 (tubhold/figures.py). The testbench
@@ -487,7 +487,7 @@ steps vin every 10 ps for 5 ns after each falling clk edge, where the switch ope
 50 ps elsewhere.
 
 ``make model-spectrum`` writes build/model/spectrum.csv (bin, frequency_hz, level_dbc) and gives
-a THD of -76.24 dB at 1.6 Vpp.
+a THD of -77.55 dB at 1.6 Vpp.
 
 ``make model-thd-amplitude`` writes build/model/thd_amplitude.csv:
 
@@ -504,14 +504,14 @@ a THD of -76.24 dB at 1.6 Vpp.
      - 1.4
      - 1.6
    * - THD, dB
-     - -93.92
-     - -87.86
-     - -84.39
-     - -81.97
-     - -80.12
-     - -78.62
-     - -77.35
-     - -76.24
+     - -96.07
+     - -90.02
+     - -86.44
+     - -83.86
+     - -81.85
+     - -80.20
+     - -78.79
+     - -77.55
 
 ``make model-thd-frequency`` writes build/model/thd_frequency.csv, at 1.6 Vpp:
 
@@ -532,23 +532,23 @@ a THD of -76.24 dB at 1.6 Vpp.
      - 2.417
      - 2.485
    * - THD, dB
-     - -80.17
-     - -80.12
+     - -82.46
+     - -82.38
+     - -82.10
+     - -81.69
+     - -81.15
+     - -80.56
      - -79.91
-     - -79.61
-     - -79.20
-     - -78.74
-     - -78.22
-     - -77.70
-     - -77.15
-     - -76.62
-     - -76.24
-     - -76.10
+     - -79.27
+     - -78.61
+     - -77.99
+     - -77.55
+     - -77.38
 
-At low frequency the THD is the static bow of the model's pedestal. It then falls by 4 dB
+At low frequency the THD is the static bow of the model's pedestal. It then falls by 5 dB
 towards Nyquist, because the sampling instant moves with vin. The transistor thd bench gave
--72.8 dB at tt (extracted core, 64 samples at 2.42 MHz, CI run of 2026-12-25), so the model is
-3.4 dB better at the near-Nyquist tone. The two records differ in length and bin, and the
+-74.0 dB at tt (extracted core, 64 samples at 2.42 MHz, CI run of 2026-12-26), so the model is
+3.6 dB better at the near-Nyquist tone. The two records differ in length and bin, and the
 model's fall is a straight ramp from its drifted start, whose sampling spread over 0.1 to
-1.7 V is 25 ps at tt against 34 ps for the crossing in the main run. The difference has not
+1.7 V is 24 ps at tt against 36 ps for the crossing in the main run. The difference has not
 been traced further.

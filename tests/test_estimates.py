@@ -41,19 +41,15 @@ def test_the_schematic_body_is_kept(tmp_path):
     assert text.rstrip().endswith(".ends core")
 
 
-def test_garbled_capacitor_fails_and_writes_nothing(tmp_path):
-    garbled = tmp_path / "garbled.spice"
-    garbled.write_text("Cw0 g_main vss twelve\n")
-    done, out = run(tmp_path, garbled, CASES / "core.sp")
-    assert done.returncode != 0 and "not understood" in done.stderr
-    assert not out.exists()
-
-
-def test_netlist_without_wiring_fails(tmp_path):
-    bare = tmp_path / "bare.spice"
-    bare.write_text(".subckt core vin vss\nX0 vin g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
-    done, out = run(tmp_path, bare, CASES / "core.sp")
-    assert done.returncode != 0 and "no capacitor" in done.stderr
+@pytest.mark.parametrize("text, says", [
+    ("Cw0 g_main vss twelve\n", "not understood"),
+    (".subckt core vin vss\nX0 vin g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n", "no capacitor"),
+], ids=["garbled capacitor", "no wiring"])
+def test_bad_netlist_fails_and_writes_nothing(tmp_path, text, says):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(text)
+    done, out = run(tmp_path, bad, CASES / "core.sp")
+    assert done.returncode != 0 and says in done.stderr
     assert not out.exists()
 
 

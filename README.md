@@ -29,10 +29,11 @@ The core, drawn by `layout/core.py` and extracted (`make layout`, then `make pic
 
 ![core layout](doc/core.png)
 
-From the left: the main generator with C_B1 (18 units) above it, the switch block (the main
+From the left: the main generator with C_B1 (24 units) above it, the switch block (the main
 pair's row, the half-width dummy with the middle-node switch, and the copy switch in one deep
-n-well, with C_H and the middle-node cap above), and the dummy generator with C_C (30 units)
-and C_B2 (20 units). The met1 channel along the bottom joins the blocks and carries the ports.
+n-well, with C_H and the middle-node cap above), and the dummy generator with the copy switch's
+gate drive and its coupling cap to g_main at its left edge, then C_C (30 units) and C_B2
+(20 units). The met1 channel along the bottom joins the blocks and carries the ports.
 
 ## Results
 
@@ -51,35 +52,38 @@ extracted. A row marked pending is on `signoff/pending` with its reason. The dat
 
 | Row | Limit | tt | slow_cold | fast_hot | View | Status |
 |---|---|---|---|---|---|---|
-| Function error (tt alone) | 20 mV max | 4.21 mV |  |  | extracted | met |
-| Function error | 20 mV max | 4.21 mV | 2.98 mV | 6.02 mV | extracted | met |
-| THD, 1.6 Vpp near Nyquist | -62 dB max | -72.8 dB | -65.6 dB | -74.3 dB | extracted | met |
-| THD, stretch (tt) | -70 dB max | -72.8 dB |  |  | extracted | met (stretch, gates nothing) |
-| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.228 mV | 0.513 mV | 0.250 mV | extracted | met |
-| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.082 mV |  |  | extracted | met |
-| Settling error 80 ns into the track, full-scale step in the hold before (a step ending later, inside the track, was not run) | 0.8 mV max | 0.0001 mV | 0.0001 mV | 0.0127 mV | extracted | met |
-| Droop over 100 ns of hold, full-scale vin step in hold | 0.4 mV max | 0.117 mV | 0.090 mV | 0.138 mV | extracted | met |
+| Function error (tt alone) | 20 mV max | 4.67 mV |  |  | extracted | met |
+| Function error | 20 mV max | 4.67 mV | 3.28 mV | 6.67 mV | extracted | met |
+| THD, 1.6 Vpp near Nyquist | -62 dB max | -74.0 dB | -66.2 dB | -75.3 dB | extracted | met |
+| THD, stretch (tt) | -70 dB max | -74.0 dB |  |  | extracted | met (stretch, gates nothing) |
+| Pedestal variation, 0.1 to 1.7 V | 0.8 mV max | 0.380 mV | 0.413 mV | 0.479 mV | extracted | met |
+| Pedestal mismatch sigma, 30 samples (tt) | 0.3 mV max | 0.060 mV |  |  | extracted | met |
+| Settling error 80 ns into the track, full-scale step in the hold before (a step ending later, inside the track, was not run) | 0.8 mV max | 0.0021 mV | 0.0032 mV | 0.0112 mV | extracted | met |
+| Droop over 100 ns of hold, full-scale vin step in hold | 0.4 mV max | 0.121 mV | 0.094 mV | 0.143 mV | extracted | met |
 | Hold isolation, vin to vout of the core (project row) | 0.1 fF max | 0.062 fF | 0.062 fF | 0.062 fF | extracted | met |
-| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.21 V | 2.22 V | 2.21 V | extracted | pending |
-| Power (tt) | 60 uW max | 16.7 uW |  |  | extracted | met |
+| Largest 1.8 V device pair at 1.98 V | 2.1 V max | 2.21 V | 2.21 V | 2.21 V | extracted | pending |
+| Largest 1.8 V device pair at 1.98 V, core schematic with the drawn wiring (`signoff/schematic.toml`) | 2.1 V max | 2.21 V | 2.21 V | 2.21 V | schematic core, extracted macro | pending |
+| Power (tt) | 60 uW max | 17.7 uW |  |  | extracted | met |
 | Start-up | 2 cycles max | 1 | 1 | 1 | extracted | met |
-| P-well forward bias, stress at 1.62 and 1.98 V (project row) | 0.3 V max | 0.204 V | 0.202 V | 0.202 V | extracted | met |
-| P-well forward bias, start-up (project row) | 0.3 V max | 0.204 V | 0.202 V | 0.202 V | extracted | met |
-| Model against extracted pedestal | 0.2 mV max | 0.152 mV | 0.140 mV | 0.173 mV | model and extracted | met |
-| Model's own pedestal variation (project row) | 0.8 mV max | 0.205 mV | 0.569 mV | 0.383 mV | model | met |
+| P-well forward bias, stress at 1.62 and 1.98 V (project row) | 0.3 V max | 0.229 V | 0.227 V | 0.225 V | extracted | met |
+| P-well forward bias, start-up (project row) | 0.3 V max | 0.229 V | 0.227 V | 0.225 V | extracted | met |
+| Model against extracted pedestal | 0.2 mV max | 0.091 mV | 0.075 mV | 0.177 mV | model and extracted | met |
+| Model's own pedestal variation (project row) | 0.8 mV max | 0.321 mV | 0.433 mV | 0.383 mV | model | met |
 | Logic bench failures | 0 | 0 |  |  | model, routed delays | met |
 | Reset test unknowns | 0 | 0 |  |  | RTL, routed delays | met |
 | Flow routing violations | 0 | 0 |  |  | routed | met |
 | Flow setup slack, slow and fast, 5% derate | 0 ns min | 1.569 ns |  |  | routed | met |
 | Flow hold slack, slow and fast, 5% derate | 0 ns min | 0.358 ns |  |  | routed | met |
 
-The specification asks for the mismatch row on the schematic; it is simulated on the extracted
-core and macro, like every other transistor row. The logic and flow rows run once, at no
-process corner, and their figures stand in the tt column.
+The specification asks for the mismatch and stress rows on the schematic. Both are simulated on
+the extracted core and macro, like every other transistor row, and `signoff/schematic.toml`
+runs the stress sequence once more on the core's schematic, with the wiring that Magic extracts
+between the core's own nets carried as estimates (`layout/estimates.py`). The logic and flow
+rows run once, at no process corner, and their figures stand in the tt column.
 
 `signoff run signoff/core.toml` in the same CI run judges the drawn core alone: both DRC
 decks and LVS pass, its own row, beta1 of 0.95 or more at slow_cold on the core_alone bench,
-is met at 0.953, and the main p-well tap fault fails LVS as it must. It signs off (SIGNOFF
+is met at 0.954, and the main p-well tap fault fails LVS as it must. It signs off (SIGNOFF
 PASS). `signoff run signoff/clock_phases.toml` judges the routed clock macro alone: both DRC
 decks and LVS against `cells/clock_phases.sp` pass, and its own rows, the non-overlap gap of
 0.5 ns or more, are met with 1.89, 3.16 and 1.47 ns at the falling clk edge and 1.65, 2.75 and
@@ -89,17 +93,21 @@ middle node tied to vss in hold, C_C shrunk tenfold, the NAND feedback taken fro
 inverter of each delay chain) each fail their row, and the configuration ends SIGNOFF OPEN, every miss being on the
 pending list.
 
-One row misses. Stress is over 2.1 V only in the kit cells of clock_phases, 2.21, 2.22 and
-2.21 V at tt, slow_cold and fast_hot and 1.98 V, in the NAND inside the phase AND gates and in
+One row misses. Stress is over 2.1 V only in the kit cells of clock_phases, 2.206, 2.215 and
+2.205 V at tt, slow_cold and fast_hot and 1.98 V, in the NAND inside the phase AND gates and in
 the release latch at a disable. Four recorded attempts (delay cells replaced by inverter
 chains, NAND inputs reordered, NAND latches in place of the flip-flop) and the analysis in the
 design notes (Cells against the pair limit) leave it out of reach with the kit's standard
-cells. The core's three blocks are within the row at every corner in the same run:
-bootstrap_main 2.078 to 2.099 V, switch_pair 2.052 to 2.069 V and bootstrap_dummy 1.993 to
-2.019 V. Their turn-off order cost linearity at slow_cold (thd -65.6 dB, against -74.4 dB
-before), because g_main drifts before its fall at the top of the range (design notes, Device
-stress at 1.98 V). Droop, which the single switch missed by its 3.0 fF from vin to vout, is met
-with the series pair, whose core carries 0.062 fF.
+cells. The stress sequence includes 1 ns full-scale vin edges inside a track, and the core's
+three blocks are within the row at every corner in the same run: bootstrap_main 2.077 to
+2.089 V, switch_pair 2.064 to 2.084 V and bootstrap_dummy 2.044 to 2.069 V extracted, and
+2.046 to 2.076 V for the three blocks on the schematic with the drawn wiring
+(`signoff/schematic.toml`). The copy switch was at 2.24 to 2.26 V on the falling edge before
+it was widened to 16 um and its gate coupled to g_main (design notes, Input edges inside a
+track). The generators' turn-off order costs linearity at slow_cold (thd -66.2 dB), because
+g_main drifts before its fall at the top of the range (design notes, Device stress at
+1.98 V). Droop, which the single switch missed by its 3.0 fF from vin to vout, is met with the
+series pair, whose core carries 0.062 fF.
 
 Figures of the plan's budgets that are not locked rows are printed by the benches, unlocked,
 in the same run (extracted core, routed macro). Where two benches print a figure, both are
@@ -107,25 +115,28 @@ given (pedestal with DC levels / thd with the sine).
 
 | Figure | Budget | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| boost ratio beta1, lowest Vgs / VDD | 0.95 or more at slow_cold | 0.951 / 0.953 | 0.952 / 0.953 | 0.947 / 0.950 |
-| main pair Ron at 0.1 and 1.7 V (pedestal) | 250 ohm or less at slow_cold, flat within 10% | 209 and 213 ohm | 216 and 221 ohm | 200 and 203 ohm |
-| signal-dependent delay, spread plus Ron term (pedestal) | 45 ps or less | 40.2 ps | 85.3 ps | 34.0 ps |
-| sampling-instant spread | 20 ps or less | 36 / 35 ps | 79 / 89 ps | 31 / 30 ps |
-| copy loss epsilon, largest share | 2% or less | 11.4% / 11.3% | 9.1% / 10.7% | 11.0% / 10.8% |
-| copy error at the clock edge (thd) | 5 mV or less | 4.99 mV | 5.86 mV | 4.16 mV |
-| mid against vcopy at the held sample (pedestal) | 2 mV or less | 0.0001 mV | 0.051 mV | 0.0001 mV |
+| boost ratio beta1, lowest Vgs / VDD | 0.95 or more at slow_cold | 0.953 / 0.955 | 0.952 / 0.953 | 0.950 / 0.953 |
+| main pair Ron at 0.1 and 1.7 V (pedestal) | 250 ohm or less at slow_cold, flat within 10% | 209 and 213 ohm | 215 and 221 ohm | 200 and 202 ohm |
+| signal-dependent delay, spread plus Ron term (pedestal) | 45 ps or less | 38.5 ps | 84.1 ps | 33.0 ps |
+| sampling-instant spread | 20 ps or less | 34 / 34 ps | 78 / 96 ps | 30 / 29 ps |
+| copy loss epsilon, slope of vcopy's loss against the held level (model bench's fit) | 2% or less | 2.08% | 1.91% | 2.26% |
+| copy error at the clock edge (thd) | 5 mV or less | 0.83 mV | 1.08 mV | 0.66 mV |
+| mid against vcopy at the held sample (pedestal) | 2 mV or less | 0.0002 mV | 0.044 mV | 0.0001 mV |
 | hold-node leakage (droop) | 1 nA or less at fast_hot | 0.14 nA | 0.09 nA | 0.19 nA |
-| pedestal variation | 0.5 mV or less | 0.228 mV | 0.513 mV | 0.250 mV |
-| pedestals at 0.1, 0.9, 1.7 V agree within | 0.4 mV | 0.20 mV | 0.51 mV | 0.25 mV |
-| constant pedestal | 8 mV or less | -4.1 mV | -2.8 mV | -5.9 mV |
-| switch_pair's worst device pair at 1.98 V (stress) | 2.0 V or less | 2.06 V | 2.07 V | 2.05 V |
+| pedestal variation | 0.5 mV or less | 0.380 mV | 0.413 mV | 0.479 mV |
+| pedestals at 0.1, 0.9, 1.7 V agree within | 0.4 mV | 0.38 mV | 0.41 mV | 0.48 mV |
+| constant pedestal | 8 mV or less | -4.5 mV | -3.1 mV | -6.4 mV |
+| switch_pair's worst device pair at 1.98 V (stress) | 2.0 V or less | 2.08 V | 2.08 V | 2.06 V |
 
-The copy loss is a constant 3.8 to 5.7 mV plus 1.9 to 2.3% of the input (the model bench's
-fit in the same run), so its largest share falls at the 0.1 V level. The Ron term is the
+The copy loss in hold is a constant 3.8 to 5.7 mV plus the slope above (the model bench's fit
+in the same run). The pedestal bench prints the loss of vcopy from 1.5 to 8 ns after the edge
+as a share of the held level, largest at 0.1 V, 13.4%, 10.3% and 11.1% at tt, slow_cold and
+fast_hot. At tt and slow_cold that window opens before the copy switch does (1.73 and 2.92 ns
+after the edge), so it also counts the copy switch's own charge on C_C. The Ron term is the
 pair's Ron spread times 1.06 pF, and the leakage is the slope of vout from 30 to 108 ns of the
 droop bench's hold times the same 1.06 pF. Every budget over its
 bound is on the pending list with its cause. The crossings of the ranges (`make crossings`)
-were run outside CI after the CI run of this tree. The reltol check (`make reltol-check`) and
+were run outside CI on this tree. The reltol check (`make reltol-check`) and
 the pedestal terms at fast_hot (`make pedestal-terms`) were run outside CI on earlier trees
 and not repeated for this one. The figures and commands of all three are in the design notes.
 
@@ -134,7 +145,7 @@ and not repeated for this one. The figures and commands of all three are in the 
 The project needs the `signoff` command (installed on the design machines, read
 `signoff help`). Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every check that failed is on the pending list, `signoff/pending`, which CI prints.
-There are three configurations:
+There are four configurations:
 
 - `signoff/tubhold.toml` (kind models) runs every bench of the whole circuit on the extracted
   core and judges the specification's rows. The locked limits are
@@ -149,6 +160,12 @@ There are three configurations:
 - `signoff/clock_phases.toml` (kind analog) judges the routed clock macro alone: DRC in both
   decks, LVS of the flow's GDS against `cells/clock_phases.sp`, and its own rows, a
   non-overlap gap of 0.5 ns or more at both clk edges on `benches/clock_phases.sp`.
+- `signoff/schematic.toml` (kind models) runs the stress bench on the core's schematic, with
+  the wiring of the drawn core between the core's own nets as plain capacitors
+  (`build/estimates/core_schematic.sp`, written by `make layout`), beside the routed clock
+  macro as extracted. It holds the specification's 2.1 V to the whole circuit and, as project
+  rows, to each of the core's three blocks. Wiring to nets inside a block (the boost caps' top
+  plates, gp, g_bi) is not carried.
 
 The models configuration runs no DRC or LVS, so each drawn cell is judged in its own analog
 configuration, and every bench of `signoff/tubhold.toml` simulates both drawn cells as
@@ -184,7 +201,7 @@ reads the raw file written by that run, and fails when the file or a vector is m
 | `make test` | installs the package with its test extra, runs pytest, builds the layout and its netlist, then `signoff run` on every configuration in `signoff/` |
 | `make run` | installs, builds the layout, simulates the whole circuit at tt (the function bench) and prints its held samples against the input |
 | `make flow` | runs the stock OpenROAD flow on `rtl/clock_phases.sv` (`flow/flow.py`) and writes the routed macro `build/gds/clock_phases.gds` with its ports labelled, and its SDF at the slow and fast corners in `build/sdf/` |
-| `make layout` | writes `build/gds/core.gds` with `$PYTHON_EXE` (klayout.db), checks that the p-well estimates of `cells/wells.sp` follow the drawn wells, extracts the core with `signoff extract` and writes the mended netlist `build/extracted/core_drawn.spice` |
+| `make layout` | writes `build/gds/core.gds` with `$PYTHON_EXE` (klayout.db), checks that the p-well estimates of `cells/wells.sp` follow the drawn wells, extracts the core with `signoff extract`, writes the mended netlist `build/extracted/core_drawn.spice` and the core's schematic with its wiring as estimates, `build/estimates/core_schematic.sp` |
 | `make picture` | writes `doc/core.png` and `doc/clock_phases.png` from the built GDS files |
 | `make crossings` | outside CI: the clock_phases, core_alone and pedestal benches at four corners beyond the sign-off three |
 | `make reltol-check` | outside CI: the pedestal bench at reltol 1e-5 at the three corners |
@@ -227,14 +244,16 @@ boost capacitor and g_main down a little (0.09 V at 1.7 V at slow_cold, design n
 inverter chain later (1.47 ns at slow_cold in a pedestal run of the extracted core) smp_b
 turns on the 5 V g_main pull-down, and g_main falls as a ramp,
 dragging the floating boost capacitor down with it. Both devices of the main pair and the copy
-switch open together (the sampling instant, 1.70 ns after the clk edge at tt in the pedestal bench of the
+switch open together (the sampling instant, 1.73 ns after the clk edge at tt in the pedestal bench of the
 CI run named under Results, extracted core). After the non-overlap
 gap rel_main returns the main and copy p-wells to vss, and hld lifts the dummy's p-well to
 vcopy and its gate to VDD + vcopy. The same gate turns on the middle-node switch, which ties
 the pair's middle node (with its 0.41 pF cap) to vcopy, so a step on vin during the hold
 reaches only nodes that C_C holds. At the rising clk edge the order is reversed: the dummy and
 the middle node are released first, then the main generator boosts g_main to VDD + vin and the
-main p-well follows vin.
+main p-well follows vin. The copy switch's gate, g_copy, follows g_main through a slow limiter,
+so that vcopy keeps up on C_C at a track start, and through a 0.13 pF coupling cap, so that it
+follows g_main's edges when vin moves fast inside a track.
 
 ## Folder layout
 
@@ -244,11 +263,11 @@ main p-well follows vin.
 | flow/ | the stock flow's settings, SDC and hooks, `flow.py` that runs it, and `label.py` that labels the routed GDS's ports |
 | model/ | `tubhold.sv`, the real-number model, `fit.py` that takes its parameters from block runs, `bench.py` (the model bench) and `records.py` (the long records) |
 | cells/ | one hand-written SPICE subcircuit a block, except the inverter chains of `clock_phases.sp` (and of `rtl/clock_phases.sv`), which `chains.py` types; `core.sp` joins the three drawn blocks, `tubhold.sp` is the top level with its wire estimates, `wells.sp` the p-well junction estimates |
-| layout/ | `core.py` draws the core, `wells.py` holds `cells/wells.sp` to its p-wells, `extracted.py` mends Magic's netlist, `magic.toml` names the core for `signoff extract`, `picture.py` draws the layout pictures |
+| layout/ | `core.py` draws the core, `wells.py` holds `cells/wells.sp` to its p-wells, `extracted.py` mends Magic's netlist, `estimates.py` writes the core's schematic with the extracted wiring, `magic.toml` names the core for `signoff extract`, `picture.py` draws the layout pictures |
 | benches/ | ngspice testbenches, one a figure, sharing `harness.inc`; `core_alone.sp` drives the core alone; `model/` the model's block runs, `logic/` the SystemVerilog logic bench and reset test; `crossings/`, `compare/` and `datasheet/` the configurations of runs outside CI |
 | tubhold/ | Python measurement code run as `python3 -m tubhold FIGURE FILE` after each bench |
 | tests/ | pytest tests of the measurement code, the netlists and `layout/extracted.py`, with hand-written cases in `tests/cases/` and the planted faults in `tests/faults/` |
-| signoff/ | the three configurations, the locked limits and the pending list |
+| signoff/ | the four configurations, the locked limits and the pending list |
 | doc/ | the datasheet, the model's page, the design review table, the design notes, and the plots and layout picture (`make plots`, `make compare`, `make picture`) |
 
 ## Notes on the kit and tools
