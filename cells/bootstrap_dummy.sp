@@ -21,13 +21,13 @@ xmcwh pw_copy rel_main vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=
 xmcr g_main vss g_copy g_main sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
 * The pull-down on smp_b sets how g_copy falls at the sampling instant, and with it how the
 * copy switch's charge splits between vin and C_C. With the coupling cap below, 12 um took the
-* pedestal variation at fast_hot from 0.60 to 0.40 mV in a copy of an extracted pedestal run,
-* where 18 um gave 0.29 mV but left beta1 at 0.949.
+* pedestal variation at fast_hot from 0.60 to 0.40 mV in a copy of an extracted pedestal run
+* (0.48 mV as drawn), where 18 um gave 0.29 mV but left beta1 at 0.949.
 xmcpd g_copy smp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=1.8 as=2.1 pd=15.6 ps=18.2
 
 * g_copy to g_main coupling, one 8 um x 8 um MIM (0.13 pF), top plate on g_main
 * It carries g_main's fast edges onto g_copy, which the limiter alone follows far too slowly.
-* 0.1 and 0.2 pF took the copy switch from 2.15 to 2.05 and 2.01 V at a falling edge inside a
+* 0.1 and 0.2 pF took the copy switch from 2.15 to 2.04 and 2.00 V at a falling edge inside a
 * track (schematic, tt). In steady state both plates sit at the same voltage, so it takes no
 * charge from C_B1.
 xcx g_main g_copy sky130_fd_pr__cap_mim_m3_1 w=8 l=8
