@@ -497,7 +497,10 @@ change). At tt 58.0 uV is kT/C for
 1.23 pF, where the single 14 um switch gave 60.3 uV (1.14 pF). The pair leaves less junction on
 vout than the single switch did, so the lower figure does not come from vout's own capacitance,
 and its cause was not traced. Against the 0.45 mV rms of 10-bit quantisation noise the estimate
-adds 1.2% at fast_hot.
+adds 1.2% at fast_hot. The plan asks that each estimate lie within 10% of kT/C of the total
+capacitance on vout at that corner's temperature. With c_hold from the model bench of the CI
+run (1118, 1252 and 986 fF), kT/C is 60.9, 50.7 and 70.8 uV at tt, slow_cold and fast_hot, and
+the estimates at 0.1 V lie 4%, 5% and 2% under it.
 
 In the operating point the outer and inner devices (12.1 mS each at tt), the main p-well's
 tracking switch and the dummy p-well's release conduct. The dummy, the middle-node tie, the

@@ -1518,3 +1518,9 @@ temperature. At fast_hot the 85 C and the low MIM corner together leave about 0.
 of effective capacitance on vout at 358 K. Meeting 64 uV there takes about a quarter more
 hold capacitance, which would move every pedestal figure, so C_H is unchanged and no row
 depends on the noise.
+
+The plan now asks for kT/C of the total capacitance on vout at each corner's temperature,
+within 10%, in place of 64 uV at every corner. The pair's figures at 0.1 V (58.6, 48.0 and
+69.6 uV, ``make noise`` on 2026-12-26) lie 4%, 5% and 2% under kT/C of the model bench's
+c_hold at tt, slow_cold and fast_hot (60.9, 50.7 and 70.8 uV), so that budget is met and its
+pending row is gone.
