@@ -524,6 +524,14 @@ signoff/schematic.toml with cells/core.sp as the core's schematic, tt, 2026-12-2
 start comes from g_main's drift before its fall (Device stress at 1.98 V); a gp that reaches
 the top plate in that window was not tried.
 
+Two layout failures came on the way. With xmgd at 6 um the main generator's right substrate tap
+moved past the right edge of C_B1's dummy ring, and its met3 tab no longer reached the ring, so
+the ring and the left tap met vss only through the substrate, which LVS refused; the tab now
+reaches back under the ring's corner. With the 12 um copy gate pull-down, the planted C_C fault's
+layout, where the copy gate's group moves left into the gap between blocks, put the group over
+the g_dummy pull-down (LVS) and then the coupling cap's plate next to the middle-node cap's
+ring (both DRC decks). The group's move now counts the width of its pull-down row.
+
 Copy switch gate and beta1
 --------------------------
 
