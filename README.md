@@ -44,7 +44,7 @@ estimates of `cells/wells.sp` and the wire estimates between the two blocks in
 `cells/tubhold.sp`. The model rows come from the behavioural model (`model/tubhold.sv`) fitted
 in the same run, the logic rows from Icarus with the routed macro's SDF, and the flow rows
 from the stock flow. Everything was made by `.ci/run` on a fresh clone of this tree on
-2026-12-26 (`signoff run` of every configuration; the whole of `.ci/run` took 1366 s). signoff prints "met on the
+2026-12-26 (`signoff run` of every configuration; the whole of `.ci/run` took 1254 s). signoff prints "met on the
 schematic" for the transistor rows because the bench's clock driver (sky130_fd_sc_hd__clkbuf_2)
 and the comparator load are simulated from SPICE; every block of the IP is simulated as
 extracted. A row marked pending is on `signoff/pending` with its reason. The datasheet,
